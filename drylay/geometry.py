@@ -1,0 +1,63 @@
+# Drawing helpers, nm coordinates
+
+import klayout.db as kdb
+
+from drylay import tech
+
+CONT = tech.dbu(tech.CNT_A)
+VIA = tech.dbu(tech.V1_A)
+# via landing pads, Metal1 and Metal2, with endcap enclosure on every side
+PAD1 = VIA + 2 * tech.dbu(tech.V1_C1)
+PAD2 = VIA + 2 * tech.dbu(tech.MN_C1)
+TRACK2 = tech.dbu(tech.MN_A)
+# Metal2 track pitch
+PITCH2 = tech.dbu(tech.MN_A + tech.MN_B)
+
+
+class Canvas:
+    """A cell with named-layer drawing shortcuts."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+
+    def layer(self, spec):
+        return self.layout.layer(*spec)
+
+    def box(self, spec, left, bottom, right, top):
+        box = kdb.Box(min(left, right), min(bottom, top), max(left, right), max(bottom, top))
+        self.cell.shapes(self.layer(spec)).insert(box)
+        return box
+
+    def centred(self, spec, x, y, width, height):
+        return self.box(spec, x - width // 2, y - height // 2, x + width - width // 2, y + height - height // 2)
+
+    def place(self, child, x, y):
+        self.cell.insert(kdb.CellInstArray(child.cell_index(), kdb.Trans(x, y)))
+
+    def via1(self, x, y, vertical=False):
+        """Via1 with a square Metal1 pad and a Metal2 pad along its track."""
+        self.centred(tech.VIA1, x, y, VIA, VIA)
+        self.centred(tech.METAL1, x, y, PAD1, PAD1)
+        if vertical:
+            self.centred(tech.METAL2, x, y, TRACK2, PAD2)
+        else:
+            self.centred(tech.METAL2, x, y, PAD2, TRACK2)
+
+    def track2(self, y, start, stop):
+        """Horizontal Metal2 track whose ends cover a via pad at start and stop."""
+        self.box(tech.METAL2, min(start, stop) - PAD2 // 2, y - TRACK2 // 2, max(start, stop) + PAD2 // 2, y + TRACK2 // 2)
+
+    def gate_contact(self, x, y, pad):
+        """Contact on GatPoly with a Metal1 pad of at least M1.d area."""
+        self.centred(tech.CONT, x, y, CONT, CONT)
+        self.centred(tech.GATPOLY, x, y, CONT + 2 * tech.dbu(tech.CNT_D), CONT + 2 * tech.dbu(tech.CNT_D))
+        self.centred(tech.METAL1, x, y, pad, pad)
+
+    def label(self, metal, text, x, y):
+        """Port label and pin shape on a metal layer at a point inside its wire."""
+        pin, name = tech.PIN_LAYERS[metal]
+        x, y = tech.grid_nm(x), tech.grid_nm(y)
+        self.cell.shapes(self.layer(name)).insert(kdb.Text(text, kdb.Trans(x, y)))
+        half = 50
+        self.box(pin, x - half, y - half, x + half, y + half)

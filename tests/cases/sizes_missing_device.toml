@@ -1,0 +1,56 @@
+# Sizing table without M6
+kit = "ihp-sg13g2"
+
+[device.M1]
+kind = "sg13_hv_nmos"
+unit_w = 2.0
+unit_l = 2.0
+units = 4
+
+[device.M2]
+kind = "sg13_hv_nmos"
+unit_w = 2.0
+unit_l = 2.0
+units = 4
+
+[device.M3]
+kind = "sg13_hv_pmos"
+unit_w = 1.0
+unit_l = 1.0
+units = 5
+
+[device.M4]
+kind = "sg13_hv_pmos"
+unit_w = 1.0
+unit_l = 1.0
+units = 5
+
+[device.M5]
+kind = "sg13_hv_pmos"
+unit_w = 1.0
+unit_l = 1.0
+units = 8
+
+[device.M7]
+kind = "sg13_hv_pmos"
+unit_w = 1.0
+unit_l = 1.0
+units = 5
+
+[device.M8]
+kind = "sg13_hv_pmos"
+unit_w = 1.0
+unit_l = 1.0
+units = 5
+
+[device.MT]
+kind = "sg13_hv_nmos"
+unit_w = 2.0
+unit_l = 2.0
+units = 8
+
+[device.RB]
+kind = "rppd"
+unit_w = 0.5
+unit_l = 32.0
+units = 24

@@ -1,0 +1,80 @@
+# GDS file limits
+
+import klayout.db as kdb
+import pytest
+
+from conftest import ROOT
+from drylay.checks import gds
+
+BUILT = ("cc_pair", "cc_pair_plain")
+
+
+def write_layout(path, tops=("top",)):
+    layout = kdb.Layout()
+    for name in tops:
+        cell = layout.create_cell(name)
+        cell.shapes(layout.layer(8, 0)).insert(kdb.Box(0, 0, 1000, 1000))
+    layout.write(str(path))
+    return path
+
+
+def padded(path, size):
+    """Grow a GDS to an exact size with null bytes after its end record."""
+    with open(path, "ab") as stream:
+        stream.write(b"\0" * (size - path.stat().st_size))
+    return path
+
+
+@pytest.mark.parametrize("name", BUILT)
+def test_built_gds_keeps_limits(name):
+    path = ROOT / "build" / "gds" / f"{name}.gds"
+    found = gds.problems(str(path))
+    print(f"gds: {path.name} {path.stat().st_size if path.exists() else 'missing'} bytes, {found or 'one top cell'}")
+    assert found == []
+
+
+def test_every_gds_in_build_keeps_limits():
+    paths = sorted((ROOT / "build").rglob("*.gds"))
+    paths = [path for path in paths if "signoff" not in path.parts]
+    assert paths, "no GDS under build/; run make first"
+    for path in paths:
+        print(f"gds: {path.relative_to(ROOT)}")
+        assert gds.problems(str(path)) == []
+
+
+def test_size_just_under_limit_passes(tmp_path):
+    path = padded(write_layout(tmp_path / "under.gds"), gds.MAX_BYTES - 1)
+    assert gds.problems(str(path)) == []
+
+
+def test_size_at_limit_fails(tmp_path):
+    path = padded(write_layout(tmp_path / "at.gds"), gds.MAX_BYTES)
+    found = gds.problems(str(path))
+    print(f"gds: {found}")
+    assert len(found) == 1 and f"{gds.MAX_BYTES} bytes" in found[0]
+
+
+def test_two_top_cells_fail(tmp_path):
+    found = gds.problems(str(write_layout(tmp_path / "two.gds", ("first", "second"))))
+    assert len(found) == 1 and "2 top cells (first, second)" in found[0]
+
+
+def test_no_top_cell_fails(tmp_path):
+    found = gds.problems(str(write_layout(tmp_path / "empty.gds", ())))
+    assert len(found) == 1 and "0 top cells" in found[0]
+
+
+def test_missing_gds_fails(tmp_path):
+    assert gds.problems(str(tmp_path / "absent.gds")) == [f"{tmp_path / 'absent.gds'}: no such file"]
+
+
+def test_garbled_gds_fails(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"not a stream file" * 8)
+    found = gds.problems(str(path))
+    assert len(found) == 1 and "unreadable GDS" in found[0]
+
+
+def test_command_fails_on_no_match(tmp_path, capsys):
+    assert gds.main([str(tmp_path / "*.gds")]) == 1
+    assert "no file matches" in capsys.readouterr().err
