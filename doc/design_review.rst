@@ -1,0 +1,59 @@
+Design review
+=============
+
+This table keeps the faults that reviewers found in the comparator's plan, with the fix that the plan took and the test or run that covers each one. Rows 1 to 8 come from the first review of the plan, in which three reviewers simulated concrete cases on the schematic with the kit's models and an ideal tail source. Row 9 comes from a second review, which read the plan and the specification without simulating, and was then checked with the width Monte Carlo study. A covering test that does not exist yet is named with its row in the sign-off pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 1
+     - With alpha = 1.5 (6:4 load units) the width fell to 40.1 mV at ff_res_high, -40 C, 2.97 V, and to 43.3 mV at ff and fs, -40 C, with an ideal 4 uA tail, against the 8 mV of margin that the plan claimed.
+     - high
+     - alpha = 1.6 from 8:5 units of 1/1 um. The sizing table holds M5/M6 at 8 units and M3/M4 at 5, and its test checks the ratio.
+     - Not built yet. The step 2 corner sweep and the sign-off row ``hysteresis_width`` at every corner (pending ``drylay:bench:dc_sweeps`` and ``comparator:spec:hysteresis_width``).
+   * - 2
+     - With 4 um loads the delay into 0.1 pF was 104 to 117 ns at ss and ff_res_high, 2.97 V, 125 C. N3 and N4 carry 40 um2 of gate each and are slewed by 3 to 4 uA. The slowest corner is ff_res_high, not ss, because the threshold-referenced bias gives its lowest tail there.
+     - high
+     - Loads and M7/M8 at L = 1 um (units of 1/1 um in the sizing table), and the delay budget stated at ff_res_high, 125 C.
+     - Not built yet. The step 3 transient at every corner before layout, and the sign-off row ``delay`` (pending ``comparator:spec:delay``).
+   * - 3
+     - The planted starved tail (MT from two units to one) raised the delay only 1.5 to 2 times, because delay goes about as the tail current to the power -0.6, so a 20 ns design still passed.
+     - high
+     - MT is 8 units in the sizing table. The fault leaves one unit at several times the unit length, with the depth taken from the step 3 curve of delay against tail current, and the transient follows each edge for at least 2 us.
+     - Not built yet. The ``[[fault]]`` for the starved tail, failing ``spec:delay`` with a number (pending ``drylay:fault:starved_tail``).
+   * - 4
+     - Cutting the M5/M6 gate wires floats both gates, so ngspice stops on a singular matrix or settles them at 0 V with OUT stuck low, and no width is ever read.
+     - medium
+     - The fault cuts the M5/M6 drain wires to N3 and N4, as the reference laboratory does for its no-feedback sweep.
+     - Not built yet. The ``[[fault]]`` for the dropped cross-connection, failing ``spec:hysteresis_width`` (pending ``drylay:fault:drop_cross_coupling``).
+   * - 5
+     - Wildcard pending rows such as ``comparator:spec:*`` keep covering a met row that later regresses, so CI ends in SIGNOFF OPEN with exit 0.
+     - medium
+     - The landing that first meets an item under a wildcard replaces the wildcard with one row for each item that still fails.
+     - The first landing replaced ``comparator:spec:*`` and ``comparator:goals:*`` with one row for each failing item, and dropped the rows under which nothing failed. It was checked by reading each item of ``signoff run signoff/comparator.toml -v`` against the list. Sign-off itself fails a row under which nothing fails.
+   * - 6
+     - With M5/M6 doubled (alpha = 3.2) the trip points lie 60 to 85 mV from INN, so a sweep sized to the passing window misses a crossing and the run is void.
+     - low
+     - The dc bench sweeps INN +- 200 mV in 0.1 mV steps, and its trip measures are never in ``may_fail``.
+     - Not built yet. The ``[[fault]]`` for the doubled width, failing ``spec:hysteresis_width`` with a number (pending ``drylay:fault:double_feedback_width``).
+   * - 7
+     - At 0.5x M5/M6 (alpha = 0.8) the sweep shows no window, while the weak and strong inversion forms give a negative width and equation (3) a positive shift.
+     - low
+     - The coded forms return no window for alpha of 1 or less, and the study reports where equation (3) disagrees with the sweep.
+     - Not built yet. The step 2 comparison at 0.5x, 1x and 2x (pending ``drylay:analysis:equation_3``).
+   * - 8
+     - A reviewer's uncompensated threshold-referenced source relaxation-oscillated when INP stepped, and the plan's start-up bench ramped only VDD.
+     - medium
+     - The start-up bench also steps INP across the window at every corner, and the reference current must settle within 1 % within 5 us without ringing.
+     - Not built yet. The start-up bench of step 3. The locked pending list has no row for it, and the project's copy may not add one, so this table is where it is tracked until the list is next narrowed.
+   * - 9
+     - The width row simulates nominal devices only, while load mismatch moves the two trip points apart. With 40 mismatch samples on the schematic core (ideal 4 uA tail, 2.97 V, 125 C) mean + 3 sigma of the width is 79.9 mV at tt and 81.8 mV at ss, outside 40 to 80 mV. The width sigma is 2.8 to 3.0 mV, smaller than the case assumed, because the trips are correlated and the pair offset moves both alike.
+     - high
+     - The project's configuration holds the width with mismatch as the row ``hysteresis_width_mismatch`` (mean +- 3 sigma of 40 samples at the typical process over the temperature and supply grid). The step 2 bias and load sizing must meet it at every corner, as the design notes state.
+     - Not built yet. The sign-off row ``hysteresis_width_mismatch`` (pending ``comparator:spec:hysteresis_width_mismatch``) and the project's Monte Carlo at every corner (pending ``drylay:bench:monte_carlo``). The figures come from the width Monte Carlo study, ``study/width_mismatch/width_mc.py`` with its defaults and with ``--process ss --points hot cold``.

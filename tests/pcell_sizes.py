@@ -1,0 +1,28 @@
+# PCell wrappers under KLayout
+
+import sys
+
+import klayout.db as kdb
+
+from drylay import devices, sizing
+
+layout = kdb.Layout()
+sizes = sizing.read(globals()["sizes"])
+failed = 0
+
+# every sized device, and the taps
+cells = []
+for device in sizes.values():
+    if device.kind == "rppd":
+        cells.append((device.name, devices.rppd(layout, device.unit_w, device.unit_l)))
+    else:
+        cells.append((device.name, devices.mos_unit(layout, device)[0]))
+cells.append(("ptap1", devices.ptap(layout, 0.78, 0.78)))
+cells.append(("ntap1", devices.ntap(layout, 1.0, 1.0)))
+
+for name, cell in cells:
+    box = cell.dbbox()
+    print(f"pcell: {name} {cell.name} {box.width():.3f} x {box.height():.3f} um")
+    if box.empty() or box.width() <= 0:
+        failed += 1
+sys.exit(1 if failed else 0)
