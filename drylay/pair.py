@@ -2,13 +2,12 @@
 
 import klayout.db as kdb
 
-from drylay import devices, rings, tech
+from drylay import devices, tech
 from drylay.geometry import PAD1, PITCH2, Canvas
+from drylay.rows import GATE_PAD, Row, oxide_and_ring
 
 PORTS = ("D1", "D2", "G1", "G2", "S", "VSS")
 
-# gate contact pad, above M1.d area
-GATE_PAD = 310
 # sideways step of a drain riser that would meet the other row's stub
 JOG = 600
 
@@ -33,60 +32,16 @@ def row_pattern(count, first="A", second="B"):
     return [first if ((index + 1) // 2) % 2 == 0 else second for index in range(count)]
 
 
-class _Row:
-    """Unit positions of one row of abutted units, nm."""
-
-    def __init__(self, unit, x, y, count):
-        self.unit = unit
-        self.x, self.y = x, y
-        self.pitch = unit.columns[1].center().x - unit.columns[0].center().x
-        self.count = count
-        self.width = (count - 1) * self.pitch + unit.activ.width()
-
-    def column(self, index):
-        return self.x + self.unit.columns[0].center().x + index * self.pitch
-
-    def gate(self, index):
-        return self.x + self.unit.gates[0].center().x + index * self.pitch
-
-    @property
-    def bottom(self):
-        return self.y + self.unit.activ.bottom
-
-    @property
-    def top(self):
-        return self.y + self.unit.activ.top
-
-
-def _place_row(canvas, cell, row):
-    for index in range(row.count):
-        canvas.place(cell, row.x + index * row.pitch, row.y)
-
-
-def _column_wire(canvas, row, index, y_from, y_to):
-    x = row.column(index)
-    half = row.unit.columns[0].width() // 2
-    canvas.box(tech.METAL1, x - half, y_from, x + half, y_to)
-
-
-def _gate_pad(canvas, x, edge, side):
-    """Gate contact beyond the Activ edge, side +1 above and -1 below; returns its centre y."""
-    offset = tech.dbu(tech.CNT_E + tech.CNT_A / 2)
-    y = edge + side * offset
-    canvas.box(tech.GATPOLY, x - GATE_PAD // 2, edge, x + GATE_PAD // 2, y)
-    canvas.gate_contact(x, y, GATE_PAD)
-    return y
-
-
-def _dummy_tie(canvas, row, side, pad_y, ring_edge):
-    """Tie gate, source and drain of a dummy unit to the ring on Metal1."""
-    left = row.column(0) - row.unit.columns[0].width() // 2
-    right = row.column(1) + row.unit.columns[0].width() // 2
-    edge = row.top if side > 0 else row.bottom
-    strip_far = pad_y + side * GATE_PAD // 2
-    canvas.box(tech.METAL1, left, edge, left + row.unit.columns[0].width(), ring_edge)
-    canvas.box(tech.METAL1, right - row.unit.columns[0].width(), edge, right, strip_far)
-    canvas.box(tech.METAL1, left, pad_y - side * GATE_PAD // 2, right, strip_far)
+def _dummy_tie(canvas, dummy, side, ring_edge):
+    """Gate, source and drain of a dummy unit on a Metal1 strip that reaches the ring."""
+    pad_y = dummy.gate_pad(canvas, 0, side)
+    width = dummy.column_width
+    left = dummy.column(0) - width // 2
+    right = dummy.column(1) + width // 2
+    near, far = pad_y - side * GATE_PAD // 2, pad_y + side * GATE_PAD // 2
+    canvas.box(tech.METAL1, left, dummy.edge(side), left + width, ring_edge)
+    canvas.box(tech.METAL1, right - width, dummy.edge(side), right, far)
+    canvas.box(tech.METAL1, left, near, right, far)
 
 
 def cc_pair(layout, sizes, name="cc_pair"):
@@ -96,8 +51,6 @@ def cc_pair(layout, sizes, name="cc_pair"):
     canvas = Canvas(layout, name)
     count = device.units
     gap = tech.dbu(tech.ACT_B)
-    height = unit.activ.height()
-    column_half = unit.columns[0].width() // 2
 
     # channel between the rows, bottom to top: riser jogs, D2, S, D1 tracks
     jog_top = tech.dbu(tech.M1_A)
@@ -106,66 +59,61 @@ def cc_pair(layout, sizes, name="cc_pair"):
     track_d1 = track_s + PITCH2
     channel = track_d1 + PAD1 // 2
 
-    # rows: lower row BAAB at y = 0, upper row ABBA above the channel
-    dummy_width = unit.activ.width()
-    main_x = dummy_width + gap
-    upper = _Row(unit, main_x, height + channel - unit.activ.bottom, count)
-    lower = _Row(unit, main_x, -unit.activ.bottom, count)
+    # rows: lower row BAAB at y = 0, upper row ABBA above the channel, a dummy at each end
+    main_x = unit.activ.width() + gap
+    lower = Row(unit, main_x, -unit.activ.bottom, count)
+    upper = Row(unit, main_x, lower.y + unit.activ.height() + channel, count)
     patterns = {upper: row_pattern(count, "A", "B"), lower: row_pattern(count, "B", "A")}
     right_x = main_x + upper.width + gap
     dummies = {}
     for row in (upper, lower):
-        _place_row(canvas, cell, row)
-        dummies[row] = (_Row(unit, 0, row.y, 1), _Row(unit, right_x, row.y, 1))
+        row.place(canvas, cell)
+        dummies[row] = (Row(unit, 0, row.y, 1), Row(unit, right_x, row.y, 1))
         for dummy in dummies[row]:
-            _place_row(canvas, cell, dummy)
+            dummy.place(canvas, cell)
 
     # source columns run straight through the channel
+    source_y = lower.top + track_s
     for index in range(1, count + 1, 2):
-        _column_wire(canvas, lower, index, lower.top, upper.bottom)
-        canvas.via1(lower.column(index), lower.top + track_s)
-    canvas.track2(lower.top + track_s, lower.column(1), lower.column(count - 1))
+        lower.column_wire(canvas, index, lower.top, upper.bottom)
+        canvas.via1(lower.column(index), source_y)
+    canvas.track2(source_y, lower.column(1), lower.column(count - 1))
 
-    # drains: upper row D1 and lower row D2 stubs meet their own track directly
+    # drains: upper D1 and lower D2 stubs meet their own track directly
     tracks = {"A": lower.top + track_d1, "B": lower.top + track_d2}
     ends = {"A": [], "B": []}
+    half = lower.column_width // 2
     for index in range(0, count + 1, 2):
-        owner_upper = patterns[upper][min(index, count - 1)]
-        owner_lower = patterns[lower][min(index, count - 1)]
         x = upper.column(index)
-        if owner_upper == "A":
-            _column_wire(canvas, upper, index, tracks["A"], upper.bottom)
+        if patterns[upper][min(index, count - 1)] == "A":
+            upper.column_wire(canvas, index, tracks["A"], upper.bottom)
+            lower.column_wire(canvas, index, lower.top, tracks["B"])
             canvas.via1(x, tracks["A"])
-            _column_wire(canvas, lower, index, lower.top, tracks["B"])
             canvas.via1(x, tracks["B"])
             ends["A"].append(x)
-            ends["B"].append(x)
         else:
-            # the lower D1 riser steps aside to pass the upper D2 stub
-            _column_wire(canvas, upper, index, tracks["B"], upper.bottom)
+            # step the lower D1 riser aside to pass the upper D2 stub
+            upper.column_wire(canvas, index, tracks["B"], upper.bottom)
             canvas.via1(x, tracks["B"])
             riser = x + JOG
-            canvas.box(tech.METAL1, x - column_half, lower.top, riser + column_half, lower.top + jog_top)
-            canvas.box(tech.METAL1, riser - column_half, lower.top, riser + column_half, tracks["A"])
+            canvas.box(tech.METAL1, x - half, lower.top, riser + half, lower.top + jog_top)
+            canvas.box(tech.METAL1, riser - half, lower.top, riser + half, tracks["A"])
             canvas.via1(riser, tracks["A"])
             ends["A"].append(riser)
-            ends["B"].append(x)
+        ends["B"].append(x)
     for key in ("A", "B"):
         canvas.track2(tracks[key], min(ends[key]), max(ends[key]))
 
-    # gates: track A next to the pads runs left, track B beyond it runs right
-    near = tech.dbu(tech.CNT_E + tech.CNT_A / 2)
+    # gates: track A beside the pads runs left, track B beyond it runs right
     left_x = dummies[upper][0].gate(0)
-    right_x_track = dummies[upper][1].gate(0)
-    spans = {}
+    right_x = dummies[upper][1].gate(0)
+    levels = {}
     for row, side in ((upper, 1), (lower, -1)):
-        edge = row.top if side > 0 else row.bottom
-        level_a = edge + side * near
-        level_b = level_a + side * PITCH2
         a_gates, b_gates = [], []
         for index, owner in enumerate(patterns[row]):
             x = row.gate(index)
-            _gate_pad(canvas, x, edge, side)
+            level_a = row.gate_pad(canvas, index, side)
+            level_b = level_a + side * PITCH2
             if owner == "A":
                 canvas.via1(x, level_a)
                 a_gates.append(x)
@@ -175,43 +123,31 @@ def cc_pair(layout, sizes, name="cc_pair"):
                 canvas.via1(x, level_b)
                 b_gates.append(x)
         canvas.track2(level_a, left_x, max(a_gates))
-        canvas.track2(level_b, min(b_gates), right_x_track)
-        spans[row] = (level_a, level_b)
+        canvas.track2(level_b, min(b_gates), right_x)
+        levels[row] = (level_a, level_b)
 
     # gate verticals over the dummies
     half = tech.dbu(tech.MN_A) // 2
-    canvas.box(tech.METAL2, left_x - half, spans[lower][0] - half, left_x + half, spans[upper][0] + half)
-    canvas.box(tech.METAL2, right_x_track - half, spans[lower][1] - half, right_x_track + half, spans[upper][1] + half)
+    canvas.box(tech.METAL2, left_x - half, levels[lower][0] - half, left_x + half, levels[upper][0] + half)
+    canvas.box(tech.METAL2, right_x - half, levels[lower][1] - half, right_x + half, levels[upper][1] + half)
 
-    # thick gate oxide over every device and gate extension
-    poly = kdb.Region(canvas.cell.begin_shapes_rec(layout.layer(*tech.GATPOLY)))
-    activ = kdb.Region(canvas.cell.begin_shapes_rec(layout.layer(*tech.ACTIV)))
-    oxide_box = poly.bbox().enlarged(0, tech.dbu(tech.TGO_C)) + activ.bbox().enlarged(tech.dbu(tech.TGO_A), 0)
-    canvas.box(tech.THICKGATEOX, oxide_box.left, oxide_box.bottom, oxide_box.right, oxide_box.top)
-
-    # ring, clear of the oxide and of the gate stubs
-    stub_top = spans[upper][1] + PAD1 // 2 + tech.dbu(tech.M1_B)
-    stub_bottom = spans[lower][1] - PAD1 // 2 - tech.dbu(tech.M1_B)
-    clear = tech.dbu(tech.TGO_B)
-    inner = kdb.Box(oxide_box.left - clear, min(oxide_box.bottom - clear, stub_bottom),
-                    oxide_box.right + clear, max(oxide_box.top + clear, stub_top))
-    rings.p_ring(canvas, inner)
+    # oxide and ring, clear of the outer gate stubs
+    space = PAD1 // 2 + tech.dbu(tech.M1_B)
+    wiring = kdb.Box(main_x, levels[lower][1] - space, right_x, levels[upper][1] + space)
+    inner = oxide_and_ring(canvas, wiring)
 
     # dummy gates, sources and drains on the ring
     for row, side in ((upper, 1), (lower, -1)):
-        ring_edge = inner.top if side > 0 else inner.bottom
         for dummy in dummies[row]:
-            edge = row.top if side > 0 else row.bottom
-            pad_y = _gate_pad(canvas, dummy.gate(0), edge, side)
-            _dummy_tie(canvas, dummy, side, pad_y, ring_edge)
+            _dummy_tie(canvas, dummy, side, inner.top if side > 0 else inner.bottom)
 
     # ports
-    canvas.label(tech.METAL2, "D1", (upper.column(0) + upper.column(count)) // 2, tracks["A"])
-    canvas.label(tech.METAL2, "D2", (upper.column(0) + upper.column(count)) // 2, tracks["B"])
-    canvas.label(tech.METAL2, "S", (upper.column(1) + upper.column(count - 1)) // 2, lower.top + track_s)
-    canvas.label(tech.METAL2, "G1", left_x, (spans[lower][0] + spans[upper][0]) // 2)
-    canvas.label(tech.METAL2, "G2", right_x_track, (spans[lower][1] + spans[upper][1]) // 2)
-    canvas.label(tech.METAL1, "VSS", inner.left - rings.WIDTH // 2, inner.center().y)
+    middle = (upper.column(0) + upper.column(count)) // 2
+    canvas.label(tech.METAL2, "D1", middle, tracks["A"])
+    canvas.label(tech.METAL2, "D2", middle, tracks["B"])
+    canvas.label(tech.METAL2, "S", middle, source_y)
+    canvas.label(tech.METAL2, "G1", left_x, (levels[lower][0] + levels[upper][0]) // 2)
+    canvas.label(tech.METAL2, "G2", right_x, (levels[lower][1] + levels[upper][1]) // 2)
     return canvas.cell
 
 
@@ -221,18 +157,16 @@ def cc_pair_plain(layout, sizes, name="cc_pair_plain"):
     cell, unit = devices.mos_unit(layout, device)
     canvas = Canvas(layout, name)
     count = device.units
-    row = _Row(unit, 0, -unit.activ.bottom, 2 * count)
-    _place_row(canvas, cell, row)
-    column_half = unit.columns[0].width() // 2
+    row = Row(unit, 0, -unit.activ.bottom, 2 * count)
+    row.place(canvas, cell)
+    half = row.column_width // 2
 
     # gates of each device joined by a poly bar with one contact per gate
-    near = tech.dbu(tech.CNT_E + tech.CNT_A / 2)
     bar_y = row.top + tech.dbu(tech.M1_B) + GATE_PAD // 2
-    bar_half = tech.dbu(tech.CNT_A) // 2 + tech.dbu(tech.CNT_D)
-    poly_top = max(bar_y, row.top + near) + bar_half
+    poly_top = bar_y + tech.dbu(tech.CNT_A) // 2 + tech.dbu(tech.CNT_D)
+    gate_half = unit.gates[0].width() // 2
     for first, label in ((0, "G1"), (count, "G2")):
         gates = [row.gate(index) for index in range(first, first + count)]
-        gate_half = unit.gates[0].width() // 2
         canvas.box(tech.GATPOLY, gates[0] - gate_half, row.top + tech.dbu(tech.GAT_C), gates[-1] + gate_half, poly_top)
         for x in gates:
             canvas.gate_contact(x, bar_y, GATE_PAD)
@@ -244,25 +178,18 @@ def cc_pair_plain(layout, sizes, name="cc_pair_plain"):
     source_top = drain_y - PAD1 // 2 - tech.dbu(tech.M1_B)
     source_bottom = source_top - 2 * tech.dbu(tech.M1_A)
     for first, label in ((0, "D1"), (count, "D2")):
-        drains = []
+        drains = [row.column(index) for index in range(first + 1, first + count, 2)]
         for index in range(first + 1, first + count, 2):
-            _column_wire(canvas, row, index, drain_y, row.bottom)
+            row.column_wire(canvas, index, drain_y, row.bottom)
             canvas.via1(row.column(index), drain_y)
-            drains.append(row.column(index))
         canvas.track2(drain_y, drains[0], drains[-1])
         canvas.label(tech.METAL2, label, (drains[0] + drains[-1]) // 2, drain_y)
     for index in range(0, 2 * count + 1, 2):
-        _column_wire(canvas, row, index, source_bottom, row.bottom)
-    canvas.box(tech.METAL1, row.column(0) - column_half, source_bottom, row.column(2 * count) + column_half, source_top)
+        row.column_wire(canvas, index, source_bottom, row.bottom)
+    canvas.box(tech.METAL1, row.column(0) - half, source_bottom, row.column(2 * count) + half, source_top)
     canvas.label(tech.METAL1, "S", row.column(count), (source_bottom + source_top) // 2)
 
-    # thick gate oxide and ring
-    poly = kdb.Region(canvas.cell.begin_shapes_rec(layout.layer(*tech.GATPOLY)))
-    oxide = poly.bbox().enlarged(0, tech.dbu(tech.TGO_C)) + kdb.Box(row.x, row.bottom, row.x + row.width, row.top).enlarged(tech.dbu(tech.TGO_A), 0)
-    canvas.box(tech.THICKGATEOX, oxide.left, oxide.bottom, oxide.right, oxide.top)
-    clear = tech.dbu(tech.TGO_B)
-    inner = kdb.Box(oxide.left - clear, min(oxide.bottom - clear, source_bottom - tech.dbu(tech.M1_E)),
-                    oxide.right + clear, oxide.top + clear)
-    rings.p_ring(canvas, inner)
-    canvas.label(tech.METAL1, "VSS", inner.left - rings.WIDTH // 2, inner.center().y)
+    # oxide and ring; the source bar is wider than 0.3 um, so it keeps M1.e from the ring
+    wiring = kdb.Box(row.x, source_bottom - tech.dbu(tech.M1_E), row.x + row.width, row.top)
+    oxide_and_ring(canvas, wiring)
     return canvas.cell

@@ -1,0 +1,72 @@
+# Rows of unit devices
+
+import klayout.db as kdb
+
+from drylay import rings, tech
+
+# gate contact pad, above M1.d area
+GATE_PAD = 310
+
+
+class Row:
+    """Positions in one row of abutted units sharing their contact columns, nm."""
+
+    def __init__(self, unit, x, y, count):
+        self.unit = unit
+        self.x, self.y = x, y
+        self.pitch = unit.columns[1].center().x - unit.columns[0].center().x
+        self.count = count
+        self.width = (count - 1) * self.pitch + unit.activ.width()
+
+    def column(self, index):
+        return self.x + self.unit.columns[0].center().x + index * self.pitch
+
+    def gate(self, index):
+        return self.x + self.unit.gates[0].center().x + index * self.pitch
+
+    @property
+    def column_width(self):
+        return self.unit.columns[0].width()
+
+    @property
+    def bottom(self):
+        return self.y + self.unit.activ.bottom
+
+    @property
+    def top(self):
+        return self.y + self.unit.activ.top
+
+    def edge(self, side):
+        return self.top if side > 0 else self.bottom
+
+    def place(self, canvas, cell):
+        for index in range(self.count):
+            canvas.place(cell, self.x + index * self.pitch, self.y)
+
+    def column_wire(self, canvas, index, y_from, y_to):
+        """Metal1 along a contact column, as wide as the column."""
+        x = self.column(index)
+        half = self.column_width // 2
+        canvas.box(tech.METAL1, x - half, y_from, x + half, y_to)
+
+    def gate_pad(self, canvas, index, side):
+        """Gate contact just beyond the Activ edge, side +1 above and -1 below; returns its centre y."""
+        x, edge = self.gate(index), self.edge(side)
+        y = edge + side * tech.dbu(tech.CNT_E + tech.CNT_A / 2)
+        canvas.box(tech.GATPOLY, x - GATE_PAD // 2, edge, x + GATE_PAD // 2, y)
+        canvas.gate_contact(x, y, GATE_PAD)
+        return y
+
+
+def oxide_and_ring(canvas, wiring):
+    """ThickGateOx over every device and gate extension, then a p+ ring clear of it and of the wiring box."""
+    def extent(spec):
+        return kdb.Region(canvas.cell.begin_shapes_rec(canvas.layer(spec))).bbox()
+
+    oxide = extent(tech.GATPOLY).enlarged(0, tech.dbu(tech.TGO_C)) + extent(tech.ACTIV).enlarged(tech.dbu(tech.TGO_A), 0)
+    canvas.box(tech.THICKGATEOX, oxide.left, oxide.bottom, oxide.right, oxide.top)
+    clear = tech.dbu(tech.TGO_B)
+    inner = oxide.enlarged(clear, clear) + wiring
+    rings.p_ring(canvas, inner)
+    canvas.label(tech.METAL1, "VSS", inner.left - rings.WIDTH // 2, inner.center().y)
+    return inner
