@@ -13,7 +13,7 @@ CELLS := cc_pair cc_pair_plain
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all gds netlists test signoff clean
+.PHONY: all gds netlists update-netlists test signoff clean
 
 all: gds netlists
 
@@ -27,6 +27,10 @@ build/gds/%.gds: $(SIZES) drylay/*.py
 
 build/netlists/%.spice: $(SIZES) drylay/netlist.py drylay/sizing.py
 	$(PYTHON) -m drylay.netlist --sizes $(SIZES) --out build/netlists $*
+
+# copy fresh netlists over the committed ones after a change of the sizing table
+update-netlists: netlists
+	cp $(NETLISTS) netlists/
 
 test: all
 	$(PYTHON) -m pytest -v tests

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Hysteresis width Monte Carlo"""
+# Hysteresis width Monte Carlo
 
 import argparse
 import os
@@ -40,7 +40,7 @@ class SampleError(RuntimeError):
 
 
 def parse_args():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Run the width Monte Carlo of the comparator core.")
     parser.add_argument("--points", nargs="+", default=list(POINTS), choices=list(POINTS))
     parser.add_argument("--process", default="tt", choices=["tt", "ss", "ff", "sf", "fs"])
     parser.add_argument("--samples", type=int, default=40)
@@ -74,16 +74,22 @@ def simulate(run_dir, point, section, seed, step):
     label = f"{point} {section} seed {seed}"
     if result.returncode != 0:
         raise SampleError(f"{label}: ngspice exited with {result.returncode}")
+    return read_trips(result.stdout, f"{label} ({folder}/ngspice.log)")
 
-    # Read the trip points
-    found = dict(re.findall(r"^(up|dn|up_extra|dn_extra)\s*=\s*(\S+)", result.stdout, re.M))
+
+def read_trips(output, label):
+    """Upper and lower trip points from ngspice's measure lines, in volts."""
+    found = dict(re.findall(r"^(up|dn|up_extra|dn_extra)\s*=\s*(\S+)", output, re.M))
     for name in ("up", "dn"):
         if name not in found:
-            raise SampleError(f"{label}: no crossing for {name}, see {folder}/ngspice.log")
+            raise SampleError(f"{label}: no crossing for {name}")
     for name in ("up_extra", "dn_extra"):
         if name in found:
-            raise SampleError(f"{label}: second crossing {name}, see {folder}/ngspice.log")
-    upper, lower = float(found["up"]), float(found["dn"])
+            raise SampleError(f"{label}: second crossing {name}")
+    try:
+        upper, lower = float(found["up"]), float(found["dn"])
+    except ValueError:
+        raise SampleError(f"{label}: unreadable trip point up = {found['up']}, dn = {found['dn']}") from None
     if upper <= lower:
         raise SampleError(f"{label}: upper trip {upper} is not above lower trip {lower}")
     return upper, lower

@@ -29,6 +29,8 @@ Then two commands do everything:
     make          # every netlist into build/netlists/ and every GDS into build/gds/
     make test     # the unit tests and the checks on the built GDS
 
+The netlists that LVS reads are committed in `netlists/`. After you change the sizing table, run `make update-netlists` and commit the result, because sign-off fails when a committed netlist differs from a fresh build.
+
 `make signoff` runs `signoff run signoff/comparator.toml`. A whole run takes under a minute while only the primitives exist. Add `-v` to the command to see the items that passed, and `--only drc,lvs` while you work on a layout.
 
 `.ci/run` is what CI runs on a fresh clone. It installs the Python packages, runs `make`, `make test` and sign-off, prints `signoff/pending`, and fails when sign-off fails. It works with an empty `HOME`.
@@ -75,11 +77,12 @@ The areas below come from `signoff run signoff/comparator.toml` on the commit th
 
 | path | holds |
 |---|---|
-| `drylay/` | the generators: `tech.py` (layers and rule values), `devices.py` (PCells), `rings.py`, `pair.py`, `netlist.py`, `build.py` |
-| `drylay/checks/` | the project's own checks on built files |
+| `drylay/` | `tech.py` (layers and rule values), `sizing.py` (the table reader), `devices.py` (PCells), `geometry.py` and `rows.py` (drawing helpers), `rings.py`, `pair.py`, `netlist.py`, `build.py` (run by `make` under KLayout) |
+| `drylay/checks/` | the project's own checks on built files (`gds.py`: one top cell, under 50 KB) |
 | `design/comparator.toml` | the sizing table |
 | `netlists/` | the generated netlists that LVS reads, committed; sign-off checks that they equal a fresh build |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table |
+| `doc/` | the design review table and the design notes |
+| `study/` | studies outside sign-off, each with its own report (`width_mismatch/`: the hysteresis width under mismatch) |
 | `tests/` | pytest files, with inputs in `tests/cases/` |
 | `build/` | everything that `make` writes; never committed |
