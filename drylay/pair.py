@@ -178,10 +178,11 @@ def cc_pair_plain(layout, sizes, name="cc_pair_plain"):
     source_top = drain_y - PAD1 // 2 - tech.dbu(tech.M1_B)
     source_bottom = source_top - 2 * tech.dbu(tech.M1_A)
     for first, label in ((0, "D1"), (count, "D2")):
-        drains = [row.column(index) for index in range(first + 1, first + count, 2)]
-        for index in range(first + 1, first + count, 2):
+        columns = range(first + 1, first + count, 2)
+        drains = [row.column(index) for index in columns]
+        for index, x in zip(columns, drains):
             row.column_wire(canvas, index, drain_y, row.bottom)
-            canvas.via1(row.column(index), drain_y)
+            canvas.via1(x, drain_y)
         canvas.track2(drain_y, drains[0], drains[-1])
         canvas.label(tech.METAL2, label, (drains[0] + drains[-1]) // 2, drain_y)
     for index in range(0, 2 * count + 1, 2):

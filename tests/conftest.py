@@ -2,6 +2,8 @@
 
 import os
 import pathlib
+import shutil
+import subprocess
 
 import pytest
 
@@ -15,3 +17,20 @@ def kit_environment(monkeypatch):
     """Run with the kit that the Makefile sets."""
     monkeypatch.setenv("PDK", "ihp-sg13g2")
     return os.environ
+
+
+@pytest.fixture
+def run_klayout(kit_environment):
+    """Run a script under 'klayout -zz' with the kit's PCells and drylay on its path."""
+    klayout = shutil.which("klayout")
+    assert klayout, "klayout is not installed"
+    environment = dict(os.environ, KLAYOUT_PYTHONPATH=str(ROOT),
+                       KLAYOUT_PATH=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout"))
+
+    def run(script, **variables):
+        command = [klayout, "-zz", "-r", script]
+        for name, value in variables.items():
+            command += ["-rd", f"{name}={value}"]
+        return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=environment)
+
+    return run

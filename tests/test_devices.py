@@ -1,19 +1,10 @@
 # Kit PCells through the device wrappers
 
-import os
-import shutil
-import subprocess
-
-from conftest import ROOT, SIZES
+from conftest import SIZES
 
 
-def test_every_sized_device_draws(kit_environment):
-    klayout = shutil.which("klayout")
-    assert klayout, "klayout is not installed"
-    environment = dict(os.environ, KLAYOUT_PYTHONPATH=str(ROOT),
-                       KLAYOUT_PATH=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout"))
-    result = subprocess.run([klayout, "-zz", "-r", "tests/pcell_sizes.py", "-rd", f"sizes={SIZES}"],
-                            cwd=ROOT, capture_output=True, text=True, env=environment)
+def test_every_sized_device_draws(run_klayout):
+    result = run_klayout("tests/pcell_sizes.py", sizes=SIZES)
     print(result.stdout + result.stderr)
     assert result.returncode == 0
     lines = [line for line in result.stdout.splitlines() if line.startswith("pcell: ")]

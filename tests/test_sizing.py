@@ -1,7 +1,5 @@
 # Sizing table and netlist refusals
 
-import os
-import shutil
 import subprocess
 
 import pytest
@@ -59,14 +57,8 @@ def test_netlist_command_exits_non_zero(kit_environment, tmp_path):
     ("sizes_negative_width.toml", ":14: device M2 unit_w"),
     ("sizes_nokit.toml", "kit 'nokit'"),
 ])
-def test_bad_table_writes_no_gds(kit_environment, tmp_path, case, expected):
-    klayout = shutil.which("klayout")
-    assert klayout, "klayout is not installed"
-    environment = dict(os.environ, KLAYOUT_PYTHONPATH=str(ROOT),
-                       KLAYOUT_PATH=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout"))
-    result = subprocess.run(
-        [klayout, "-zz", "-r", "drylay/build.py", "-rd", "cells=cc_pair", "-rd", f"sizes={CASES / case}", "-rd", f"out={tmp_path}"],
-        cwd=ROOT, capture_output=True, text=True, env=environment)
+def test_bad_table_writes_no_gds(run_klayout, tmp_path, case, expected):
+    result = run_klayout("drylay/build.py", cells="cc_pair", sizes=CASES / case, out=tmp_path)
     print(f"sizing: layout build said {result.stderr.strip()}")
     assert result.returncode != 0
     assert expected in result.stderr
