@@ -5,11 +5,13 @@ import sys
 
 import klayout.db as kdb
 
-from drylay import pair, sizing
+from drylay import mirror, pair, rows, sizing
 
 GENERATORS = {
     "cc_pair": pair.cc_pair,
     "cc_pair_plain": pair.cc_pair_plain,
+    "tail_mirror": mirror.tail_mirror,
+    "tail_mirror_plain": mirror.tail_mirror_plain,
 }
 
 
@@ -43,6 +45,6 @@ def main(cells, sizes_path, out_dir):
 if "cells" in globals():
     try:
         main(globals()["cells"].split(), globals().get("sizes", "design/comparator.toml"), globals().get("out", "build/gds"))
-    except (sizing.SizingError, pair.LayoutError) as error:
+    except (sizing.SizingError, rows.LayoutError) as error:
         print(f"build: {error}", file=sys.stderr)
         sys.exit(1)

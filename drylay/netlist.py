@@ -10,10 +10,15 @@ from drylay import sizing
 PAIR = (("D1", "D2", "G1", "G2", "S", "VSS"),
         (("M1", ("D1", "G1", "S", "VSS")), ("M2", ("D2", "G2", "S", "VSS"))))
 
+MIRROR = (("IREF", "TAIL", "VSS"),
+          (("MTD", ("IREF", "IREF", "VSS", "VSS")), ("MT", ("TAIL", "IREF", "VSS", "VSS"))))
+
 # cell: ports, devices with their drain, gate, source and bulk nets
 CELLS = {
     "cc_pair": PAIR,
     "cc_pair_plain": PAIR,
+    "tail_mirror": MIRROR,
+    "tail_mirror_plain": MIRROR,
 }
 
 

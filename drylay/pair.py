@@ -4,16 +4,12 @@ import klayout.db as kdb
 
 from drylay import devices, tech
 from drylay.geometry import PAD1, PITCH2, Canvas
-from drylay.rows import GATE_PAD, Row, oxide_and_ring
+from drylay.rows import GATE_PAD, LayoutError, Row, dummy_tie, oxide_and_ring
 
 PORTS = ("D1", "D2", "G1", "G2", "S", "VSS")
 
 # sideways step of a drain riser that would meet the other row's stub
 JOG = 600
-
-
-class LayoutError(ValueError):
-    pass
 
 
 def _pair_devices(sizes):
@@ -30,18 +26,6 @@ def _pair_devices(sizes):
 def row_pattern(count, first="A", second="B"):
     """Unit order of one row, A BB AA BB ... so that every shared drain has one device."""
     return [first if ((index + 1) // 2) % 2 == 0 else second for index in range(count)]
-
-
-def _dummy_tie(canvas, dummy, side, ring_edge):
-    """Gate, source and drain of a dummy unit on a Metal1 strip that reaches the ring."""
-    pad_y = dummy.gate_pad(canvas, 0, side)
-    width = dummy.column_width
-    left = dummy.column(0) - width // 2
-    right = dummy.column(1) + width // 2
-    near, far = pad_y - side * GATE_PAD // 2, pad_y + side * GATE_PAD // 2
-    canvas.box(tech.METAL1, left, dummy.edge(side), left + width, ring_edge)
-    canvas.box(tech.METAL1, right - width, dummy.edge(side), right, far)
-    canvas.box(tech.METAL1, left, near, right, far)
 
 
 def cc_pair(layout, sizes, name="cc_pair"):
@@ -139,7 +123,7 @@ def cc_pair(layout, sizes, name="cc_pair"):
     # dummy gates, sources and drains on the ring
     for row, side in ((upper, 1), (lower, -1)):
         for dummy in dummies[row]:
-            _dummy_tie(canvas, dummy, side, inner.top if side > 0 else inner.bottom)
+            dummy_tie(canvas, dummy, side, inner.top if side > 0 else inner.bottom)
 
     # ports
     middle = (upper.column(0) + upper.column(count)) // 2

@@ -8,6 +8,10 @@ from drylay import rings, tech
 GATE_PAD = 310
 
 
+class LayoutError(ValueError):
+    pass
+
+
 class Row:
     """Positions in one row of abutted units sharing their contact columns, nm."""
 
@@ -56,6 +60,18 @@ class Row:
         canvas.box(tech.GATPOLY, x - GATE_PAD // 2, edge, x + GATE_PAD // 2, y)
         canvas.gate_contact(x, y, GATE_PAD)
         return y
+
+
+def dummy_tie(canvas, dummy, side, ring_edge):
+    """Gate, source and drain of a dummy unit on a Metal1 strip that reaches the ring."""
+    pad_y = dummy.gate_pad(canvas, 0, side)
+    width = dummy.column_width
+    left = dummy.column(0) - width // 2
+    right = dummy.column(1) + width // 2
+    near, far = pad_y - side * GATE_PAD // 2, pad_y + side * GATE_PAD // 2
+    canvas.box(tech.METAL1, left, dummy.edge(side), left + width, ring_edge)
+    canvas.box(tech.METAL1, right - width, dummy.edge(side), right, far)
+    canvas.box(tech.METAL1, left, near, right, far)
 
 
 def oxide_and_ring(canvas, wiring):
