@@ -13,7 +13,7 @@ CELLS := cc_pair cc_pair_plain
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all gds netlists update-netlists test signoff clean
+.PHONY: all gds netlists update-netlists test rings signoff clean
 
 all: gds netlists
 
@@ -34,6 +34,11 @@ update-netlists: netlists
 
 test: all
 	$(PYTHON) -m pytest -v tests
+	$(MAKE) --no-print-directory rings
+
+# guard-ring check on every cell, all of them before the verdict
+rings: gds
+	@status=0; for cell in $(CELLS); do $(PYTHON) -m drylay.checks.rings build/gds/$$cell.gds $$cell || status=1; done; exit $$status
 
 signoff: all
 	signoff run signoff/comparator.toml

@@ -1,0 +1,135 @@
+# Guard-ring check
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from conftest import CASES, ROOT
+from drylay.checks import rings
+
+BUILT = ("cc_pair", "cc_pair_plain")
+PATCH = ROOT / "tests" / "faults" / "deleted_guard_ring.patch"
+
+# device drawn at the origin: gate 0.75 to 1.25 um across Activ 0 to 1 um, so its centre is (1.000, 0.500)
+AT_ORIGIN = "at (1.000, 0.500) um"
+# ring Activ inner box (-1, -1) to (3, 2) um, 0.3 um wide, so its outer box is (-1.3, -1.3) to (3.3, 2.3)
+RING_BOX = "at (-1.300, -1.300) to (3.300, 2.300) um"
+
+
+@pytest.fixture(scope="module")
+def cases(tmp_path_factory):
+    """Every drawn case, written once by the case script."""
+    folder = tmp_path_factory.mktemp("rings")
+    result = subprocess.run([sys.executable, str(CASES / "draw_rings.py"), str(folder)], capture_output=True, text=True)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    return folder
+
+
+def run(capsys, path, cell):
+    code = rings.main([str(path), cell])
+    output = capsys.readouterr()
+    print(f"rings: exit {code}\n{output.out}{output.err}")
+    failures = [line.removeprefix("rings: FAIL ") for line in output.out.splitlines()
+                if line.startswith("rings: FAIL ") and " at (" in line]
+    return code, output.out, output.err, failures
+
+
+@pytest.mark.parametrize("name, line", [
+    ("nmos_ring", f"rings: p+ ring on VSS {RING_BOX} encloses 1 nmos"),
+    ("pmos_ring", f"rings: n+ ring on VDD {RING_BOX} encloses 1 pmos"),
+])
+def test_intact_ring_passes(cases, capsys, name, line):
+    code, out, _, failures = run(capsys, cases / f"{name}.gds", name)
+    assert (code, failures) == (0, [])
+    assert line in out.splitlines()
+
+
+@pytest.mark.parametrize("name, fault", [
+    ("nmos_ring_cut", f"nmos {AT_ORIGIN} has a p+ ring with a gap"),
+    ("nmos_ring_psd_cut", f"nmos {AT_ORIGIN} has a p+ ring with a gap"),
+    ("nmos_ring_wrong_net", f"nmos {AT_ORIGIN} has its p+ ring tied to S, not VSS"),
+    ("nmos_ring_not_tied", f"nmos {AT_ORIGIN} has a p+ ring that is not tied to any labelled net"),
+    ("pmos_ring_cut", f"pmos {AT_ORIGIN} has an n+ ring with a gap"),
+    ("pmos_ring_vss", f"pmos {AT_ORIGIN} has its n+ ring tied to VSS, not VDD"),
+    # the innermost ring is named, whichever ring was drawn first
+    ("nested_inner_first", f"nmos {AT_ORIGIN} has its p+ ring tied to S, not VSS"),
+    ("nested_outer_first", f"nmos {AT_ORIGIN} has its p+ ring tied to S, not VSS"),
+])
+def test_faulty_ring_is_reported(cases, capsys, name, fault):
+    code, _, _, failures = run(capsys, cases / f"{name}.gds", name)
+    assert (code, failures) == (1, [fault])
+
+
+@pytest.mark.parametrize("name", ["pair_ringed_first", "pair_bare_first"])
+def test_only_the_device_without_a_ring_is_reported(cases, capsys, name):
+    code, out, _, failures = run(capsys, cases / f"{name}.gds", name)
+    # second device 10 um to the right of the first, so its centre is (11.000, 0.500)
+    assert (code, failures) == (1, ["nmos at (11.000, 0.500) um has no closed p+ ring tied to VSS"])
+    assert f"rings: p+ ring on VSS {RING_BOX} encloses 1 nmos" in out.splitlines()
+
+
+def test_missing_gds_fails(capsys, tmp_path):
+    code, _, err, _ = run(capsys, tmp_path / "absent.gds", "absent")
+    assert code == 2 and "absent.gds: no such file" in err
+
+
+def test_garbled_gds_fails(capsys, tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"not a stream file" * 8)
+    code, _, err, _ = run(capsys, path, "garbled")
+    assert code == 2 and "unreadable GDS" in err
+
+
+def test_missing_cell_fails(cases, capsys):
+    code, _, err, _ = run(capsys, cases / "nmos_ring.gds", "nocell")
+    assert code == 2 and "no cell 'nocell' (cells: nmos_ring)" in err
+
+
+def test_cell_without_labels_fails(cases, capsys):
+    code, _, err, _ = run(capsys, cases / "no_labels.gds", "no_labels")
+    assert code == 2 and "has MOS devices but no labels" in err
+
+
+def test_cell_without_mos_fails(cases, capsys):
+    code, _, err, _ = run(capsys, cases / "no_mos.gds", "no_mos")
+    assert code == 2 and "has no MOS gate" in err
+
+
+@pytest.mark.parametrize("name", BUILT)
+def test_built_primitive_has_its_rings(name):
+    path = ROOT / "build" / "gds" / f"{name}.gds"
+    assert path.exists(), f"{path} is missing; run make first"
+    result = subprocess.run([sys.executable, "-m", "drylay.checks.rings", str(path), name],
+                            cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+
+
+def test_deleted_guard_ring_is_caught(capsys, tmp_path):
+    """Patch a copy of the generators, rebuild its cc_pair and check it."""
+    for tool in ("klayout", "patch"):
+        assert shutil.which(tool), f"{tool} is not installed"
+    for folder in ("drylay", "design"):
+        shutil.copytree(ROOT / folder, tmp_path / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    patched = subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=tmp_path, capture_output=True, text=True)
+    print(patched.stdout, patched.stderr)
+    assert patched.returncode == 0
+
+    # build the patched cc_pair as make does
+    environment = dict(os.environ, PDK="ihp-sg13g2", KLAYOUT_PYTHONPATH=str(tmp_path),
+                       KLAYOUT_PATH=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout"))
+    built = subprocess.run(["klayout", "-zz", "-r", "drylay/build.py", "-rd", "cells=cc_pair",
+                            "-rd", "sizes=design/comparator.toml", "-rd", "out=build/gds"],
+                           cwd=tmp_path, capture_output=True, text=True, env=environment)
+    print(built.stdout, built.stderr)
+    assert built.returncode == 0
+
+    # every unit of the pair is reported, 2 rows of 4 units and 2 dummies
+    code, _, _, failures = run(capsys, tmp_path / "build" / "gds" / "cc_pair.gds", "cc_pair")
+    assert code == 1 and len(failures) == 12
+    assert all(re.fullmatch(r"nmos at \(-?\d+\.\d{3}, -?\d+\.\d{3}\) um has no closed p\+ ring tied to VSS", line) for line in failures)
