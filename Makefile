@@ -13,7 +13,7 @@ CELLS := cc_pair cc_pair_plain tail_mirror tail_mirror_plain
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all gds netlists update-netlists test signoff clean
+.PHONY: all gds netlists update-netlists test rings centroid signoff clean
 
 all: gds netlists
 
@@ -34,6 +34,16 @@ update-netlists: netlists
 
 test: all
 	$(PYTHON) -m pytest -v tests
+	$(MAKE) --no-print-directory rings centroid
+
+# guard-ring check on every cell, all of them before the verdict
+rings: gds
+	@status=0; for cell in $(CELLS); do $(PYTHON) -m drylay.checks.rings build/gds/$$cell.gds $$cell || status=1; done; exit $$status
+
+# common centre of each matched group
+centroid: gds
+	$(PYTHON) -m drylay.checks.centroid build/gds/cc_pair.gds cc_pair --netlist netlists/cc_pair.spice --group M1,M2
+	$(PYTHON) -m drylay.checks.centroid build/gds/tail_mirror.gds tail_mirror --netlist netlists/tail_mirror.spice --group MTD,MT
 
 signoff: all
 	signoff run signoff/comparator.toml

@@ -14,6 +14,7 @@ NETLIST = CASES / "centroid_abba.spice"
 
 # built cells and their matched groups; a cell is listed here once make builds it
 BUILT = {
+    "tail_mirror": ["MTD,MT"],
     "cc_pair": ["M1,M2"],
 }
 

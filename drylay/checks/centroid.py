@@ -1,13 +1,5 @@
 # Common-centroid check
 
-"""Area-weighted gate centres of the devices of one cell, and whether matched groups share them.
-
-The cell is flattened, every gate region (GatPoly over Activ) becomes one MOS
-device of KLayout's netlist extractor, and the labelled nets of its gate and of
-its two diffusion sides assign it to the one schematic device of the cell's
-netlist with that gate net and that {drain, source} set.
-"""
-
 import argparse
 import os
 import re
