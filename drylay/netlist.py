@@ -13,12 +13,18 @@ PAIR = (("D1", "D2", "G1", "G2", "S", "VSS"),
 MIRROR = (("IREF", "TAIL", "VSS"),
           (("MTD", ("IREF", "IREF", "VSS", "VSS")), ("MT", ("TAIL", "IREF", "VSS", "VSS"))))
 
+LOADS = (("N3", "N4", "VDD"),
+         (("M3", ("N3", "N3", "VDD", "VDD")), ("M4", ("N4", "N4", "VDD", "VDD")),
+          ("M5", ("N3", "N4", "VDD", "VDD")), ("M6", ("N4", "N3", "VDD", "VDD"))))
+
 # cell: ports, devices with their drain, gate, source and bulk nets
 CELLS = {
     "cc_pair": PAIR,
     "cc_pair_plain": PAIR,
     "tail_mirror": MIRROR,
     "tail_mirror_plain": MIRROR,
+    "load_array": LOADS,
+    "load_array_plain": LOADS,
 }
 
 
