@@ -9,7 +9,7 @@ export KLAYOUT_PYTHONPATH := $(CURDIR)
 PYTHON ?= python3
 KLAYOUT ?= klayout
 SIZES := design/comparator.toml
-CELLS := cc_pair cc_pair_plain
+CELLS := cc_pair cc_pair_plain res_array res_array_plain
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 

@@ -5,11 +5,13 @@ import sys
 
 import klayout.db as kdb
 
-from drylay import pair, sizing
+from drylay import pair, resistor_array, sizing
 
 GENERATORS = {
     "cc_pair": pair.cc_pair,
     "cc_pair_plain": pair.cc_pair_plain,
+    "res_array": resistor_array.res_array,
+    "res_array_plain": resistor_array.res_array_plain,
 }
 
 

@@ -4,21 +4,61 @@ import argparse
 import os
 import sys
 import tempfile
+from dataclasses import dataclass
 
 from drylay import sizing
 
-PAIR = (("D1", "D2", "G1", "G2", "S", "VSS"),
-        (("M1", ("D1", "G1", "S", "VSS")), ("M2", ("D2", "G2", "S", "VSS"))))
+MOS_KINDS = ("sg13_hv_nmos", "sg13_hv_pmos")
+RESISTOR_KINDS = ("rppd",)
 
-# cell: ports, devices with their drain, gate, source and bulk nets
+
+@dataclass(frozen=True)
+class Mos:
+    """MOS units in parallel on their drain, gate, source and bulk nets."""
+    nets: tuple
+
+
+@dataclass(frozen=True)
+class Chain:
+    """Resistor units in series from start to end, each with its bulk terminal on bulk."""
+    start: str
+    end: str
+    bulk: str
+
+
+PAIR = (("D1", "D2", "G1", "G2", "S", "VSS"),
+        (("M1", Mos(("D1", "G1", "S", "VSS"))), ("M2", Mos(("D2", "G2", "S", "VSS")))))
+RESISTOR = (("R1", "R2", "VSS"), (("RB", Chain("R1", "R2", "VSS")),))
+
+# cell: ports, and how each of its devices is wired
 CELLS = {
     "cc_pair": PAIR,
     "cc_pair_plain": PAIR,
+    "res_array": RESISTOR,
+    "res_array_plain": RESISTOR,
 }
 
 
 def _number(value):
     return f"{value:g}u"
+
+
+def _mos_lines(cell, device, wiring):
+    if device.kind not in MOS_KINDS:
+        raise sizing.SizingError(f"cell {cell}: device {device.name} is a {device.kind}, not a MOS")
+    return [f"X{device.name}_{unit} {' '.join(wiring.nets)} {device.kind} "
+            f"w={_number(device.unit_w)} l={_number(device.unit_l)} ng=1"
+            for unit in range(1, device.units + 1)]
+
+
+def _chain_lines(cell, device, wiring):
+    """One kit rppd instance per unit (terminals 1, 2 and bulk), joined through internal nets."""
+    if device.kind not in RESISTOR_KINDS:
+        raise sizing.SizingError(f"cell {cell}: device {device.name} is a {device.kind}, not a resistor")
+    nets = [wiring.start] + [f"{device.name}_N{unit}" for unit in range(1, device.units)] + [wiring.end]
+    return [f"X{device.name}_{unit} {nets[unit - 1]} {nets[unit]} {wiring.bulk} {device.kind} "
+            f"w={_number(device.unit_w)} l={_number(device.unit_l)}"
+            for unit in range(1, device.units + 1)]
 
 
 def subcircuit(name, sizes):
@@ -27,13 +67,14 @@ def subcircuit(name, sizes):
         raise sizing.SizingError(f"no netlist is defined for cell '{name}'")
     ports, members = CELLS[name]
     lines = [f".subckt {name} {' '.join(ports)}"]
-    for device_name, nets in members:
+    for device_name, wiring in members:
+        if device_name not in sizes:
+            raise sizing.SizingError(f"cell {name}: the sizing table has no device {device_name}")
         device = sizes[device_name]
-        if device.kind not in ("sg13_hv_nmos", "sg13_hv_pmos"):
-            raise sizing.SizingError(f"cell {name}: device {device_name} is a {device.kind}, not a MOS")
-        for unit in range(1, device.units + 1):
-            lines.append(f"X{device_name}_{unit} {' '.join(nets)} {device.kind} "
-                         f"w={_number(device.unit_w)} l={_number(device.unit_l)} ng=1")
+        if isinstance(device.units, bool) or not isinstance(device.units, int) or device.units < 1:
+            raise sizing.SizingError(f"cell {name}: device {device_name} has {device.units} units; it needs at least 1")
+        write = _chain_lines if isinstance(wiring, Chain) else _mos_lines
+        lines += write(name, device, wiring)
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 

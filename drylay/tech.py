@@ -18,10 +18,13 @@ METAL2_PIN = (10, 2)
 METAL2_TEXT = (10, 25)
 PSD = (14, 0)
 VIA1 = (19, 0)
+SALBLOCK = (28, 0)
 NWELL = (31, 0)
 NBULAY = (32, 0)
 SUBSTRATE = (40, 0)
 THICKGATEOX = (44, 0)
+EXTBLOCK = (111, 0)
+POLYRES = (128, 0)
 
 PIN_LAYERS = {METAL1: (METAL1_PIN, METAL1_TEXT), METAL2: (METAL2_PIN, METAL2_TEXT)}
 
@@ -55,9 +58,13 @@ MN_E = 0.24     # Metal2 space beside a line wider than 0.39 over 1 um
 V1_A = 0.19     # Via1 size
 V1_B = 0.22     # Via1 space
 V1_C1 = 0.05    # Metal1 endcap enclosure of Via1
+PSD_B = 0.31    # pSD space or notch
 PSD_C1 = 0.03   # pSD enclosure of P+Activ in PWell
 PSD_D = 0.18    # pSD space to unrelated N+Activ in PWell
 PSD_J1 = 0.40   # pSD space to NFET gate inside ThickGateOx
+EXTB_B = 0.31   # EXTBlock space or notch
+SAL_B = 0.42    # SalBlock space or notch
+SAL_D = 0.20    # SalBlock space to unrelated Activ or GatPoly
 TGO_A = 0.27    # ThickGateOx extension over Activ
 TGO_B = 0.27    # ThickGateOx space to Activ outside it
 TGO_C = 0.34    # ThickGateOx extension over GatPoly over Activ

@@ -6,7 +6,7 @@ import pytest
 from conftest import ROOT
 from drylay.checks import gds
 
-BUILT = ("cc_pair", "cc_pair_plain")
+BUILT = ("cc_pair", "cc_pair_plain", "res_array", "res_array_plain")
 
 
 def write_layout(path, tops=("top",)):
