@@ -9,7 +9,7 @@ export KLAYOUT_PYTHONPATH := $(CURDIR)
 PYTHON ?= python3
 KLAYOUT ?= klayout
 SIZES := design/comparator.toml
-CELLS := cc_pair cc_pair_plain tail_mirror tail_mirror_plain
+CELLS := cc_pair cc_pair_plain tail_mirror tail_mirror_plain res_array res_array_plain
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
@@ -36,9 +36,10 @@ test: all
 	$(PYTHON) -m pytest -v tests
 	$(MAKE) --no-print-directory rings centroid
 
-# guard-ring check on every cell, all of them before the verdict
+# guard-ring check on every cell with MOS devices, all of them before the verdict
+RING_CELLS := $(filter-out res_array%,$(CELLS))
 rings: gds
-	@status=0; for cell in $(CELLS); do $(PYTHON) -m drylay.checks.rings build/gds/$$cell.gds $$cell || status=1; done; exit $$status
+	@status=0; for cell in $(RING_CELLS); do $(PYTHON) -m drylay.checks.rings build/gds/$$cell.gds $$cell || status=1; done; exit $$status
 
 # common centre of each matched group
 centroid: gds
