@@ -1,10 +1,10 @@
-# SG13_dev device cells
+# Device cells
 
 from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from drylay import tech
+from drylay import drawn, tech
 
 LIBRARY = "SG13_dev"
 
@@ -25,36 +25,41 @@ def _um(value):
     return f"{tech.snap(value):g}u"
 
 
-def _pcell(layout, name, params):
+def _cell(layout, name, **params):
+    """Place the kit's PCell, or draw the same cell where the library is not loaded."""
     if kdb.Library.library_by_name(LIBRARY) is None:
-        raise DeviceError(
-            f"the {LIBRARY} PCell library is not loaded; run under 'klayout -zz -r' "
-            "with KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout")
+        try:
+            return drawn.draw(layout, name, **params)
+        except drawn.DrawnError as error:
+            raise DeviceError(f"the {LIBRARY} PCell library is not loaded, and the drawn fallback "
+                              f"refuses this size: {error}") from None
+
     layout.technology_name = "sg13g2"
-    cell = layout.create_cell(name, LIBRARY, params)
+    strings = {key: _um(value) if key in ("w", "l") else str(value) for key, value in params.items()}
+    cell = layout.create_cell(name, LIBRARY, strings)
     if cell is None or cell.bbox().empty():
-        raise DeviceError(f"{LIBRARY} drew no {name} for {params}")
+        raise DeviceError(f"{LIBRARY} drew no {name} for {strings}")
     return cell
 
 
 def nmos_hv(layout, w, l, ng=1):
-    return _pcell(layout, "nmosHV", {"w": _um(w), "l": _um(l), "ng": str(ng)})
+    return _cell(layout, "nmosHV", w=w, l=l, ng=ng)
 
 
 def pmos_hv(layout, w, l, ng=1):
-    return _pcell(layout, "pmosHV", {"w": _um(w), "l": _um(l), "ng": str(ng)})
+    return _cell(layout, "pmosHV", w=w, l=l, ng=ng)
 
 
 def ptap(layout, w, l):
-    return _pcell(layout, "ptap1", {"w": _um(w), "l": _um(l)})
+    return _cell(layout, "ptap1", w=w, l=l)
 
 
 def ntap(layout, w, l):
-    return _pcell(layout, "ntap1", {"w": _um(w), "l": _um(l)})
+    return _cell(layout, "ntap1", w=w, l=l)
 
 
 def rppd(layout, w, l, bends=0):
-    return _pcell(layout, "rppd", {"w": _um(w), "l": _um(l), "b": str(bends)})
+    return _cell(layout, "rppd", w=w, l=l, b=bends)
 
 
 def mos_unit(layout, device):

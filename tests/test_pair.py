@@ -4,7 +4,7 @@ import klayout.db as kdb
 import pytest
 
 from conftest import ROOT, SIZES
-from drylay import devices, pair, sizing
+from drylay import devices, drawn, pair, sizing
 
 
 def test_rows_are_abba_over_baab():
@@ -41,9 +41,18 @@ def test_unequal_devices_are_refused(kit_environment):
         pair.cc_pair(kdb.Layout(), sizes)
 
 
-def test_pcell_library_is_required_outside_klayout():
-    with pytest.raises(devices.DeviceError, match="SG13_dev PCell library is not loaded"):
-        devices.nmos_hv(kdb.Layout(), 2.0, 2.0)
+def test_drawn_cells_stand_in_outside_klayout():
+    assert kdb.Library.library_by_name(devices.LIBRARY) is None
+    layout = kdb.Layout()
+    cell = devices.nmos_hv(layout, 2.0, 2.0)
+    unit = devices.terminals(layout, cell)
+    print(f"pair: drawn {cell.name} {cell.dbbox()}, {len(unit.gates)} gate, {len(unit.columns)} columns")
+    assert drawn.is_drawn(cell) and not cell.is_library_cell()
+    assert cell.name == "nmosHV" and not cell.bbox().empty()
+
+    # a size the drawing does not cover is refused, not drawn
+    with pytest.raises(devices.DeviceError, match="drawn fallback refuses this size: nmosHV: l = 0.3 um is below"):
+        devices.nmos_hv(layout, 2.0, 0.3)
 
 
 @pytest.mark.parametrize("name", ["cc_pair", "cc_pair_plain"])
