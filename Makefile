@@ -9,7 +9,7 @@ export KLAYOUT_PYTHONPATH := $(CURDIR)
 PYTHON ?= python3
 KLAYOUT ?= klayout
 SIZES := design/comparator.toml
-CELLS := cc_pair cc_pair_plain tail_mirror tail_mirror_plain res_array res_array_plain
+CELLS := cc_pair cc_pair_plain tail_mirror tail_mirror_plain load_array load_array_plain res_array res_array_plain
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
@@ -45,6 +45,8 @@ rings: gds
 centroid: gds
 	$(PYTHON) -m drylay.checks.centroid build/gds/cc_pair.gds cc_pair --netlist netlists/cc_pair.spice --group M1,M2
 	$(PYTHON) -m drylay.checks.centroid build/gds/tail_mirror.gds tail_mirror --netlist netlists/tail_mirror.spice --group MTD,MT
+	$(PYTHON) -m drylay.checks.centroid build/gds/load_array.gds load_array --netlist netlists/load_array.spice \
+		--group M3,M4 --group M5,M6 --group M3+M5,M4+M6
 
 signoff: all
 	signoff run signoff/comparator.toml

@@ -5,13 +5,15 @@ import sys
 
 import klayout.db as kdb
 
-from drylay import mirror, pair, resistor_array, rows, sizing
+from drylay import load_array, mirror, pair, resistor_array, rows, sizing
 
 GENERATORS = {
     "cc_pair": pair.cc_pair,
     "cc_pair_plain": pair.cc_pair_plain,
     "tail_mirror": mirror.tail_mirror,
     "tail_mirror_plain": mirror.tail_mirror_plain,
+    "load_array": load_array.load_array,
+    "load_array_plain": load_array.load_array_plain,
     "res_array": resistor_array.res_array,
     "res_array_plain": resistor_array.res_array_plain,
 }

@@ -74,15 +74,17 @@ def dummy_tie(canvas, dummy, side, ring_edge):
     canvas.box(tech.METAL1, left, near, right, far)
 
 
-def oxide_and_ring(canvas, wiring):
-    """ThickGateOx over every device and gate extension, then a p+ ring clear of it and of the wiring box."""
+def oxide_and_ring(canvas, wiring, ring=rings.p_ring, net="VSS"):
+    """ThickGateOx over every device and gate extension, then a guard ring clear of it and of the wiring box."""
     def extent(spec):
         return kdb.Region(canvas.cell.begin_shapes_rec(canvas.layer(spec))).bbox()
 
+    # the PMOS units carry their own wider oxide, so the ring keeps clear of that too
     oxide = extent(tech.GATPOLY).enlarged(0, tech.dbu(tech.TGO_C)) + extent(tech.ACTIV).enlarged(tech.dbu(tech.TGO_A), 0)
+    oxide += extent(tech.THICKGATEOX)
     canvas.box(tech.THICKGATEOX, oxide.left, oxide.bottom, oxide.right, oxide.top)
     clear = tech.dbu(tech.TGO_B)
     inner = oxide.enlarged(clear, clear) + wiring
-    rings.p_ring(canvas, inner)
-    canvas.label(tech.METAL1, "VSS", inner.left - rings.WIDTH // 2, inner.center().y)
+    ring(canvas, inner)
+    canvas.label(tech.METAL1, net, inner.left - rings.WIDTH // 2, inner.center().y)
     return inner

@@ -15,6 +15,7 @@ NETLIST = CASES / "centroid_abba.spice"
 # built cells and their matched groups; a cell is listed here once make builds it
 BUILT = {
     "tail_mirror": ["MTD,MT"],
+    "load_array": ["M3,M4", "M5,M6", "M3+M5,M4+M6"],
     "cc_pair": ["M1,M2"],
 }
 
