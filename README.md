@@ -31,7 +31,7 @@ Then two commands do everything:
 
 The netlists that LVS reads are committed in `netlists/`. After you change the sizing table, run `make update-netlists` and commit the result, because sign-off fails when a committed netlist differs from a fresh build.
 
-`make signoff` runs `signoff run signoff/comparator.toml`. A whole run takes under a minute while only the primitives exist. Add `-v` to the command to see the items that passed, and `--only drc,lvs` while you work on a layout.
+`make signoff` runs `signoff run signoff/comparator.toml`. A whole run takes under a minute while only the primitives exist, most of it the planted faults. Add `-v` to the command to see the items that passed, and `--only drc,lvs` while you work on a layout.
 
 `.ci/run` is what CI runs on a fresh clone. It installs the Python packages, runs `make`, `make test` and sign-off, prints `signoff/pending`, and fails when sign-off fails. It works with an empty `HOME`.
 
@@ -49,40 +49,68 @@ The reader refuses a table with a missing device, a width or length that is not 
 
 ## Cells
 
+Every primitive is built from one unit device, so that ratios are unit counts. Each has a plain layout of the same devices, kept only for the area comparison.
+
 | cell | devices | arrangement |
 |---|---|---|
 | `cc_pair` | M1, M2 (4 units of 2/2 um each) | two rows, ABBA over BAAB, shared diffusion, one dummy unit at both ends of each row, p+ ring |
-| `cc_pair_plain` | M1, M2 | one row, M1 beside M2 sharing the middle source, no dummies, p+ ring; kept only for the area comparison |
+| `cc_pair_plain` | M1, M2 | one row, M1 beside M2 sharing the middle source, no dummies, p+ ring |
+| `tail_mirror` | MTD (2 units of 2/2 um), MT (8 units) | one row of drain-sharing pairs, MT MT MTD MT MT, gates on a poly bar, one dummy unit at both ends sharing the outer source, p+ ring |
+| `tail_mirror_plain` | MTD, MT | one row, MT beside MTD, no dummies, p+ ring |
+| `load_array` | M3, M4 (10 units of 0.5/1 um each), M5, M6 (16 units each) | two rows facing a drain channel, the lower row the mirror image of the upper, a separate dummy at both ends of each row, n+ ring in one NWell |
+| `load_array_plain` | M3 to M6 | M3 beside M5 over M6 beside M4, no dummies, n+ ring |
+| `res_array` | RB (24 `rppd` strips of 0.5/32 um in series) | one row of strips at a 0.68 um pitch joined by Metal1 straps at alternate ends, a dummy strip at both sides, p+ ring |
+| `res_array_plain` | RB | the same strips without dummies, p+ ring |
 
-Both cells have the ports below, labelled on metal in the top cell.
+The cells have the ports below, labelled on metal in the top cell.
 
-| port | layer | net |
+| cell | port | layer | net |
+|---|---|---|---|
+| `cc_pair` | D1, D2 | Metal2 | drains of M1 and M2 |
+| | G1, G2 | Metal2 (Metal1 in the plain cell) | gates of M1 and M2 |
+| | S | Metal2 (Metal1 in the plain cell) | common source |
+| `tail_mirror` | IREF | Metal1 | drain and gate of MTD, gates of MT |
+| | TAIL | Metal2 | drain of MT |
+| `load_array` | N3, N4 | Metal2 | drains of M3 and M5, and of M4 and M6 |
+| `res_array` | R1, R2 | Metal1 | the two ends of RB |
+| NMOS and resistor cells | VSS | Metal1 | p+ ring and substrate |
+| `load_array` | VDD | Metal1 | n+ ring, NWell and the PMOS sources |
+
+A dummy unit has its gate, source, drain and bulk on its rail, so LVS drops it as shorted and the netlist does not list it. Each NMOS group and the resistor sit inside a closed p+ ring that is tied to VSS on Metal1 and doubles as the substrate tie. The PMOS loads sit in one NWell inside a closed n+ ring tied to VDD, which is also the well tie. Every ring keeps the ThickGateOx spacing (TGO.b) from the oxide that covers the devices, including the wider oxide that the kit's PMOS cell draws.
+
+The load units are half-width units, two for each 1/1 um unit of the plan. Five units of one device cannot share a centre with the others in two rows, since each device needs the same count in both rows, so every unit is split in two rather than loosen the centroid tolerance. The lower row is the mirror image of the upper row, so every device has its centre in the middle of the array. Where the drains of the two rows meet different tracks in the channel, the lower riser steps half a column aside. The Metal2 spines that join the gate and drain tracks of N3 at the left end and of N4 at the right end, which make the diode and cross connections, are drawn by the router.
+
+The areas below come from `signoff run signoff/comparator.toml` on commit e14266e. Each primitive's area is an area budget (`[[goal]]`) in `signoff/comparator.toml`, set at its first passing run and never raised.
+
+| cell | area (um2) | plain (um2) | ratio |
+|---|---|---|---|
+| `cc_pair` | 139.93 | 104.24 | 1.34 |
+| `tail_mirror` | 139.08 | 117.44 | 1.18 |
+| `load_array` | 220.09 | 187.39 | 1.17 |
+| `res_array` | 642.36 | 596.29 | 1.08 |
+
+## Checks on the built layouts
+
+`make test` runs these on the GDS in `build/gds/` after the unit tests, and each prints its figures.
+
+| check | command | passes when |
 |---|---|---|
-| D1, D2 | Metal2 | drains of M1 and M2 |
-| G1, G2 | Metal2 in `cc_pair`, Metal1 in `cc_pair_plain` | gates of M1 and M2 |
-| S | Metal2 in `cc_pair`, Metal1 in `cc_pair_plain` | common source |
-| VSS | Metal1 | p+ ring and substrate |
+| common centre | `make centroid` (`python3 -m drylay.checks.centroid GDS CELL --netlist NETLIST --group A,B`) | the area-weighted gate centres of each matched group (M1 and M2; MTD and MT; M3 and M4, M5 and M6, M3 with M5 against M4 with M6) agree within 5 nm on each axis |
+| guard rings | `make rings` (`python3 -m drylay.checks.rings GDS CELL`) | every NMOS lies in a closed p+ ring tied to VSS and every PMOS in a closed n+ ring tied to VDD; the resistor cells have no MOS and are left out |
+| file limits | `python3 -m drylay.checks.gds` | each GDS has one top cell and stays under 50 KB |
 
-A dummy unit has its gate, source, drain and bulk on VSS, so LVS drops it as shorted and the netlist does not list it. Each NMOS group sits inside a closed p+ ring that is tied to VSS on Metal1 and doubles as the substrate tie. The ring keeps the ThickGateOx spacing (TGO.b) from the oxide that covers the devices.
-
-The areas below come from `signoff run signoff/comparator.toml` on the commit that added the cells.
-
-| figure | value |
-|---|---|
-| `cc_pair.area_um2` | 139.93 |
-| `cc_pair_plain.area_um2` | 104.24 |
-| `cc_pair_vs_plain` | 1.34 |
+A missing or unreadable GDS, a missing cell, a cell without labels or a gate that cannot be assigned to a device is an error, never a pass.
 
 ## Files
 
 | path | holds |
 |---|---|
-| `drylay/` | `tech.py` (layers and rule values), `sizing.py` (the table reader), `devices.py` (PCells), `geometry.py` and `rows.py` (drawing helpers), `rings.py`, `pair.py`, `netlist.py`, `build.py` (run by `make` under KLayout) |
-| `drylay/checks/` | the project's own checks on built files (`gds.py`: one top cell, under 50 KB) |
+| `drylay/` | `tech.py` (layers and rule values), `sizing.py` (the table reader), `devices.py` (PCells, and `drawn.py`, the same cells drawn with klayout.db where the PCell library is not loaded), `geometry.py` and `rows.py` (drawing helpers), `rings.py`, `router.py` (the Metal1/Metal2 router), `pair.py`, `mirror.py`, `load_array.py`, `resistor_array.py`, `netlist.py`, `build.py` (run by `make` under KLayout) |
+| `drylay/checks/` | the project's own checks on built files (`centroid.py`, `rings.py`, and `gds.py`: one top cell, under 50 KB) |
 | `design/comparator.toml` | the sizing table |
 | `netlists/` | the generated netlists that LVS reads, committed; sign-off checks that they equal a fresh build |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the design review table and the design notes |
 | `study/` | studies outside sign-off, each with its own report (`width_mismatch/`: the hysteresis width under mismatch) |
-| `tests/` | pytest files, with inputs in `tests/cases/` |
+| `tests/` | pytest files, with inputs in `tests/cases/`, the planted faults in `tests/faults/` and the router's sign-off test cell in `tests/router/` |
 | `build/` | everything that `make` writes; never committed |
