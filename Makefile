@@ -13,7 +13,7 @@ CELLS := cc_pair cc_pair_plain
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all gds netlists update-netlists test signoff clean
+.PHONY: all gds netlists update-netlists test checks signoff clean
 
 all: gds netlists
 
@@ -34,6 +34,14 @@ update-netlists: netlists
 
 test: all
 	$(PYTHON) -m pytest -v tests
+	$(MAKE) --no-print-directory checks
+
+# the own geometry checks on every built cell
+checks: gds
+	@status=0; for cell in $(CELLS); do \
+		$(PYTHON) -m drylay.checks.latchup build/gds/$$cell.gds $$cell || status=1; \
+		$(PYTHON) -m drylay.checks.wide_space build/gds/$$cell.gds $$cell || status=1; \
+	done; exit $$status
 
 signoff: all
 	signoff run signoff/comparator.toml
