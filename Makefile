@@ -13,7 +13,7 @@ CELLS := cc_pair cc_pair_plain tail_mirror tail_mirror_plain load_array load_arr
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all gds netlists update-netlists test rings centroid signoff clean
+.PHONY: all gds netlists update-netlists test checks rings centroid signoff clean
 
 all: gds netlists
 
@@ -34,7 +34,7 @@ update-netlists: netlists
 
 test: all
 	$(PYTHON) -m pytest -v tests
-	$(MAKE) --no-print-directory rings centroid
+	$(MAKE) --no-print-directory checks rings centroid
 
 # guard-ring check on every cell with MOS devices, all of them before the verdict
 RING_CELLS := $(filter-out res_array%,$(CELLS))
@@ -47,6 +47,13 @@ centroid: gds
 	$(PYTHON) -m drylay.checks.centroid build/gds/tail_mirror.gds tail_mirror --netlist netlists/tail_mirror.spice --group MTD,MT
 	$(PYTHON) -m drylay.checks.centroid build/gds/load_array.gds load_array --netlist netlists/load_array.spice \
 		--group M3,M4 --group M5,M6 --group M3+M5,M4+M6
+
+# the own geometry checks on every built cell
+checks: gds
+	@status=0; for cell in $(CELLS); do \
+		$(PYTHON) -m drylay.checks.latchup build/gds/$$cell.gds $$cell || status=1; \
+		$(PYTHON) -m drylay.checks.wide_space build/gds/$$cell.gds $$cell || status=1; \
+	done; exit $$status
 
 signoff: all
 	signoff run signoff/comparator.toml

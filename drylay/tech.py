@@ -11,6 +11,7 @@ GATPOLY = (5, 0)
 GATPOLY_PIN = (5, 2)
 CONT = (6, 0)
 NSD = (7, 0)
+NSD_BLOCK = (7, 21)
 METAL1 = (8, 0)
 METAL1_PIN = (8, 2)
 METAL1_TEXT = (8, 25)
@@ -20,6 +21,8 @@ METAL2_TEXT = (10, 25)
 PSD = (14, 0)
 VIA1 = (19, 0)
 SALBLOCK = (28, 0)
+IND = (27, 0)
+METAL3 = (30, 0)
 NWELL = (31, 0)
 NWELL_PIN = (31, 2)
 NBULAY = (32, 0)
@@ -30,6 +33,11 @@ HEATRES = (52, 0)
 TEXT = (63, 0)
 EXTBLOCK = (111, 0)
 POLYRES = (128, 0)
+PWELL = (46, 0)
+PWELL_BLOCK = (46, 21)
+METAL4 = (50, 0)
+METAL5 = (67, 0)
+TOPMETAL2 = (134, 0)
 
 PIN_LAYERS = {METAL1: (METAL1_PIN, METAL1_TEXT), METAL2: (METAL2_PIN, METAL2_TEXT)}
 
@@ -99,6 +107,9 @@ RPPD_D = 0.18   # Rppd EXTBlock enclosure of GatPoly
 RPPD_E = 0.50   # Rppd SalBlock length
 NW_E1 = 0.62    # NWell enclosure of an N+Activ tie inside ThickGateOx
 NBL_A = 1.00    # nBuLay width
+TM2_BR = 5.00   # TopMetal2 space beside a line wider than TM2_BR_WIDTH over a run above TM2_BR_RUN, outside IND
+TM2_BR_WIDTH = 5.0
+TM2_BR_RUN = 50.0
 LU_B = 20.0     # N+Activ in PWell to substrate tie
 
 
