@@ -12,10 +12,18 @@ SIZES := design/comparator.toml
 CELLS := cc_pair cc_pair_plain tail_mirror tail_mirror_plain res_array res_array_plain
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
+PACKAGES := build/.python-packages
 
-.PHONY: all gds netlists update-netlists test rings centroid signoff clean
+.PHONY: all packages gds netlists update-netlists test rings centroid hand-analysis-tt signoff clean
 
-all: gds netlists
+all: packages gds netlists
+
+# install drylay and its test packages once, and again when pyproject.toml changes
+packages: $(PACKAGES)
+
+$(PACKAGES): pyproject.toml
+	$(PYTHON) -m pip install -e '.[test]'
+	@mkdir -p build && touch $@
 
 gds: $(GDS)
 
@@ -34,7 +42,7 @@ update-netlists: netlists
 
 test: all
 	$(PYTHON) -m pytest -v tests
-	$(MAKE) --no-print-directory rings centroid
+	$(MAKE) --no-print-directory rings centroid hand-analysis-tt
 
 # guard-ring check on every cell with MOS devices, all of them before the verdict
 RING_CELLS := $(filter-out res_array%,$(CELLS))
@@ -45,6 +53,10 @@ rings: gds
 centroid: gds
 	$(PYTHON) -m drylay.checks.centroid build/gds/cc_pair.gds cc_pair --netlist netlists/cc_pair.spice --group M1,M2
 	$(PYTHON) -m drylay.checks.centroid build/gds/tail_mirror.gds tail_mirror --netlist netlists/tail_mirror.spice --group MTD,MT
+
+# hand analysis against the core sweep, tt column only
+hand-analysis-tt:
+	$(PYTHON) study/hand_analysis/hand_analysis.py --points tt
 
 signoff: all
 	signoff run signoff/comparator.toml

@@ -2,6 +2,8 @@
 
 import re
 
+import pytest
+
 from conftest import ROOT, SIZES
 from drylay import netlist, sizing
 
@@ -64,3 +66,43 @@ def test_tail_mirror_matches_table(kit_environment, tmp_path):
         assert len(mine) == devices[device_name].units
         assert all(line[1:5] == pins for line in mine)
     assert devices["MT"].units == 8
+
+
+def test_set_changes_devices_before_writing(kit_environment, tmp_path):
+    assert netlist.main(["--sizes", str(SIZES), "--out", str(tmp_path), "--set", "M5.units=8",
+                         "--set", "M6.units=8", "load_array"]) == 0
+    header, _, ports, instances = parse(tmp_path / "load_array.spice")
+    counts = {prefix: sum(line[0].startswith(f"X{prefix}_") for line in instances) for prefix in ("M3", "M4", "M5", "M6")}
+    print(f"netlist: load_array with M5/M6 set to 8 units, counts {counts}")
+    assert counts == {"M3": 10, "M4": 10, "M5": 8, "M6": 8}
+    assert ports == ["N3", "N4", "VDD"]
+    assert "with M5.units=8, M6.units=8" in header
+
+
+@pytest.mark.parametrize("setting, expected", [
+    ("M9.units=8", "no device M9"),
+    ("M5.width=8", "unknown field width"),
+    ("M5.units=0", "must be a whole number above 0"),
+    ("M5.units=8.5", "must be a whole number above 0"),
+    ("M5.unit_w=0.503", "off the 0.005 um grid"),
+    ("M5.kind=nmos", "unparsable value"),
+    ("M5.units", "is not NAME.FIELD=VALUE"),
+])
+def test_bad_setting_writes_nothing(kit_environment, tmp_path, setting, expected):
+    with pytest.raises(sizing.SizingError, match=expected):
+        netlist.write_all(["load_array"], str(SIZES), str(tmp_path / "out"), [setting])
+    assert not (tmp_path / "out").exists()
+
+
+def test_no_feedback_loads_have_their_drains_on_vdd(kit_environment, tmp_path):
+    netlist.write_all(["load_array_no_feedback"], str(SIZES), str(tmp_path))
+    _, name, ports, instances = parse(tmp_path / "load_array_no_feedback.spice")
+    devices = sizing.read(SIZES)
+    nets = {"M3": ["N3", "N3", "VDD", "VDD"], "M4": ["N4", "N4", "VDD", "VDD"],
+            "M5": ["VDD", "N4", "VDD", "VDD"], "M6": ["VDD", "N3", "VDD", "VDD"]}
+    print(f"netlist: {name} with {len(instances)} instances on {' '.join(ports)}")
+    assert ports == ["N3", "N4", "VDD"]
+    for device_name, pins in nets.items():
+        mine = [line for line in instances if re.fullmatch(rf"X{device_name}_\d+", line[0])]
+        assert len(mine) == devices[device_name].units
+        assert all(line[1:5] == pins for line in mine)

@@ -4,8 +4,6 @@
 import argparse
 import os
 import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -15,6 +13,9 @@ import numpy as np
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
+sys.path.insert(0, str(ROOT))
+from drylay import ngspice  # noqa: E402
+
 TEMPLATE = HERE / "core_mismatch.tpl"
 INN = 1.65
 
@@ -58,23 +59,16 @@ def parse_args():
 
 def simulate(run_dir, point, section, seed, step):
     folder = run_dir / point / f"{section}_seed{seed}"
-    folder.mkdir(parents=True, exist_ok=True)
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    shutil.copy(kit / ".spiceinit", folder / ".spiceinit")
+    label = f"{point} {section} seed {seed}"
 
-    # Write the deck
+    # Write the deck and run it
     deck = Template(TEMPLATE.read_text()).substitute(
         section=section, seed=seed, step=step, **POINTS[point])
-    (folder / "core.sp").write_text(deck)
-
-    # Run ngspice
-    result = subprocess.run(["ngspice", "-b", "core.sp"], cwd=folder,
-                            capture_output=True, text=True)
-    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
-    label = f"{point} {section} seed {seed}"
-    if result.returncode != 0:
-        raise SampleError(f"{label}: ngspice exited with {result.returncode}")
-    return read_trips(result.stdout, f"{label} ({folder}/ngspice.log)")
+    try:
+        output = ngspice.run(folder, "core.sp", deck)
+    except ngspice.SimulationError as error:
+        raise SampleError(f"{label}: {error}") from None
+    return read_trips(output, f"{label} ({folder}/ngspice.log)")
 
 
 def read_trips(output, label):

@@ -20,14 +20,12 @@ The IHP SG13G2 kit must be installed under `PDK_ROOT` (default `/opt/pdk`). The 
 
 ## Building and testing
 
-Install the package and its test packages once:
-
-    python3 -m pip install -e '.[test]'
-
-Then two commands do everything:
+Two commands do everything:
 
     make          # every netlist into build/netlists/ and every GDS into build/gds/
-    make test     # the unit tests and the checks on the built GDS
+    make test     # the unit tests, the checks on the built GDS and the tt column of the hand analysis
+
+On first use `make` installs drylay and its test packages with `python3 -m pip install -e '.[test]'`, and it does so again only after `pyproject.toml` changes (the stamp is `build/.python-packages`).
 
 The netlists that LVS reads are committed in `netlists/`. After you change the sizing table, run `make update-netlists` and commit the result, because sign-off fails when a committed netlist differs from a fresh build.
 
@@ -77,12 +75,12 @@ The areas below come from `signoff run signoff/comparator.toml` on the commit th
 
 | path | holds |
 |---|---|
-| `drylay/` | `tech.py` (layers and rule values), `sizing.py` (the table reader), `devices.py` (PCells), `geometry.py` and `rows.py` (drawing helpers), `rings.py`, `pair.py`, `netlist.py`, `build.py` (run by `make` under KLayout) |
+| `drylay/` | `tech.py` (layers and rule values), `sizing.py` (the table reader), `devices.py` (PCells), `geometry.py` and `rows.py` (drawing helpers), `rings.py`, `pair.py`, `netlist.py`, `analysis.py` (the hand analysis and its core decks), `ngspice.py` (run folders), `build.py` (run by `make` under KLayout) |
 | `drylay/checks/` | the project's own checks on built files (`gds.py`: one top cell, under 50 KB) |
 | `design/comparator.toml` | the sizing table |
 | `netlists/` | the generated netlists that LVS reads, committed; sign-off checks that they equal a fresh build |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the design review table and the design notes |
-| `study/` | studies outside sign-off, each with its own report (`width_mismatch/`: the hysteresis width under mismatch) |
+| `study/` | studies outside sign-off, each with its own report (`width_mismatch/`: the hysteresis width under mismatch; `hand_analysis/`: equations (1) and (3) and the inversion-level forms against the core sweep) |
 | `tests/` | pytest files, with inputs in `tests/cases/` |
 | `build/` | everything that `make` writes; never committed |

@@ -1,0 +1,70 @@
+# Hand analysis against the core sweep
+
+This study holds the hand analysis of the Allstot decision circuit against an ngspice sweep of the same circuit. The circuit is the comparator core built from the generated netlists of `cc_pair` (M1, M2), `load_array` (M3 to M6) and `tail_mirror` (MTD, MT), with a 1 uA bench current into IREF, so the tail carries about 4 uA. INN is held at 1.65 V, and INP is swept from INN - 200 mV to INN + 200 mV and back in 0.1 mV steps. A trip point is where v(N3) - v(N4) changes sign: falling on the way up (the upper trip) and rising on the way down (the lower trip).
+
+The load array is run in four variants. The cross-coupled loads are counted in half-width units of 0.5/1 um, like the diode loads, so alpha is the ratio of unit counts.
+
+| variant | M5, M6 units each | M3, M4 units each | alpha |
+|---|---|---|---|
+| no feedback | 16, drains on VDD | 10 | none |
+| 0.5x | 8 | 10 | 0.8 |
+| 1x | 16 (the sizing table) | 10 | 1.6 |
+| 2x | 32 | 10 | 3.2 |
+
+The 0.5x and 2x netlists are written from the sizing table with `python3 -m drylay.netlist --set M5.units=8 --set M6.units=8 load_array` (and 32), into `build/` only. For the core without feedback the reference laboratory (Differential Voltage Comparator with Hysteresis, section 2, item 3) cuts the wires from M5 and M6 to the output nodes and leaves both transistors in place. A cut drain would float and settle at VDD with no current, so the `load_array_no_feedback` netlist ties each drain to VDD instead. M5 and M6 then carry no current, and their gates still sit on N4 and N3.
+
+## Running the study
+
+You run the three points with one command from the project root.
+
+    python3 study/hand_analysis/hand_analysis.py
+
+| point | corner section of `cornerMOShv.lib` | temperature | supply |
+|---|---|---|---|
+| tt | `mos_tt` | 27 C | 3.3 V |
+| ss | `mos_ss` | 125 C | 2.97 V |
+| ff | `mos_ff` | -40 C | 3.63 V |
+
+The script sets `PDK=ihp-sg13g2`, writes the netlists into `build/runs/hand_analysis/netlists/`, and runs each of the 12 decks in its own folder under `build/runs/hand_analysis/POINT/VARIANT/`, beside a copy of the kit's `.spiceinit`, with one ngspice thread and at most two runs at a time. Each folder keeps its deck and its log. The script prints every run as it finishes, then the tables below, and it writes the block of results in this file only when all three points ran.
+
+It exits with status 1 when a run fails, when a sweep has no crossing or a second one, when a value it needs is missing from the output or does not parse, or when a trip of the core without feedback lies more than 1 mV from INN. A disagreement between a form and the sweep is reported and never fails the run. `make test` runs the tt column alone through `make hand-analysis-tt` (`--points tt`), which leaves this file as it is.
+
+## The forms
+
+| form | trip points | parameters |
+|---|---|---|
+| equation (1) | both at the switching point, where vo+ = vo-, which is INN | k1,2 and k3,4, on which the switching point does not depend |
+| equation (3) | INN +- (I_D5,6 / I_D3,4) sqrt(k3,4 / k1,2) dv_o | I_D5,6 / I_D3,4 = alpha from the unit counts; k and dv_o as below |
+| strong inversion | INN +- sqrt(2 I_T / beta_1) (sqrt(alpha) - 1) / sqrt(1 + alpha) | I_T = I_D1 + I_D2 and beta_1 = 2 k1 |
+| weak inversion | INN +- n V_T ln(alpha) | n of M1 in weak inversion, V_T = kT/q at the point's temperature |
+
+Every form gives no window for alpha of 1 or less, and both of its trip points are then at INN. Equation (3) has no such condition of its own, so the code adds it.
+
+The k of each device is taken from the core without feedback at INP = INN, where each load carries half the tail. An operating point there gives I_D and g_m of every unit, and k = g_m^2 / (4 I_D) of the whole device (the square-law k that gives the device its g_m at its bias). The pair and load values are the means of M1 and M2 and of M3 and M4. The slope factor n comes from a probe unit of M1 in the same deck, with its source on the tail node and a thousandth of its unit's share of the tail (0.5 nA), as n = I_D / (g_m V_T). None of these comes from an operating point next to a trip, where one diode load and one cross-coupled load carry about 1 nA.
+
+The laboratory defines dv_o from vo+ = vo + dv_o and vo- = vo - dv_o, but not where it is read. This study reads it as half of abs(v(N3) - v(N4)) of the core with feedback at INP = INN, in the state that the core holds coming from each side, averaged over the sweep up and the sweep down. It needs no trip point. Where alpha is 1 or less the core holds no state, and dv_o is about 0.
+
+## Results
+
+<!-- results: written by study/hand_analysis/hand_analysis.py; edit the script, not this block -->
+<!-- end of results -->
+
+## Findings
+
+Equation (1) holds. Without feedback both trips lie at INN at all three points, well inside the 1 mV that the script allows. At 0.5x (alpha = 0.8) the sweep shows no window either, and every form, returning none, agrees. With the dv_o of this study, equation (3) without its alpha condition would give almost no shift at 0.5x as well, because the core holds no state there to read dv_o from.
+
+The strong-inversion form tracks the sweep best. Its width is 5 to 7 % high at 1x and about 1 % high at 2x. With k = g_m^2 / (4 I_D) the form becomes sqrt(2) (I_T / g_m1) (sqrt(alpha) - 1) / sqrt(1 + alpha), so it uses only the g_m / I_D of the pair at its bias, and that sets the current split of the pair near balance whatever the inversion level. The bias decision can therefore start from this form, in which the width follows I_T / g_m1 of the pair.
+
+The weak-inversion form is 44 to 55 % low at every point and both widths, so it is off by more than 20 % throughout. M1 and M2 sit in moderate inversion: I_D / (g_m V_T) of M1 at its bias is 2.45 to 2.89, about twice the weak-inversion slope factor n of 1.23 to 1.28, so the pair needs about twice the input difference for the same split. As arithmetic only (not a run), putting I_D / (g_m V_T) = 2.61 in place of n at tt gives 2.61 x 25.86 mV x ln(1.6) = 31.7 mV for the half-width at 1x, close to the strong-inversion form.
+
+Equation (3) is 9 to 17 times the swept width, so it is off by more than 20 % at every point with a window. It is a small-signal result. It treats the diode loads as resistors of 1/g_m3,4 and assumes I_D5 / I_D3 much smaller than 1 (through sqrt(1 + x) close to 1 + x / 2), which alpha = 1.6 and 3.2 are not, although that alone accounts for only about 12 % at 1x (1.8 against sqrt(2.6) = 1.61). Most of the error is in dv_o. The held state is a large-signal state, in which one diode load and one cross-coupled load are off and v(N3) - v(N4) is 650 to 740 mV, so the small-signal link of equation (1) between output and input does not hold across it. For equation (3) to give the swept half-width at tt and 1x, dv_o would have to be 29.63 mV / (1.6 x 0.725) = 25.5 mV, about one V_T, not the 351.6 mV that the core holds. Equation (3) also does not shrink to zero as alpha falls to 1, where the latch ceases to exist.
+
+The swept width at tt and 1x was compared with a second simulation by `tests/test_analysis.py::test_ramp_agrees_with_sweep`, which ramps INP over the same range in 2 ms each way. On the commit named above it gave 59.54 mV against 59.26 mV from the sweep, and each trip point within 0.2 mV.
+
+## Not run
+
+- The sf and fs corners, the resistor corners and the other temperatures and supplies of the grid were not run.
+- Mismatch was not applied. Every centre is within 0.05 mV of INN.
+- The tail comes from a bench reference current, not from the block's self-biased reference, whose current changes with corner and temperature.
+- The output stage is not part of the core, so the trips are read on v(N3) - v(N4), not on OUT.
+- The extracted layout was not simulated.
