@@ -247,7 +247,7 @@ def test_report_block_is_replaced(tmp_path, monkeypatch):
     report.write_text(f"# Report\n\n{study.START}\nold\n{study.END}\n\nafter\n")
     monkeypatch.setattr(study, "REPORT", report)
     study.write_report(["new"])
-    assert report.read_text() == f"# Report\n\n{study.START}\nnew\n{study.END}\n\nafter\n"
+    assert report.read_text() == f"# Report\n\n{study.START}\n\nnew\n\n{study.END}\n\nafter\n"
 
 
 def _fake_study(monkeypatch, no_feedback_upper=1.65, failure=None):

@@ -187,7 +187,7 @@ def write_report(block):
         raise StudyError(f"{REPORT} has no single results block between its two markers")
     head, rest = text.split(START)
     _, tail = rest.split(END)
-    REPORT.write_text(head + START + "\n" + "\n".join(block) + "\n" + END + tail)
+    REPORT.write_text(head + START + "\n\n" + "\n".join(block) + "\n\n" + END + tail)
     print(f"hand analysis: wrote the results block of {REPORT}")
 
 
