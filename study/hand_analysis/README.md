@@ -47,6 +47,69 @@ The laboratory defines dv_o from vo+ = vo + dv_o and vo- = vo - dv_o, but not wh
 ## Results
 
 <!-- results: written by study/hand_analysis/hand_analysis.py; edit the script, not this block -->
+
+The figures below were made by `python3 study/hand_analysis/hand_analysis.py` at commit ab799b35bf2a. It ran 12 sweeps in 41 s, two at a time.
+
+| point | I_T (uA) | k1,2 (uA/V2) | k3,4 (uA/V2) | sqrt(k3,4 / k1,2) | n | V_T (mV) | I_D / (g_m V_T) of M1 | dv_o at 0.5x, 1x, 2x (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 4.038 | 110.8 | 58.2 | 0.725 | 1.249 | 25.86 | 2.61 | 0.0, 351.6, 367.5 |
+| ss | 4.043 | 71.3 | 35.7 | 0.708 | 1.278 | 34.31 | 2.45 | 0.0, 326.1, 345.4 |
+| ff | 4.053 | 150.3 | 85.4 | 0.754 | 1.229 | 20.09 | 2.89 | 0.0, 351.8, 365.4 |
+
+| point | M5/M6 | alpha | source | upper (V) | lower (V) | width (mV) | centre - INN (mV) | width error (mV) | width error (%) | largest trip error (mV) | off by more than 20 % |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | no feedback | - | sweep | 1.65000 | 1.65000 | 0.00 | +0.00 | | | | |
+| tt | no feedback | - | equation (1) | 1.65000 | 1.65000 | 0.00 | +0.00 | +0.00 | - | 0.00 | no |
+| tt | 0.5x | 0.8 | sweep | 1.65000 | 1.65000 | 0.00 | +0.00 | | | | |
+| tt | 0.5x | 0.8 | equation (3) | 1.65000 | 1.65000 | 0.00 | +0.00 | +0.00 | - | 0.00 | no |
+| tt | 0.5x | 0.8 | strong inversion | 1.65000 | 1.65000 | 0.00 | +0.00 | +0.00 | - | 0.00 | no |
+| tt | 0.5x | 0.8 | weak inversion | 1.65000 | 1.65000 | 0.00 | +0.00 | +0.00 | - | 0.00 | no |
+| tt | 1x | 1.6 | sweep | 1.67963 | 1.62037 | 59.26 | +0.00 | | | | |
+| tt | 1x | 1.6 | equation (3) | 2.05781 | 1.24219 | 815.61 | +0.00 | +756.35 | +1276.4 | 378.18 | yes |
+| tt | 1x | 1.6 | strong inversion | 1.68137 | 1.61863 | 62.74 | +0.00 | +3.48 | +5.9 | 1.74 | no |
+| tt | 1x | 1.6 | weak inversion | 1.66518 | 1.63482 | 30.37 | +0.00 | -28.89 | -48.8 | 14.44 | yes |
+| tt | 2x | 3.2 | sweep | 1.72303 | 1.57697 | 146.06 | +0.00 | | | | |
+| tt | 2x | 3.2 | equation (3) | 2.50250 | 0.79750 | 1705.00 | +0.00 | +1558.95 | +1067.3 | 779.47 | yes |
+| tt | 2x | 3.2 | strong inversion | 1.72350 | 1.57650 | 147.00 | +0.00 | +0.94 | +0.6 | 0.47 | no |
+| tt | 2x | 3.2 | weak inversion | 1.68758 | 1.61242 | 75.16 | +0.00 | -70.90 | -48.5 | 35.45 | yes |
+| ss | no feedback | - | sweep | 1.65000 | 1.65000 | 0.00 | +0.00 | | | | |
+| ss | no feedback | - | equation (1) | 1.65000 | 1.65000 | 0.00 | +0.00 | +0.00 | - | 0.00 | no |
+| ss | 0.5x | 0.8 | sweep | 1.65000 | 1.65000 | 0.00 | +0.00 | | | | |
+| ss | 0.5x | 0.8 | equation (3) | 1.65000 | 1.65000 | 0.00 | +0.00 | +0.00 | - | 0.00 | no |
+| ss | 0.5x | 0.8 | strong inversion | 1.65000 | 1.65000 | 0.00 | +0.00 | +0.00 | - | 0.00 | no |
+| ss | 0.5x | 0.8 | weak inversion | 1.65000 | 1.65000 | 0.00 | +0.00 | +0.00 | - | 0.00 | no |
+| ss | 1x | 1.6 | sweep | 1.68644 | 1.61347 | 72.97 | -0.05 | | | | |
+| ss | 1x | 1.6 | equation (3) | 2.01929 | 1.28071 | 738.58 | +0.00 | +665.61 | +912.2 | 332.86 | yes |
+| ss | 1x | 1.6 | strong inversion | 1.68913 | 1.61087 | 78.25 | +0.00 | +5.28 | +7.2 | 2.69 | no |
+| ss | 1x | 1.6 | weak inversion | 1.67061 | 1.62939 | 41.22 | +0.00 | -31.75 | -43.5 | 15.92 | yes |
+| ss | 2x | 3.2 | sweep | 1.74063 | 1.55936 | 181.27 | -0.00 | | | | |
+| ss | 2x | 3.2 | equation (3) | 2.43227 | 0.86773 | 1564.53 | +0.00 | +1383.27 | +763.1 | 691.63 | yes |
+| ss | 2x | 3.2 | strong inversion | 1.74167 | 1.55833 | 183.34 | +0.00 | +2.07 | +1.1 | 1.03 | no |
+| ss | 2x | 3.2 | weak inversion | 1.70100 | 1.59900 | 102.01 | +0.00 | -79.26 | -43.7 | 39.63 | yes |
+| ff | no feedback | - | sweep | 1.65000 | 1.65000 | 0.00 | +0.00 | | | | |
+| ff | no feedback | - | equation (1) | 1.65000 | 1.65000 | 0.00 | +0.00 | +0.00 | - | 0.00 | no |
+| ff | 0.5x | 0.8 | sweep | 1.65000 | 1.65000 | 0.00 | +0.00 | | | | |
+| ff | 0.5x | 0.8 | equation (3) | 1.65000 | 1.65000 | 0.00 | +0.00 | +0.00 | - | 0.00 | no |
+| ff | 0.5x | 0.8 | strong inversion | 1.65000 | 1.65000 | 0.00 | +0.00 | +0.00 | - | 0.00 | no |
+| ff | 0.5x | 0.8 | weak inversion | 1.65000 | 1.65000 | 0.00 | +0.00 | +0.00 | - | 0.00 | no |
+| ff | 1x | 1.6 | sweep | 1.67562 | 1.62437 | 51.25 | +0.00 | | | | |
+| ff | 1x | 1.6 | equation (3) | 2.07419 | 1.22581 | 848.38 | +0.00 | +797.13 | +1555.4 | 398.57 | yes |
+| ff | 1x | 1.6 | strong inversion | 1.67698 | 1.62302 | 53.96 | +0.00 | +2.71 | +5.3 | 1.35 | no |
+| ff | 1x | 1.6 | weak inversion | 1.66161 | 1.63839 | 23.22 | +0.00 | -28.03 | -54.7 | 14.02 | yes |
+| ff | 2x | 3.2 | sweep | 1.71273 | 1.58727 | 125.45 | +0.00 | | | | |
+| ff | 2x | 3.2 | equation (3) | 2.53116 | 0.76884 | 1762.32 | +0.00 | +1636.87 | +1304.8 | 818.44 | yes |
+| ff | 2x | 3.2 | strong inversion | 1.71321 | 1.58679 | 126.41 | +0.00 | +0.96 | +0.8 | 0.48 | no |
+| ff | 2x | 3.2 | weak inversion | 1.67873 | 1.62127 | 57.46 | +0.00 | -67.99 | -54.2 | 34.00 | yes |
+
+| form | largest width error where the sweep has a window (%) | largest width error where it has none (mV) | rows off by more than 20 % |
+|---|---|---|---|
+| equation (1) | - | +0.00 | none |
+| equation (3) | +1555.4 | +0.00 | tt 1x, tt 2x, ss 1x, ss 2x, ff 1x, ff 2x |
+| strong inversion | +7.2 | +0.00 | none |
+| weak inversion | -54.7 | +0.00 | tt 1x, tt 2x, ss 1x, ss 2x, ff 1x, ff 2x |
+
+The form that tracks the sweep best, by its largest width error where the sweep has a window, is the strong inversion form.
+
 <!-- end of results -->
 
 ## Findings
