@@ -2,6 +2,7 @@
 
 import importlib.util
 import math
+import os
 
 import pytest
 
@@ -262,6 +263,9 @@ def _fake_study(monkeypatch, no_feedback_upper=1.65, failure=None):
             raise failure
         return swept[variant], balance if variant == "no_feedback" else None, 0.0
 
+    # let the environment that main sets be restored afterwards
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
     monkeypatch.setattr(study, "write_netlists", lambda folder: ({variant: None for variant in alphas}, alphas))
     monkeypatch.setattr(study, "simulate", simulate)
     return study.main(["--points", "tt"])
@@ -307,7 +311,7 @@ def test_core_deck_places_the_generated_cells(kit_environment, tmp_path):
     print(f"deck: {len(lines)} lines")
     for path in files:
         assert f".include {path.resolve()}" in lines
-    for line in (".lib cornerMOShv.lib mos_ss", ".temp 125", "vdd vdd 0 2.97", "vinn inn 0 1.65",
+    for line in (".lib cornerMOShv.lib mos_ss", ".temp 125", "vdd vdd 0 2.97", "vinn inn 0 1.65", "vinp inp 0 1.65",
                  "iref vdd iref 1e-06", "xpair n3 n4 inp inn tail 0 cc_pair",
                  "xload n3 n4 vdd load_array_no_feedback", "xmirror iref tail 0 tail_mirror",
                  "set num_threads=1", "dc vinp 1.45 1.85 0.0001", "dc vinp 1.85 1.45 -0.0001",
@@ -317,6 +321,21 @@ def test_core_deck_places_the_generated_cells(kit_environment, tmp_path):
     assert "iprobe vdd probe 5e-10" in lines
     gm_m3 = next(line for line in lines if line.startswith("let gm_m3 = "))
     assert gm_m3.count("@n.xload.xm3_") == 10 and "nsg13_hv_pmos[gm]" in gm_m3
+
+    # take k at INP = INN, before any sweep moves INP
+    assert lines.index("op") < lines.index("dc vinp 1.45 1.85 0.0001")
+
+
+def test_study_takes_alpha_from_unit_counts(kit_environment, tmp_path):
+    # M5/M6 at 8, 16 and 32 half-width units over 10 of M3/M4: alpha 0.8, 1.6 and 3.2
+    files, alphas = study.write_netlists(tmp_path)
+    print(f"study: alphas {alphas}")
+    assert alphas == {"no_feedback": None, "half": 0.8, "nominal": 1.6, "double": 3.2}
+    for variant, units in (("half", 8), ("nominal", 16), ("double", 32)):
+        text = files[variant][1].read_text()
+        assert len(analysis.unit_names(text, "M5")) == len(analysis.unit_names(text, "M6")) == units
+        assert len(analysis.unit_names(text, "M3")) == 10
+    assert files["no_feedback"][1].name == "load_array_no_feedback.spice"
 
 
 # Second simulation: a slow ramp of INP against the DC sweep
