@@ -40,7 +40,7 @@ It exits with status 1 when a run fails, when a sweep has no crossing or a secon
 
 Every form gives no window for alpha of 1 or less, and both of its trip points are then at INN. Equation (3) has no such condition of its own, so the code adds it.
 
-The k of each device is taken from the core without feedback at INP = INN, where each load carries half the tail. An operating point there gives I_D and g_m of every unit, and k = g_m^2 / (4 I_D) of the whole device (the square-law k that gives the device its g_m at its bias). The pair and load values are the means of M1 and M2 and of M3 and M4. The slope factor n comes from a probe unit of M1 in the same deck, with its source on the tail node and a thousandth of its unit's share of the tail (0.5 nA), as n = I_D / (g_m V_T). None of these comes from an operating point next to a trip, where one diode load and one cross-coupled load carry about 1 nA.
+The k of each device is taken from the core without feedback at INP = INN, where each load carries half the tail. An operating point there gives I_D and g_m of every unit, and k = g_m^2 / (4 I_D) of the whole device (the square-law k that gives the device its g_m at its bias). The pair and load values are the means of M1 and M2 and of M3 and M4. The slope factor n comes from a probe unit of M1 in the same deck, with its source on the tail node and a thousandth of its unit's share of the tail (0.5 nA), as n = I_D / (g_m V_T). None of these is taken next to a trip. A one-off sweep of the 1x deck at tt up to INP = 1.6794 V, just below the upper trip (run while writing this study with the commit named below, not by the script), left 0.94 nA in M3 and 1.5 nA in M6 against 1.56 uA in M4 and 2.48 uA in M5, so I_D5 / I_D3 there is about 2600 instead of 1.6.
 
 The laboratory defines dv_o from vo+ = vo + dv_o and vo- = vo - dv_o, but not where it is read. This study reads it as half of abs(v(N3) - v(N4)) of the core with feedback at INP = INN, in the state that the core holds coming from each side, averaged over the sweep up and the sweep down. It needs no trip point. Where alpha is 1 or less the core holds no state, and dv_o is about 0.
 
