@@ -12,10 +12,18 @@ SIZES := design/comparator.toml
 CELLS := cc_pair cc_pair_plain tail_mirror tail_mirror_plain load_array load_array_plain res_array res_array_plain
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
+PACKAGES := build/.python-packages
 
-.PHONY: all gds netlists update-netlists test checks rings centroid signoff clean
+.PHONY: all packages gds netlists update-netlists test checks rings centroid hand-analysis-tt signoff clean
 
-all: gds netlists
+all: packages gds netlists
+
+# install drylay and its test packages once, and again when pyproject.toml changes
+packages: $(PACKAGES)
+
+$(PACKAGES): pyproject.toml
+	$(PYTHON) -m pip install -e '.[test]'
+	@mkdir -p build && touch $@
 
 gds: $(GDS)
 
@@ -34,7 +42,7 @@ update-netlists: netlists
 
 test: all
 	$(PYTHON) -m pytest -v tests
-	$(MAKE) --no-print-directory checks rings centroid
+	$(MAKE) --no-print-directory checks rings centroid hand-analysis-tt
 
 # guard-ring check on every cell with MOS devices, all of them before the verdict
 RING_CELLS := $(filter-out res_array%,$(CELLS))
@@ -54,6 +62,10 @@ checks: gds
 		$(PYTHON) -m drylay.checks.latchup build/gds/$$cell.gds $$cell || status=1; \
 		$(PYTHON) -m drylay.checks.wide_space build/gds/$$cell.gds $$cell || status=1; \
 	done; exit $$status
+
+# hand analysis against the core sweep, tt column only
+hand-analysis-tt:
+	$(PYTHON) study/hand_analysis/hand_analysis.py --points tt
 
 signoff: all
 	signoff run signoff/comparator.toml

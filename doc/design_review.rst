@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the faults that reviewers found in the comparator's plan, with the fix that the plan took and the test or run that covers each one. Rows 1 to 8 come from the first review of the plan, in which three reviewers simulated concrete cases on the schematic with the kit's models and an ideal tail source. Row 9 comes from a second review, which read the plan and the specification without simulating, and was then checked with the width Monte Carlo study. A covering test that does not exist yet is named with its row in the sign-off pending list.
+This table keeps the faults that reviewers found in the comparator's plan, with the fix that the plan took and the test or run that covers each one. Rows 1 to 8 come from the first review of the plan, in which three reviewers simulated concrete cases on the schematic with the kit's models and an ideal tail source. Row 9 comes from a second review, which read the plan and the specification without simulating, and was then checked with the width Monte Carlo study. Rows 13 and on come from the review of the step 2 and 3 issues, in which one reviewer ran short schematic simulations. A covering test that does not exist yet is named with its row in the sign-off pending list.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ This table keeps the faults that reviewers found in the comparator's plan, with 
    * - 1
      - With alpha = 1.5 (6:4 load units) the width fell to 40.1 mV at ff_res_high, -40 C, 2.97 V, and to 43.3 mV at ff and fs, -40 C, with an ideal 4 uA tail, against the 8 mV of margin that the plan claimed.
      - high
-     - alpha = 1.6 from 8:5 units of 1/1 um. The sizing table holds M5/M6 at 8 units and M3/M4 at 5, and its test checks the ratio.
+     - alpha = 1.6 from 8:5 units of 1/1 um. The sizing table holds each of those units as two half-width units (M5/M6 at 16 units of 0.5/1 um, M3/M4 at 10), so that the load array can put every device on one centre, and its test checks the ratio.
      - Not built yet. The step 2 corner sweep and the sign-off row ``hysteresis_width`` at every corner (pending ``drylay:bench:dc_sweeps`` and ``comparator:spec:hysteresis_width``).
    * - 2
      - With 4 um loads the delay into 0.1 pF was 104 to 117 ns at ss and ff_res_high, 2.97 V, 125 C. N3 and N4 carry 40 um2 of gate each and are slewed by 3 to 4 uA. The slowest corner is ff_res_high, not ss, because the threshold-referenced bias gives its lowest tail there.
@@ -46,7 +46,7 @@ This table keeps the faults that reviewers found in the comparator's plan, with 
      - At 0.5x M5/M6 (alpha = 0.8) the sweep shows no window, while the weak and strong inversion forms give a negative width and equation (3) a positive shift.
      - low
      - The coded forms return no window for alpha of 1 or less, and the study reports where equation (3) disagrees with the sweep.
-     - Not built yet. The step 2 comparison at 0.5x, 1x and 2x (pending ``drylay:analysis:equation_3``).
+     - ``tests/test_analysis.py::test_no_window_at_or_below_one`` (alpha of 1.0 and 0.8 give no window in every form), and the 0.5x rows of the hand analysis study (``study/hand_analysis/``), where the sweep shows no window at tt, ss and ff.
    * - 8
      - A reviewer's uncompensated threshold-referenced source relaxation-oscillated when INP stepped, and the plan's start-up bench ramped only VDD.
      - medium
@@ -57,3 +57,8 @@ This table keeps the faults that reviewers found in the comparator's plan, with 
      - high
      - The project's configuration holds the width with mismatch as the row ``hysteresis_width_mismatch`` (mean +- 3 sigma of 40 samples at the typical process over the temperature and supply grid). The step 2 bias and load sizing must meet it at every corner, as the design notes state.
      - Not built yet. The sign-off row ``hysteresis_width_mismatch`` (pending ``comparator:spec:hysteresis_width_mismatch``) and the project's Monte Carlo at every corner (pending ``drylay:bench:monte_carlo``). The figures come from the width Monte Carlo study, ``study/width_mismatch/width_mc.py`` with its defaults and with ``--process ss --points hot cold``.
+   * - 13
+     - Just below the upper trip (tt, 27 C, 3.3 V, INP = 1.6794 V) M3 carries about 1 nA and M6 about 2 nA while M4 and M5 carry 1.5 and 2.5 uA. Taking k and I_D5 / I_D3 for equation (3) from that operating point gives a current ratio near 2000, and the prediction then needs the swept trip that it is meant to predict.
+     - medium
+     - The hand analysis takes k = g_m^2 / (4 I_D) from the no-feedback core at INP = INN, where each load carries half the tail, and the current ratio from the unit counts.
+     - ``tests/test_analysis.py::test_balance_is_read``, ``::test_core_deck_places_the_generated_cells`` (the operating point comes before the sweep, at INP = INN) and ``::test_study_takes_alpha_from_unit_counts``, with the table of the hand analysis study.

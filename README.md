@@ -20,20 +20,18 @@ The IHP SG13G2 kit must be installed under `PDK_ROOT` (default `/opt/pdk`). The 
 
 ## Building and testing
 
-Install the package and its test packages once:
-
-    python3 -m pip install -e '.[test]'
-
-Then two commands do everything:
+Two commands do everything:
 
     make          # every netlist into build/netlists/ and every GDS into build/gds/
-    make test     # the unit tests and the checks on the built GDS
+    make test     # the unit tests, the checks on the built GDS and the tt column of the hand analysis
+
+On first use `make` installs drylay and its test packages with `python3 -m pip install -e '.[test]'`, and it does so again only after `pyproject.toml` changes (the stamp is `build/.python-packages`).
 
 The netlists that LVS reads are committed in `netlists/`. After you change the sizing table, run `make update-netlists` and commit the result, because sign-off fails when a committed netlist differs from a fresh build.
 
 `make signoff` runs `signoff run signoff/comparator.toml`. A whole run takes under a minute while only the primitives exist, most of it the planted faults. Add `-v` to the command to see the items that passed, and `--only drc,lvs` while you work on a layout.
 
-`.ci/run` is what CI runs on a fresh clone. It installs the Python packages, runs `make`, `make test` and sign-off, prints `signoff/pending`, and fails when sign-off fails. It works with an empty `HOME`.
+`.ci/run` is what CI runs on a fresh clone. It runs `make`, `make test` and sign-off, prints `signoff/pending`, and fails when sign-off fails. It works with an empty `HOME`.
 
 ## The sizing table
 
@@ -105,12 +103,12 @@ A missing or unreadable GDS, a missing cell, a cell without labels or a gate tha
 
 | path | holds |
 |---|---|
-| `drylay/` | `tech.py` (layers and rule values), `sizing.py` (the table reader), `devices.py` (PCells, and `drawn.py`, the same cells drawn with klayout.db where the PCell library is not loaded), `geometry.py` and `rows.py` (drawing helpers), `rings.py`, `router.py` (the Metal1/Metal2 router), `pair.py`, `mirror.py`, `load_array.py`, `resistor_array.py`, `netlist.py`, `build.py` (run by `make` under KLayout) |
+| `drylay/` | `tech.py` (layers and rule values), `sizing.py` (the table reader), `devices.py` (PCells, and `drawn.py`, the same cells drawn with klayout.db where the PCell library is not loaded), `geometry.py` and `rows.py` (drawing helpers), `rings.py`, `router.py` (the Metal1/Metal2 router), `pair.py`, `mirror.py`, `load_array.py`, `resistor_array.py`, `netlist.py`, `analysis.py` (the hand analysis and its core decks), `ngspice.py` (run folders), `build.py` (run by `make` under KLayout) |
 | `drylay/checks/` | the project's own checks on built files (`centroid.py`, `rings.py`, and `gds.py`: one top cell, under 50 KB) |
 | `design/comparator.toml` | the sizing table |
 | `netlists/` | the generated netlists that LVS reads, committed; sign-off checks that they equal a fresh build |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the design review table and the design notes |
-| `study/` | studies outside sign-off, each with its own report (`width_mismatch/`: the hysteresis width under mismatch) |
+| `study/` | studies outside sign-off, each with its own report (`width_mismatch/`: the hysteresis width under mismatch; `hand_analysis/`: equations (1) and (3) and the inversion-level forms against the ngspice sweep) |
 | `tests/` | pytest files, with inputs in `tests/cases/`, the planted faults in `tests/faults/` and the router's sign-off test cell in `tests/router/` |
 | `build/` | everything that `make` writes; never committed |
