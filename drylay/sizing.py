@@ -8,7 +8,8 @@ from dataclasses import dataclass
 from drylay import tech
 
 KINDS = ("sg13_hv_nmos", "sg13_hv_pmos", "rppd")
-REQUIRED = ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "MT", "MTD", "RB")
+REQUIRED = ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "MT", "MTD", "RB",
+            "MB1", "MB2", "MB3", "MB4", "MB5", "MB6", "MS1", "MS2", "MS3")
 FIELDS = ("kind", "unit_w", "unit_l", "units")
 
 

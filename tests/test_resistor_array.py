@@ -110,10 +110,10 @@ def test_strips_follow_the_table_in_series(name):
 
 # Bounding box, pSD of the ring included, from the rule values:
 # width  = strips x 0.68 - 0.18 + 2 x (0.20 SalBlock over GatPoly + 0.20 Sal.d) + 2 x 0.30 ring + 2 x 0.03 pSD.c1
-#        = 26 x 0.68 - 0.18 + 0.80 + 0.60 + 0.06 = 18.96 um with dummies, 24 x 0.68 - 0.18 + 1.46 = 17.60 um without
+#        = 9 x 0.68 - 0.18 + 0.80 + 0.60 + 0.06 = 7.40 um with dummies, 7 x 0.68 - 0.18 + 1.46 = 6.04 um without
 # height = 32 + 2 x 0.43 contact heads + 2 x 0.18 (M1.b from the pads) + 0.60 + 0.06 = 33.88 um
-# area   = 18.96 x 33.88 = 642.36 um2 and 17.60 x 33.88 = 596.29 um2
-@pytest.mark.parametrize("name, area", [("res_array", 642.36), ("res_array_plain", 596.29)])
+# area   = 7.40 x 33.88 = 250.71 um2 and 6.04 x 33.88 = 204.64 um2
+@pytest.mark.parametrize("name, area", [("res_array", 250.71), ("res_array_plain", 204.64)])
 def test_area_matches_hand_calculation(name, area):
     _, top = read_top(name)
     box = top.dbbox()
@@ -194,7 +194,7 @@ def test_netlist_is_the_rppd_chain(kit_environment, tmp_path, name):
 
 def test_netlist_follows_an_odd_unit_count(kit_environment, tmp_path):
     changed = tmp_path / "sizes.toml"
-    changed.write_text(SIZES.read_text().replace("unit_l = 32.0\nunits = 24", "unit_l = 32.0\nunits = 5"))
+    changed.write_text(SIZES.read_text().replace("unit_l = 32.0\nunits = 7", "unit_l = 32.0\nunits = 5"))
     netlist.write_all(["res_array"], str(changed), str(tmp_path / "out"))
     _, _, instances = parse(tmp_path / "out" / "res_array.spice")
     print(f"netlist: {[line[1:3] for line in instances]}")
@@ -223,10 +223,10 @@ def test_resistor_as_mos_is_refused(kit_environment):
         netlist.subcircuit("cc_pair", sizes)
 
 
-# Chain resistance at tt: 260 ohm/sq, 24 strips of 32 / 0.5 um.
-# Squares alone: 24 x 260 x 32 / 0.5 = 399,360 ohm. The kit's model widens each strip twice by 6 nm
+# Chain resistance at tt: 260 ohm/sq, 7 strips of 32 / 0.5 um.
+# Squares alone: 7 x 260 x 32 / 0.5 = 116,480 ohm. The kit's model widens each strip twice by 6 nm
 # (weff in the subcircuit, xw in the model card) and adds 35 ohm um / 0.5 um = 70 ohm at each end:
-# 24 x (260 x 32 / 0.512 + 2 x 70) = 24 x (16,250 + 140) = 393,360 ohm.
+# 7 x (260 x 32 / 0.512 + 2 x 70) = 7 x (16,250 + 140) = 114,730 ohm.
 def test_chain_resistance_at_tt(kit_environment, tmp_path):
     simulator = shutil.which("ngspice")
     assert simulator, "ngspice is not installed"
@@ -247,4 +247,4 @@ def test_chain_resistance_at_tt(kit_environment, tmp_path):
     assert len(found) == 1, "ngspice printed no resistance"
     resistance = float(found[0])
     print(f"resistor array: chain resistance at tt {resistance:.0f} ohm")
-    assert resistance == pytest.approx(393_360, rel=0.002)
+    assert resistance == pytest.approx(114_730, rel=0.002)
