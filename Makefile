@@ -10,10 +10,12 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 SIZES := design/comparator.toml
 CELLS := cc_pair cc_pair_plain tail_mirror tail_mirror_plain load_array load_array_plain res_array res_array_plain
+# cells with a netlist and no layout yet
+SCHEMATICS := load_array_no_feedback comparator comparator_no_feedback
 GDS := $(CELLS:%=build/gds/%.gds)
-NETLISTS := $(CELLS:%=build/netlists/%.spice)
+NETLISTS := $(CELLS:%=build/netlists/%.spice) $(SCHEMATICS:%=build/netlists/%.spice)
 
-.PHONY: all gds netlists update-netlists test rings centroid signoff clean
+.PHONY: all gds netlists update-netlists test rings centroid no-feedback signoff clean
 
 all: gds netlists
 
@@ -34,7 +36,7 @@ update-netlists: netlists
 
 test: all
 	$(PYTHON) -m pytest -v tests
-	$(MAKE) --no-print-directory rings centroid
+	$(MAKE) --no-print-directory rings centroid no-feedback
 
 # guard-ring check on every cell with MOS devices, all of them before the verdict
 RING_CELLS := $(filter-out res_array%,$(CELLS))
@@ -47,6 +49,10 @@ centroid: gds
 	$(PYTHON) -m drylay.checks.centroid build/gds/tail_mirror.gds tail_mirror --netlist netlists/tail_mirror.spice --group MTD,MT
 	$(PYTHON) -m drylay.checks.centroid build/gds/load_array.gds load_array --netlist netlists/load_array.spice \
 		--group M3,M4 --group M5,M6 --group M3+M5,M4+M6
+
+# core trips of the no-feedback comparator at INN, tt, 27 C, 3.3 V
+no-feedback: netlists
+	$(PYTHON) -m drylay.checks.no_feedback
 
 signoff: all
 	signoff run signoff/comparator.toml

@@ -26,6 +26,13 @@ class Chain:
     bulk: str
 
 
+@dataclass(frozen=True)
+class Instance:
+    """One instance of another cell, its nets in the order of that cell's ports."""
+    cell: str
+    nets: tuple
+
+
 PAIR = (("D1", "D2", "G1", "G2", "S", "VSS"),
         (("M1", Mos(("D1", "G1", "S", "VSS"))), ("M2", Mos(("D2", "G2", "S", "VSS")))))
 MIRROR = (("IREF", "TAIL", "VSS"),
@@ -34,6 +41,46 @@ LOADS = (("N3", "N4", "VDD"),
          (("M3", Mos(("N3", "N3", "VDD", "VDD"))), ("M4", Mos(("N4", "N4", "VDD", "VDD"))),
           ("M5", Mos(("N3", "N4", "VDD", "VDD"))), ("M6", Mos(("N4", "N3", "VDD", "VDD")))))
 RESISTOR = (("R1", "R2", "VSS"), (("RB", Chain("R1", "R2", "VSS")),))
+
+# The cut M5/M6 drains of the no-feedback loads are ports of their own (N5, N6)
+LOADS_NO_FEEDBACK = (("N3", "N4", "N5", "N6", "VDD"),
+                     (("M3", Mos(("N3", "N3", "VDD", "VDD"))), ("M4", Mos(("N4", "N4", "VDD", "VDD"))),
+                      ("M5", Mos(("N5", "N4", "VDD", "VDD"))), ("M6", Mos(("N6", "N3", "VDD", "VDD")))))
+
+# Threshold-referenced bias: MB1 holds its V_GS across RB, MB5 feeds the tail mirror
+BIAS = (("MB1", Mos(("A", "B", "VSS", "VSS"))),
+        ("res_array", Instance("res_array", ("B", "VSS", "VSS"))),
+        ("MB2", Mos(("C", "A", "B", "VSS"))),
+        ("MB3", Mos(("A", "C", "VDD", "VDD"))),
+        ("MB4", Mos(("C", "C", "VDD", "VDD"))),
+        ("MB5", Mos(("IREF", "C", "VDD", "VDD"))),
+        # start-up: MS1 and MS3 invert A, so START is high while the reference is dead and MS2
+        # pulls C down until A rises
+        ("MS1", Mos(("START", "A", "VDD", "VDD"))),
+        ("MS2", Mos(("C", "START", "VSS", "VSS"))),
+        ("MS3", Mos(("START", "A", "VSS", "VSS"))))
+
+# Output stage: M7/M8 copy the load currents, M9/M10 fold them onto N7, two inverters drive OUT
+OUTPUT = (("M7", Mos(("N7", "N3", "VDD", "VDD"))),
+          ("M8", Mos(("N8", "N4", "VDD", "VDD"))),
+          ("M9", Mos(("N8", "N8", "VSS", "VSS"))),
+          ("M10", Mos(("N7", "N8", "VSS", "VSS"))),
+          ("M11", Mos(("N9", "N7", "VDD", "VDD"))),
+          ("M12", Mos(("N9", "N7", "VSS", "VSS"))),
+          ("M13", Mos(("OUT", "N9", "VDD", "VDD"))),
+          ("M14", Mos(("OUT", "N9", "VSS", "VSS"))))
+
+CORE = (("cc_pair", Instance("cc_pair", ("N3", "N4", "INP", "INN", "TAIL", "VSS"))),
+        ("tail_mirror", Instance("tail_mirror", ("IREF", "TAIL", "VSS"))))
+COMPARATOR = (("INP", "INN", "OUT", "VDD", "VSS"),
+              CORE + (("load_array", Instance("load_array", ("N3", "N4", "VDD"))),) + BIAS + OUTPUT)
+
+# The laboratory leaves the cut drains open. Here they are tied to VDD, the M5/M6 sources, which is
+# where an open drain of a conducting PMOS settles anyway, so no node floats and the run stays valid.
+COMPARATOR_NO_FEEDBACK = (
+    ("INP", "INN", "OUT", "VDD", "VSS"),
+    CORE + (("load_array_no_feedback", Instance("load_array_no_feedback", ("N3", "N4", "VDD", "VDD", "VDD"))),)
+    + BIAS + OUTPUT)
 
 # cell: ports, and how each of its devices is wired
 CELLS = {
@@ -45,6 +92,9 @@ CELLS = {
     "load_array_plain": LOADS,
     "res_array": RESISTOR,
     "res_array_plain": RESISTOR,
+    "load_array_no_feedback": LOADS_NO_FEEDBACK,
+    "comparator": COMPARATOR,
+    "comparator_no_feedback": COMPARATOR_NO_FEEDBACK,
 }
 
 
@@ -70,6 +120,17 @@ def _chain_lines(cell, device, wiring):
             for unit in range(1, device.units + 1)]
 
 
+def _instance_line(cell, name, wiring):
+    """One line for an instance of another cell, checked against that cell's ports."""
+    if wiring.cell not in CELLS or wiring.cell == cell:
+        raise sizing.SizingError(f"cell {cell}: instance {name} names no other cell '{wiring.cell}'")
+    ports = CELLS[wiring.cell][0]
+    if len(wiring.nets) != len(ports):
+        raise sizing.SizingError(f"cell {cell}: instance {name} has {len(wiring.nets)} nets "
+                                 f"for the {len(ports)} ports of {wiring.cell}")
+    return f"X{name} {' '.join(wiring.nets)} {wiring.cell}"
+
+
 def subcircuit(name, sizes):
     """Text of one cell, one instance for each unit of each device."""
     if name not in CELLS:
@@ -77,13 +138,20 @@ def subcircuit(name, sizes):
     ports, members = CELLS[name]
     lines = [f".subckt {name} {' '.join(ports)}"]
     for device_name, wiring in members:
+        if isinstance(wiring, Instance):
+            lines.append(_instance_line(name, device_name, wiring))
+            continue
         if device_name not in sizes:
             raise sizing.SizingError(f"cell {name}: the sizing table has no device {device_name}")
         device = sizes[device_name]
         if isinstance(device.units, bool) or not isinstance(device.units, int) or device.units < 1:
             raise sizing.SizingError(f"cell {name}: device {device_name} has {device.units} units; it needs at least 1")
-        write = _chain_lines if isinstance(wiring, Chain) else _mos_lines
-        lines += write(name, device, wiring)
+        if isinstance(wiring, Chain):
+            lines += _chain_lines(name, device, wiring)
+        elif isinstance(wiring, Mos):
+            lines += _mos_lines(name, device, wiring)
+        else:
+            raise sizing.SizingError(f"cell {name}: device {device_name} has no known wiring")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 

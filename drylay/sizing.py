@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from drylay import tech
 
 KINDS = ("sg13_hv_nmos", "sg13_hv_pmos", "rppd")
-REQUIRED = ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "MT", "MTD", "RB")
+REQUIRED = ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10", "M11", "M12", "M13", "M14", "MT", "MTD", "RB")
 FIELDS = ("kind", "unit_w", "unit_l", "units")
 
 
