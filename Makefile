@@ -10,11 +10,13 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 SIZES := design/comparator.toml
 CELLS := cc_pair cc_pair_plain tail_mirror tail_mirror_plain load_array load_array_plain res_array res_array_plain
+# cells with a netlist and no layout yet
+SCHEMATICS := load_array_no_feedback comparator comparator_no_feedback
 GDS := $(CELLS:%=build/gds/%.gds)
-NETLISTS := $(CELLS:%=build/netlists/%.spice)
+NETLISTS := $(CELLS:%=build/netlists/%.spice) $(SCHEMATICS:%=build/netlists/%.spice)
 PACKAGES := build/.python-packages
 
-.PHONY: all packages gds netlists update-netlists test checks rings centroid hand-analysis-tt signoff clean
+.PHONY: all packages gds netlists update-netlists test checks rings centroid hand-analysis-tt no-feedback signoff clean
 
 all: packages gds netlists
 
@@ -42,7 +44,7 @@ update-netlists: netlists
 
 test: all
 	$(PYTHON) -m pytest -v tests
-	$(MAKE) --no-print-directory checks rings centroid hand-analysis-tt
+	$(MAKE) --no-print-directory checks rings centroid hand-analysis-tt no-feedback
 
 # guard-ring check on every cell with MOS devices, all of them before the verdict
 RING_CELLS := $(filter-out res_array%,$(CELLS))
@@ -66,6 +68,10 @@ checks: gds
 # hand analysis against the core sweep, tt column only
 hand-analysis-tt:
 	$(PYTHON) study/hand_analysis/hand_analysis.py --points tt
+
+# core trips of the no-feedback comparator at INN, tt, 27 C, 3.3 V
+no-feedback: netlists
+	$(PYTHON) -m drylay.checks.no_feedback
 
 signoff: all
 	signoff run signoff/comparator.toml

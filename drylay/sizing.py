@@ -8,8 +8,8 @@ from dataclasses import dataclass
 from drylay import tech
 
 KINDS = ("sg13_hv_nmos", "sg13_hv_pmos", "rppd")
-REQUIRED = ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "MT", "MTD", "RB",
-            "MB1", "MB2", "MB3", "MB4", "MB5", "MB6", "MS1", "MS2", "MS3")
+REQUIRED = ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10", "M11", "M12", "M13", "M14",
+            "MT", "MTD", "RB", "MB1", "MB2", "MB3", "MB4", "MB5", "MB6", "MS1", "MS2", "MS3")
 FIELDS = ("kind", "unit_w", "unit_l", "units")
 
 
