@@ -43,3 +43,140 @@ The load array holds M3 and M4 at 5 units and M5 and M6 at 8 units of 1/1 um in 
 Each row then carries 13 units on N3 and 13 on N4. Units meet in pairs at shared drain columns, so one unit of each net stands alone at an end of the row, and the dummies at the row ends keep their own Activ. The lower row is the mirror image of the upper row, which puts the centre of every device in the middle of the array. The centroid check in ``make test`` reports all four devices at (19.980, 1.050) um.
 
 The width Monte Carlo study above was run with 1/1 um load units. The half-width units keep the gate area of each device, so the mismatch sigma of the loads is expected to stay close, but the study has not been rerun with them.
+
+Bias reference
+--------------
+
+The comparator has no bias pin, so it carries its own reference. MB1 holds its gate-source voltage across RB in series with the triode NMOS MB6, MB2 closes the loop from A onto B, and the PMOS mirror MB3 to MB5 returns a third of the current in RB to MB1 and passes another third to the tail mirror as IREF. MT then carries four times IREF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Drain, gate, source
+     - Units (W/L um)
+     - Role
+   * - MB1
+     - A, B, VSS
+     - 8 (2/2)
+     - sets the reference voltage across RB and MB6
+   * - RB (``res_array``)
+     - B to E
+     - 7 strips (0.5/32)
+     - about 116 kOhm of ``rppd``
+   * - MB6
+     - E, A, VSS
+     - 1 (0.5/5)
+     - triode resistor in series with RB
+   * - MB2
+     - C, A, B
+     - 2 (1/8)
+     - source follower that holds B at V_GS of MB1
+   * - MB3, MB4, MB5
+     - A, C and IREF from the diode MB4 on C
+     - 1, 3, 1 (1/4)
+     - PMOS mirror
+   * - MS1, MS2, MS3
+     - START, A; START, A; C, START
+     - 1 (0.3/60), 1 (2/2), 1 (2/2)
+     - start-up
+
+With a constant tail the width grows with temperature, because the loads' transconductance per unit current falls, and the width Monte Carlo above put the hot corners at the upper limit. A tail that falls with temperature holds the width still. The gate-source voltage of MB1 falls with temperature and the resistance of MB6 rises, so the reference current of the triode candidate falls by a factor of 2.9 from -40 C to 125 C, and the nominal width stays within 54.3 to 65.9 mV over the seven corners and the whole supply and temperature grid.
+
+Four candidates were compared by ``study/bias/bias_study.py`` with its defaults on commit d11bb09 (each candidate at the 63 points of the seven corners and the grid, INP swept in 0.5 mV steps on the schematic core, with the tail mirror and RB from the generated netlists). The window column is the room that 3 sigma of the width's mismatch leaves, 48.4 to 71.6 mV. The device area adds the unit cells as drylay draws them, without dummies, rings or wiring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - Nominal width (mV)
+     - Margin to 48.4 / 71.6 mV
+     - Tail (uA)
+     - Core and bias current, greatest (uA)
+     - Start-up draw, greatest (uA)
+     - Device area (um2)
+   * - threshold-referenced, MB1 8/2 um, RB 24 strips
+     - 46.3 to 68.9
+     - -2.1
+     - 2.25 to 4.30
+     - 9.86
+     - 0.250
+     - 977
+   * - threshold-referenced, MB1 32/2 um, RB 24 strips
+     - 49.3 to 71.4
+     - +0.2
+     - 2.40 to 5.17
+     - 10.54
+     - 0.277
+     - 1134
+   * - beta multiplier, MB2 eight times MB1, RB 4 strips
+     - 46.2 to 85.4
+     - -13.8
+     - 3.00 to 6.33
+     - 14.45
+     - 0.499
+     - 389
+   * - threshold-referenced with the triode MB6, RB 7 strips (chosen)
+     - 54.3 to 65.9
+     - +5.7
+     - 1.95 to 6.42
+     - 14.59
+     - 0.169
+     - 516
+
+The triode candidate is the only one with real margin on the width, it draws the least start-up current, and its RB of 7 strips takes the resistor array from 642.4 to 250.7 um2. The beta multiplier is smaller still, but its width spreads past the upper limit at the resistor-low corner. The two plain threshold-referenced candidates sit at the edge of the window, as the planning probe found, and need the 24-strip RB. The study fails when the sizing table holds any other candidate than the one that it picks.
+
+The nominal widths of the chosen bias at every corner and grid point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -40 C
+     - 27 C
+     - 125 C
+     - Tail at 3.3 V, -40 / 27 / 125 C (uA)
+   * - tt
+     - 59.3
+     - 60.3
+     - 60.4
+     - 5.56 / 4.32 / 2.44
+   * - ss
+     - 60.3
+     - 62.3
+     - 63.4
+     - 5.48 / 4.35 / 2.62
+   * - ff
+     - 58.3
+     - 58.4
+     - 56.9 to 57.4
+     - 5.62 / 4.24 / 2.20
+   * - sf
+     - 60.3
+     - 62.3
+     - 62.4
+     - 5.74 / 4.49 / 2.61
+   * - fs
+     - 57.3
+     - 59.3
+     - 58.4
+     - 5.37 / 4.13 / 2.25
+   * - ss_res_low
+     - 64.3
+     - 65.3
+     - 65.4 to 65.9
+     - 6.42 / 5.02 / 2.95
+   * - ff_res_high
+     - 54.3
+     - 55.4 to 56.3
+     - 55.4
+     - 4.79 / 3.67 / 1.95
+
+The width changes by less than 1 mV with the supply, so each cell gives the range over 2.97, 3.3 and 3.63 V where it is not a single figure.
+
+Start-up
+~~~~~~~~
+
+Both self-biased sources have a second operating point at zero current. While A is low, MS1 pulls START high and MS3 pulls C down, which turns on the PMOS mirror and lifts A. Once A rises, MS2 pulls START low and MS3 lets go. MS1 then draws a small current through its 60 um length, at most 0.169 uA over the grid, within the 0.2 uA that the plan allows. The study refuses a point where MS3 still carries more than 0.1 % of the reference current, and it compares the operating point with and without the start-up devices (held at the same state by a ``.nodeset``), which differed by at most 7.8 ppm.
+
+The bias study ramps VDD from 0 in 1 us and in 1 ms at each of the 63 points (126 runs) and requires the current in RB and in the tail to settle within 1 % of the operating point within 20 us of the end of the ramp. Every run settled, the slowest 0.11 us after a 1 us ramp (ff_res_high, 3.3 V, 125 C). The same ramps without MS1 to MS3 (``study/bias/bias_study.py --candidates triode --startup bare``) left the reference dead in all 126 runs, so the start-up devices carry the power-up at every point.

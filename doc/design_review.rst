@@ -57,8 +57,18 @@ This table keeps the faults that reviewers found in the comparator's plan, with 
      - high
      - The project's configuration holds the width with mismatch as the row ``hysteresis_width_mismatch`` (mean +- 3 sigma of 40 samples at the typical process over the temperature and supply grid). The step 2 bias and load sizing must meet it at every corner, as the design notes state.
      - Not built yet. The sign-off row ``hysteresis_width_mismatch`` (pending ``comparator:spec:hysteresis_width_mismatch``) and the project's Monte Carlo at every corner (pending ``drylay:bench:monte_carlo``). The figures come from the width Monte Carlo study, ``study/width_mismatch/width_mc.py`` with its defaults and with ``--process ss --points hot cold``.
-   * - 13
+   * - 10
+     - The planning probe's reference stayed dead at ff (both resistor corners) at 125 C and at fs at 27 C and 125 C, all at 2.97 V. Start-up rows at each corner's own supply and temperature power up only one of those points, and the dc, tran and supply benches start from an operating point, so a dead start passes them all. The bias was to be chosen before any start-up transient existed.
+     - high
+     - The start-up transient (VDD ramps of 1 us and 1 ms) runs at every corner and grid point inside the bias comparison, before the dc rows close, and the sign-off start-up rows carry the specification's supply and temperature grid.
+     - The 126 start-up runs of the bias study (``study/bias/bias_study.py`` on commit d11bb09), in which the chosen reference settled at every point and stayed dead in all 126 runs without its start-up devices (design notes, Bias reference). The sign-off start-up rows are the start-up bench of step 3 (pending ``drylay:bench:startup``).
+ROW11   * - 13
      - Just below the upper trip (tt, 27 C, 3.3 V, INP = 1.6794 V) M3 carries about 1 nA and M6 about 2 nA while M4 and M5 carry 1.5 and 2.5 uA. Taking k and I_D5 / I_D3 for equation (3) from that operating point gives a current ratio near 2000, and the prediction then needs the swept trip that it is meant to predict.
      - medium
      - The hand analysis takes k = g_m^2 / (4 I_D) from the no-feedback core at INP = INN, where each load carries half the tail, and the current ratio from the unit counts.
      - ``tests/test_analysis.py::test_balance_is_read``, ``::test_core_deck_places_the_generated_cells`` (the operating point comes before the sweep, at INP = INN) and ``::test_study_takes_alpha_from_unit_counts``, with the table of the hand analysis study.
+   * - 14
+     - With the drains of M5 and M6 cut, OUT's trips sit 1.9 to 3.4 mV below INN over the grid in a reviewer's stand-in, from the output stage's systematic offset. A 1 mV check on OUT fails a reasonably sized stage, or grows the stage only to pass a test.
+     - low
+     - The 1 mV check applies to v(N3) - v(N4). OUT's trips are reported against a hand estimate of the stage's offset from the drain voltages of M7 to M10.
+     - ``make no-feedback`` in ``make test`` (``drylay/checks/no_feedback.py`` on ``comparator_no_feedback`` at tt, 27 C, 3.3 V), with its tests in ``tests/test_no_feedback.py``. On commit d11bb09 both trips of v(N3) - v(N4) lay at +0.000 mV from INN, and OUT tripped at +4.754 mV against a hand estimate of +5.470 mV.
