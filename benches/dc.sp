@@ -4,6 +4,10 @@ Vdd vdd 0 {vdd}
 Vinn inn 0 {vcm}
 Xdut inp inn out vdd 0 comparator
 
+* Allow more Newton steps at the operating point and at each sweep point. The point after
+* a trip otherwise falls back to a short transient, which can leave a node unsettled
+.option itl1=1000 itl2=500
+
 * Find each trip in 1 mV steps over INN +- 200 mV, then in 0.1 mV steps within 1 mV of it
 .control
 let trip_span = 0.2
