@@ -206,12 +206,12 @@ def test_power_law_refuses_bad_input(currents, delays):
 def test_stand_in_square_wave_agrees_with_the_dc_bench(tmp_path):
     args = argparse.Namespace(run_dir=tmp_path, edge=1e-3, hold=0.2e-3, periods=3, discard=1, band=0.05,
                               inp_step=0.05e-3, max_step=10e-6, window_time=1e-6)
-    row = square_wave.run_square(args, "tt", 27, 3.3, includes=[CASES / "comparator_schmitt.spice"])
+    row = square_wave.run_square(args, "tt", 27, 3.3, includes=[CASES / "comparator_schmitt_rc.spice"])
     square_wave.print_square(row)
     upper = [found["inp"] for found in row["trips"] if found["edge"] == "upper"]
     lower = [found["inp"] for found in row["trips"] if found["edge"] == "lower"]
     assert len(upper) == 2 and len(lower) == 2
-    # the stand-in switches about 17 mV each side of INN, with no delay of its own
+    # the stand-in switches about 17 mV each side of INN and settles in a few ns
     assert all(0.010 < value - 1.65 < 0.020 for value in upper)
     assert all(-0.020 < value - 1.65 < -0.010 for value in lower)
     assert row["agrees"] and abs(row["difference"]) < 0.2e-3

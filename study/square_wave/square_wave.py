@@ -140,7 +140,8 @@ def square_wave_trips(time_points, inp, out, half, start, window):
     """INP where OUT crosses half supply after start: upper trips on rising INP, lower ones on falling INP.
 
     Each trip also carries the largest INP step that ends within the window before its crossing, the
-    crossing step included, which is the resolution of that trip. A crossing against the sense of INP or two alike in a row is refused.
+    crossing step included, which is the resolution of that trip. A crossing against the sense of
+    INP, or two alike in a row, is refused.
     """
     trips = []
     for index, fraction, sense in crossings(time_points, out, half):
@@ -268,12 +269,14 @@ def dc_bench_body(vdd):
 def simulate(folder, name, text):
     """Run one deck with one thread beside the kit's .spiceinit; return its figures and the seconds taken."""
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    shutil.copy(Path(environment["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
     with open(folder / ".spiceinit", "a") as stream:
         stream.write("set num_threads=1\n")
     (folder / f"{name}.sp").write_text(text)
     begin = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                            env=environment)
     seconds = time.monotonic() - begin
     output = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(output)
@@ -437,7 +440,7 @@ def run_depth(args, corner, temp, vdd, units, length):
 
 def delay_command(args):
     points = args.points or [("ff_res_high", 125, 2.97)]
-    depths = args.depths or [(8, 2.0), (4, 2.0), (2, 2.0), (1, 2.0), (1, 4.0), (1, 8.0), (1, 16.0)]
+    depths = args.depths or [(8, 2.0), (4, 2.0), (2, 2.0), (1, 2.0), (1, 4.0), (1, 8.0), (1, 16.0), (1, 32.0)]
     print(f"delay: {len(points)} point(s) x {len(depths)} depth(s) in {args.run_dir / 'delay'}, edges followed "
           f"for {args.follow * 1e6:g} us, {args.jobs} jobs", flush=True)
     rows, failures = [], []
@@ -510,8 +513,6 @@ def main():
         parser.error("--jobs must be 1 or 2")
     if args.command == "trips" and not 0 <= args.discard < args.periods:
         parser.error("--discard must leave at least one period")
-    os.environ["PDK"] = "ihp-sg13g2"
-    os.environ.setdefault("PDK_ROOT", "/opt/pdk")
     return trips_command(args) if args.command == "trips" else delay_command(args)
 
 
