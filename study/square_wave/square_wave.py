@@ -384,8 +384,8 @@ def trips_command(args):
 
 
 def span(values):
-    low, high = (min(values) - INN) * 1e3, (max(values) - INN) * 1e3
-    return f"{low:+.3f}" if abs(high - low) < 5e-4 else f"{low:+.3f} to {high:+.3f}"
+    low, high = (f"{(value - INN) * 1e3:+.3f}" for value in (min(values), max(values)))
+    return low if low == high else f"{low} to {high}"
 
 
 def tail_mirror_variant(folder, units, length):
@@ -468,14 +468,17 @@ def delay_command(args):
         print()
         print(f"{point[0]}, {point[1]} C, {point[2]:g} V")
         print("| MT units | unit length (um) | tail (uA) | of nominal | MT / MTD current, hand | rise delay (ns) "
-              "| fall delay (ns) | larger (ns) |")
-        print("|---|---|---|---|---|---|---|---|")
-        for row in chosen:
+              "| fall delay (ns) | larger (ns) | exponent from the row above |")
+        print("|---|---|---|---|---|---|---|---|---|")
+        for above, row in zip([None] + chosen, chosen):
             fraction = f"{row['tail'] / nominal:.4f}" if nominal else "-"
             hand = (row["units"] * NOMINAL_LENGTH / row["length"]) / row["reference_units"]
+            local = "-"
+            if above is not None and above["tail"] != row["tail"]:
+                local = f"{fit_power_law([above['tail'], row['tail']], [above['delay'], row['delay']])[0]:.3f}"
             print(f"| {row['units']} | {row['length']:g} | {row['tail'] * 1e6:.3f} | {fraction} "
                   f"| {row['tail'] / row['reference']:.3f}, {hand:.3f} | {row['rise'] * 1e9:.1f} "
-                  f"| {row['fall'] * 1e9:.1f} | {row['delay'] * 1e9:.1f} ({row['edge']}) |")
+                  f"| {row['fall'] * 1e9:.1f} | {row['delay'] * 1e9:.1f} ({row['edge']}) | {local} |")
         if len(chosen) >= 2:
             exponent, factor = fit_power_law([row["tail"] for row in chosen], [row["delay"] for row in chosen])
             print(f"delay = {factor:.4g} s x (tail / 1 A) ** {exponent:.3f} over {len(chosen)} depths")
