@@ -180,3 +180,77 @@ Start-up
 Both self-biased sources have a second operating point at zero current. While A is low, MS1 pulls START high and MS3 pulls C down, which turns on the PMOS mirror and lifts A. Once A rises, MS2 pulls START low and MS3 lets go. MS1 then draws a small current through its 60 um length, at most 0.169 uA over the grid, within the 0.2 uA that the plan allows. The study refuses a point where MS3 still carries more than 0.1 % of the reference current, and it compares the operating point with and without the start-up devices (held at the same state by a ``.nodeset``), which differed by at most 7.8 ppm.
 
 The bias study ramps VDD from 0 in 1 us and in 1 ms at each of the 63 points (126 runs) and requires the current in RB and in the tail to settle within 1 % of the operating point within 20 us of the end of the ramp. Every run settled, the slowest 0.11 us after a 1 us ramp (ff_res_high, 3.3 V, 125 C). The same ramps without MS1 to MS3 (``study/bias/bias_study.py --candidates triode --startup bare``) left the reference dead in all 126 runs, so the start-up devices carry the power-up at every point.
+
+Output stage
+------------
+
+M7 and M8 copy the currents of the diode loads M3 and M4 at a ratio of 1, M9 and M10 fold the copy of M4 onto N7, and two inverters drive OUT. OUT is high when INP is above the upper trip.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Drain, gate, source
+     - Units (W/L um)
+   * - M7, M8 (PMOS)
+     - N7, N3, VDD and N8, N4, VDD
+     - 5 (1/1) each
+   * - M9, M10 (NMOS)
+     - N8, N8, VSS and N7, N8, VSS
+     - 2 (1/1) each
+   * - M11, M12
+     - N9, N7
+     - 1 (0.5/0.5) and 1 (1/0.5)
+   * - M13, M14
+     - OUT, N9
+     - 2 (2/0.5) and 1 (2/0.5)
+
+The tran and supply benches of sign-off gave the figures below on the schematic, on commit d05e6b2 (``signoff sim signoff/comparator.toml tran --schematic --samples 0`` and the same for ``supply``). Delay is given for the rising and the falling edge of OUT, each as its range over 2.97 to 3.63 V. The supply current is the worst point of each corner, with OUT high and with OUT low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Delay at -40 C (ns)
+     - Delay at 27 C (ns)
+     - Delay at 125 C (ns)
+     - Supply current, high / low (uA)
+   * - tt
+     - 17.6 to 18.2 / 21.1 to 21.3
+     - 22.4 to 22.6 / 27.0 to 27.3
+     - 35.2 to 35.6 / 43.0 to 44.1
+     - 12.70 / 17.44
+   * - ss
+     - 18.6 to 19.0 / 22.1 to 22.2
+     - 23.4 / 27.6 to 28.2
+     - 35.4 to 35.8 / 42.5 to 43.5
+     - 12.54 / 17.30
+   * - ff
+     - 16.8 to 17.2 / 20.2 to 20.7
+     - 21.5 to 22.1 / 26.2 to 27.0
+     - 35.7 to 36.4 / 44.4 to 45.6
+     - 12.81 / 17.52
+   * - sf
+     - 17.3 / 20.3 to 20.9
+     - 21.6 to 22.1 / 25.9 to 26.2
+     - 33.3 to 33.8 / 40.2 to 41.2
+     - 13.13 / 17.97
+   * - fs
+     - 18.3 / 21.9 to 22.2
+     - 23.3 to 23.4 / 28.1 to 28.6
+     - 37.4 to 38.0 / 46.2 to 47.3
+     - 12.23 / 16.87
+   * - ss_res_low
+     - 17.1 to 17.3 / 20.0 to 20.1
+     - 21.4 to 21.5 / 25.2 to 25.7
+     - 32.8 to 33.2 / 39.2 to 40.2
+     - 14.68 / 20.24
+   * - ff_res_high
+     - 18.4 to 19.1 / 22.4 to 23.1
+     - 23.6 to 24.2 / 29.1 to 29.9
+     - 38.8 to 39.5 / 48.4 to 49.9
+     - 10.93 / 14.94
+
+The worst delay is 49.9 ns at ff_res_high, 125 C, 3.63 V, where the reference gives its lowest tail (1.95 uA), and the worst supply current is 20.24 uA at ss_res_low, -40 C, 3.63 V, where it gives its highest. The settled output stays within 1e-12 V of VDD and 6e-7 V of VSS at every point. The delay falls as the tail current rises, so the reference's fall with temperature, which holds the width, costs delay at 125 C. The supply current is higher with OUT low, because M8 and the diode M9 then carry the copy of the current in M4. With OUT high, M7 pulls N7 to VDD and M10 is off, so the copy of M3 finds no path to VSS.
+
+The tran bench checks itself against a hand estimate at tt, 27 C, 3.3 V (``drylay/delay.py``, charge over current on N3 or N4, N8, N7 and OUT, with gate capacitance only). It gave 18.9 and 21.5 ns against the simulated 22.4 and 27.2 ns, and the test requires a ratio inside 0.67 to 1.5. The supply bench's figure equals the sum of the drain currents of the PMOS units on VDD to 0.1 nA at the same point.

@@ -13,4 +13,4 @@ For each corner and each temperature and supply pair (by default 125 C at 2.97 V
 
 The script fails when ngspice fails or a figure is missing, and prints the largest of each figure over the points.
 
-`--corners` and `--points` narrow the run. The figures of the design notes come from the default run with one job.
+`--corners` and `--points` narrow the run. The stage was sized with this script before the sign-off tran and supply benches existed. The design notes (Output stage) give the figures of those benches, and the square-wave study compares its delay at ff_res_high, 125 C with this script's.
