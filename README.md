@@ -23,7 +23,7 @@ The IHP SG13G2 kit must be installed under `PDK_ROOT` (default `/opt/pdk`). The 
 Two commands do everything:
 
     make          # every netlist into build/netlists/ and every GDS into build/gds/
-    make test     # the unit tests, the checks on the built GDS and the tt column of the hand analysis
+    make test     # the unit tests, the checks on the built GDS, the no-feedback sweep and the tt column of the hand analysis
 
 On first use `make` installs drylay and its test packages with `python3 -m pip install -e '.[test]'`, and it does so again only after `pyproject.toml` changes (the stamp is `build/.python-packages`).
 
@@ -57,7 +57,7 @@ Every primitive is built from one unit device, so that ratios are unit counts. E
 | `tail_mirror_plain` | MTD, MT | one row, MT beside MTD, no dummies, p+ ring |
 | `load_array` | M3, M4 (10 units of 0.5/1 um each), M5, M6 (16 units each) | two rows facing a drain channel, the lower row the mirror image of the upper, a separate dummy at both ends of each row, n+ ring in one NWell |
 | `load_array_plain` | M3 to M6 | M3 beside M5 over M6 beside M4, no dummies, n+ ring |
-| `res_array` | RB (24 `rppd` strips of 0.5/32 um in series) | one row of strips at a 0.68 um pitch joined by Metal1 straps at alternate ends, a dummy strip at both sides, p+ ring |
+| `res_array` | RB (7 `rppd` strips of 0.5/32 um in series) | one row of strips at a 0.68 um pitch joined by Metal1 straps at alternate ends, a dummy strip at both sides, p+ ring |
 | `res_array_plain` | RB | the same strips without dummies, p+ ring |
 
 The cells have the ports below, labelled on metal in the top cell.
@@ -78,14 +78,40 @@ A dummy unit has its gate, source, drain and bulk on its rail, so LVS drops it a
 
 The load units are half-width units, two for each 1/1 um unit of the plan. Five units of one device cannot share a centre with the others in two rows, since each device needs the same count in both rows, so every unit is split in two rather than loosen the centroid tolerance. The lower row is the mirror image of the upper row, so every device has its centre in the middle of the array. Where the drains of the two rows meet different tracks in the channel, the lower riser steps half a column aside. The Metal2 spines that join the gate and drain tracks of N3 at the left end and of N4 at the right end, which make the diode and cross connections, are drawn by the router.
 
-The areas below come from `signoff run signoff/comparator.toml` on commit e14266e. Each primitive's area is an area budget (`[[goal]]`) in `signoff/comparator.toml`, set at its first passing run and never raised.
+The areas below come from `signoff run signoff/comparator.toml` on commit d11bb09. Each primitive's area is an area budget (`[[goal]]`) in `signoff/comparator.toml`, set at its first passing run and never raised.
 
 | cell | area (um2) | plain (um2) | ratio |
 |---|---|---|---|
 | `cc_pair` | 139.93 | 104.24 | 1.34 |
 | `tail_mirror` | 139.08 | 117.44 | 1.18 |
 | `load_array` | 220.09 | 187.39 | 1.17 |
-| `res_array` | 642.36 | 596.29 | 1.08 |
+| `res_array` | 250.71 | 204.64 | 1.23 |
+
+## The whole comparator
+
+The comparator exists as a schematic so far. `make` writes three netlists besides those of the primitives, and they are committed in `netlists/` like the others.
+
+| netlist | holds |
+|---|---|
+| `comparator` | ports INP, INN, OUT, VDD, VSS; one instance each of `cc_pair`, `tail_mirror`, `load_array` and `res_array`, as the layout will place those cells, and the bias and output-stage devices as unit instances |
+| `comparator_no_feedback` | the same with `load_array_no_feedback` |
+| `load_array_no_feedback` | the load array with the drains of M5 and M6 cut from N3 and N4 and tied to VDD |
+
+The bias is a threshold-referenced source with a triode NMOS in series with RB and its own start-up devices, and the tail carries four times its output. The output stage folds the copies of the two load currents onto one node and drives OUT through two inverters. The design notes give the devices, the reasons for the choice and the figures over every corner.
+
+## Benches
+
+Sign-off runs the decks in `benches/` on the comparator at every corner and point of the specification's grid. Each is a plain ngspice deck that prints its figures as `name = value`. signoff supplies the models, the temperature, the cells and the parameters `vdd` and `vcm`.
+
+| bench | prints | method |
+|---|---|---|
+| `dc.sp` | `width_mv`, `centre_mv` | INN at `vcm`, INP swept from INN - 200 mV to INN + 200 mV and back in 1 mV steps, then fine sweeps around each trip down to 0.1 mV; a trip is where OUT crosses half supply |
+| `tran.sp` | `delay_ns` (each edge), `voh_drop_v`, `vol_v` | the trips found as in `dc.sp` at 1 mV, then INP steps from 100 mV below the lower trip to 100 mV above the upper one and back with 1 ns edges, into 0.1 pF, each edge followed for 2 us |
+| `supply.sp` | `idd_ua` (OUT high, OUT low) | operating points with INP 200 mV above and below INN |
+
+`benches/trips.inc` holds the trip search that `dc.sp` and `tran.sp` share. Every sweep of it starts below the window, where the latch has one state, and runs up and back down in one analysis, so no sweep point inside the window is solved from scratch. A missing crossing, a second crossing on one half of a sweep, or OUT above half supply at the start prints an `Error` line, and sign-off voids the run.
+
+To run one bench by hand at one corner, use `signoff sim signoff/comparator.toml dc --corner tt --schematic` (add `--samples 0` to leave out the mismatch samples).
 
 ## Checks on the built layouts
 
@@ -96,6 +122,9 @@ The areas below come from `signoff run signoff/comparator.toml` on commit e14266
 | common centre | `make centroid` (`python3 -m drylay.checks.centroid GDS CELL --netlist NETLIST --group A,B`) | the area-weighted gate centres of each matched group (M1 and M2; MTD and MT; M3 and M4, M5 and M6, M3 with M5 against M4 with M6) agree within 5 nm on each axis |
 | guard rings | `make rings` (`python3 -m drylay.checks.rings GDS CELL`) | every NMOS lies in a closed p+ ring tied to VSS and every PMOS in a closed n+ ring tied to VDD; the resistor cells have no MOS and are left out |
 | file limits | `python3 -m drylay.checks.gds` | each GDS has one top cell and stays under 50 KB |
+| substrate ties | `make checks` (`python3 -m drylay.checks.latchup GDS CELL`) | every part of N+ Activ outside NWell lies within 20 um of a substrate tie (LU.b) |
+| wide-metal spacing | `make checks` (`python3 -m drylay.checks.wide_space GDS CELL`) | every space beside a wide line keeps the wide-metal value of its layer |
+| no-feedback trips | `make no-feedback` (`python3 -m drylay.checks.no_feedback`) | on `comparator_no_feedback` at tt, 27 C, 3.3 V, both trips of v(N3) - v(N4) lie within 1 mV of INN; OUT's trips are printed against a hand estimate of the output stage's offset |
 
 A missing or unreadable GDS, a missing cell, a cell without labels or a gate that cannot be assigned to a device is an error, never a pass.
 
@@ -103,12 +132,13 @@ A missing or unreadable GDS, a missing cell, a cell without labels or a gate tha
 
 | path | holds |
 |---|---|
-| `drylay/` | `tech.py` (layers and rule values), `sizing.py` (the table reader), `devices.py` (PCells, and `drawn.py`, the same cells drawn with klayout.db where the PCell library is not loaded), `geometry.py` and `rows.py` (drawing helpers), `rings.py`, `router.py` (the Metal1/Metal2 router), `pair.py`, `mirror.py`, `load_array.py`, `resistor_array.py`, `netlist.py`, `analysis.py` (the hand analysis and its core decks), `ngspice.py` (run folders), `build.py` (run by `make` under KLayout) |
-| `drylay/checks/` | the project's own checks on built files (`centroid.py`, `rings.py`, and `gds.py`: one top cell, under 50 KB) |
+| `drylay/` | `tech.py` (layers and rule values), `sizing.py` (the table reader), `devices.py` (PCells, and `drawn.py`, the same cells drawn with klayout.db where the PCell library is not loaded), `geometry.py` and `rows.py` (drawing helpers), `rings.py`, `router.py` (the Metal1/Metal2 router), `pair.py`, `mirror.py`, `load_array.py`, `resistor_array.py`, `netlist.py`, `analysis.py` (the hand analysis and its core decks), `delay.py` (the hand estimate of the delay), `ngspice.py` (run folders), `build.py` (run by `make` under KLayout) |
+| `drylay/checks/` | the project's own checks on built files (`centroid.py`, `rings.py`, `latchup.py`, `wide_space.py`, `no_feedback.py`, and `gds.py`: one top cell, under 50 KB) |
 | `design/comparator.toml` | the sizing table |
+| `benches/` | the ngspice decks that sign-off runs, and the trip search that they share |
 | `netlists/` | the generated netlists that LVS reads, committed; sign-off checks that they equal a fresh build |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the design review table and the design notes |
-| `study/` | studies outside sign-off, each with its own report (`width_mismatch/`: the hysteresis width under mismatch; `hand_analysis/`: equations (1) and (3) and the inversion-level forms against the ngspice sweep) |
+| `study/` | studies outside sign-off, each with its own report (`width_mismatch/`: the hysteresis width under mismatch; `hand_analysis/`: equations (1) and (3) and the inversion-level forms against the ngspice sweep; `bias/`: the bias candidates and their start-up; `output_stage/`: the sizing of M7 to M14; `trip_search/`: the dc bench against a plain sweep; `square_wave/`: the reference laboratory's square wave against the dc bench, and the delay against tail current) |
 | `tests/` | pytest files, with inputs in `tests/cases/`, the planted faults in `tests/faults/` and the router's sign-off test cell in `tests/router/` |
 | `build/` | everything that `make` writes; never committed |
