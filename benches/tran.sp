@@ -8,7 +8,7 @@ Cload out 0 0.1p
 * Allow more Newton steps. N8 carries almost no current while OUT is high, and the
 * fallback after failed gmin and source stepping, a short transient, leaves it unsettled.
 * The trip search's sweep points get more steps for the same reason
-.option itl1=1000 itl2=500
+.option itl1=1000 itl2=2000
 
 * Find each trip in one sweep of 1 mV steps over INN +- 200 mV
 .control

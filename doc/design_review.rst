@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the faults that reviewers found in the comparator's plan, with the fix that the plan took and the test or run that covers each one. Rows 1 to 8 come from the first review of the plan, in which three reviewers simulated concrete cases on the schematic with the kit's models and an ideal tail source. Row 9 comes from a second review, which read the plan and the specification without simulating, and was then checked with the width Monte Carlo study. Rows 13 and on come from the review of the step 2 and 3 issues, in which one reviewer ran short schematic simulations. A covering test that does not exist yet is named with its row in the sign-off pending list.
+This table keeps the faults that reviewers found in the comparator's plan, with the fix that the plan took and the test or run that covers each one. Rows 1 to 8 come from the first review of the plan, in which three reviewers simulated concrete cases on the schematic with the kit's models and an ideal tail source. Row 9 comes from a second review, which read the plan and the specification without simulating, and was then checked with the width Monte Carlo study. Rows 10 and on come from the review of the step 2 and 3 issues, in which one reviewer ran short schematic simulations. A covering test that does not exist yet is named with its row in the sign-off pending list.
 
 .. list-table::
    :header-rows: 1
@@ -16,17 +16,17 @@ This table keeps the faults that reviewers found in the comparator's plan, with 
      - With alpha = 1.5 (6:4 load units) the width fell to 40.1 mV at ff_res_high, -40 C, 2.97 V, and to 43.3 mV at ff and fs, -40 C, with an ideal 4 uA tail, against the 8 mV of margin that the plan claimed.
      - high
      - alpha = 1.6 from 8:5 units of 1/1 um. The sizing table holds each of those units as two half-width units (M5/M6 at 16 units of 0.5/1 um, M3/M4 at 10), so that the load array can put every device on one centre, and its test checks the ratio.
-     - Not built yet. The step 2 corner sweep and the sign-off row ``hysteresis_width`` at every corner (pending ``drylay:bench:dc_sweeps`` and ``comparator:spec:hysteresis_width``).
+     - The sign-off row ``hysteresis_width`` on the schematic at every corner and point. On commit d11bb09 (``signoff sim signoff/comparator.toml dc --schematic --samples 0``) the width was 54.7 to 66.0 mV, the least at ff_res_high, -40 C. The row on the extracted netlist waits for the comparator's layout (pending ``comparator:spec:hysteresis_width``).
    * - 2
      - With 4 um loads the delay into 0.1 pF was 104 to 117 ns at ss and ff_res_high, 2.97 V, 125 C. N3 and N4 carry 40 um2 of gate each and are slewed by 3 to 4 uA. The slowest corner is ff_res_high, not ss, because the threshold-referenced bias gives its lowest tail there.
      - high
      - Loads and M7/M8 at L = 1 um (units of 1/1 um in the sizing table), and the delay budget stated at ff_res_high, 125 C.
-     - Not built yet. The step 3 transient at every corner before layout, and the sign-off row ``delay`` (pending ``comparator:spec:delay``).
+     - The tran bench (``benches/tran.sp``) in the sign-off row ``delay`` on the schematic at every corner and point. On commit d05e6b2 the worst delay was 49.9 ns at ff_res_high, 125 C, 3.63 V (design notes, Output stage). The row on the extracted netlist waits for the comparator's layout (pending ``comparator:spec:delay``).
    * - 3
      - The planted starved tail (MT from two units to one) raised the delay only 1.5 to 2 times, because delay goes about as the tail current to the power -0.6, so a 20 ns design still passed.
      - high
      - MT is 8 units in the sizing table. The fault leaves one unit at several times the unit length, with the depth taken from the step 3 curve of delay against tail current, and the transient follows each edge for at least 2 us.
-     - Not built yet. The ``[[fault]]`` for the starved tail, failing ``spec:delay`` with a number (pending ``drylay:fault:starved_tail``).
+     - The delay curve of the square-wave study (``study/square_wave/``, commit fc751ec) names the depth: one MT unit of 2/4 um, 0.077 of the nominal tail, which gives 328 to 391 ns at the slow points and 173 ns at the fastest one on the schematic. The ``[[fault]]`` is not built yet (pending ``drylay:fault:starved_tail``).
    * - 4
      - Cutting the M5/M6 gate wires floats both gates, so ngspice stops on a singular matrix or settles them at 0 V with OUT stuck low, and no width is ever read.
      - medium
@@ -41,7 +41,7 @@ This table keeps the faults that reviewers found in the comparator's plan, with 
      - With M5/M6 doubled (alpha = 3.2) the trip points lie 60 to 85 mV from INN, so a sweep sized to the passing window misses a crossing and the run is void.
      - low
      - The dc bench sweeps INN +- 200 mV in 0.1 mV steps, and its trip measures are never in ``may_fail``.
-     - Not built yet. The ``[[fault]]`` for the doubled width, failing ``spec:hysteresis_width`` with a number (pending ``drylay:fault:double_feedback_width``).
+     - ``benches/dc.sp`` sweeps INN +- 200 mV, and the ``dc`` bench of ``signoff/comparator.toml`` has no ``may_fail``, so a missing crossing voids the run. The dc bench's tests void a run whose stand-in has no crossing (``tests/test_dc_bench.py::test_bad_crossings_void_the_run``). The ``[[fault]]`` for the doubled width is not built yet (pending ``drylay:fault:double_feedback_width``).
    * - 7
      - At 0.5x M5/M6 (alpha = 0.8) the sweep shows no window, while the weak and strong inversion forms give a negative width and equation (3) a positive shift.
      - low
@@ -51,18 +51,23 @@ This table keeps the faults that reviewers found in the comparator's plan, with 
      - A reviewer's uncompensated threshold-referenced source relaxation-oscillated when INP stepped, and the plan's start-up bench ramped only VDD.
      - medium
      - The start-up bench also steps INP across the window at every corner, and the reference current must settle within 1 % within 5 us without ringing.
-     - Not built yet. The start-up bench of step 3. The locked pending list has no row for it, and the project's copy may not add one, so this table is where it is tracked until the list is next narrowed.
+     - The start-up bench (``benches/startup.sp`` with ``benches/startup.py``) in the project's sign-off rows ``startup_settling`` and ``startup_deviation`` at every corner over the temperature and supply grid, with ``tests/test_startup_bench.py``. On the schematic at commit 090aa08 (``signoff sim signoff/comparator.toml startup --schematic --samples 0``) the longest settling was 0.09 us and the largest deviation from 5 us after an event 0.09 %, against 5 us and 1 %.
    * - 9
      - The width row simulates nominal devices only, while load mismatch moves the two trip points apart. With 40 mismatch samples on the schematic core (ideal 4 uA tail, 2.97 V, 125 C) mean + 3 sigma of the width is 79.9 mV at tt and 81.8 mV at ss, outside 40 to 80 mV. The width sigma is 2.8 to 3.0 mV, smaller than the case assumed, because the trips are correlated and the pair offset moves both alike.
      - high
      - The project's configuration holds the width with mismatch as the row ``hysteresis_width_mismatch`` (mean +- 3 sigma of 40 samples at the typical process over the temperature and supply grid). The step 2 bias and load sizing must meet it at every corner, as the design notes state.
-     - Not built yet. The sign-off row ``hysteresis_width_mismatch`` (pending ``comparator:spec:hysteresis_width_mismatch``) and the project's Monte Carlo at every corner (pending ``drylay:bench:monte_carlo``). The figures come from the width Monte Carlo study, ``study/width_mismatch/width_mc.py`` with its defaults and with ``--process ss --points hot cold``.
+     - The sign-off row ``hysteresis_width_mismatch`` on the schematic, which on commit d11bb09 gave mean +- 3 sigma of 50.2 to 70.7 mV over the grid at tt (``signoff sim signoff/comparator.toml dc --corner tt --schematic``), and the project's Monte Carlo at every corner (``study/monte_carlo/``). The figures of the failing case come from the width Monte Carlo study, ``study/width_mismatch/width_mc.py`` with its defaults and with ``--process ss --points hot cold``.
    * - 10
      - The planning probe's reference stayed dead at ff (both resistor corners) at 125 C and at fs at 27 C and 125 C, all at 2.97 V. Start-up rows at each corner's own supply and temperature power up only one of those points, and the dc, tran and supply benches start from an operating point, so a dead start passes them all. The bias was to be chosen before any start-up transient existed.
      - high
      - The start-up transient (VDD ramps of 1 us and 1 ms) runs at every corner and grid point inside the bias comparison, before the dc rows close, and the sign-off start-up rows carry the specification's supply and temperature grid.
-     - The 126 start-up runs of the bias study (``study/bias/bias_study.py`` on commit d11bb09), in which the chosen reference settled at every point and stayed dead in all 126 runs without its start-up devices (design notes, Bias reference). The sign-off start-up rows are the start-up bench of step 3 (pending ``drylay:bench:startup``).
-ROW11   * - 13
+     - The 126 start-up runs of the bias study (``study/bias/bias_study.py`` on commit d11bb09), in which the chosen reference settled at every point and stayed dead in all 126 runs without its start-up devices (design notes, Bias reference). The project's sign-off rows ``startup_settling`` and ``startup_deviation`` at every corner and grid point (63 runs for each sign-off). A run whose operating point holds no current in RB, or came from ngspice's pseudo-transient fallback, gives no value and fails its row.
+ROW11   * - 12
+     - The curve of delay against tail current was to stop at 0.25x of the tail. With delay going about as the tail current to the power -0.6, 100 ns needs about 0.05x to 0.07x, so the starved-tail depth would be an extrapolation, and too deep a fault leaves OUT unswitched within the 2 us follow window.
+     - medium
+     - The curve runs down to 1/64x or until the delay passes 2 us, and names a depth well between 100 ns and 2 us.
+     - The delay curve of the square-wave study (``study/square_wave/square_wave.py delay``, commit fc751ec), down to one MT unit of 2/32 um (0.0114x, 2.04 us) at ff_res_high, 125 C, 2.97 V. The fitted exponent is -0.84, not -0.6. The depth for the planted fault is one unit of 2/4 um (0.077x).
+   * - 13
      - Just below the upper trip (tt, 27 C, 3.3 V, INP = 1.6794 V) M3 carries about 1 nA and M6 about 2 nA while M4 and M5 carry 1.5 and 2.5 uA. Taking k and I_D5 / I_D3 for equation (3) from that operating point gives a current ratio near 2000, and the prediction then needs the swept trip that it is meant to predict.
      - medium
      - The hand analysis takes k = g_m^2 / (4 I_D) from the no-feedback core at INP = INN, where each load carries half the tail, and the current ratio from the unit counts.
