@@ -254,3 +254,40 @@ The tran and supply benches of sign-off gave the figures below on the schematic,
 The worst delay is 49.9 ns at ff_res_high, 125 C, 3.63 V, where the reference gives its lowest tail (1.95 uA), and the worst supply current is 20.24 uA at ss_res_low, -40 C, 3.63 V, where it gives its highest. The settled output stays within 1e-12 V of VDD and 6e-7 V of VSS at every point. The delay falls as the tail current rises, so the reference's fall with temperature, which holds the width, costs delay at 125 C. The supply current is higher with OUT low, because M8 and the diode M9 then carry the copy of the current in M4. With OUT high, M7 pulls N7 to VDD and M10 is off, so the copy of M3 finds no path to VSS.
 
 The tran bench checks itself against a hand estimate at tt, 27 C, 3.3 V (``drylay/delay.py``, charge over current on N3 or N4, N8, N7 and OUT, with gate capacitance only). It gave 18.9 and 21.5 ns against the simulated 22.4 and 27.2 ns, and the test requires a ratio inside 0.67 to 1.5. The supply bench's figure equals the sum of the drain currents of the PMOS units on VDD to 0.1 nA at the same point.
+
+Simulation budget
+-----------------
+
+CI must end within 60 minutes on 2 cores, and sign-off's benches take most of it. The trip search that the dc and tran benches share (``benches/trips.inc``) sweeps INP once in 1 mV steps and then refines each trip in a zone around it, so a dc run costs about a sixth of a plain 0.1 mV sweep over INN +- 200 mV (1.2 s against 7.3 s at tt, 27 C, 3.3 V in ``tests/test_dc_bench.py::test_comparator_matches_full_sweep``, with the same width of 60.7 mV). The tran bench stops after the 1 mV sweep, which is enough for its 100 mV overdrive.
+
+The table gives each bench's runs in one sign-off and the median time of one run in the fresh-clone ``.ci/run`` of commit 157e2d2 on 2 cores (``taskset -c 6,7``, with an empty HOME). The whole of that CI run took 17 min 18 s, of which the spec check took 881 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in one sign-off
+     - Median run (s)
+     - Total (core-s)
+   * - dc
+     - 444 (63 nominal, 360 with mismatch, 21 for the common-mode stretch row)
+     - 1.65
+     - 833
+   * - tran
+     - 63
+     - 4.21
+     - 269
+   * - supply
+     - 63
+     - 0.48
+     - 37
+   * - startup
+     - 63 (each with both ramps)
+     - 9.42
+     - 584
+   * - planted faults of step 4, not built yet
+     - 63 dc for the dropped cross-connection, 63 dc for the doubled width, 63 tran for the starved tail
+     - 1.65 and 4.21, estimated
+     - about 470, estimated
+
+The benches built so far take 1723 core-s, 14.4 minutes on 2 cores. With the faults of step 4, and with every run taking half as long again on the extracted netlist, the spec check would take about 27 minutes on 2 cores, and CI about 32. The estimate for extraction is an assumption, to be replaced by a measurement once the comparator has a layout.

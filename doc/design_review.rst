@@ -62,7 +62,12 @@ This table keeps the faults that reviewers found in the comparator's plan, with 
      - high
      - The start-up transient (VDD ramps of 1 us and 1 ms) runs at every corner and grid point inside the bias comparison, before the dc rows close, and the sign-off start-up rows carry the specification's supply and temperature grid.
      - The 126 start-up runs of the bias study (``study/bias/bias_study.py`` on commit d11bb09), in which the chosen reference settled at every point and stayed dead in all 126 runs without its start-up devices (design notes, Bias reference). The project's sign-off rows ``startup_settling`` and ``startup_deviation`` at every corner and grid point (63 runs for each sign-off). A run whose operating point holds no current in RB, or came from ngspice's pseudo-transient fallback, gives no value and fails its row.
-ROW11   * - 12
+   * - 11
+     - CI budget. A stand-in comparator took 11.8 s for one 0.1 mV sweep over INN +- 200 mV up and down, and 8.8 s for the 4.2 us transient. The specification implies 444 dc runs, 63 tran runs with their own trip sweeps, 63 supply runs, the start-up rows and 189 fault re-runs, about 78 minutes of simulation on 2 cores against 60 minutes for the whole of CI.
+     - high
+     - A coarse-then-fine trip search written once (``benches/trips.inc``) and shared by the dc and tran benches, each sweep started below the window where the state is unique, and a budget table of every bench in the design notes, re-measured when benches are added.
+     - The budget table of the design notes (Simulation budget), measured in the fresh-clone ``.ci/run`` of commit 157e2d2 on 2 cores: 17 min 18 s in all, 881 s for the spec check, 1.65 s for a dc run and 4.21 s for a tran run. The time of each CI run is given in the closing notes.
+   * - 12
      - The curve of delay against tail current was to stop at 0.25x of the tail. With delay going about as the tail current to the power -0.6, 100 ns needs about 0.05x to 0.07x, so the starved-tail depth would be an extrapolation, and too deep a fault leaves OUT unswitched within the 2 us follow window.
      - medium
      - The curve runs down to 1/64x or until the delay passes 2 us, and names a depth well between 100 ns and 2 us.
