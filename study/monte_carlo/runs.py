@@ -1,0 +1,208 @@
+# Decks, runs and statistics of the corner studies
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent.parent
+NETLISTS = ROOT / "build" / "netlists"
+DC_BENCH = ROOT / "benches" / "dc.sp"
+CELLS = ("cc_pair", "tail_mirror", "load_array", "res_array", "comparator")
+KIT = "ihp-sg13g2"
+INN = 1.65
+
+# Corners of the specification as (transistor section, resistor section)
+CORNERS = {
+    "tt": ("tt", "typ"), "ss": ("ss", "wcs"), "ff": ("ff", "bcs"), "sf": ("sf", "typ"), "fs": ("fs", "typ"),
+    "ss_res_low": ("ss", "bcs"), "ff_res_high": ("ff", "wcs"),
+}
+TEMPERATURES = (-40, 27, 125)
+SUPPLIES = (2.97, 3.3, 3.63)
+
+# Limits of the specification's rows
+WIDTH_MIN = 40.0
+WIDTH_MAX = 80.0
+CENTRE_MAX = 20.0
+DELAY_MAX = 100.0
+MOST_JOBS = 2
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def label(temp, vdd):
+    return f"{temp:g} C {vdd:g} V"
+
+
+def header(title, mos, res, temp, seed=None):
+    """Corner sections, temperature and the cell netlists; the _mismatch sections when a seed is given."""
+    missing = [cell for cell in CELLS if not (NETLISTS / f"{cell}.spice").is_file()]
+    if missing:
+        raise RunError(f"no built netlist for {', '.join(missing)}; run make netlists first")
+    suffix = "" if seed is None else "_mismatch"
+    lines = [f"* {title}", f".lib cornerMOShv.lib mos_{mos}{suffix}", f".lib cornerRES.lib res_{res}{suffix}"]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    lines.append(f".temp {temp}")
+    lines += [f".include {NETLISTS / cell}.spice" for cell in CELLS]
+    return "\n".join(lines) + "\n"
+
+
+def bench_body(deck, params):
+    """A bench less its title and .end, its includes read in, and the point's parameters last."""
+    lines = []
+    for line in Path(deck).read_text().split("\n")[1:]:
+        found = re.match(r"(?i)^\.include\s+(\S+)", line)
+        if found:
+            lines.append((Path(deck).parent / found[1]).read_text())
+        elif line.strip().lower() != ".end":
+            lines.append(line)
+    values = " ".join(f"{name}={value}" for name, value in params.items())
+    return "\n".join(lines) + f"\n.param {values}\n.end\n"
+
+
+def simulate(folder, text):
+    """Run one deck with one thread in its own folder; return its output and the seconds taken."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    environment = dict(os.environ, PDK=KIT)
+    environment.setdefault("PDK_ROOT", "/opt/pdk")
+    spiceinit = Path(environment["PDK_ROOT"]) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    if not spiceinit.is_file():
+        raise RunError(f"no {spiceinit}; set PDK_ROOT to the folder that holds {KIT}")
+    if shutil.which("ngspice") is None:
+        raise RunError("ngspice is not installed")
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    with open(folder / ".spiceinit", "a") as stream:
+        stream.write("set num_threads=1\n")
+    (folder / "run.sp").write_text(text)
+
+    start = time.monotonic()
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                            env=environment, timeout=1800)
+    seconds = time.monotonic() - start
+    output = result.stdout + result.stderr
+    (folder / "run.log").write_text(output)
+    if result.returncode != 0:
+        raise RunError(f"{folder}: ngspice exited with {result.returncode}")
+    return output, seconds
+
+
+def read_figures(output, names, where):
+    """The named figures of one run, each printed exactly once as 'name = number'."""
+    errors = [line.strip() for line in output.split("\n") if re.match(r"\s*(error|fatal)\b", line, re.I)]
+    if errors:
+        raise RunError(f"{where}: {errors[0]}")
+    figures = {}
+    for name in names:
+        values = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", output)
+        if len(values) != 1:
+            raise RunError(f"{where}: {name} printed {len(values)} times")
+        try:
+            value = float(values[0])
+        except ValueError:
+            raise RunError(f"{where}: unreadable {name} = {values[0]}") from None
+        if not math.isfinite(value):
+            raise RunError(f"{where}: {name} = {values[0]} is not a number")
+        figures[name] = value
+    return figures
+
+
+def dc_run(folder, corner, temp, vdd, mos=None, res=None, seed=None):
+    """Width and centre from the dc bench at one point, nominal or one mismatch sample."""
+    mos = mos or CORNERS[corner][0]
+    res = res or CORNERS[corner][1]
+    title = f"dc.sp at {corner}, {label(temp, vdd)}" + ("" if seed is None else f", seed {seed}")
+    text = header(title, mos, res, temp, seed) + bench_body(DC_BENCH, {"vdd": vdd, "vcm": INN})
+    output, seconds = simulate(folder, text)
+    figures = read_figures(output, ("width_mv", "centre_mv"), folder)
+    return figures["width_mv"], figures["centre_mv"], seconds
+
+
+def run_all(work, jobs, count):
+    """Run the jobs with at most MOST_JOBS at once; return each result or its RunError, in order."""
+    if not 1 <= count <= MOST_JOBS:
+        raise ValueError(f"at most {MOST_JOBS} runs at once")
+    with ThreadPoolExecutor(max_workers=count) as pool:
+        futures = [pool.submit(work, job) for job in jobs]
+        results = []
+        for future in futures:
+            try:
+                results.append(future.result())
+            except RunError as error:
+                results.append(error)
+    return results
+
+
+def mean_sigma(values):
+    """Mean and sample standard deviation (n - 1)."""
+    values = [float(value) for value in values]
+    if len(values) < 2:
+        raise ValueError(f"a sigma needs at least 2 values, not {len(values)}")
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError("a value is not a finite number")
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    return mean, sigma
+
+
+def summarize(widths, centres):
+    """Width mean +- 3 sigma and abs(mean) + 3 sigma of the centre, in mV."""
+    if len(widths) != len(centres):
+        raise ValueError(f"{len(widths)} widths against {len(centres)} centres")
+    width_mean, width_sigma = mean_sigma(widths)
+    centre_mean, centre_sigma = mean_sigma(centres)
+    return dict(
+        samples=len(widths),
+        width_mean=width_mean, width_sigma=width_sigma,
+        width_low=width_mean - 3 * width_sigma, width_high=width_mean + 3 * width_sigma,
+        width_min=min(widths), width_max=max(widths),
+        centre_mean=centre_mean, centre_sigma=centre_sigma,
+        centre_bound=abs(centre_mean) + 3 * centre_sigma,
+    )
+
+
+def misses(summary):
+    """The rows that a summary misses, in words; empty when it meets them all."""
+    found = []
+    if summary["width_low"] < WIDTH_MIN:
+        found.append(f"width mean - 3 sigma {summary['width_low']:.1f} mV is below {WIDTH_MIN:g}")
+    if summary["width_high"] > WIDTH_MAX:
+        found.append(f"width mean + 3 sigma {summary['width_high']:.1f} mV is above {WIDTH_MAX:g}")
+    if summary["centre_bound"] > CENTRE_MAX:
+        found.append(f"centre abs(mean) + 3 sigma {summary['centre_bound']:.1f} mV is above {CENTRE_MAX:g}")
+    return found
+
+
+def worst(rows):
+    """Least width bound, greatest width bound and greatest centre bound, each with its row."""
+    if not rows:
+        raise ValueError("no rows to pick a worst from")
+    return dict(
+        width_low=min(rows, key=lambda row: row["width_low"]),
+        width_high=max(rows, key=lambda row: row["width_high"]),
+        centre_bound=max(rows, key=lambda row: row["centre_bound"]),
+    )
+
+
+def sampling_tolerance(first_count, second_count):
+    """Twice the relative standard error of the difference of two sample sigmas."""
+    if min(first_count, second_count) < 2:
+        raise ValueError("a sigma needs at least 2 samples")
+    return 2 * math.sqrt(1 / (2 * (first_count - 1)) + 1 / (2 * (second_count - 1)))
+
+
+def sigmas_agree(first, first_count, second, second_count):
+    """Whether two sample sigmas agree within twice their sampling error; also the difference and the allowance."""
+    if not (first > 0 and second > 0):
+        raise ValueError(f"sigmas {first} and {second} must be above zero")
+    allowed = sampling_tolerance(first_count, second_count) * (first + second) / 2
+    difference = abs(first - second)
+    return difference <= allowed, difference, allowed
