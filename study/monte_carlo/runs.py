@@ -41,17 +41,23 @@ def label(temp, vdd):
     return f"{temp:g} C {vdd:g} V"
 
 
-def header(title, mos, res, temp, seed=None):
-    """Corner sections, temperature and the cell netlists; the _mismatch sections when a seed is given."""
+def cell_files():
+    """The built netlists of the comparator, in the order ngspice reads them."""
     missing = [cell for cell in CELLS if not (NETLISTS / f"{cell}.spice").is_file()]
     if missing:
         raise RunError(f"no built netlist for {', '.join(missing)}; run make netlists first")
+    return [NETLISTS / f"{cell}.spice" for cell in CELLS]
+
+
+def header(title, mos, res, temp, seed=None, cells=None):
+    """Corner sections, temperature and the cell netlists; the _mismatch sections when a seed is given."""
+    cells = cells or cell_files()
     suffix = "" if seed is None else "_mismatch"
     lines = [f"* {title}", f".lib cornerMOShv.lib mos_{mos}{suffix}", f".lib cornerRES.lib res_{res}{suffix}"]
     if seed is not None:
         lines.append(f".option seed={seed}")
     lines.append(f".temp {temp}")
-    lines += [f".include {NETLISTS / cell}.spice" for cell in CELLS]
+    lines += [f".include {path}" for path in cells]
     return "\n".join(lines) + "\n"
 
 
@@ -115,12 +121,12 @@ def read_figures(output, names, where):
     return figures
 
 
-def dc_run(folder, corner, temp, vdd, mos=None, res=None, seed=None):
+def dc_run(folder, corner, temp, vdd, mos=None, res=None, seed=None, cells=None):
     """Width and centre from the dc bench at one point, nominal or one mismatch sample."""
     mos = mos or CORNERS[corner][0]
     res = res or CORNERS[corner][1]
     title = f"dc.sp at {corner}, {label(temp, vdd)}" + ("" if seed is None else f", seed {seed}")
-    text = header(title, mos, res, temp, seed) + bench_body(DC_BENCH, {"vdd": vdd, "vcm": INN})
+    text = header(title, mos, res, temp, seed, cells) + bench_body(DC_BENCH, {"vdd": vdd, "vcm": INN})
     output, seconds = simulate(folder, text)
     figures = read_figures(output, ("width_mv", "centre_mv"), folder)
     return figures["width_mv"], figures["centre_mv"], seconds
