@@ -106,7 +106,7 @@ def main():
     # Print the table
     print()
     print("| transistors | resistor | point | width (mV) | centre (mV) | delay rise (ns) | delay fall (ns) "
-          "| VDD - OUT high (V) | OUT low (V) | rows |")
+          "| VDD - OUT high (mV) | OUT low (mV) | rows |")
     print("|---" * 10 + "|")
     failed = 0
     for row in rows:
@@ -117,7 +117,7 @@ def main():
             continue
         failed += bool(row["misses"])
         print(place + f"| {row['width']:.1f} | {row['centre']:+.2f} | {row['delay_rise_ns']:.1f} "
-              f"| {row['delay_fall_ns']:.1f} | {row['voh_drop_v']:.3f} | {row['vol_v']:.3f} "
+              f"| {row['delay_fall_ns']:.1f} | {row['voh_drop_v'] * 1e3:.2f} | {row['vol_v'] * 1e3:.2f} "
               f"| {'; '.join(row['misses']) if row['misses'] else 'met'} |")
 
     # Print the worst of each figure
