@@ -254,12 +254,6 @@ def test_crossings_cover_the_named_ones():
         assert point in points
 
 
-def test_trips_match_hand_calculation():
-    # width 60 mV, centre +2 mV about INN 1.65 V: 1.682 and 1.622 V
-    upper, lower = crossings.trips(60.0, 2.0)
-    assert (upper, lower) == (pytest.approx(1.682), pytest.approx(1.622))
-
-
 @pytest.mark.parametrize("order", [[0, 1], [1, 0]])
 def test_slower_edge_in_both_orders(order):
     delays = [40.0, 55.0]
@@ -286,22 +280,24 @@ def test_limits_of_a_crossing(width, centre, delay, missed):
         assert len(found) == 1 and missed in found[0]
 
 
-TRAN = ("out_crossings = 2\nout_start_high = 0\ndelay_rise_ns = 3.1e+01\ndelay_fall_ns = 2.5e+01\n"
-        "voh_drop_v = 1e-4\nvol_v = 2e-4\n")
+TRAN = "delay_ns = 3.1e+01\ndelay_ns = 2.5e+01\nvoh_drop_v = 1e-4\nvol_v = 2e-4\n"
 
 
 def test_tran_is_read():
     figures = crossings.read_tran(TRAN, "case")
     assert (figures["delay_rise_ns"], figures["delay_fall_ns"]) == (31.0, 25.0)
+    assert (figures["voh_drop_v"], figures["vol_v"]) == (1e-4, 2e-4)
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("out_crossings = 2", "out_crossings = 3", "3 times, not twice"),
-    ("out_crossings = 2", "out_crossings = 0", "0 times, not twice"),
-    ("out_start_high = 0", "out_start_high = 1", "starts above half supply"),
-    ("delay_fall_ns = 2.5e+01", "delay_fall_ns = -2.5e+01", "delay_fall_ns = -25"),
-    ("delay_rise_ns = 3.1e+01\n", "", "delay_rise_ns printed 0 times"),
-    ("vol_v = 2e-4", "vol_v = 2e-4x", "unreadable vol_v"),
+    ("delay_ns = 2.5e+01\n", "", "delay_ns printed 1 times, not 2"),
+    ("delay_ns = 2.5e+01\n", "delay_ns = 2.5e+01\ndelay_ns = 2.6e+01\n", "delay_ns printed 3 times, not 2"),
+    ("delay_ns = 2.5e+01", "delay_ns = -2.5e+01", "delay_fall_ns = -25"),
+    ("delay_ns = 3.1e+01", "delay_ns = 0", "delay_rise_ns = 0"),
+    ("delay_ns = 3.1e+01", "delay_ns = 3.1e+0l", "unreadable delay_ns"),
+    ("vol_v = 2e-4\n", "", "vol_v printed 0 times"),
+    ("vol_v = 2e-4", "vol_v = 2e-4\nError: OUT crosses half supply 2 times after the rising edge of INP",
+     "OUT crosses half supply 2 times"),
 ])
 def test_bad_tran_fails(old, new, message):
     with pytest.raises(runs.RunError, match=message):
@@ -313,7 +309,7 @@ def test_bad_tran_fails(old, new, message):
 def test_tran_bench_matches_hand_calculation(kit_environment, tmp_path):
     # OUT charges 0.1 pF through 100 kohm when high and 300 kohm when low: 10 ns ln 2 and 30 ns ln 2 to half supply
     stand_in = [CASES / "comparator_slow_edges.spice"]
-    figures, seconds = crossings.tran_run(tmp_path, crossings.OWN_TRAN, "tt", "typ", 27, 3.3, 1.667, 1.633, stand_in)
+    figures, seconds = crossings.tran_run(tmp_path, "tt", "typ", 27, 3.3, stand_in)
     print(f"tran bench: stand-in delay rise {figures['delay_rise_ns']:.2f} ns, fall {figures['delay_fall_ns']:.2f} ns "
           f"in {seconds:.1f} s")
     assert figures["delay_rise_ns"] == pytest.approx(10 * math.log(2), abs=0.3)

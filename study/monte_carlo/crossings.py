@@ -9,12 +9,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import runs  # noqa: E402
 from runs import INN, ROOT, RunError  # noqa: E402
 
-OWN_TRAN = runs.HERE / "tran.sp"
-MAIN_TRAN = ROOT / "benches" / "tran.sp"
+TRAN_BENCH = ROOT / "benches" / "tran.sp"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 RESISTORS = ("bcs", "wcs")
 EXTREMES = ((-40, 2.97), (-40, 3.63), (125, 2.97), (125, 3.63))
-TRAN_FIGURES = ("out_crossings", "out_start_high", "delay_rise_ns", "delay_fall_ns", "voh_drop_v", "vol_v")
 
 
 def crossings():
@@ -23,29 +21,19 @@ def crossings():
             for temp, vdd in EXTREMES]
 
 
-def trips(width, centre):
-    """Upper and lower trip points in volts from the dc bench's width and centre in mV."""
-    middle = INN + centre / 1000
-    return middle + width / 2000, middle - width / 2000
-
-
 def read_tran(output, where):
-    """Delays and output levels of the transient, which must show one clean pulse on OUT."""
-    figures = runs.read_figures(output, TRAN_FIGURES, where)
-    if figures["out_start_high"] != 0:
-        raise RunError(f"{where}: OUT starts above half supply, below the window")
-    if figures["out_crossings"] != 2:
-        raise RunError(f"{where}: OUT crosses half supply {figures['out_crossings']:g} times, not twice")
+    """Delays of the rising and then the falling edge, and the settled output levels."""
+    figures = runs.read_figures(output, ("voh_drop_v", "vol_v"), where)
+    figures["delay_rise_ns"], figures["delay_fall_ns"] = runs.read_values(output, "delay_ns", 2, where)
     for edge in ("delay_rise_ns", "delay_fall_ns"):
         if figures[edge] <= 0:
             raise RunError(f"{where}: {edge} = {figures[edge]:g}, OUT switched before INP reached its trip")
     return figures
 
 
-def tran_run(folder, deck, process, resistor, temp, vdd, upper, lower, cells=None):
-    title = f"{Path(deck).name} at {process} with res {resistor}, {runs.label(temp, vdd)}"
-    params = {"vdd": vdd, "vcm": INN, "trip_upper": f"{upper:.6f}", "trip_lower": f"{lower:.6f}"}
-    text = runs.header(title, process, resistor, temp, cells=cells) + runs.bench_body(deck, params)
+def tran_run(folder, process, resistor, temp, vdd, cells=None):
+    title = f"tran.sp at {process} with res {resistor}, {runs.label(temp, vdd)}"
+    text = runs.header(title, process, resistor, temp, cells=cells) + runs.bench_body(TRAN_BENCH, {"vdd": vdd, "vcm": INN})
     output, seconds = runs.simulate(folder, text)
     return read_tran(output, folder), seconds
 
@@ -71,24 +59,21 @@ def main():
     parser = argparse.ArgumentParser(description="Run the dc bench and a delay transient at each crossed corner.")
     parser.add_argument("--processes", nargs="+", default=list(PROCESSES), choices=list(PROCESSES))
     parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--tran", type=Path, help=f"transient bench; default {MAIN_TRAN} if present, else {OWN_TRAN}")
     parser.add_argument("--run-dir", type=Path, default=ROOT / "build" / "runs" / "crossings")
     args = parser.parse_args()
     if not 1 <= args.jobs <= runs.MOST_JOBS:
         parser.error(f"--jobs must be between 1 and {runs.MOST_JOBS}")
-    deck = args.tran or (MAIN_TRAN if MAIN_TRAN.is_file() else OWN_TRAN)
     points = [point for point in crossings() if point[0] in args.processes]
-    print(f"runs in {args.run_dir}, {len(points)} crossings, transient {deck}, {args.jobs} jobs", flush=True)
+    print(f"runs in {args.run_dir}, {len(points)} crossings, {args.jobs} jobs", flush=True)
 
-    # Run the dc bench, then the transient on its trip points
+    # Run the dc bench and the transient
     def work(point):
         process, resistor, temp, vdd = point
         folder = args.run_dir / f"{process}_res_{resistor}_{temp}_{vdd}"
         row = dict(process=process, resistor=resistor, temp=temp, vdd=vdd)
         try:
             row["width"], row["centre"], seconds = runs.dc_run(folder / "dc", process, temp, vdd, process, resistor)
-            upper, lower = trips(row["width"], row["centre"])
-            figures, tran_seconds = tran_run(folder / "tran", deck, process, resistor, temp, vdd, upper, lower)
+            figures, tran_seconds = tran_run(folder / "tran", process, resistor, temp, vdd)
         except RunError as error:
             row["error"] = str(error)
             print(f"{process} res {resistor} {runs.label(temp, vdd)}: FAILS {error}", flush=True)

@@ -101,24 +101,29 @@ def simulate(folder, text):
     return output, seconds
 
 
-def read_figures(output, names, where):
-    """The named figures of one run, each printed exactly once as 'name = number'."""
+def read_values(output, name, count, where):
+    """Every value that a run printed as 'name = number', which must be exactly count of them."""
     errors = [line.strip() for line in output.split("\n") if re.match(r"\s*(error|fatal)\b", line, re.I)]
     if errors:
         raise RunError(f"{where}: {errors[0]}")
-    figures = {}
-    for name in names:
-        values = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", output)
-        if len(values) != 1:
-            raise RunError(f"{where}: {name} printed {len(values)} times")
+    texts = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", output)
+    if len(texts) != count:
+        raise RunError(f"{where}: {name} printed {len(texts)} times, not {count}")
+    values = []
+    for text in texts:
         try:
-            value = float(values[0])
+            value = float(text)
         except ValueError:
-            raise RunError(f"{where}: unreadable {name} = {values[0]}") from None
+            raise RunError(f"{where}: unreadable {name} = {text}") from None
         if not math.isfinite(value):
-            raise RunError(f"{where}: {name} = {values[0]} is not a number")
-        figures[name] = value
-    return figures
+            raise RunError(f"{where}: {name} = {text} is not a number")
+        values.append(value)
+    return values
+
+
+def read_figures(output, names, where):
+    """The named figures of one run, each printed exactly once."""
+    return {name: read_values(output, name, 1, where)[0] for name in names}
 
 
 def dc_run(folder, corner, temp, vdd, mos=None, res=None, seed=None, cells=None):
