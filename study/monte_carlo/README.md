@@ -27,7 +27,7 @@ The points come from sign-off's nominal widths over the grid (`signoff sim signo
 
 ## Results at each corner
 
-The figures below come from `PDK_ROOT=/opt/pdk python3 study/monte_carlo/monte_carlo.py` at commit 2056b8a: 616 runs (15 points of 40 samples, 15 nominal runs and one repeated seed) in 9 minutes with two jobs, under 2 s per run. Every run found both trips, seed 1001 repeated exactly, and every nominal width equalled sign-off's. An earlier run on commit 9e48fe1, before the dc bench allowed more Newton steps, gave the same table within 0.1 mV. Widths and centres are in mV, and sigma is the sample standard deviation. The limits are a width of 40 to 80 mV for mean +- 3 sigma and 20 mV for abs(mean) + 3 sigma of the centre.
+The figures below come from `PDK_ROOT=/opt/pdk python3 study/monte_carlo/monte_carlo.py` at commit d9c5824: 616 runs (15 points of 40 samples, 15 nominal runs and one repeated seed) in 9 minutes with two jobs, under 2 s per run. Every run found both trips, seed 1001 repeated exactly, and every nominal width equalled sign-off's. Earlier runs on commits 9e48fe1 and 2056b8a, before the dc bench allowed 2000 Newton steps at a sweep point, gave the same table within 0.1 mV. Widths and centres are in mV, and sigma is the sample standard deviation. The limits are a width of 40 to 80 mV for mean +- 3 sigma and 20 mV for abs(mean) + 3 sigma of the centre.
 
 | corner | point | nominal width | width mean | width sigma | mean - 3 sigma | mean + 3 sigma | centre mean | centre sigma | abs(mean) + 3 sigma | rows |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -56,8 +56,8 @@ Sign-off's `hysteresis_width_mismatch/schematic` figure at tt, 27 C and 3.3 V is
 | draw | seeds | width sigma at tt, 27 C, 3.3 V | mean +- 3 sigma over the tt points | command and commit |
 |---|---|---|---|---|
 | sign-off | 1 to 40 | 3.1 mV | 50.2 to 70.7 mV over the grid | `signoff sim signoff/comparator.toml dc --corner tt --schematic`, d11bb09 |
-| this study | 1001 to 1040 | 2.59 mV | 51.5 to 68.8 mV | `monte_carlo.py`, 2056b8a |
-| this study | 1 to 40 | 3.11 mV | 50.2 to 70.7 mV | `monte_carlo.py --corners tt --first-seed 1 --run-dir build/runs/monte_carlo_seeds_1_to_40`, 2056b8a |
+| this study | 1001 to 1040 | 2.59 mV | 51.5 to 68.8 mV | `monte_carlo.py`, d9c5824 |
+| this study | 1 to 40 | 3.10 mV | 50.2 to 70.7 mV | `monte_carlo.py --corners tt --first-seed 1 --run-dir build/runs/monte_carlo_seeds_1_to_40`, d9c5824 |
 
 The difference of 0.51 mV is within the 0.91 mV allowed, so the two agree. With sign-off's own seeds the decks here reproduce its figure, its range of 50.2 to 70.7 mV and the centre bound of 8.4 mV that sign-off reports at tt, so the difference is sampling alone. Note that a sigma from 40 samples is uncertain by about 11 %. If the sigma of every corner were 20 % larger, as sign-off's draw is at tt, the least width bound would be about 45.2 mV at ff_res_high and the greatest about 75.3 mV at ss_res_low, both still inside the row.
 
@@ -67,7 +67,7 @@ The difference of 0.51 mV is within the 0.91 mV allowed, so the two agree. With 
 
 The transient is sign-off's tran bench, `benches/tran.sp`. It finds both trips at 1 mV in the same run, steps INP at 100 ns from 100 mV below the lower trip to 100 mV above the upper one and back 2 us later, with 1 ns edges, into 0.1 pF on OUT, and follows each edge for 2 us. The delay runs from INP crossing its trip to OUT crossing half supply. The bench prints `delay_ns` for the rising and then the falling edge, and an `Error` line when OUT does not cross half supply exactly once after each edge. The delay was checked at four crossings against the transient of `study/output_stage/stage.py` (`--corners ff_res_high ss_res_low` at -40 C and at 125 C, 2.97 V, run at commit 14073c7), which agrees within 0.1 ns, for example 38.8 and 48.5 ns there against 38.8 and 48.4 ns here at ff with res wcs, 125 C and 2.97 V. Before the bench landed on main, a transient of the study's own with the same definition ran all 40 crossings (`crossings.py` at commit 08fc551), and it agreed with the bench within 0.1 ns at every one.
 
-The figures below come from `PDK_ROOT=/opt/pdk python3 study/monte_carlo/crossings.py` at commit 2056b8a: 80 runs in 2 minutes with two jobs. The rows are a width of 40 to 80 mV, a centre within +-20 mV and a delay of at most 100 ns on both edges. OUT settled within 0.01 mV of both rails at every crossing.
+The figures below come from `PDK_ROOT=/opt/pdk python3 study/monte_carlo/crossings.py` at commit d9c5824: 80 runs in 2 minutes with two jobs. The rows are a width of 40 to 80 mV, a centre within +-20 mV and a delay of at most 100 ns on both edges. OUT settled within 0.01 mV of both rails at every crossing.
 
 | transistors | resistor | point | width (mV) | centre (mV) | delay rise (ns) | delay fall (ns) | rows |
 |---|---|---|---|---|---|---|---|
