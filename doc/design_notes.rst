@@ -11,6 +11,8 @@ The width must therefore hold 40 to 80 mV with mismatch as well. You hold the de
 - The sign-off row ``hysteresis_width_mismatch`` in the project's configuration draws 40 fixed-seed mismatch samples at the typical process over the grid of -40, 27 and 125 C and 2.97, 3.3 and 3.63 V, and requires mean +- 3 sigma inside 40 to 80 mV.
 - The project's Monte Carlo bench must repeat the samples at the other process corners, because sign-off draws mismatch at the typical process only.
 
+The Monte Carlo study of the whole schematic comparator (``study/monte_carlo/monte_carlo.py`` on commit d9c5824) repeats 40 samples at each corner at the grid points of least and greatest nominal width. Mean +- 3 sigma of the width stays within 46.8 mV (ff_res_high, -40 C, 2.97 V) and 73.8 mV (ss_res_low, 125 C, 2.97 V), and abs(mean) + 3 sigma of the centre is at most 9.1 mV. The width sigma is 2.5 to 2.8 mV at every corner, so the corners move the window without widening its spread. Its width sigma at tt, 27 C, 3.3 V (2.59 mV) agrees with sign-off's (3.1 mV from other seeds) within the 32 % that two sets of 40 samples allow.
+
 The width Monte Carlo study on the schematic core, with an ideal 4 uA tail and 1/1 um load units, gave the figures below (``study/width_mismatch/width_mc.py`` with its defaults, and with ``--process ss --points hot cold``).
 
 .. list-table::
@@ -42,7 +44,7 @@ The load array holds M3 and M4 at 5 units and M5 and M6 at 8 units of 1/1 um in 
 
 Each row then carries 13 units on N3 and 13 on N4. Units meet in pairs at shared drain columns, so one unit of each net stands alone at an end of the row, and the dummies at the row ends keep their own Activ. The lower row is the mirror image of the upper row, which puts the centre of every device in the middle of the array. The centroid check in ``make test`` reports all four devices at (19.980, 1.050) um.
 
-The width Monte Carlo study above was run with 1/1 um load units. The half-width units keep the gate area of each device, so the mismatch sigma of the loads is expected to stay close, but the study has not been rerun with them.
+The width Monte Carlo study above was run with 1/1 um load units. The half-width units keep the gate area of each device, so the mismatch sigma of the loads is expected to stay close. The width study above has not been rerun with them, but the Monte Carlo of the whole comparator with them gives a width sigma of 2.5 to 2.8 mV over the corners (``study/monte_carlo/``, commit d9c5824).
 
 Bias reference
 --------------
@@ -254,6 +256,19 @@ The tran and supply benches of sign-off gave the figures below on the schematic,
 The worst delay is 49.9 ns at ff_res_high, 125 C, 3.63 V, where the reference gives its lowest tail (1.95 uA), and the worst supply current is 20.24 uA at ss_res_low, -40 C, 3.63 V, where it gives its highest. The settled output stays within 1e-12 V of VDD and 6e-7 V of VSS at every point. The delay falls as the tail current rises, so the reference's fall with temperature, which holds the width, costs delay at 125 C. The supply current is higher with OUT low, because M8 and the diode M9 then carry the copy of the current in M4. With OUT high, M7 pulls N7 to VDD and M10 is off, so the copy of M3 finds no path to VSS.
 
 The tran bench checks itself against a hand estimate at tt, 27 C, 3.3 V (``drylay/delay.py``, charge over current on N3 or N4, N8, N7 and OUT, with gate capacitance only). It gave 18.9 and 21.5 ns against the simulated 22.4 and 27.2 ns, and the test requires a ratio inside 0.67 to 1.5. The supply bench's figure equals the sum of the drain currents of the PMOS units on VDD to 0.1 nA at the same point.
+
+Running a bench by hand
+-----------------------
+
+Sign-off composes each run of a bench from the kit's corner sections, the temperature, the cell netlists and the deck, and it sets the deck's parameters. The studies put their decks together in the same order, so that their figures can be compared with sign-off's:
+
+1. ``.lib cornerMOShv.lib mos_tt`` and ``.lib cornerRES.lib res_typ``, or the sections of another corner, and the ``_mismatch`` sections with ``.option seed=N`` for a mismatch sample.
+2. ``.temp`` with the point's temperature.
+3. ``.include`` of the netlists of ``cc_pair``, ``tail_mirror``, ``load_array``, ``res_array`` and ``comparator`` from ``build/netlists/``.
+4. The bench without its title line and ``.end``, with its own includes (``trips.inc``) read in.
+5. ``.param vdd=...`` and ``.param vcm=...`` last, so that they override the deck's defaults.
+
+Each run goes into its own folder under ``build/runs/``, beside a copy of the kit's ``.spiceinit`` with ``set num_threads=1``, and with ``PDK=ihp-sg13g2`` set. ``tests/benches.py`` holds this composition for the tests.
 
 Simulation budget
 -----------------

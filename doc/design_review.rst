@@ -56,7 +56,7 @@ This table keeps the faults that reviewers found in the comparator's plan, with 
      - The width row simulates nominal devices only, while load mismatch moves the two trip points apart. With 40 mismatch samples on the schematic core (ideal 4 uA tail, 2.97 V, 125 C) mean + 3 sigma of the width is 79.9 mV at tt and 81.8 mV at ss, outside 40 to 80 mV. The width sigma is 2.8 to 3.0 mV, smaller than the case assumed, because the trips are correlated and the pair offset moves both alike.
      - high
      - The project's configuration holds the width with mismatch as the row ``hysteresis_width_mismatch`` (mean +- 3 sigma of 40 samples at the typical process over the temperature and supply grid). The step 2 bias and load sizing must meet it at every corner, as the design notes state.
-     - The sign-off row ``hysteresis_width_mismatch`` on the schematic, which on commit d11bb09 gave mean +- 3 sigma of 50.2 to 70.7 mV over the grid at tt (``signoff sim signoff/comparator.toml dc --corner tt --schematic``), and the project's Monte Carlo at every corner (``study/monte_carlo/``). The figures of the failing case come from the width Monte Carlo study, ``study/width_mismatch/width_mc.py`` with its defaults and with ``--process ss --points hot cold``.
+     - The sign-off row ``hysteresis_width_mismatch`` on the schematic, which on commit d11bb09 gave mean +- 3 sigma of 50.2 to 70.7 mV over the grid at tt (``signoff sim signoff/comparator.toml dc --corner tt --schematic``), and the project's Monte Carlo at every corner (``study/monte_carlo/``), which on commit d9c5824 gave mean +- 3 sigma of 46.8 to 73.8 mV and a centre bound of at most 9.1 mV over the seven corners, and met every row at the 40 crossed transistor and resistor corners (``study/monte_carlo/crossings.py``). The figures of the failing case come from the width Monte Carlo study, ``study/width_mismatch/width_mc.py`` with its defaults and with ``--process ss --points hot cold``.
    * - 10
      - The planning probe's reference stayed dead at ff (both resistor corners) at 125 C and at fs at 27 C and 125 C, all at 2.97 V. Start-up rows at each corner's own supply and temperature power up only one of those points, and the dc, tran and supply benches start from an operating point, so a dead start passes them all. The bias was to be chosen before any start-up transient existed.
      - high

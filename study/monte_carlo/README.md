@@ -7,7 +7,7 @@ PDK_ROOT=/opt/pdk python3 study/monte_carlo/monte_carlo.py
 PDK_ROOT=/opt/pdk python3 study/monte_carlo/crossings.py
 ```
 
-Every sample and every deck runs in its own folder under `build/runs/monte_carlo/` or `build/runs/crossings/`, beside a copy of the kit's `.spiceinit` with `set num_threads=1` added, at most two runs at a time (`--jobs 1` or `2`). The deck is put together as the dc bench's user guide in the design notes describes: the kit's corner sections, `.option seed` for a sample, the temperature, the cell netlists, the bench with its include read in, and `vdd` and `vcm` last. A script fails when ngspice exits with an error, prints an `Error` line (the trip search prints one when a crossing is missing or doubled), or prints a figure that is missing, doubled or not a number. Each script prints every run as it finishes, then the tables below, and exits with status 1 when a run fails or a row is missed.
+Every sample and every deck runs in its own folder under `build/runs/monte_carlo/` or `build/runs/crossings/`, beside a copy of the kit's `.spiceinit` with `set num_threads=1` added, at most two runs at a time (`--jobs 1` or `2`). The deck is put together as the design notes describe (Running a bench by hand): the kit's corner sections, `.option seed` for a sample, the temperature, the cell netlists, the bench with its include read in, and `vdd` and `vcm` last. A script fails when ngspice exits with an error, prints an `Error` line (the trip search prints one when a crossing is missing or doubled), or prints a figure that is missing, doubled or not a number. Each script prints every run as it finishes, then the tables below, and exits with status 1 when a run fails or a row is missed.
 
 ## How a sample is drawn
 

@@ -6,6 +6,6 @@ This study runs the sign-off dc bench (`benches/dc.sp` with its search in `bench
 PDK_ROOT=/opt/pdk python3 study/trip_search/compare.py
 ```
 
-The default points are each corner at -40 C and 3.63 V and at 125 C and 2.97 V, one run at a time, in `build/runs/trip_search/`. `--no-plain` runs the bench alone, which is how its time per run is measured. The deck is put together the way the bench's user guide in the design notes describes: the kit's corner sections, the temperature, the cell netlists, the bench with its include read in, and `vdd` and `vcm` last.
+The default points are each corner at -40 C and 3.63 V and at 125 C and 2.97 V, one run at a time, in `build/runs/trip_search/`. `--no-plain` runs the bench alone, which is how its time per run is measured. The deck is put together as the design notes describe (Running a bench by hand): the kit's corner sections, the temperature, the cell netlists, the bench with its include read in, and `vdd` and `vcm` last.
 
 The script fails when ngspice prints an error or a figure is missing.
