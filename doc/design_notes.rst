@@ -35,7 +35,7 @@ The width Monte Carlo study on the schematic core, with an ideal 4 uA tail and 1
      - 2.80
      - 65.0 to 81.8
 
-The hot corners sit at or past the upper limit with a constant tail. Doubling the load units to 2/1 um lowered the width sigma by only 11 to 13 % in the same study, so the margin has to come from the bias. A tail current that falls with temperature lowers the hot width, and the threshold-referenced reference of the plan does that. The bias decision of step 2 must be checked against this rule at every corner before layout.
+The hot corners sit at or past the upper limit with a constant tail. Doubling the load units to 2/1 um lowered the width sigma by only 11 to 13 % in the same study, so the margin has to come from the bias. A tail current that falls with temperature lowers the hot width, which the chosen reference does (Bias reference below).
 
 Load array units
 ----------------
@@ -83,7 +83,7 @@ The comparator has no bias pin, so it carries its own reference. MB1 holds its g
      - 1 (0.3/60), 1 (2/2), 1 (2/2)
      - start-up
 
-With a constant tail the width grows with temperature, because the loads' transconductance per unit current falls, and the width Monte Carlo above put the hot corners at the upper limit. A tail that falls with temperature holds the width still. The gate-source voltage of MB1 falls with temperature and the resistance of MB6 rises, so the reference current of the triode candidate falls by a factor of 2.9 from -40 C to 125 C, and the nominal width stays within 54.3 to 65.9 mV over the seven corners and the whole supply and temperature grid.
+With a constant tail the width grows with temperature, because the loads' transconductance per unit current falls, and the width Monte Carlo above put the hot corners at the upper limit. A tail that falls with temperature holds the width still. The gate-source voltage of MB1 falls with temperature and the resistance of MB6 rises, so the tail of the triode candidate falls by a factor of 2.2 to 2.5 from -40 C to 125 C at every corner, and the nominal width stays within 54.3 to 65.9 mV over the seven corners and the whole supply and temperature grid.
 
 Four candidates were compared by ``study/bias/bias_study.py`` with its defaults on commit d11bb09 (each candidate at the 63 points of the seven corners and the grid, INP swept in 0.5 mV steps on the schematic core, with the tail mirror and RB from the generated netlists). The window column is the room that 3 sigma of the width's mismatch leaves, 48.4 to 71.6 mV. The device area adds the unit cells as drylay draws them, without dummies, rings or wiring.
 
@@ -179,7 +179,7 @@ The width changes by less than 1 mV with the supply, so each cell gives the rang
 Start-up
 ~~~~~~~~
 
-Both self-biased sources have a second operating point at zero current. While A is low, MS1 pulls START high and MS3 pulls C down, which turns on the PMOS mirror and lifts A. Once A rises, MS2 pulls START low and MS3 lets go. MS1 then draws a small current through its 60 um length, at most 0.169 uA over the grid, within the 0.2 uA that the plan allows. The study refuses a point where MS3 still carries more than 0.1 % of the reference current, and it compares the operating point with and without the start-up devices (held at the same state by a ``.nodeset``), which differed by at most 7.8 ppm.
+The reference has a second operating point at zero current, as every self-biased source has. While A is low, MS1 pulls START high and MS3 pulls C down, which turns on the PMOS mirror and lifts A. Once A rises, MS2 pulls START low and MS3 lets go. MS1 then draws a small current through its 60 um length, at most 0.169 uA over the grid, within the 0.2 uA allowed for the start-up devices. The study refuses a point where MS3 still carries more than 0.1 % of the reference current, and it compares the operating point with and without the start-up devices (held at the same state by a ``.nodeset``), which differed by at most 7.8 ppm.
 
 The bias study ramps VDD from 0 in 1 us and in 1 ms at each of the 63 points (126 runs) and requires the current in RB and in the tail to settle within 1 % of the operating point within 20 us of the end of the ramp. Every run settled, the slowest 0.11 us after a 1 us ramp (ff_res_high, 3.3 V, 125 C). The same ramps without MS1 to MS3 (``study/bias/bias_study.py --candidates triode --startup bare``) left the reference dead in all 126 runs, so the start-up devices carry the power-up at every point.
 
