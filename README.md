@@ -29,7 +29,7 @@ On first use `make` installs drylay and its test packages with `python3 -m pip i
 
 The netlists that LVS reads are committed in `netlists/`. After you change the sizing table, run `make update-netlists` and commit the result, because sign-off fails when a committed netlist differs from a fresh build.
 
-`make signoff` runs `signoff run signoff/comparator.toml`. A whole run takes under a minute while only the primitives exist, most of it the planted faults. Add `-v` to the command to see the items that passed, and `--only drc,lvs` while you work on a layout.
+`make signoff` runs `signoff run signoff/comparator.toml`. A whole run took about 15 minutes on 2 cores in the CI run of commit 157e2d2, most of it the comparator's benches (design notes, Simulation budget). Add `-v` to the command to see the items that passed, and `--only drc,lvs` while you work on a layout.
 
 `.ci/run` is what CI runs on a fresh clone. It runs `make`, `make test` and sign-off, prints `signoff/pending`, and fails when sign-off fails. It works with an empty `HOME`.
 
@@ -101,13 +101,14 @@ The bias is a threshold-referenced source with a triode NMOS in series with RB a
 
 ## Benches
 
-Sign-off runs the decks in `benches/` on the comparator at every corner and point of the specification's grid. Each is a plain ngspice deck that prints its figures as `name = value`. signoff supplies the models, the temperature, the cells and the parameters `vdd` and `vcm`.
+Sign-off runs the decks in `benches/` on the comparator at every corner and point of the specification's grid. The start-up rows are the project's own, in `signoff/comparator.toml`. Each is a plain ngspice deck that prints its figures as `name = value`. signoff supplies the models, the temperature, the cells and the parameters `vdd` and `vcm`.
 
 | bench | prints | method |
 |---|---|---|
 | `dc.sp` | `width_mv`, `centre_mv` | INN at `vcm`, INP swept from INN - 200 mV to INN + 200 mV and back in 1 mV steps, then fine sweeps around each trip down to 0.1 mV; a trip is where OUT crosses half supply |
 | `tran.sp` | `delay_ns` (each edge), `voh_drop_v`, `vol_v` | the trips found as in `dc.sp` at 1 mV, then INP steps from 100 mV below the lower trip to 100 mV above the upper one and back with 1 ns edges, into 0.1 pF, each edge followed for 2 us |
 | `supply.sp` | `idd_ua` (OUT high, OUT low) | operating points with INP 200 mV above and below INN |
+| `startup.sp` | `settle_us`, `deviation_pct` (from `startup.py`, run after the deck) | VDD ramps from 0 in 1 us and in 1 ms, then INP steps from INN - 150 mV to INN + 150 mV and back; the current in RB, read as the voltage across it, must settle within 1 % of its dc value within 5 us of each event and stay there |
 
 `benches/trips.inc` holds the trip search that `dc.sp` and `tran.sp` share. Every sweep of it starts below the window, where the latch has one state, and runs up and back down in one analysis, so no sweep point inside the window is solved from scratch. A missing crossing, a second crossing on one half of a sweep, or OUT above half supply at the start prints an `Error` line, and sign-off voids the run.
 
