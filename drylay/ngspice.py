@@ -1,8 +1,10 @@
 # ngspice run folders
 
 import os
+import re
 import shutil
 import subprocess
+import time
 from pathlib import Path
 
 from drylay import tech
@@ -19,25 +21,80 @@ def kit_environment():
     return environment
 
 
-def run(folder, deck, text):
+def run(folder, deck, text, log="ngspice.log", timeout=None):
     """Write a deck into its own folder beside the kit's .spiceinit, run it in batch and return its output."""
+    return run_timed(folder, deck, text, log, timeout)[0]
+
+
+def run_timed(folder, deck, text, log="ngspice.log", timeout=None):
+    """Run a deck as run() does; return its output and the seconds that ngspice took."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     environment = kit_environment()
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not installed")
 
-    # copy the kit's start-up file, which loads the OSDI models
+    # Copy the kit's start-up file, which loads the OSDI models, and hold ngspice to one thread
     spiceinit = Path(environment["PDK_ROOT"]) / tech.KIT / "libs.tech" / "ngspice" / ".spiceinit"
     if not spiceinit.is_file():
         raise SimulationError(f"no {spiceinit}; set PDK_ROOT to the folder that holds {tech.KIT}")
     shutil.copy(spiceinit, folder / ".spiceinit")
+    with open(folder / ".spiceinit", "a") as stream:
+        stream.write("set num_threads=1\n")
     (folder / deck).write_text(text)
 
-    # run in batch and keep the log
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, env=environment)
+    # Run in batch and keep the log
+    start = time.monotonic()
+    try:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
+                                env=environment, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{folder / deck}: ngspice ran past {timeout} s") from None
+    seconds = time.monotonic() - start
     output = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(output)
+    (folder / log).write_text(output)
     if result.returncode != 0:
-        raise SimulationError(f"{folder / deck}: ngspice exited with {result.returncode} (see {folder / 'ngspice.log'})")
-    return output
+        raise SimulationError(f"{folder / deck}: ngspice exited with {result.returncode} (see {folder / log})")
+    return output, seconds
+
+
+def bench_body(bench):
+    """A bench less its title and .end, with its own includes read in from beside it."""
+    bench = Path(bench)
+    if not bench.is_file():
+        raise SimulationError(f"no bench {bench}")
+    lines = []
+    for line in bench.read_text().split("\n")[1:]:
+        found = re.match(r"(?i)^\.include\s+(\S+)", line)
+        if found:
+            path = bench.parent / found[1]
+            if not path.is_file():
+                raise SimulationError(f"{bench}: no included file {path}")
+            lines.append(path.read_text())
+        elif line.strip().lower() != ".end":
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def header(title, mos, res, temp, cells, seed=None):
+    """Title, corner sections, temperature and cell netlists; the _mismatch sections and the seed when a seed is given."""
+    suffix = "" if seed is None else "_mismatch"
+    lines = [f"* {title}", f".lib cornerMOShv.lib mos_{mos}{suffix}", f".lib cornerRES.lib res_{res}{suffix}"]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    lines.append(f".temp {temp}")
+    lines += [f".include {path}" for path in cells]
+    return "\n".join(lines) + "\n"
+
+
+def compose(bench, title, mos, res, temp, cells, params, seed=None, control=""):
+    """A runnable deck: the header, the bench, any further control text, and the bench's parameters last."""
+    if not params:
+        raise SimulationError(f"{bench}: no parameters for the deck")
+    values = " ".join(f"{name}={value}" for name, value in params.items())
+    return header(title, mos, res, temp, cells, seed) + bench_body(bench) + control + f"\n.param {values}\n.end\n"
+
+
+def errors(output):
+    """The lines of a run's output that report an error or a fatal fault."""
+    return [line.strip() for line in output.split("\n") if re.match(r"\s*(error|fatal)\b", line, re.I)]

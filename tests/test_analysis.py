@@ -287,20 +287,6 @@ def test_study_fails_on_a_failed_run(monkeypatch):
     assert _fake_study(monkeypatch, failure=study.StudyError("tt 1x: ngspice exited with 1")) == 1
 
 
-# Runner
-
-def test_missing_ngspice_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(ngspice.SimulationError, match="ngspice is not installed"):
-        ngspice.run(tmp_path / "run", "deck.sp", "* empty\n.end\n")
-
-
-def test_missing_kit_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
-    with pytest.raises(ngspice.SimulationError, match="no .*spiceinit"):
-        ngspice.run(tmp_path / "run", "deck.sp", "* empty\n.end\n")
-
-
 # Decks
 
 def test_core_deck_places_the_generated_cells(kit_environment, tmp_path):

@@ -28,9 +28,9 @@ meas dc lower find v(inp) when v(out)=1.65 cross=1
 
 
 def run_bench(folder, cells):
-    code, output, seconds = benches.run_ngspice(folder, "dc.sp", benches.compose(DECK, cells, params=PARAMS))
+    output, seconds = benches.run_ngspice(folder, "dc.sp", benches.compose(DECK, cells, params=PARAMS))
     print(f"dc bench: ran in {seconds:.1f} s in {folder}")
-    return code, output, seconds
+    return output, seconds
 
 
 def single(found, name):
@@ -40,8 +40,8 @@ def single(found, name):
 
 
 def test_offset_stand_in_is_exact(tmp_path):
-    code, output, _ = run_bench(tmp_path, [CASES / "comparator_offset.spice"])
-    assert code == 0 and not benches.errors(output), benches.errors(output)
+    output, _ = run_bench(tmp_path, [CASES / "comparator_offset.spice"])
+    assert not benches.errors(output), benches.errors(output)
     found = benches.figures(output)
     print(f"dc bench: width {found.get('width_mv')} mV, centre {found.get('centre_mv')} mV")
     assert single(found, "width_mv") == pytest.approx(0.0, abs=1e-6)
@@ -49,12 +49,12 @@ def test_offset_stand_in_is_exact(tmp_path):
 
 
 def test_schmitt_stand_in_matches_full_sweep(tmp_path):
-    code, output, _ = run_bench(tmp_path / "bench", [CASES / "comparator_schmitt.spice"])
-    assert code == 0 and not benches.errors(output), benches.errors(output)
+    output, _ = run_bench(tmp_path / "bench", [CASES / "comparator_schmitt.spice"])
+    assert not benches.errors(output), benches.errors(output)
     found = benches.figures(output)
     sweep = FULL_SWEEP.format(includes=f".include {CASES / 'comparator_schmitt.spice'}")
-    code, reference, _ = benches.run_ngspice(tmp_path / "full", "full.sp", sweep)
-    assert code == 0 and not benches.errors(reference), benches.errors(reference)
+    reference, _ = benches.run_ngspice(tmp_path / "full", "full.sp", sweep)
+    assert not benches.errors(reference), benches.errors(reference)
     trips = benches.figures(reference)
     upper, lower = single(trips, "upper"), single(trips, "lower")
     width, centre = (upper - lower) * 1e3, ((upper + lower) / 2 - 1.65) * 1e3
@@ -71,7 +71,7 @@ def test_schmitt_stand_in_matches_full_sweep(tmp_path):
     ("comparator_inverted.spice", "OUT is above half supply at the start"),
 ])
 def test_bad_crossings_void_the_run(tmp_path, case, expected):
-    code, output, _ = run_bench(tmp_path, [CASES / case])
+    output, _ = run_bench(tmp_path, [CASES / case])
     found = benches.errors(output)
     print(f"dc bench: {case} gave {found[:3]}")
     assert any(expected in line for line in found)
@@ -81,12 +81,12 @@ def test_bad_crossings_void_the_run(tmp_path, case, expected):
 # One point of the comparator itself against a plain sweep in 0.1 mV steps
 def test_comparator_matches_full_sweep(kit_environment, tmp_path):
     cells = benches.comparator_files()
-    code, output, seconds = run_bench(tmp_path / "bench", cells)
-    assert code == 0 and not benches.errors(output), benches.errors(output)
+    output, seconds = run_bench(tmp_path / "bench", cells)
+    assert not benches.errors(output), benches.errors(output)
     found = benches.figures(output)
     includes = "\n".join(f".include {path}" for path in cells)
-    code, reference, full_seconds = benches.run_ngspice(tmp_path / "full", "full.sp", FULL_SWEEP.format(includes=includes))
-    assert code == 0 and not benches.errors(reference), benches.errors(reference)
+    reference, full_seconds = benches.run_ngspice(tmp_path / "full", "full.sp", FULL_SWEEP.format(includes=includes))
+    assert not benches.errors(reference), benches.errors(reference)
     trips = benches.figures(reference)
     upper, lower = single(trips, "upper"), single(trips, "lower")
     width, centre = (upper - lower) * 1e3, ((upper + lower) / 2 - 1.65) * 1e3

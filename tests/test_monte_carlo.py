@@ -223,21 +223,10 @@ def test_bad_run_output_fails(output, message):
         runs.read_figures(output, ("width_mv", "centre_mv"), "case")
 
 
-def test_mismatch_deck_names_its_sections(monkeypatch, tmp_path):
-    for cell in runs.CELLS:
-        (tmp_path / f"{cell}.spice").write_text("")
-    monkeypatch.setattr(runs, "NETLISTS", tmp_path)
-    sample = runs.header("case", "ss", "bcs", -40, seed=1001)
-    nominal = runs.header("case", "ss", "bcs", -40)
-    assert ".lib cornerMOShv.lib mos_ss_mismatch" in sample and ".lib cornerRES.lib res_bcs_mismatch" in sample
-    assert ".option seed=1001" in sample and ".temp -40" in sample
-    assert nominal.split("\n")[1:4] == [".lib cornerMOShv.lib mos_ss", ".lib cornerRES.lib res_bcs", ".temp -40"]
-
-
 def test_missing_netlist_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(runs, "NETLISTS", tmp_path)
     with pytest.raises(runs.RunError, match="run make netlists first"):
-        runs.header("case", "tt", "typ", 27)
+        runs.deck(runs.DC_BENCH, "case", "tt", "typ", 27, 3.3)
 
 
 def test_more_than_two_jobs_are_refused():

@@ -1,15 +1,12 @@
 # Resistor array strips, chain and netlist
 
-import os
 import re
-import shutil
-import subprocess
 
 import klayout.db as kdb
 import pytest
 
 from conftest import CASES, ROOT, SIZES
-from drylay import netlist, resistor_array, sizing, tech
+from drylay import netlist, ngspice, resistor_array, sizing, tech
 from drylay.pair import LayoutError
 
 # cell: dummy strips at each side
@@ -228,22 +225,10 @@ def test_resistor_as_mos_is_refused(kit_environment):
 # (weff in the subcircuit, xw in the model card) and adds 35 ohm um / 0.5 um = 70 ohm at each end:
 # 7 x (260 x 32 / 0.512 + 2 x 70) = 7 x (16,250 + 140) = 114,730 ohm.
 def test_chain_resistance_at_tt(kit_environment, tmp_path):
-    simulator = shutil.which("ngspice")
-    assert simulator, "ngspice is not installed"
-    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
-    startup = (tmp_path / ".spiceinit")
-    shutil.copy(os.path.join(kit, ".spiceinit"), startup)
-    with open(startup, "a") as stream:
-        stream.write("set num_threads=1\n")
-    shutil.copy(CASES / "res_array_op.spice", tmp_path / "op.spice")
     netlist.write_all(["res_array"], str(SIZES), str(tmp_path))
-
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
-    result = subprocess.run([simulator, "-b", "op.spice"], cwd=tmp_path, capture_output=True, text=True,
-                            env=environment, timeout=120)
-    print(result.stdout[-2000:] + result.stderr[-2000:])
-    assert result.returncode == 0
-    found = re.findall(r"^resistance\s*=\s*(\S+)$", result.stdout, re.M)
+    output = ngspice.run(tmp_path, "op.spice", (CASES / "res_array_op.spice").read_text(), timeout=120)
+    print(output[-2000:])
+    found = re.findall(r"^resistance\s*=\s*(\S+)$", output, re.M)
     assert len(found) == 1, "ngspice printed no resistance"
     resistance = float(found[0])
     print(f"resistor array: chain resistance at tt {resistance:.0f} ohm")

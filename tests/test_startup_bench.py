@@ -229,10 +229,10 @@ def test_no_folder_fails(monkeypatch, capsys):
 
 # The deck on stand-ins for the comparator
 def run_deck(folder, case):
-    code, output, seconds = benches.run_ngspice(folder, "run.sp", benches.compose(DECK, [CASES / case], params=PARAMS))
+    output, seconds = benches.run_ngspice(folder, "run.sp", benches.compose(DECK, [CASES / case], params=PARAMS))
     (folder / "run.log").write_text(output)
     print(f"startup bench: {case} ran in {seconds:.1f} s in {folder}")
-    assert code == 0 and not benches.errors(output), benches.errors(output)
+    assert not benches.errors(output), benches.errors(output)
     return output
 
 

@@ -39,10 +39,3 @@ def test_stage_units_are_counted(monkeypatch, tmp_path):
     monkeypatch.setattr(stage, "NETLISTS", tmp_path)
     assert stage.unit_counts() == {"m7": 2, "m8": 1, "m11": 1, "m13": 2}
 
-
-def test_bench_body_reads_the_search_in():
-    text = compare.bench_body(2.97)
-    print(f"trip search study: bench body of {len(text.splitlines())} lines")
-    assert "Btrip_inp inp 0" in text
-    assert ".include" not in text and "\n.end\n" not in text
-    assert text.rstrip().endswith(".param vdd=2.97 vcm=1.65")

@@ -45,9 +45,9 @@ Bout OUT VSS V = v(VDD,VSS) * 0.5 * (1 + tanh(v(INP,INN) / 1m))
 
 
 def run_bench(folder, cells):
-    code, output, seconds = benches.run_ngspice(folder, "supply.sp", benches.compose(DECK, cells, params=PARAMS))
+    output, seconds = benches.run_ngspice(folder, "supply.sp", benches.compose(DECK, cells, params=PARAMS))
     print(f"supply bench: ran in {seconds:.1f} s in {folder}")
-    return code, output, seconds
+    return output, seconds
 
 
 def read_currents(output):
@@ -85,8 +85,7 @@ def test_drawing_stand_in_is_exact(tmp_path):
     (tmp_path / "cell").mkdir()
     cell = tmp_path / "cell" / "comparator_drawing.spice"
     cell.write_text(DRAWING)
-    code, output, _ = run_bench(tmp_path / "run", [cell])
-    assert code == 0
+    output, _ = run_bench(tmp_path / "run", [cell])
     high, low = read_currents(output)
     print(f"supply bench: stand-in draws {high} uA high, {low} uA low")
     assert high == pytest.approx(15.0, abs=1e-3)
@@ -98,7 +97,7 @@ def test_drawing_stand_in_is_exact(tmp_path):
     ("comparator_dead.spice", "OUT is low with INP 200 mV above INN"),
 ])
 def test_wrong_output_state_fails(tmp_path, case, expected):
-    code, output, _ = run_bench(tmp_path, [CASES / case])
+    output, _ = run_bench(tmp_path, [CASES / case])
     found = benches.errors(output)
     print(f"supply bench: {case} gives {found}")
     assert found and found[0].startswith("Error")
@@ -108,16 +107,15 @@ def test_wrong_output_state_fails(tmp_path, case, expected):
 # One point of the comparator against the sum of its PMOS branch currents
 def test_current_matches_branch_sum(kit_environment, tmp_path):
     cells = benches.comparator_files()
-    code, output, seconds = run_bench(tmp_path / "bench", cells)
-    assert code == 0
+    output, seconds = run_bench(tmp_path / "bench", cells)
     high, low = read_currents(output)
 
     # Sum the drain currents of every PMOS on VDD in the comparator and its load array
     load_array = next(path for path in cells if path.stem == "load_array")
     branches = pmos_from_vdd(cells[-1], "xdut") + pmos_from_vdd(load_array, "xdut.xload_array")
     deck = BRANCHES.format(includes="\n".join(f".include {path}" for path in cells), branches=" + ".join(branches))
-    code, reference, _ = benches.run_ngspice(tmp_path / "branches", "branches.sp", deck)
-    assert code == 0 and not benches.errors(reference), benches.errors(reference)
+    reference, _ = benches.run_ngspice(tmp_path / "branches", "branches.sp", deck)
+    assert not benches.errors(reference), benches.errors(reference)
     found = benches.figures(reference)
     for state, figure in (("high", high), ("low", low)):
         total = found[f"branches_{state}"][0] * 1e6

@@ -54,9 +54,9 @@ Rout DRIVE OUT {ohms}
 
 
 def run_bench(folder, cells):
-    code, output, seconds = benches.run_ngspice(folder, "tran.sp", benches.compose(DECK, cells, params=PARAMS))
+    output, seconds = benches.run_ngspice(folder, "tran.sp", benches.compose(DECK, cells, params=PARAMS))
     print(f"tran bench: ran in {seconds:.1f} s in {folder}")
-    return code, output, seconds
+    return output, seconds
 
 
 def read_figures(output):
@@ -102,8 +102,7 @@ def test_missing_or_garbled_output_fails(output, expected):
 def test_resistive_stand_in_gives_rc_delay(tmp_path):
     # 100 kOhm into 0.1 pF: tau = 10 ns, half supply at tau ln 2 = 6.931 ns on both edges. The 1 ns
     # largest step of the bench reads up to 0.17 ns early when the stand-in jumps inside a step.
-    code, output, _ = run_bench(tmp_path / "run", [stand_in(tmp_path, "100k", 1)])
-    assert code == 0
+    output, _ = run_bench(tmp_path / "run", [stand_in(tmp_path, "100k", 1)])
     delays, voh_drop, vol = read_figures(output)
     print(f"tran bench: RC stand-in delays {delays} ns, drop {voh_drop:.3g} V, low {vol:.3g} V")
     assert delays == pytest.approx([6.931, 6.931], abs=0.25)
@@ -113,7 +112,7 @@ def test_resistive_stand_in_gives_rc_delay(tmp_path):
 
 @pytest.mark.parametrize("fraction, passes", [(0.51, True), (0.49, False)])
 def test_high_level_just_past_half_supply(tmp_path, fraction, passes):
-    code, output, _ = run_bench(tmp_path / "run", [stand_in(tmp_path, "1k", fraction)])
+    output, _ = run_bench(tmp_path / "run", [stand_in(tmp_path, "1k", fraction)])
     found = benches.errors(output)
     print(f"tran bench: high level at {fraction} VDD gives {found[:3]}")
     if passes:
@@ -126,7 +125,7 @@ def test_high_level_just_past_half_supply(tmp_path, fraction, passes):
 
 @pytest.mark.parametrize("case", ["comparator_dead.spice", "comparator_band.spice"])
 def test_stand_in_without_a_clean_edge_fails(tmp_path, case):
-    code, output, _ = run_bench(tmp_path, [CASES / case])
+    output, _ = run_bench(tmp_path, [CASES / case])
     found = benches.errors(output)
     print(f"tran bench: {case} gives {found[:3]}")
     assert found and found[0].startswith("Error")
@@ -149,7 +148,7 @@ XMP OUT MID VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1
 XMN OUT MID VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1
 .ends
 """)
-    code, output, _ = run_bench(tmp_path / "run", cells[:-1] + [inverted])
+    output, _ = run_bench(tmp_path / "run", cells[:-1] + [inverted])
     found = benches.errors(output)
     print(f"tran bench: inverted OUT gives {found}")
     assert found and found[0].startswith("Error")
@@ -159,8 +158,7 @@ XMN OUT MID VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1
 
 def test_delay_matches_charge_over_current(kit_environment, tmp_path):
     cells = benches.comparator_files()
-    code, output, seconds = run_bench(tmp_path / "bench", cells)
-    assert code == 0
+    output, seconds = run_bench(tmp_path / "bench", cells)
     delays, voh_drop, vol = read_figures(output)
 
     # Read the operating points, the tail as the sum of the MT units
@@ -168,8 +166,8 @@ def test_delay_matches_charge_over_current(kit_environment, tmp_path):
     tail = " + ".join(f"@n.xdut.xtail_mirror.{name.lower()}.nsg13_hv_nmos[ids]"
                       for name in analysis.unit_names(mirror, "MT"))
     deck = POINT.format(includes="\n".join(f".include {path}" for path in cells), tail=tail)
-    code, reference, _ = benches.run_ngspice(tmp_path / "point", "point.sp", deck)
-    assert code == 0 and not benches.errors(reference), benches.errors(reference)
+    reference, _ = benches.run_ngspice(tmp_path / "point", "point.sp", deck)
+    assert not benches.errors(reference), benches.errors(reference)
     names = [f"{name}_{state}" for name in ("tail", "out", "n3", "n4", "n8") for state in ("high", "low")]
     point = analysis.read_values(reference, names, "operating points")
     point.update(vdd=3.3, load=0.1e-12, tail=(point.pop("tail_high") + point.pop("tail_low")) / 2)

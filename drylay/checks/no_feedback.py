@@ -2,14 +2,11 @@
 
 import argparse
 import math
-import os
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from drylay import tech
+from drylay import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 CELLS = ("cc_pair", "tail_mirror", "load_array_no_feedback", "res_array", "comparator_no_feedback")
@@ -163,10 +160,6 @@ def hand_offset(figures, point, vdd):
 def run(run_dir, corner="tt", temp=27, vdd=3.3, inn=1.65, span=0.05, step=1e-4, netlists=ROOT / "build" / "netlists"):
     """Write and run the deck; return the ngspice output text."""
     run_dir.mkdir(parents=True, exist_ok=True)
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / tech.KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    shutil.copy(kit, run_dir / ".spiceinit")
-    with open(run_dir / ".spiceinit", "a") as stream:
-        stream.write("set num_threads=1\n")
     for name in ("up.txt", "down.txt"):
         (run_dir / name).unlink(missing_ok=True)
 
@@ -177,25 +170,16 @@ def run(run_dir, corner="tt", temp=27, vdd=3.3, inn=1.65, span=0.05, step=1e-4, 
     includes = "\n".join(f".include {(netlists / cell).resolve()}.spice" for cell in CELLS)
     deck = DECK.format(corner=corner, temp=temp, vdd=vdd, inn=inn, includes=includes, low=f"{inn - span:.6f}",
                        high=f"{inn + span:.6f}", step=f"{step:g}", columns=" ".join(COLUMNS), operating=" ".join(OPERATING))
-    (run_dir / "sweep.sp").write_text(deck)
 
     # Run ngspice
-    simulator = shutil.which("ngspice")
-    if not simulator:
-        raise SweepError("ngspice is not installed")
-    environment = dict(os.environ, PDK=tech.KIT)
     try:
-        result = subprocess.run([simulator, "-b", "sweep.sp"], cwd=run_dir, capture_output=True, text=True,
-                                env=environment, timeout=600)
-    except subprocess.TimeoutExpired:
-        raise SweepError(f"ngspice ran past 600 s in {run_dir}") from None
-    (run_dir / "ngspice.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise SweepError(f"ngspice exited with {result.returncode}; see {run_dir / 'ngspice.log'}")
-    errors = [line for line in (result.stdout + result.stderr).split("\n") if line.lstrip().lower().startswith("error")]
+        output = ngspice.run(run_dir, "sweep.sp", deck, timeout=600)
+    except ngspice.SimulationError as error:
+        raise SweepError(str(error)) from None
+    errors = [line for line in output.split("\n") if line.lstrip().lower().startswith("error")]
     if errors:
         raise SweepError(f"ngspice said '{errors[0].strip()}'; see {run_dir / 'ngspice.log'}")
-    return result.stdout
+    return output
 
 
 def check(run_dir, vdd=3.3, inn=1.65, **settings):

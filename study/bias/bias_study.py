@@ -5,8 +5,6 @@ import argparse
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -17,7 +15,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 sys.path.insert(0, str(ROOT))
 
-from drylay import netlist, sizing  # noqa: E402
+from drylay import netlist, ngspice, sizing  # noqa: E402
 
 SIZES = ROOT / "design" / "comparator.toml"
 NETLISTS = ROOT / "build" / "netlists"
@@ -416,21 +414,12 @@ def device_area(candidate):
 # Running ngspice
 
 def run_ngspice(folder, deck, label):
-    folder.mkdir(parents=True, exist_ok=True)
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    shutil.copy(kit / ".spiceinit", folder / ".spiceinit")
-    (folder / "run.sp").write_text(deck)
-    began = time.monotonic()
     try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise RunError(f"{label}: ngspice is not installed") from None
-    seconds = time.monotonic() - began
-    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RunError(f"{label}: ngspice exited with {result.returncode} ({folder}/ngspice.log)")
-    check_log(result.stdout + result.stderr, f"{label} ({folder}/ngspice.log)")
-    return result.stdout, seconds
+        output, seconds = ngspice.run_timed(folder, "run.sp", deck)
+    except ngspice.SimulationError as error:
+        raise RunError(f"{label}: {error}") from None
+    check_log(output, f"{label} ({folder}/ngspice.log)")
+    return output, seconds
 
 
 def check_log(text, label):

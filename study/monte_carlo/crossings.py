@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import runs  # noqa: E402
-from runs import INN, ROOT, RunError  # noqa: E402
+from runs import ROOT, RunError  # noqa: E402
 
 TRAN_BENCH = ROOT / "benches" / "tran.sp"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -33,8 +33,7 @@ def read_tran(output, where):
 
 def tran_run(folder, process, resistor, temp, vdd, cells=None):
     title = f"tran.sp at {process} with res {resistor}, {runs.label(temp, vdd)}"
-    text = runs.header(title, process, resistor, temp, cells=cells) + runs.bench_body(TRAN_BENCH, {"vdd": vdd, "vcm": INN})
-    output, seconds = runs.simulate(folder, text)
+    output, seconds = runs.simulate(folder, runs.deck(TRAN_BENCH, title, process, resistor, temp, vdd, cells=cells))
     return read_tran(output, folder), seconds
 
 

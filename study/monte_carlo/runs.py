@@ -1,20 +1,20 @@
 # Decks, runs and statistics of the corner studies
 
 import math
-import os
 import re
-import shutil
-import subprocess
-import time
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
+sys.path.insert(0, str(ROOT))
+
+from drylay import ngspice  # noqa: E402
+
 NETLISTS = ROOT / "build" / "netlists"
 DC_BENCH = ROOT / "benches" / "dc.sp"
 CELLS = ("cc_pair", "tail_mirror", "load_array", "res_array", "comparator")
-KIT = "ihp-sg13g2"
 INN = 1.65
 
 # Corners of the specification as (transistor section, resistor section)
@@ -49,61 +49,25 @@ def cell_files():
     return [NETLISTS / f"{cell}.spice" for cell in CELLS]
 
 
-def header(title, mos, res, temp, seed=None, cells=None):
-    """Corner sections, temperature and the cell netlists; the _mismatch sections when a seed is given."""
-    cells = cells or cell_files()
-    suffix = "" if seed is None else "_mismatch"
-    lines = [f"* {title}", f".lib cornerMOShv.lib mos_{mos}{suffix}", f".lib cornerRES.lib res_{res}{suffix}"]
-    if seed is not None:
-        lines.append(f".option seed={seed}")
-    lines.append(f".temp {temp}")
-    lines += [f".include {path}" for path in cells]
-    return "\n".join(lines) + "\n"
-
-
-def bench_body(deck, params):
-    """A bench less its title and .end, its includes read in, and the point's parameters last."""
-    lines = []
-    for line in Path(deck).read_text().split("\n")[1:]:
-        found = re.match(r"(?i)^\.include\s+(\S+)", line)
-        if found:
-            lines.append((Path(deck).parent / found[1]).read_text())
-        elif line.strip().lower() != ".end":
-            lines.append(line)
-    values = " ".join(f"{name}={value}" for name, value in params.items())
-    return "\n".join(lines) + f"\n.param {values}\n.end\n"
+def deck(bench, title, mos, res, temp, vdd, seed=None, cells=None):
+    """A bench at one point, nominal or one mismatch sample, with vdd and vcm last."""
+    try:
+        return ngspice.compose(bench, title, mos, res, temp, cells or cell_files(), {"vdd": vdd, "vcm": INN}, seed)
+    except ngspice.SimulationError as error:
+        raise RunError(str(error)) from None
 
 
 def simulate(folder, text):
     """Run one deck with one thread in its own folder; return its output and the seconds taken."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    environment = dict(os.environ, PDK=KIT)
-    environment.setdefault("PDK_ROOT", "/opt/pdk")
-    spiceinit = Path(environment["PDK_ROOT"]) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        raise RunError(f"no {spiceinit}; set PDK_ROOT to the folder that holds {KIT}")
-    if shutil.which("ngspice") is None:
-        raise RunError("ngspice is not installed")
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    with open(folder / ".spiceinit", "a") as stream:
-        stream.write("set num_threads=1\n")
-    (folder / "run.sp").write_text(text)
-
-    start = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            env=environment, timeout=1800)
-    seconds = time.monotonic() - start
-    output = result.stdout + result.stderr
-    (folder / "run.log").write_text(output)
-    if result.returncode != 0:
-        raise RunError(f"{folder}: ngspice exited with {result.returncode}")
-    return output, seconds
+    try:
+        return ngspice.run_timed(folder, "run.sp", text, log="run.log", timeout=1800)
+    except ngspice.SimulationError as error:
+        raise RunError(str(error)) from None
 
 
 def read_values(output, name, count, where):
     """Every value that a run printed as 'name = number', which must be exactly count of them."""
-    errors = [line.strip() for line in output.split("\n") if re.match(r"\s*(error|fatal)\b", line, re.I)]
+    errors = ngspice.errors(output)
     if errors:
         raise RunError(f"{where}: {errors[0]}")
     texts = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", output)
@@ -131,8 +95,7 @@ def dc_run(folder, corner, temp, vdd, mos=None, res=None, seed=None, cells=None)
     mos = mos or CORNERS[corner][0]
     res = res or CORNERS[corner][1]
     title = f"dc.sp at {corner}, {label(temp, vdd)}" + ("" if seed is None else f", seed {seed}")
-    text = header(title, mos, res, temp, seed, cells) + bench_body(DC_BENCH, {"vdd": vdd, "vcm": INN})
-    output, seconds = simulate(folder, text)
+    output, seconds = simulate(folder, deck(DC_BENCH, title, mos, res, temp, vdd, seed, cells))
     figures = read_figures(output, ("width_mv", "centre_mv"), folder)
     return figures["width_mv"], figures["centre_mv"], seconds
 

@@ -4,13 +4,15 @@
 import argparse
 import os
 import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
+sys.path.insert(0, str(ROOT))
+
+from drylay import ngspice  # noqa: E402
+
 NETLISTS = ROOT / "build" / "netlists"
 CELLS = ("cc_pair", "tail_mirror", "load_array", "res_array", "comparator")
 INN = 1.65
@@ -21,12 +23,7 @@ CORNERS = {
 # Output stage devices with their unit counts, summed for the stage current
 STAGE = {"m7": "pmos", "m8": "pmos", "m11": "pmos", "m13": "pmos"}
 
-HEADER = """* {title}
-.lib cornerMOShv.lib mos_{mos}
-.lib cornerRES.lib res_{res}
-{includes}
-.temp {temp}
-Vdd vdd 0 {vdd}
+FIXTURE = """Vdd vdd 0 {vdd}
 Vinn inn 0 {inn}
 Xdut inp inn out vdd 0 comparator
 Cload out 0 0.1p
@@ -72,13 +69,11 @@ def unit_counts():
 
 
 def simulate(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RunError(f"{folder.name}: ngspice exited with {result.returncode} on {name}.sp")
-    found = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, re.M))
-    return found
+    try:
+        output = ngspice.run(folder, f"{name}.sp", text, log=f"{name}.log")
+    except ngspice.SimulationError as error:
+        raise RunError(str(error)) from None
+    return dict(re.findall(r"^(\w+)\s*=\s*(\S+)", output, re.M))
 
 
 def number(found, key, label):
@@ -92,16 +87,12 @@ def run_point(run_dir, corner, temp, vdd, counts):
     mos, res = CORNERS[corner]
     label = f"{corner}_{temp}_{vdd}"
     folder = run_dir / label
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
-    with open(folder / ".spiceinit", "a") as stream:
-        stream.write("set num_threads=1\n")
-    includes = "\n".join(f".include {NETLISTS / cell}.spice" for cell in CELLS)
-    header = dict(mos=mos, res=res, includes=includes, temp=temp, vdd=vdd, inn=INN)
+    includes = [f"{NETLISTS / cell}.spice" for cell in CELLS]
+    fixture = FIXTURE.format(vdd=vdd, inn=INN)
     half = vdd / 2
 
     # Find the trips in 1 mV steps
-    found = simulate(folder, "trips", HEADER.format(title="trips", **header)
+    found = simulate(folder, "trips", ngspice.header("trips", mos, res, temp, includes) + fixture
                      + TRIPS.format(inn=INN, low=INN - 0.2, high=INN + 0.2, half=half))
     upper, lower = number(found, "upper", label), number(found, "lower", label)
 
@@ -111,7 +102,7 @@ def run_point(run_dir, corner, temp, vdd, counts):
                        for device, kind in STAGE.items())
     currents = "\n".join(CURRENT.format(level=INN + sign * 0.2, name=name, stage=stage)
                          for name, sign in (("high", 1), ("low", -1)))
-    found = simulate(folder, "step", HEADER.format(title="step", **header) + STEP.format(
+    found = simulate(folder, "step", ngspice.header("step", mos, res, temp, includes) + fixture + STEP.format(
         below=lower - 0.1, above=upper + 0.1, width=width, stop=stop, currents=currents, upper=upper,
         lower=lower, half=half, high_end=100e-9 + width, low_end=stop))
     keys = ("delay_rise", "delay_fall", "voh", "vol", "idd_high", "idd_low", "stage_high", "stage_low")

@@ -5,14 +5,16 @@ import argparse
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
+sys.path.insert(0, str(ROOT))
+
+from drylay import ngspice  # noqa: E402
+
 NETLISTS = ROOT / "build" / "netlists"
 SIZES = ROOT / "design" / "comparator.toml"
 DC_DECK = ROOT / "benches" / "dc.sp"
@@ -26,13 +28,6 @@ CORNERS = {
 AGREEMENT = 2e-3
 RESOLUTION = 0.1e-3
 NOMINAL_UNITS, NOMINAL_LENGTH = 8, 2.0
-
-HEADER = """* {title}
-.lib cornerMOShv.lib mos_{mos}
-.lib cornerRES.lib res_{res}
-{includes}
-.temp {temp}
-"""
 
 FIXTURE = """Vdd vdd 0 {vdd}
 Vinn inn 0 {inn}
@@ -57,8 +52,7 @@ DC_TRIPS = """.control
 let upper_trip_mv = (trip_upper - {inn}) * 1000
 let lower_trip_mv = (trip_lower - {inn}) * 1000
 print upper_trip_mv lower_trip_mv
-.endc
-"""
+.endc"""
 
 COARSE = """.param vcm={inn}
 .control
@@ -240,8 +234,7 @@ def pwl_lines(points, per_line=4):
 
 def libraries(title, corner, temp, includes):
     mos, res = CORNERS[corner]
-    return HEADER.format(title=title, mos=mos, res=res, temp=temp,
-                         includes="\n".join(f".include {path}" for path in includes))
+    return ngspice.header(title, mos, res, temp, includes)
 
 
 def netlist_files(tail_mirror=None):
@@ -254,36 +247,26 @@ def netlist_files(tail_mirror=None):
     return files
 
 
-def dc_bench_body(vdd):
-    """The sign-off dc bench less its title and .end, with its include read in and the point's parameters last."""
-    lines = []
-    for line in DC_DECK.read_text().split("\n")[1:]:
-        found = re.match(r"(?i)^\.include\s+(\S+)", line)
-        if found:
-            lines.append((DC_DECK.parent / found[1]).read_text())
-        elif line.strip().lower() != ".end":
-            lines.append(line)
-    return "\n".join(lines) + DC_TRIPS.format(inn=INN) + f".param vdd={vdd} vcm={INN}\n.end\n"
+def dc_deck(title, corner, temp, vdd, includes):
+    """The sign-off dc bench at one point, printing its trips, with the point's parameters last."""
+    mos, res = CORNERS[corner]
+    try:
+        return ngspice.compose(DC_DECK, title, mos, res, temp, includes, {"vdd": vdd, "vcm": INN},
+                               control=DC_TRIPS.format(inn=INN))
+    except ngspice.SimulationError as error:
+        raise RunError(str(error)) from None
 
 
 def simulate(folder, name, text):
-    """Run one deck with one thread beside the kit's .spiceinit; return its figures and the seconds taken."""
-    folder.mkdir(parents=True, exist_ok=True)
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
-    shutil.copy(Path(environment["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
-    with open(folder / ".spiceinit", "a") as stream:
-        stream.write("set num_threads=1\n")
-    (folder / f"{name}.sp").write_text(text)
-    begin = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                            env=environment)
-    seconds = time.monotonic() - begin
-    output = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(output)
-    errors = [line.strip() for line in output.split("\n") if re.match(r"\s*(error|fatal)\b", line, re.I)]
-    if result.returncode != 0 or errors:
-        raise RunError(f"{folder / name}.sp: {errors[0] if errors else f'exit code {result.returncode}'}")
-    return dict(re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", result.stdout)), seconds
+    """Run one deck; return its figures and the seconds taken."""
+    try:
+        output, seconds = ngspice.run_timed(folder, f"{name}.sp", text, log=f"{name}.log")
+    except ngspice.SimulationError as error:
+        raise RunError(str(error)) from None
+    errors = ngspice.errors(output)
+    if errors:
+        raise RunError(f"{folder / name}.sp: {errors[0]}")
+    return dict(re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", output)), seconds
 
 
 def parse_point(text):
@@ -310,8 +293,7 @@ def run_square(args, corner, temp, vdd, includes=None):
     includes = includes or netlist_files()
 
     # Trips of the sign-off dc bench
-    found, dc_seconds = simulate(folder, "dc", libraries(f"dc bench at {label}", corner, temp, includes)
-                                 + dc_bench_body(vdd))
+    found, dc_seconds = simulate(folder, "dc", dc_deck(f"dc bench at {label}", corner, temp, vdd, includes))
     dc_trips = {"upper": INN + number(found, "upper_trip_mv", label) / 1e3,
                 "lower": INN + number(found, "lower_trip_mv", label) / 1e3}
     print(f"{label}: dc bench upper {(dc_trips['upper'] - INN) * 1e3:+.2f} mV, lower "

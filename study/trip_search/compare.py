@@ -4,14 +4,15 @@
 import argparse
 import os
 import re
-import shutil
-import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
+sys.path.insert(0, str(ROOT))
+
+from drylay import ngspice  # noqa: E402
+
 NETLISTS = ROOT / "build" / "netlists"
 DECK = ROOT / "benches" / "dc.sp"
 CELLS = ("cc_pair", "tail_mirror", "load_array", "res_array", "comparator")
@@ -31,6 +32,7 @@ meas dc upper find v(inp) when v(out)={half} cross=1
 dc vinp {high} {low} -0.1m
 meas dc lower find v(inp) when v(out)={half} cross=1
 .endc
+.end
 """
 
 
@@ -38,39 +40,33 @@ class RunError(RuntimeError):
     pass
 
 
+def cell_files():
+    return [f"{NETLISTS / cell}.spice" for cell in CELLS]
+
+
 def header(corner, temp):
     mos, res = CORNERS[corner]
-    lines = [f"* {corner}, {temp} C", f".lib cornerMOShv.lib mos_{mos}", f".lib cornerRES.lib res_{res}", f".temp {temp}"]
-    return "\n".join(lines + [f".include {NETLISTS / cell}.spice" for cell in CELLS]) + "\n"
+    return ngspice.header(f"{corner}, {temp} C", mos, res, temp, cell_files())
 
 
-def bench_body(vdd):
-    """The dc bench less its title and .end, with its include read in and the point's parameters last."""
-    lines = []
-    for line in DECK.read_text().split("\n")[1:]:
-        found = re.match(r"(?i)^\.include\s+(\S+)", line)
-        if found:
-            lines.append((DECK.parent / found[1]).read_text())
-        elif line.strip().lower() != ".end":
-            lines.append(line)
-    return "\n".join(lines) + f"\n.param vdd={vdd} vcm={INN}\n"
+def bench_deck(corner, temp, vdd):
+    """The dc bench at one point, with the point's parameters last."""
+    mos, res = CORNERS[corner]
+    try:
+        return ngspice.compose(DECK, f"{corner}, {temp} C", mos, res, temp, cell_files(), {"vdd": vdd, "vcm": INN})
+    except ngspice.SimulationError as error:
+        raise RunError(str(error)) from None
 
 
 def simulate(folder, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
-    with open(folder / ".spiceinit", "a") as stream:
-        stream.write("set num_threads=1\n")
-    (folder / "run.sp").write_text(text + ".end\n")
-    start = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    seconds = time.monotonic() - start
-    output = result.stdout + result.stderr
-    (folder / "run.log").write_text(output)
-    errors = [line for line in output.split("\n") if re.match(r"\s*(error|fatal)\b", line, re.I)]
-    if result.returncode != 0 or errors:
-        raise RunError(f"{folder}: {errors[0] if errors else f'exit code {result.returncode}'}")
-    return dict(re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", result.stdout)), seconds, output.count("gmin stepping failed")
+    try:
+        output, seconds = ngspice.run_timed(folder, "run.sp", text, log="run.log")
+    except ngspice.SimulationError as error:
+        raise RunError(str(error)) from None
+    errors = ngspice.errors(output)
+    if errors:
+        raise RunError(f"{folder}: {errors[0]}")
+    return dict(re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", output)), seconds, output.count("gmin stepping failed")
 
 
 def number(found, key, label):
@@ -82,7 +78,7 @@ def number(found, key, label):
 
 def run_point(run_dir, corner, temp, vdd, plain):
     label = f"{corner}_{temp}_{vdd}"
-    found, seconds, failures = simulate(run_dir / "bench" / label, header(corner, temp) + bench_body(vdd))
+    found, seconds, failures = simulate(run_dir / "bench" / label, bench_deck(corner, temp, vdd))
     row = dict(corner=corner, temp=temp, vdd=vdd, seconds=seconds, gmin_failures=failures,
                width=number(found, "width_mv", label), centre=number(found, "centre_mv", label))
     if plain:
