@@ -266,9 +266,9 @@ Sign-off composes each run of a bench from the kit's corner sections, the temper
 2. ``.temp`` with the point's temperature.
 3. ``.include`` of the netlists of ``cc_pair``, ``tail_mirror``, ``load_array``, ``res_array`` and ``comparator`` from ``build/netlists/``.
 4. The bench without its title line and ``.end``, with its own includes (``trips.inc``) read in.
-5. ``.param vdd=...`` and ``.param vcm=...`` last, so that they override the deck's defaults.
+5. ``.param vdd=... vcm=...`` last, so that they override the deck's defaults.
 
-Each run goes into its own folder under ``build/runs/``, beside a copy of the kit's ``.spiceinit`` with ``set num_threads=1``, and with ``PDK=ihp-sg13g2`` set. ``tests/benches.py`` holds this composition for the tests.
+Each run goes into its own folder under ``build/runs/``, beside a copy of the kit's ``.spiceinit`` with ``set num_threads=1``, and with ``PDK=ihp-sg13g2`` set. ``drylay/ngspice.py`` holds this composition (``compose``) and the run (``run_timed``) for the tests and the studies.
 
 Simulation budget
 -----------------
