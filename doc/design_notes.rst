@@ -275,7 +275,7 @@ Simulation budget
 
 CI must end within 60 minutes on 2 cores, and sign-off's benches take most of it. The trip search that the dc and tran benches share (``benches/trips.inc``) sweeps INP once in 1 mV steps and then refines each trip in a zone around it, so a dc run costs about a sixth of a plain 0.1 mV sweep over INN +- 200 mV (1.2 s against 7.3 s at tt, 27 C, 3.3 V in ``tests/test_dc_bench.py::test_comparator_matches_full_sweep``, with the same width of 60.7 mV). The tran bench stops after the 1 mV sweep, which is enough for its 100 mV overdrive.
 
-The table gives each bench's runs in one sign-off and the median time of one run in the fresh-clone ``.ci/run`` of commit 157e2d2 on 2 cores (``taskset -c 6,7``, with an empty HOME). The whole of that CI run took 17 min 18 s, of which the spec check took 881 s.
+The table gives each bench's runs in one sign-off and the median time of one run in the fresh-clone ``.ci/run`` of commit 1aaa5e1 on 2 cores (``taskset -c 6,7``, with an empty HOME). The whole of that CI run took 18 min 25 s, of which the spec check took 947 s.
 
 .. list-table::
    :header-rows: 1
@@ -286,23 +286,23 @@ The table gives each bench's runs in one sign-off and the median time of one run
      - Total (core-s)
    * - dc
      - 444 (63 nominal, 360 with mismatch, 21 for the common-mode stretch row)
-     - 1.65
-     - 833
+     - 1.68
+     - 849
    * - tran
      - 63
-     - 4.21
-     - 269
+     - 4.67
+     - 301
    * - supply
      - 63
-     - 0.48
-     - 37
+     - 0.63
+     - 48
    * - startup
      - 63 (each with both ramps)
-     - 9.42
-     - 584
+     - 9.96
+     - 653
    * - planted faults of step 4, not built yet
      - 63 dc for the dropped cross-connection, 63 dc for the doubled width, 63 tran for the starved tail
-     - 1.65 and 4.21, estimated
-     - about 470, estimated
+     - 1.68 and 4.67, estimated
+     - about 510, estimated
 
-The benches built so far take 1723 core-s, 14.4 minutes on 2 cores. With the faults of step 4, and with every run taking half as long again on the extracted netlist, the spec check would take about 27 minutes on 2 cores, and CI about 32. The estimate for extraction is an assumption, to be replaced by a measurement once the comparator has a layout.
+The benches built so far take 1851 core-s, 15.4 minutes on 2 cores. With the faults of step 4, and with every run taking half as long again on the extracted netlist, the spec check would take about 29 minutes on 2 cores, and CI about 33. The estimate for extraction is an assumption, to be replaced by a measurement once the comparator has a layout.

@@ -66,7 +66,7 @@ This table keeps the faults that reviewers found in the comparator's plan, with 
      - CI budget. A stand-in comparator took 11.8 s for one 0.1 mV sweep over INN +- 200 mV up and down, and 8.8 s for the 4.2 us transient. The specification implies 444 dc runs, 63 tran runs with their own trip sweeps, 63 supply runs, the start-up rows and 189 fault re-runs, about 78 minutes of simulation on 2 cores against 60 minutes for the whole of CI.
      - high
      - A coarse-then-fine trip search written once (``benches/trips.inc``) and shared by the dc and tran benches, each sweep started below the window where the state is unique, and a budget table of every bench in the design notes, re-measured when benches are added.
-     - The budget table of the design notes (Simulation budget), measured in the fresh-clone ``.ci/run`` of commit 157e2d2 on 2 cores: 17 min 18 s in all, 881 s for the spec check, 1.65 s for a dc run and 4.21 s for a tran run. The time of each CI run is given in the closing notes.
+     - The budget table of the design notes (Simulation budget), measured in the fresh-clone ``.ci/run`` of commit 1aaa5e1 on 2 cores: 18 min 25 s in all, 947 s for the spec check, 1.68 s for a dc run and 4.67 s for a tran run. The time of each CI run is given in the closing notes.
    * - 12
      - The curve of delay against tail current was to stop at 0.25x of the tail. With delay going about as the tail current to the power -0.6, 100 ns needs about 0.05x to 0.07x, so the starved-tail depth would be an extrapolation, and too deep a fault leaves OUT unswitched within the 2 us follow window.
      - medium

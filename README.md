@@ -29,7 +29,7 @@ On first use `make` installs drylay and its test packages with `python3 -m pip i
 
 The netlists that LVS reads are committed in `netlists/`. After you change the sizing table, run `make update-netlists` and commit the result, because sign-off fails when a committed netlist differs from a fresh build.
 
-`make signoff` runs `signoff run signoff/comparator.toml`. A whole run took about 15 minutes on 2 cores in the CI run of commit 157e2d2, most of it the comparator's benches (design notes, Simulation budget). Add `-v` to the command to see the items that passed, and `--only drc,lvs` while you work on a layout.
+`make signoff` runs `signoff run signoff/comparator.toml`. A whole run took about 17 minutes on 2 cores in the CI run of commit 1aaa5e1, most of it the comparator's benches (design notes, Simulation budget). Add `-v` to the command to see the items that passed, and `--only drc,lvs` while you work on a layout.
 
 `.ci/run` is what CI runs on a fresh clone. It runs `make`, `make test` and sign-off, prints `signoff/pending`, and fails when sign-off fails. It works with an empty `HOME`.
 
