@@ -159,7 +159,7 @@ def expect_error(capsys, gds, cell, message, netlist=NETLIST, groups=("M1,M2",))
 
 
 def test_missing_gds(tmp_path, capsys):
-    expect_error(capsys, str(tmp_path / "absent.gds"), "abba", "absent.gds: no such GDS")
+    expect_error(capsys, str(tmp_path / "absent.gds"), "abba", "absent.gds: no such file")
 
 
 def test_garbled_gds(tmp_path, capsys):

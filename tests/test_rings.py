@@ -87,7 +87,7 @@ def test_garbled_gds_fails(capsys, tmp_path):
 
 def test_missing_cell_fails(cases, capsys):
     code, _, err, _ = run(capsys, cases / "nmos_ring.gds", "nocell")
-    assert code == 2 and "no cell 'nocell' (cells: nmos_ring)" in err
+    assert code == 2 and "no cell 'nocell' (top cells: nmos_ring)" in err
 
 
 def test_cell_without_labels_fails(cases, capsys):

@@ -10,6 +10,7 @@ from fractions import Fraction
 import klayout.db as kdb
 
 from drylay import tech
+from drylay.checks.layout import read_cell
 
 # nets whose gate regions, gate and both sides tied to one of them, are dummies
 RAILS = ("VSS", "VDD")
@@ -232,17 +233,7 @@ def _polygon_moments(polygon):
 
 
 def _read_cell(gds, cell_name):
-    if not os.path.isfile(gds):
-        raise CentroidError(f"{gds}: no such GDS")
-    layout = kdb.Layout()
-    try:
-        layout.read(gds)
-    except RuntimeError as error:
-        raise CentroidError(f"{gds}: unreadable GDS ({str(error).splitlines()[0]})") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        tops = ", ".join(sorted(top.name for top in layout.top_cells())) or "none"
-        raise CentroidError(f"{gds}: no cell '{cell_name}' (top cells: {tops})")
+    layout, cell = read_cell(gds, cell_name, CentroidError)
     cell.flatten(-1, True)
     labels = 0
     for spec, _ in LABELS:

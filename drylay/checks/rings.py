@@ -1,13 +1,13 @@
 # Guard-ring check
 
 import argparse
-import os
 import sys
 from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
 from drylay import tech
+from drylay.checks.layout import read_cell
 
 # device kind: tap kind, wanted net
 KINDS = {"nmos": ("p+", "VSS"), "pmos": ("n+", "VDD")}
@@ -57,17 +57,7 @@ def _corners(box, dbu):
 
 def load(path, cell_name):
     """Read one cell of a GDS and flatten it."""
-    if not os.path.isfile(path):
-        raise RingError(f"{path}: no such file")
-    layout = kdb.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise RingError(f"{path}: unreadable GDS ({str(error).splitlines()[0]})") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        names = ", ".join(sorted(cell.name for cell in layout.each_cell())) or "none"
-        raise RingError(f"{path}: no cell '{cell_name}' (cells: {names})")
+    layout, cell = read_cell(path, cell_name, RingError)
     cell.flatten(True)
     return layout, cell
 

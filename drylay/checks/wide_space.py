@@ -2,12 +2,12 @@
 
 import argparse
 import dataclasses
-import os
 import sys
 
 import klayout.db as kdb
 
 from drylay import tech
+from drylay.checks.layout import read_cell
 
 # depth searched in front of a wide line, as a multiple of the required space
 REACH = 2
@@ -84,18 +84,7 @@ class Result:
 
 def load(path, cell_name):
     """Read a GDS and return its layout and the named cell."""
-    if not os.path.isfile(path):
-        raise CheckError(f"{path}: no such file")
-    layout = kdb.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise CheckError(f"{path}: unreadable GDS ({str(error).splitlines()[0]})") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        tops = ", ".join(sorted(top.name for top in layout.top_cells())) or "none"
-        raise CheckError(f"{path}: no cell '{cell_name}' (top cells: {tops})")
-    return layout, cell
+    return read_cell(path, cell_name, CheckError)
 
 
 def flat(layout, cell, spec):
