@@ -4,7 +4,9 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from drylay import tech
@@ -98,3 +100,29 @@ def compose(bench, title, mos, res, temp, cells, params, seed=None, control=""):
 def errors(output):
     """The lines of a run's output that report an error or a fatal fault."""
     return [line.strip() for line in output.split("\n") if re.match(r"\s*(error|fatal)\b", line, re.I)]
+
+
+def number(found, key, label, error=SimulationError):
+    """One figure of a run's 'name = value' lines as a float; a missing or garbled one raises error."""
+    try:
+        return float(found[key])
+    except (KeyError, ValueError):
+        raise error(f"{label}: no value for {key}") from None
+
+
+def run_pool(work, items, jobs, error=SimulationError, show=None):
+    """Run work on every item, jobs at a time; show each row and print each error in order, and return both lists."""
+    rows, failures = [], []
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(work, item) for item in items]
+        for future in futures:
+            try:
+                row = future.result()
+            except error as failure:
+                failures.append(failure)
+                print(f"FAIL {failure}", file=sys.stderr, flush=True)
+                continue
+            rows.append(row)
+            if show is not None:
+                show(row)
+    return rows, failures

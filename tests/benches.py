@@ -2,12 +2,9 @@
 
 import re
 
-from conftest import ROOT
 from drylay import ngspice
+from drylay.corners import COMPARATOR_CELLS, NETLISTS
 from drylay.ngspice import errors  # noqa: F401
-
-NETLISTS = ROOT / "build" / "netlists"
-COMPARATOR_CELLS = ("cc_pair", "tail_mirror", "load_array", "res_array", "comparator")
 
 
 def comparator_files():

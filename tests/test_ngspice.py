@@ -227,3 +227,47 @@ def test_dc_bench_reads_the_search_in():
     assert "Btrip_inp inp 0" in text
     assert ".include" not in text and text.count("\n.end\n") == 1
     assert text.endswith("\n.param vdd=2.97 vcm=1.65\n.end\n")
+
+
+# Figures and the pool of runs
+
+class CaseError(RuntimeError):
+    pass
+
+
+def test_figure_is_read():
+    assert ngspice.number({"delay_rise": "3.5e-08"}, "delay_rise", "case") == 3.5e-08
+
+
+@pytest.mark.parametrize("found", [{}, {"delay_fall": "3.5e-08"}, {"delay_rise": "failed"},
+                                   {"delay_rise": "3.5e-0x"}])
+def test_missing_or_garbled_figure_fails(found):
+    with pytest.raises(ngspice.SimulationError, match="case: no value for delay_rise"):
+        ngspice.number(found, "delay_rise", "case")
+
+
+def test_figure_fails_with_the_given_error():
+    with pytest.raises(CaseError, match="case: no value for width_mv"):
+        ngspice.number({}, "width_mv", "case", CaseError)
+
+
+def test_pool_keeps_going_past_a_failure(capsys):
+    def work(item):
+        if item == 2:
+            raise CaseError(f"point {item} failed")
+        return item * 10
+
+    shown = []
+    rows, failures = ngspice.run_pool(work, [1, 2, 3, 4], 2, CaseError, shown.append)
+    assert rows == [10, 30, 40] and shown == [10, 30, 40]
+    assert [str(failure) for failure in failures] == ["point 2 failed"]
+    assert isinstance(failures[0], CaseError)
+    assert capsys.readouterr().err == "FAIL point 2 failed\n"
+
+
+def test_pool_passes_other_errors_on():
+    def work(item):
+        raise ValueError("not a run failure")
+
+    with pytest.raises(ValueError, match="not a run failure"):
+        ngspice.run_pool(work, [1], 1, CaseError)

@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from drylay import ngspice
+from drylay.corners import INN, NETLISTS
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 CELLS = ("cc_pair", "tail_mirror", "load_array_no_feedback", "res_array", "comparator_no_feedback")
@@ -157,7 +158,7 @@ def hand_offset(figures, point, vdd):
     return (ratio - 1) / (figures["gm1"] / figures["ids1"])
 
 
-def run(run_dir, corner="tt", temp=27, vdd=3.3, inn=1.65, span=0.05, step=1e-4, netlists=ROOT / "build" / "netlists"):
+def run(run_dir, corner="tt", temp=27, vdd=3.3, inn=INN, span=0.05, step=1e-4, netlists=NETLISTS):
     """Write and run the deck; return the ngspice output text."""
     run_dir.mkdir(parents=True, exist_ok=True)
     for name in ("up.txt", "down.txt"):
@@ -182,7 +183,7 @@ def run(run_dir, corner="tt", temp=27, vdd=3.3, inn=1.65, span=0.05, step=1e-4, 
     return output
 
 
-def check(run_dir, vdd=3.3, inn=1.65, **settings):
+def check(run_dir, vdd=3.3, inn=INN, **settings):
     """Sweep the no-feedback comparator, hold the core trips to INN and report OUT's trips."""
     output = run(run_dir, vdd=vdd, inn=inn, **settings)
     figures = read_operating(output)
@@ -206,7 +207,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m drylay.checks.no_feedback",
                                      description="Sweep the no-feedback comparator and hold its core trips to INN.")
     parser.add_argument("--run-dir", type=Path, default=ROOT / "build" / "runs" / "no_feedback")
-    parser.add_argument("--netlists", type=Path, default=ROOT / "build" / "netlists")
+    parser.add_argument("--netlists", type=Path, default=NETLISTS)
     args = parser.parse_args(argv)
     print(f"no-feedback: tt, 27 C, 3.3 V, INP over INN +- 50 mV in 0.1 mV steps, run in {args.run_dir}", flush=True)
     try:

@@ -7,7 +7,6 @@ import os
 import re
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -16,25 +15,11 @@ ROOT = HERE.parent.parent
 sys.path.insert(0, str(ROOT))
 
 from drylay import netlist, ngspice, sizing  # noqa: E402
+from drylay.corners import CORNERS, INN, NETLISTS, SUPPLIES, TEMPERATURES  # noqa: E402
 
 SIZES = ROOT / "design" / "comparator.toml"
-NETLISTS = ROOT / "build" / "netlists"
 RUNS = ROOT / "build" / "runs" / "bias"
-INN = 1.65
 SWEEP = 0.2
-
-# Name the corners of the specification as kit sections
-CORNERS = {
-    "tt": ("mos_tt", "res_typ"),
-    "ss": ("mos_ss", "res_wcs"),
-    "ff": ("mos_ff", "res_bcs"),
-    "sf": ("mos_sf", "res_typ"),
-    "fs": ("mos_fs", "res_typ"),
-    "ss_res_low": ("mos_ss", "res_bcs"),
-    "ff_res_high": ("mos_ff", "res_wcs"),
-}
-TEMPERATURES = (-40, 27, 125)
-SUPPLIES = (2.97, 3.3, 3.63)
 RAMPS = {"1us": 1e-6, "1ms": 1e-3}
 
 # Limits of the decision
@@ -157,8 +142,8 @@ def deck_head(candidate, corner, vdd, temperature, what, resistor):
     foot = RESISTOR_FOOT[candidate.topology]
     lines = [
         f"* Bias study {what}: {candidate.name} at {corner}, {vdd} V, {temperature} C",
-        f".lib cornerMOShv.lib {mos}",
-        f".lib cornerRES.lib {res}",
+        f".lib cornerMOShv.lib mos_{mos}",
+        f".lib cornerRES.lib res_{res}",
     ]
     lines += [f".include {NETLISTS / name}.spice" for name in ("cc_pair", "load_array", "tail_mirror")]
     lines += [
@@ -478,23 +463,6 @@ def startup_point(candidate, resistor, run_dir, point, ramp_name, dc, start=True
     return values
 
 
-def run_all(jobs, work, describe):
-    """Run every job, print each result as it arrives, and collect the failures."""
-    results, failures = [], []
-    with ThreadPoolExecutor(max_workers=jobs["count"]) as pool:
-        futures = [pool.submit(work, item) for item in jobs["items"]]
-        for future in futures:
-            try:
-                row = future.result()
-            except RunError as error:
-                failures.append(str(error))
-                print(f"FAIL {error}", file=sys.stderr, flush=True)
-                continue
-            results.append(row)
-            print(describe(row), flush=True)
-    return results, failures
-
-
 # Reports
 
 def point_name(row):
@@ -590,9 +558,10 @@ def main(argv=None):
     resistors = {item.name: resistor_netlist(item, args.run_dir / item.name) for item in candidates}
     items = [(item, point) for item in candidates for point in points]
 
-    def describe(row):
-        return (f"{row['name']:13s} {point_name(row):28s} width {row['width']:6.2f} mV  tail {row['i_tail'] * 1e6:5.2f} uA"
-                f"  supply {row['i_supply'] * 1e6:6.2f} uA  start-up {row['i_start'] * 1e9:6.1f} nA  {row['seconds']:4.1f} s")
+    def show(row):
+        print(f"{row['name']:13s} {point_name(row):28s} width {row['width']:6.2f} mV  tail {row['i_tail'] * 1e6:5.2f} uA"
+              f"  supply {row['i_supply'] * 1e6:6.2f} uA  start-up {row['i_start'] * 1e9:6.1f} nA  {row['seconds']:4.1f} s",
+              flush=True)
 
     def work(item):
         candidate, point = item
@@ -600,7 +569,7 @@ def main(argv=None):
         row["name"] = candidate.name
         return row
 
-    rows, failures = run_all({"count": args.jobs, "items": items}, work, describe)
+    rows, failures = ngspice.run_pool(work, items, args.jobs, RunError, show)
 
     # Summarize each candidate that ran at every point
     summaries = []
@@ -638,9 +607,12 @@ def main(argv=None):
         items = [(point, ramp) for point in points for ramp in RAMPS]
         dead = []
 
-        def describe_start(row):
-            return (f"start-up {point_name(row):28s} {row['ramp']:>4s} ramp  settled {row['settle'] * 1e6:6.2f} us "
-                    f"after the ramp  {row['seconds']:5.1f} s")
+        def show_start(row):
+            if "dead" in row:
+                print(f"no start-up {point_name(row):25s} {row['ramp']:>4s} ramp  stayed dead", flush=True)
+            else:
+                print(f"start-up {point_name(row):28s} {row['ramp']:>4s} ramp  settled {row['settle'] * 1e6:6.2f} us "
+                      f"after the ramp  {row['seconds']:5.1f} s", flush=True)
 
         def ramp_up(item):
             point, ramp = item
@@ -652,11 +624,7 @@ def main(argv=None):
                 dead.append(f"{point_name(dict(zip(('corner', 'vdd', 'temperature'), point)))} {ramp}")
                 return dict(corner=point[0], vdd=point[1], temperature=point[2], ramp=ramp, dead=str(error))
 
-        def describe_any(row):
-            return f"no start-up {point_name(row):25s} {row['ramp']:>4s} ramp  stayed dead" if "dead" in row \
-                else describe_start(row)
-
-        starts, failures = run_all({"count": args.jobs, "items": items}, ramp_up, describe_any)
+        starts, failures = ngspice.run_pool(ramp_up, items, args.jobs, RunError, show_start)
         settled = [row for row in starts if "dead" not in row]
         if settled:
             print_startup(candidate.name, settled)

@@ -3,7 +3,6 @@
 import math
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -11,19 +10,9 @@ ROOT = HERE.parent.parent
 sys.path.insert(0, str(ROOT))
 
 from drylay import ngspice  # noqa: E402
+from drylay.corners import COMPARATOR_CELLS, CORNERS, INN, NETLISTS, SUPPLIES, TEMPERATURES  # noqa: E402, F401
 
-NETLISTS = ROOT / "build" / "netlists"
 DC_BENCH = ROOT / "benches" / "dc.sp"
-CELLS = ("cc_pair", "tail_mirror", "load_array", "res_array", "comparator")
-INN = 1.65
-
-# Corners of the specification as (transistor section, resistor section)
-CORNERS = {
-    "tt": ("tt", "typ"), "ss": ("ss", "wcs"), "ff": ("ff", "bcs"), "sf": ("sf", "typ"), "fs": ("fs", "typ"),
-    "ss_res_low": ("ss", "bcs"), "ff_res_high": ("ff", "wcs"),
-}
-TEMPERATURES = (-40, 27, 125)
-SUPPLIES = (2.97, 3.3, 3.63)
 
 # Limits of the specification's rows
 WIDTH_MIN = 40.0
@@ -43,10 +32,10 @@ def label(temp, vdd):
 
 def cell_files():
     """The built netlists of the comparator, in the order ngspice reads them."""
-    missing = [cell for cell in CELLS if not (NETLISTS / f"{cell}.spice").is_file()]
+    missing = [cell for cell in COMPARATOR_CELLS if not (NETLISTS / f"{cell}.spice").is_file()]
     if missing:
         raise RunError(f"no built netlist for {', '.join(missing)}; run make netlists first")
-    return [NETLISTS / f"{cell}.spice" for cell in CELLS]
+    return [NETLISTS / f"{cell}.spice" for cell in COMPARATOR_CELLS]
 
 
 def deck(bench, title, mos, res, temp, vdd, seed=None, cells=None):
@@ -104,15 +93,14 @@ def run_all(work, jobs, count):
     """Run the jobs with at most MOST_JOBS at once; return each result or its RunError, in order."""
     if not 1 <= count <= MOST_JOBS:
         raise ValueError(f"at most {MOST_JOBS} runs at once")
-    with ThreadPoolExecutor(max_workers=count) as pool:
-        futures = [pool.submit(work, job) for job in jobs]
-        results = []
-        for future in futures:
-            try:
-                results.append(future.result())
-            except RunError as error:
-                results.append(error)
-    return results
+
+    def attempt(job):
+        try:
+            return work(job)
+        except RunError as error:
+            return error
+
+    return ngspice.run_pool(attempt, jobs, count, RunError)[0]
 
 
 def mean_sigma(values):

@@ -5,21 +5,14 @@ import argparse
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 
 from drylay import ngspice  # noqa: E402
+from drylay.corners import COMPARATOR_CELLS, CORNERS, INN, NETLISTS  # noqa: E402
 
-NETLISTS = ROOT / "build" / "netlists"
-CELLS = ("cc_pair", "tail_mirror", "load_array", "res_array", "comparator")
-INN = 1.65
-CORNERS = {
-    "tt": ("tt", "typ"), "ss": ("ss", "wcs"), "ff": ("ff", "bcs"), "sf": ("sf", "typ"), "fs": ("fs", "typ"),
-    "ss_res_low": ("ss", "bcs"), "ff_res_high": ("ff", "wcs"),
-}
 # Output stage devices with their unit counts, summed for the stage current
 STAGE = {"m7": "pmos", "m8": "pmos", "m11": "pmos", "m13": "pmos"}
 
@@ -77,17 +70,14 @@ def simulate(folder, name, text):
 
 
 def number(found, key, label):
-    try:
-        return float(found[key])
-    except (KeyError, ValueError):
-        raise RunError(f"{label}: no value for {key}") from None
+    return ngspice.number(found, key, label, RunError)
 
 
 def run_point(run_dir, corner, temp, vdd, counts):
     mos, res = CORNERS[corner]
     label = f"{corner}_{temp}_{vdd}"
     folder = run_dir / label
-    includes = [f"{NETLISTS / cell}.spice" for cell in CELLS]
+    includes = [f"{NETLISTS / cell}.spice" for cell in COMPARATOR_CELLS]
     fixture = FIXTURE.format(vdd=vdd, inn=INN)
     half = vdd / 2
 
@@ -134,21 +124,15 @@ def main():
     points = [(corner, int(temp), float(vdd)) for corner in args.corners
               for temp, vdd in (point.split(":") for point in args.points)]
     print(f"runs in {args.run_dir}, {len(points)} points, {args.jobs} jobs", flush=True)
-    rows, failures = [], []
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = [pool.submit(run_point, args.run_dir, *point, counts) for point in points]
-        for future in futures:
-            try:
-                row = future.result()
-            except RunError as error:
-                failures.append(str(error))
-                print(f"FAIL {error}", file=sys.stderr, flush=True)
-                continue
-            rows.append(row)
-            print(f"{row['corner']:12s} {row['temp']:4d} C {row['vdd']:4.2f} V  delay {row['delay_rise'] * 1e9:6.1f} "
-                  f"/ {row['delay_fall'] * 1e9:6.1f} ns  high drop {row['voh_drop'] * 1e3:6.2f} mV  "
-                  f"low {row['vol'] * 1e3:6.2f} mV  idd {row['idd_high'] * 1e6:5.2f} / {row['idd_low'] * 1e6:5.2f} uA  "
-                  f"stage {row['stage_high'] * 1e6:5.2f} / {row['stage_low'] * 1e6:5.2f} uA", flush=True)
+
+    def show(row):
+        print(f"{row['corner']:12s} {row['temp']:4d} C {row['vdd']:4.2f} V  delay {row['delay_rise'] * 1e9:6.1f} "
+              f"/ {row['delay_fall'] * 1e9:6.1f} ns  high drop {row['voh_drop'] * 1e3:6.2f} mV  "
+              f"low {row['vol'] * 1e3:6.2f} mV  idd {row['idd_high'] * 1e6:5.2f} / {row['idd_low'] * 1e6:5.2f} uA  "
+              f"stage {row['stage_high'] * 1e6:5.2f} / {row['stage_low'] * 1e6:5.2f} uA", flush=True)
+
+    rows, failures = ngspice.run_pool(lambda point: run_point(args.run_dir, *point, counts), points, args.jobs,
+                                      RunError, show)
     if failures:
         print(f"{len(failures)} failed point(s)", file=sys.stderr)
         return 1

@@ -7,24 +7,17 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 
 from drylay import ngspice  # noqa: E402
+from drylay.corners import COMPARATOR_CELLS, CORNERS, INN, NETLISTS  # noqa: E402
 
-NETLISTS = ROOT / "build" / "netlists"
 SIZES = ROOT / "design" / "comparator.toml"
 DC_DECK = ROOT / "benches" / "dc.sp"
 SEARCH = ROOT / "benches" / "trips.inc"
-CELLS = ("cc_pair", "tail_mirror", "load_array", "res_array", "comparator")
-INN = 1.65
-CORNERS = {
-    "tt": ("tt", "typ"), "ss": ("ss", "wcs"), "ff": ("ff", "bcs"), "sf": ("sf", "typ"), "fs": ("fs", "typ"),
-    "ss_res_low": ("ss", "bcs"), "ff_res_high": ("ff", "wcs"),
-}
 AGREEMENT = 2e-3
 RESOLUTION = 0.1e-3
 NOMINAL_UNITS, NOMINAL_LENGTH = 8, 2.0
@@ -90,10 +83,7 @@ class RunError(RuntimeError):
 
 
 def number(found, key, label):
-    try:
-        return float(found[key])
-    except (KeyError, ValueError):
-        raise RunError(f"{label}: no value for {key}") from None
+    return ngspice.number(found, key, label, RunError)
 
 
 def read_waveform(path):
@@ -238,9 +228,9 @@ def libraries(title, corner, temp, includes):
 
 
 def netlist_files(tail_mirror=None):
-    files = [NETLISTS / f"{cell}.spice" for cell in CELLS]
+    files = [NETLISTS / f"{cell}.spice" for cell in COMPARATOR_CELLS]
     if tail_mirror is not None:
-        files[CELLS.index("tail_mirror")] = tail_mirror
+        files[COMPARATOR_CELLS.index("tail_mirror")] = tail_mirror
     missing = [str(path) for path in files if not path.is_file()]
     if missing:
         raise RunError(f"no netlist {', '.join(missing)}; run make netlists first")
@@ -333,18 +323,7 @@ def trips_command(args):
     points = args.points or [("tt", 27, 3.3), ("ff_res_high", -40, 2.97), ("ss_res_low", 125, 2.97)]
     print(f"square wave: {len(points)} points in {args.run_dir / 'trips'}, {args.periods} periods of "
           f"{2 * (args.hold + args.edge) * 1e3:g} ms, first {args.discard} discarded, {args.jobs} jobs", flush=True)
-    rows, failures = [], []
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = [pool.submit(run_square, args, *point) for point in points]
-        for future in futures:
-            try:
-                row = future.result()
-            except RunError as error:
-                failures.append(str(error))
-                print(f"FAIL {error}", file=sys.stderr, flush=True)
-                continue
-            rows.append(row)
-            print_square(row)
+    rows, failures = ngspice.run_pool(lambda point: run_square(args, *point), points, args.jobs, RunError, print_square)
 
     # Agreement table
     print()
@@ -425,20 +404,14 @@ def delay_command(args):
     depths = args.depths or [(8, 2.0), (4, 2.0), (2, 2.0), (1, 2.0), (1, 4.0), (1, 8.0), (1, 16.0), (1, 32.0)]
     print(f"delay: {len(points)} point(s) x {len(depths)} depth(s) in {args.run_dir / 'delay'}, edges followed "
           f"for {args.follow * 1e6:g} us, {args.jobs} jobs", flush=True)
-    rows, failures = [], []
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = [pool.submit(run_depth, args, *point, *depth) for point in points for depth in depths]
-        for future in futures:
-            try:
-                row = future.result()
-            except RunError as error:
-                failures.append(str(error))
-                print(f"FAIL {error}", file=sys.stderr, flush=True)
-                continue
-            rows.append(row)
-            print(f"{row['label']}: tail {row['tail'] * 1e6:.3f} uA, trips {(row['upper'] - INN) * 1e3:+.0f} / "
-                  f"{(row['lower'] - INN) * 1e3:+.0f} mV, delay rise {row['rise'] * 1e9:.1f} ns, fall "
-                  f"{row['fall'] * 1e9:.1f} ns, in {row['seconds']:.1f} s", flush=True)
+
+    def show(row):
+        print(f"{row['label']}: tail {row['tail'] * 1e6:.3f} uA, trips {(row['upper'] - INN) * 1e3:+.0f} / "
+              f"{(row['lower'] - INN) * 1e3:+.0f} mV, delay rise {row['rise'] * 1e9:.1f} ns, fall "
+              f"{row['fall'] * 1e9:.1f} ns, in {row['seconds']:.1f} s", flush=True)
+
+    runs = [(*point, *depth) for point in points for depth in depths]
+    rows, failures = ngspice.run_pool(lambda run: run_depth(args, *run), runs, args.jobs, RunError, show)
 
     # Delay table and power law at each point
     for point in points:

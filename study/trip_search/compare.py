@@ -5,22 +5,15 @@ import argparse
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 
 from drylay import ngspice  # noqa: E402
+from drylay.corners import COMPARATOR_CELLS, CORNERS, INN, NETLISTS  # noqa: E402
 
-NETLISTS = ROOT / "build" / "netlists"
 DECK = ROOT / "benches" / "dc.sp"
-CELLS = ("cc_pair", "tail_mirror", "load_array", "res_array", "comparator")
-INN = 1.65
-CORNERS = {
-    "tt": ("tt", "typ"), "ss": ("ss", "wcs"), "ff": ("ff", "bcs"), "sf": ("sf", "typ"), "fs": ("fs", "typ"),
-    "ss_res_low": ("ss", "bcs"), "ff_res_high": ("ff", "wcs"),
-}
 
 PLAIN = """Vdd vdd 0 {vdd}
 Vinn inn 0 {inn}
@@ -41,7 +34,7 @@ class RunError(RuntimeError):
 
 
 def cell_files():
-    return [f"{NETLISTS / cell}.spice" for cell in CELLS]
+    return [f"{NETLISTS / cell}.spice" for cell in COMPARATOR_CELLS]
 
 
 def header(corner, temp):
@@ -70,10 +63,7 @@ def simulate(folder, text):
 
 
 def number(found, key, label):
-    try:
-        return float(found[key])
-    except (KeyError, ValueError):
-        raise RunError(f"{label}: no value for {key}") from None
+    return ngspice.number(found, key, label, RunError)
 
 
 def run_point(run_dir, corner, temp, vdd, plain):
@@ -101,7 +91,7 @@ def main():
         parser.error("--jobs must be between 1 and 3")
     os.environ["PDK"] = "ihp-sg13g2"
     os.environ.setdefault("PDK_ROOT", "/opt/pdk")
-    missing = [cell for cell in CELLS if not (NETLISTS / f"{cell}.spice").is_file()]
+    missing = [cell for cell in COMPARATOR_CELLS if not (NETLISTS / f"{cell}.spice").is_file()]
     if missing:
         print(f"no built netlist for {', '.join(missing)}; run make netlists first", file=sys.stderr)
         return 1
@@ -109,23 +99,17 @@ def main():
     points = [(corner, int(temp), float(vdd)) for corner in args.corners
               for temp, vdd in (point.split(":") for point in args.points)]
     print(f"runs in {args.run_dir}, {len(points)} points, {args.jobs} jobs", flush=True)
-    rows, failures = [], []
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = [pool.submit(run_point, args.run_dir, *point, not args.no_plain) for point in points]
-        for future in futures:
-            try:
-                row = future.result()
-            except RunError as error:
-                failures.append(str(error))
-                print(f"FAIL {error}", file=sys.stderr, flush=True)
-                continue
-            rows.append(row)
-            text = (f"{row['corner']:12s} {row['temp']:4d} C {row['vdd']:4.2f} V  bench width {row['width']:6.2f} mV "
-                    f"centre {row['centre']:+6.2f} mV in {row['seconds']:5.2f} s, {row['gmin_failures']} gmin fallbacks")
-            if "plain_width" in row:
-                text += (f"; plain width {row['plain_width']:6.2f} mV centre {row['plain_centre']:+6.2f} mV "
-                         f"in {row['plain_seconds']:5.2f} s")
-            print(text, flush=True)
+
+    def show(row):
+        text = (f"{row['corner']:12s} {row['temp']:4d} C {row['vdd']:4.2f} V  bench width {row['width']:6.2f} mV "
+                f"centre {row['centre']:+6.2f} mV in {row['seconds']:5.2f} s, {row['gmin_failures']} gmin fallbacks")
+        if "plain_width" in row:
+            text += (f"; plain width {row['plain_width']:6.2f} mV centre {row['plain_centre']:+6.2f} mV "
+                     f"in {row['plain_seconds']:5.2f} s")
+        print(text, flush=True)
+
+    rows, failures = ngspice.run_pool(lambda point: run_point(args.run_dir, *point, not args.no_plain), points,
+                                      args.jobs, RunError, show)
     if failures:
         print(f"{len(failures)} failed point(s)", file=sys.stderr)
         return 1
