@@ -133,7 +133,7 @@ A missing or unreadable GDS, a missing cell, a cell without labels or a gate tha
 
 | path | holds |
 |---|---|
-| `drylay/` | `tech.py` (layers and rule values), `sizing.py` (the table reader), `devices.py` (PCells, and `drawn.py`, the same cells drawn with klayout.db where the PCell library is not loaded), `geometry.py` and `rows.py` (drawing helpers), `rings.py`, `router.py` (the Metal1/Metal2 router), `pair.py`, `mirror.py`, `load_array.py`, `resistor_array.py`, `netlist.py`, `analysis.py` (the hand analysis and its core decks), `delay.py` (the hand estimate of the delay), `ngspice.py` (run folders and the composition of bench decks), `build.py` (run by `make` under KLayout) |
+| `drylay/` | `tech.py` (layers and rule values), `sizing.py` (the table reader), `devices.py` (PCells, and `drawn.py`, the same cells drawn with klayout.db where the PCell library is not loaded), `geometry.py` and `rows.py` (drawing helpers), `rings.py`, `router.py` (the Metal1/Metal2 router), `pair.py`, `mirror.py`, `load_array.py`, `resistor_array.py`, `netlist.py`, `analysis.py` (the hand analysis and its core decks), `delay.py` (the hand estimate of the delay), `ngspice.py` (run folders, the composition of bench decks, reading a run's figures and running a pool of runs), `corners.py` (the specification's corners as kit sections, the grid, INN and the cells of a comparator deck), `build.py` (run by `make` under KLayout) |
 | `drylay/checks/` | the project's own checks on built files (`centroid.py`, `rings.py`, `latchup.py`, `wide_space.py`, `no_feedback.py`, and `gds.py`: one top cell, under 50 KB) |
 | `design/comparator.toml` | the sizing table |
 | `benches/` | the ngspice decks that sign-off runs, and the trip search that they share |
