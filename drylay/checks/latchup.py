@@ -1,6 +1,5 @@
 # Substrate tie distance, LU.b
 
-import argparse
 import dataclasses
 import heapq
 import math
@@ -9,7 +8,7 @@ import sys
 import klayout.db as kdb
 
 from drylay import tech
-from drylay.checks.layout import read_cell
+from drylay.checks.layout import command, read_cell
 
 # the worst distance is found to within this many database units (0.1 nm at 1 nm a unit)
 TOLERANCE = 0.1
@@ -216,19 +215,7 @@ def report(result):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m drylay.checks.latchup",
-                                     description="Check that every part of N+ Activ in PWell lies within 20 um of a substrate tie (LU.b).")
-    parser.add_argument("gds")
-    parser.add_argument("cell")
-    args = parser.parse_args(argv)
-    try:
-        result = measure(args.gds, args.cell)
-    except CheckError as error:
-        print(f"latchup: error: {error}", file=sys.stderr)
-        return 2
-    for line in report(result):
-        print(line)
-    return 0 if result.passed else 1
+    return command("latchup", "Check that every part of N+ Activ in PWell lies within 20 um of a substrate tie (LU.b).", measure, report, CheckError, argv)
 
 
 if __name__ == "__main__":

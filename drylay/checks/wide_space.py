@@ -1,13 +1,12 @@
 # Wide-metal spacing, M1.e, M1.f, Mn.e, Mn.f and TM2.bR
 
-import argparse
 import dataclasses
 import sys
 
 import klayout.db as kdb
 
 from drylay import tech
-from drylay.checks.layout import read_cell
+from drylay.checks.layout import command, read_cell
 
 # depth searched in front of a wide line, as a multiple of the required space
 REACH = 2
@@ -311,19 +310,7 @@ def report(result):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m drylay.checks.wide_space",
-                                     description="Check the space beside wide metal lines (M1.e, M1.f, Mn.e, Mn.f, TM2.bR).")
-    parser.add_argument("gds")
-    parser.add_argument("cell")
-    args = parser.parse_args(argv)
-    try:
-        result = measure(args.gds, args.cell)
-    except CheckError as error:
-        print(f"wide_space: error: {error}", file=sys.stderr)
-        return 2
-    for line in report(result):
-        print(line)
-    return 0 if result.passed else 1
+    return command("wide_space", "Check the space beside wide metal lines (M1.e, M1.f, Mn.e, Mn.f, TM2.bR).", measure, report, CheckError, argv)
 
 
 if __name__ == "__main__":
