@@ -53,29 +53,46 @@ LOADS_NO_FEEDBACK = (("N3", "N4", "VDD"),
                       ("M5", Mos(("VDD", "N4", "VDD", "VDD"))), ("M6", Mos(("VDD", "N3", "VDD", "VDD")))))
 
 # Threshold-referenced bias: MB1 holds its V_GS across RB in series with the triode MB6,
-# whose resistance rises with temperature; MB5 feeds the tail mirror
-BIAS = (("MB1", Mos(("A", "B", "VSS", "VSS"))),
-        ("res_array", Instance("res_array", ("B", "E", "VSS"))),
-        ("MB6", Mos(("E", "A", "VSS", "VSS"))),
-        ("MB2", Mos(("C", "A", "B", "VSS"))),
-        ("MB3", Mos(("A", "C", "VDD", "VDD"))),
-        ("MB4", Mos(("C", "C", "VDD", "VDD"))),
-        ("MB5", Mos(("IREF", "C", "VDD", "VDD"))),
-        # start-up: MS1 pulls START high while A is low, MS2 pulls it low once A rises,
-        # and MS3 pulls C down while START is high
-        ("MS1", Mos(("START", "A", "VDD", "VDD"))),
-        ("MS2", Mos(("START", "A", "VSS", "VSS"))),
-        ("MS3", Mos(("C", "START", "VSS", "VSS"))))
+# whose resistance rises with temperature; MB5 feeds the tail mirror.
+# Start-up: MS1 pulls START high while A is low, MS2 pulls it low once A rises,
+# and MS3 pulls C down while START is high.
+# Output stage: M7/M8 copy the load currents, M9/M10 fold them onto N7, two inverters drive OUT.
+WIRING = {
+    "MB1": Mos(("A", "B", "VSS", "VSS")),
+    "MB6": Mos(("E", "A", "VSS", "VSS")),
+    "MB2": Mos(("C", "A", "B", "VSS")),
+    "MB3": Mos(("A", "C", "VDD", "VDD")),
+    "MB4": Mos(("C", "C", "VDD", "VDD")),
+    "MB5": Mos(("IREF", "C", "VDD", "VDD")),
+    "MS1": Mos(("START", "A", "VDD", "VDD")),
+    "MS2": Mos(("START", "A", "VSS", "VSS")),
+    "MS3": Mos(("C", "START", "VSS", "VSS")),
+    "M7": Mos(("N7", "N3", "VDD", "VDD")),
+    "M8": Mos(("N8", "N4", "VDD", "VDD")),
+    "M9": Mos(("N8", "N8", "VSS", "VSS")),
+    "M10": Mos(("N7", "N8", "VSS", "VSS")),
+    "M11": Mos(("N9", "N7", "VDD", "VDD")),
+    "M12": Mos(("N9", "N7", "VSS", "VSS")),
+    "M13": Mos(("OUT", "N9", "VDD", "VDD")),
+    "M14": Mos(("OUT", "N9", "VSS", "VSS")),
+}
 
-# Output stage: M7/M8 copy the load currents, M9/M10 fold them onto N7, two inverters drive OUT
-OUTPUT = (("M7", Mos(("N7", "N3", "VDD", "VDD"))),
-          ("M8", Mos(("N8", "N4", "VDD", "VDD"))),
-          ("M9", Mos(("N8", "N8", "VSS", "VSS"))),
-          ("M10", Mos(("N7", "N8", "VSS", "VSS"))),
-          ("M11", Mos(("N9", "N7", "VDD", "VDD"))),
-          ("M12", Mos(("N9", "N7", "VSS", "VSS"))),
-          ("M13", Mos(("OUT", "N9", "VDD", "VDD"))),
-          ("M14", Mos(("OUT", "N9", "VSS", "VSS"))))
+
+def _wired(*names):
+    return tuple((name, WIRING[name]) for name in names)
+
+
+BIAS = (_wired("MB1") + (("res_array", Instance("res_array", ("B", "E", "VSS"))),)
+        + _wired("MB6", "MB2", "MB3", "MB4", "MB5", "MS1", "MS2", "MS3"))
+OUTPUT = _wired("M7", "M8", "M9", "M10", "M11", "M12", "M13", "M14")
+
+# primitives of the bias and the output stage
+OUT_PAIR = (("N7", "N8", "N3", "N4", "VDD"), _wired("M7", "M8"))
+OUT_MIRROR = (("N8", "N7", "VSS"), _wired("M9", "M10"))
+BIAS_MIRROR = (("C", "A", "IREF", "VDD"), _wired("MB4", "MB3", "MB5"))
+BIAS_NMOS = (("A", "B", "C", "E", "START", "VSS"), _wired("MB1", "MB2", "MB6", "MS2", "MS3"))
+STARTUP_PMOS = (("START", "A", "VDD"), _wired("MS1"))
+INVERTERS = (("N7", "N9", "OUT", "VDD", "VSS"), _wired("M11", "M12", "M13", "M14"))
 
 CORE = (("cc_pair", Instance("cc_pair", ("N3", "N4", "INP", "INN", "TAIL", "VSS"))),
         ("tail_mirror", Instance("tail_mirror", ("IREF", "TAIL", "VSS"))))
@@ -99,6 +116,15 @@ CELLS = {
     "load_array_no_feedback": LOADS_NO_FEEDBACK,
     "res_array": RESISTOR,
     "res_array_plain": RESISTOR,
+    "out_pair": OUT_PAIR,
+    "out_pair_plain": OUT_PAIR,
+    "out_mirror": OUT_MIRROR,
+    "out_mirror_plain": OUT_MIRROR,
+    "bias_mirror": BIAS_MIRROR,
+    "bias_mirror_plain": BIAS_MIRROR,
+    "bias_nmos": BIAS_NMOS,
+    "startup_pmos": STARTUP_PMOS,
+    "inverters": INVERTERS,
     "comparator": COMPARATOR,
     "comparator_no_feedback": COMPARATOR_NO_FEEDBACK,
 }
@@ -109,11 +135,23 @@ def _number(value):
 
 
 def _mos_lines(cell, device, wiring):
+    """One kit instance per unit; a device with a series count is a chain from drain to source for each unit."""
     if device.kind not in MOS_KINDS:
         raise sizing.SizingError(f"cell {cell}: device {device.name} is a {device.kind}, not a MOS")
-    return [f"X{device.name}_{unit} {' '.join(wiring.nets)} {device.kind} "
-            f"w={_number(device.unit_w)} l={_number(device.unit_l)} ng=1"
-            for unit in range(1, device.units + 1)]
+    drain, gate, source, bulk = wiring.nets
+    size = f"{device.kind} w={_number(device.unit_w)} l={_number(device.unit_l)} ng=1"
+    if device.series == 1:
+        return [f"X{device.name}_{unit} {drain} {gate} {source} {bulk} {size}" for unit in range(1, device.units + 1)]
+
+    # netgen merges parallel MOS but never series MOS, so each link stays an instance of its own
+    lines = []
+    for unit in range(1, device.units + 1):
+        prefix = f"{device.name}_S" if device.units == 1 else f"{device.name}_S{unit}_"
+        nets = [drain] + [f"{prefix}{step}" for step in range(1, device.series)] + [source]
+        for step in range(1, device.series + 1):
+            index = (unit - 1) * device.series + step
+            lines.append(f"X{device.name}_{index} {nets[step - 1]} {gate} {nets[step]} {bulk} {size}")
+    return lines
 
 
 def _chain_lines(cell, device, wiring):
@@ -172,8 +210,9 @@ def revise(sizes, settings):
         name, field, text = found.groups()
         if name not in revised:
             raise sizing.SizingError(f"setting '{setting}': the sizing table has no device {name}")
-        if field not in sizing.FIELDS:
-            raise sizing.SizingError(f"setting '{setting}': unknown field {field}; use one of {', '.join(sizing.FIELDS)}")
+        fields = sizing.FIELDS + tuple(sizing.OPTIONAL)
+        if field not in fields:
+            raise sizing.SizingError(f"setting '{setting}': unknown field {field}; use one of {', '.join(fields)}")
 
         # read the value as the table would
         try:

@@ -11,6 +11,8 @@ KINDS = ("sg13_hv_nmos", "sg13_hv_pmos", "rppd")
 REQUIRED = ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10", "M11", "M12", "M13", "M14",
             "MT", "MTD", "RB", "MB1", "MB2", "MB3", "MB4", "MB5", "MB6", "MS1", "MS2", "MS3")
 FIELDS = ("kind", "unit_w", "unit_l", "units")
+# optional fields and their values when left out
+OPTIONAL = {"series": 1}
 
 
 class SizingError(ValueError):
@@ -24,6 +26,7 @@ class Device:
     unit_w: float
     unit_l: float
     units: int
+    series: int = 1
 
     @property
     def w(self):
@@ -95,7 +98,7 @@ def read(path):
         for field in FIELDS:
             if field not in entry:
                 raise SizingError(f"{where}: device {name} has no {field}")
-        unknown = sorted(set(entry) - set(FIELDS))
+        unknown = sorted(set(entry) - set(FIELDS) - set(OPTIONAL))
         if unknown:
             raise SizingError(f"{where}: device {name} has unknown keys {', '.join(unknown)}")
         devices[name] = _device(name, entry, lambda field: f"{path}:{_line_of(lines, name, field)}")
@@ -119,7 +122,10 @@ def _device(name, entry, where):
             raise SizingError(f"{where(field)}: device {name} {field} = {value} must be positive")
         if abs(tech.snap(value) - value) > 1e-9:
             raise SizingError(f"{where(field)}: device {name} {field} = {value} is off the {tech.GRID} um grid")
-    units = entry["units"]
-    if isinstance(units, bool) or not isinstance(units, int) or units < 1:
-        raise SizingError(f"{where('units')}: device {name} units = {units} must be a whole number above 0")
-    return Device(name, kind, float(entry["unit_w"]), float(entry["unit_l"]), units)
+    counts = {field: entry.get(field, OPTIONAL.get(field)) for field in ("units", "series")}
+    for field, count in counts.items():
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise SizingError(f"{where(field)}: device {name} {field} = {count} must be a whole number above 0")
+    if counts["series"] > 1 and kind not in ("sg13_hv_nmos", "sg13_hv_pmos"):
+        raise SizingError(f"{where('series')}: device {name} is a {kind}; only a MOS takes a series count")
+    return Device(name, kind, float(entry["unit_w"]), float(entry["unit_l"]), counts["units"], counts["series"])

@@ -135,16 +135,21 @@ def check_comparator(path, loads):
     cells = {line[0]: line[1:] for line in instances if not re.fullmatch(r"X\w+_\d+", line[0])}
     assert cells == dict(COMPARATOR_CELLS, **loads)
 
-    # Unit devices, one line a unit
+    # Unit devices, one line a unit, and a chain from drain to source for a series count
     for device_name, pins in COMPARATOR_DEVICES.items():
         device = devices[device_name]
         mine = [line for line in instances if re.fullmatch(rf"X{device_name}_\d+", line[0])]
-        assert len(mine) == device.units, device_name
+        assert len(mine) == device.units * device.series, device_name
         for line in mine:
-            assert line[1:5] == pins, line
+            assert line[2] == pins[1] and line[4] == pins[3], line
             assert line[5] == device.kind
             assert line[6:] == [f"w={device.unit_w:g}u", f"l={device.unit_l:g}u", "ng=1"]
-    units = sum(devices[device_name].units for device_name in COMPARATOR_DEVICES)
+        if device.series == 1:
+            assert all(line[1:5] == pins for line in mine), device_name
+        else:
+            assert mine[0][1] == pins[0] and mine[-1][3] == pins[2], device_name
+            assert all(first[3] == second[1] for first, second in zip(mine, mine[1:])), device_name
+    units = sum(devices[device_name].units * devices[device_name].series for device_name in COMPARATOR_DEVICES)
     assert len(instances) == units + len(cells)
 
 
@@ -194,3 +199,21 @@ def test_unknown_wiring_is_refused(kit_environment, monkeypatch):
     monkeypatch.setitem(netlist.CELLS, "comparator", (ports, members + (("M7", ("N7", "N3")),)))
     with pytest.raises(sizing.SizingError, match="device M7 has no known wiring"):
         netlist.subcircuit("comparator", sizing.read(SIZES))
+
+
+def test_series_device_is_a_chain(kit_environment, tmp_path):
+    netlist.write_all(["startup_pmos"], str(SIZES), str(tmp_path))
+    _, name, ports, instances = parse(tmp_path / "startup_pmos.spice")
+    print(f"netlist: {name} on {' '.join(ports)}: {[line[:5] for line in instances]}")
+    assert ports == ["START", "A", "VDD"]
+    assert [line[1:5] for line in instances] == [["START", "A", "MS1_S1", "VDD"], ["MS1_S1", "A", "MS1_S2", "VDD"],
+                                                 ["MS1_S2", "A", "MS1_S3", "VDD"], ["MS1_S3", "A", "VDD", "VDD"]]
+    assert all(line[6:] == ["w=0.3u", "l=15u", "ng=1"] for line in instances)
+
+
+def test_parallel_chains_keep_their_own_links(kit_environment):
+    sizes = netlist.revise(sizing.read(SIZES), ["MS1.units=2", "MS1.series=2"])
+    lines = [line.split() for line in netlist.subcircuit("startup_pmos", sizes).splitlines()[1:-1]]
+    print(f"netlist: two chains of two {[line[:5] for line in lines]}")
+    assert [line[1:4] for line in lines] == [["START", "A", "MS1_S1_1"], ["MS1_S1_1", "A", "VDD"],
+                                             ["START", "A", "MS1_S2_1"], ["MS1_S2_1", "A", "VDD"]]

@@ -63,3 +63,22 @@ def test_bad_table_writes_no_gds(run_klayout, tmp_path, case, expected):
     assert result.returncode != 0
     assert expected in result.stderr
     assert not any(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("setting, expected", [
+    ("MS1.series=0", "device MS1 series = 0 must be a whole number above 0"),
+    ("MS1.series=1.5", "device MS1 series = 1.5 must be a whole number above 0"),
+    ("RB.series=2", "device RB is a rppd; only a MOS takes a series count"),
+])
+def test_bad_series_count_is_refused(kit_environment, setting, expected):
+    with pytest.raises(sizing.SizingError) as error:
+        netlist.revise(sizing.read(SIZES), [setting])
+    print(f"sizing: {setting} refused: {error.value}")
+    assert expected in str(error.value)
+
+
+def test_series_count_defaults_to_one(kit_environment):
+    devices = sizing.read(SIZES)
+    print(f"sizing: series counts {[(name, device.series) for name, device in devices.items() if device.series > 1]}")
+    assert devices["M1"].series == 1
+    assert devices["MS1"].series == 4 and devices["MS1"].unit_l * devices["MS1"].series == 60

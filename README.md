@@ -41,7 +41,8 @@ Each device of the comparator is one `[device.NAME]` table in `design/comparator
 |---|---|
 | `kind` | `sg13_hv_nmos`, `sg13_hv_pmos` or `rppd` |
 | `unit_w`, `unit_l` | width and length of one unit, in um, on the 5 nm grid |
-| `units` | number of units |
+| `units` | number of units in parallel |
+| `series` | optional, MOS only: number of units in series in each parallel unit, 1 when left out; the netlist writes each chain from drain to source, because netgen merges parallel devices but never series ones |
 
 The reader refuses a table with a missing device, a width or length that is not positive, a unit count that is not a whole number above zero, an unknown key, or a line that does not parse, and it names the file, and the line where there is one. Nothing is written when the table is refused. A `kit` other than `ihp-sg13g2`, in the table or in the `PDK` variable, is refused in the same way.
 
