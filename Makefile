@@ -9,9 +9,9 @@ export KLAYOUT_PYTHONPATH := $(CURDIR)
 PYTHON ?= python3
 KLAYOUT ?= klayout
 SIZES := design/comparator.toml
-CELLS := cc_pair cc_pair_plain tail_mirror tail_mirror_plain load_array load_array_plain res_array res_array_plain
+CELLS := cc_pair cc_pair_plain tail_mirror tail_mirror_plain load_array load_array_plain res_array res_array_plain out_pair out_pair_plain out_mirror out_mirror_plain bias_mirror bias_mirror_plain
 # cells with a netlist and no layout yet
-SCHEMATICS := load_array_no_feedback comparator comparator_no_feedback out_pair out_pair_plain out_mirror out_mirror_plain bias_mirror bias_mirror_plain bias_nmos startup_pmos inverters
+SCHEMATICS := load_array_no_feedback comparator comparator_no_feedback bias_nmos startup_pmos inverters
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlists/%.spice) $(SCHEMATICS:%=build/netlists/%.spice)
 PACKAGES := build/.python-packages
@@ -57,6 +57,10 @@ centroid: gds
 	$(PYTHON) -m drylay.checks.centroid build/gds/tail_mirror.gds tail_mirror --netlist netlists/tail_mirror.spice --group MTD,MT
 	$(PYTHON) -m drylay.checks.centroid build/gds/load_array.gds load_array --netlist netlists/load_array.spice \
 		--group M3,M4 --group M5,M6 --group M3+M5,M4+M6
+	$(PYTHON) -m drylay.checks.centroid build/gds/out_pair.gds out_pair --netlist netlists/out_pair.spice --group M7,M8
+	$(PYTHON) -m drylay.checks.centroid build/gds/out_mirror.gds out_mirror --netlist netlists/out_mirror.spice --group M9,M10
+	$(PYTHON) -m drylay.checks.centroid build/gds/bias_mirror.gds bias_mirror --netlist netlists/bias_mirror.spice \
+		--group MB4,MB3+MB5
 
 # the own geometry checks on every built cell
 checks: gds

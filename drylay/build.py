@@ -16,6 +16,12 @@ GENERATORS = {
     "load_array_plain": load_array.load_array_plain,
     "res_array": resistor_array.res_array,
     "res_array_plain": resistor_array.res_array_plain,
+    "out_pair": pair.out_pair,
+    "out_pair_plain": pair.out_pair_plain,
+    "out_mirror": mirror.out_mirror,
+    "out_mirror_plain": mirror.out_mirror_plain,
+    "bias_mirror": mirror.bias_mirror,
+    "bias_mirror_plain": mirror.bias_mirror_plain,
 }
 
 

@@ -1,8 +1,8 @@
-# Common-centroid input pair
+# Common-centroid pairs
 
 import klayout.db as kdb
 
-from drylay import devices, tech
+from drylay import devices, netlist, rings, tech
 from drylay.geometry import PAD1, PITCH2, Canvas
 from drylay.rows import GATE_PAD, LayoutError, Row, dummy_tie, oxide_and_ring
 
@@ -11,16 +11,46 @@ PORTS = ("D1", "D2", "G1", "G2", "S", "VSS")
 # sideways step of a drain riser that would meet the other row's stub
 JOG = 600
 
+# ring, ring net and whether one pSD must cover the rows, by device kind
+KINDS = {"sg13_hv_nmos": (rings.p_ring, False), "sg13_hv_pmos": (rings.n_ring, True)}
 
-def _pair_devices(sizes):
-    first, second = sizes["M1"], sizes["M2"]
-    if first.kind != "sg13_hv_nmos" or second.kind != "sg13_hv_nmos":
-        raise LayoutError("M1 and M2 must both be sg13_hv_nmos")
+
+class Nets:
+    """Nets of a pair: drains and gates of the first and second device, their source and bulk."""
+
+    def __init__(self, first, second):
+        self.d1, self.g1, self.source, self.bulk = first
+        self.d2, self.g2 = second[:2]
+        self.source_on_ring = self.source == self.bulk
+
+
+def members(sizes, cell):
+    """Devices and wiring of a cell in the netlist writer's table, as a generator takes them."""
+    return [(sizes[name], wiring) for name, wiring in netlist.CELLS[cell][1]]
+
+
+def pair_devices(pair):
+    """The unit device and the nets of two matched MOS devices; refuse what two rows cannot hold."""
+    if len(pair) != 2:
+        raise LayoutError(f"a pair needs two devices, not {len(pair)}")
+    (first, first_wiring), (second, second_wiring) = pair
+    for device in (first, second):
+        if device.kind not in KINDS:
+            raise LayoutError(f"{device.name} must be sg13_hv_nmos or sg13_hv_pmos, not {device.kind}")
+        if device.series != 1:
+            raise LayoutError(f"{device.name} has {device.series} units in series; a pair takes parallel units only")
+    if first.kind != second.kind:
+        raise LayoutError(f"{first.name} and {second.name} must both be {first.kind}")
     if (first.unit_w, first.unit_l, first.units) != (second.unit_w, second.unit_l, second.units):
-        raise LayoutError("M1 and M2 must have the same unit size and count")
+        raise LayoutError(f"{first.name} and {second.name} must have the same unit size and count")
     if first.units % 2:
-        raise LayoutError(f"M1 and M2 need an even unit count for two rows, not {first.units}")
-    return first
+        raise LayoutError(f"{first.name} and {second.name} need an even unit count for two rows, not {first.units}")
+    nets = Nets(first_wiring.nets, second_wiring.nets)
+    if (nets.source, nets.bulk) != tuple(second_wiring.nets[2:]):
+        raise LayoutError(f"{first.name} and {second.name} must share their source and bulk nets")
+    if nets.d1 == nets.d2 or nets.g1 == nets.g2:
+        raise LayoutError(f"{first.name} and {second.name} must have drains and gates of their own")
+    return first, nets
 
 
 def row_pattern(count, first="A", second="B"):
@@ -28,19 +58,35 @@ def row_pattern(count, first="A", second="B"):
     return [first if ((index + 1) // 2) % 2 == 0 else second for index in range(count)]
 
 
-def cc_pair(layout, sizes, name="cc_pair"):
-    """M1 and M2 in two rows, ABBA over BAAB, dummies at both ends, p+ ring."""
-    device = _pair_devices(sizes)
+def _cover_implant(canvas):
+    """One pSD over every unit, so that no pSD notch is left between rows."""
+    implant = kdb.Region(canvas.cell.begin_shapes_rec(canvas.layer(tech.PSD))).bbox()
+    canvas.box(tech.PSD, implant.left, implant.bottom, implant.right, implant.top)
+
+
+def common_centroid_pair(layout, name, pair):
+    """Two rows, ABBA over BAAB, dummies at both ends, in a ring of the devices' kind on their bulk net.
+
+    Sources join on a Metal2 track in the channel between the rows, or run out to the ring
+    where the source net is the bulk net.
+    """
+    device, nets = pair_devices(pair)
+    ring, cover = KINDS[device.kind]
     cell, unit = devices.mos_unit(layout, device)
     canvas = Canvas(layout, name)
     count = device.units
     gap = tech.dbu(tech.ACT_B)
 
-    # channel between the rows, bottom to top: riser jogs, D2, S, D1 tracks
+    # channel between the rows, bottom to top: riser jogs, D2, S, D1 tracks; without
+    # the S track the drain vias of one column still keep their Metal1 space
     jog_top = tech.dbu(tech.M1_A)
     track_d2 = jog_top + tech.dbu(tech.M1_B) + PAD1 // 2
-    track_s = track_d2 + PITCH2
-    track_d1 = track_s + PITCH2
+    if nets.source_on_ring:
+        track_s = None
+        track_d1 = track_d2 + PAD1 + tech.dbu(tech.M1_B)
+    else:
+        track_s = track_d2 + PITCH2
+        track_d1 = track_s + PITCH2
     channel = track_d1 + PAD1 // 2
 
     # rows: lower row BAAB at y = 0, upper row ABBA above the channel, a dummy at each end
@@ -57,11 +103,12 @@ def cc_pair(layout, sizes, name="cc_pair"):
             dummy.place(canvas, cell)
 
     # source columns run straight through the channel
-    source_y = lower.top + track_s
-    for index in range(1, count + 1, 2):
-        lower.column_wire(canvas, index, lower.top, upper.bottom)
-        canvas.via1(lower.column(index), source_y)
-    canvas.track2(source_y, lower.column(1), lower.column(count - 1))
+    if track_s is not None:
+        source_y = lower.top + track_s
+        for index in range(1, count + 1, 2):
+            lower.column_wire(canvas, index, lower.top, upper.bottom)
+            canvas.via1(lower.column(index), source_y)
+        canvas.track2(source_y, lower.column(1), lower.column(count - 1))
 
     # drains: upper D1 and lower D2 stubs meet their own track directly
     tracks = {"A": lower.top + track_d1, "B": lower.top + track_d2}
@@ -76,11 +123,11 @@ def cc_pair(layout, sizes, name="cc_pair"):
             canvas.via1(x, tracks["B"])
             ends["A"].append(x)
         else:
-            # step the lower D1 riser aside to pass the upper D2 stub
+            # step the lower D1 riser aside, towards the middle, to pass the upper D2 stub
             upper.column_wire(canvas, index, tracks["B"], upper.bottom)
             canvas.via1(x, tracks["B"])
-            riser = x + JOG
-            canvas.box(tech.METAL1, x - half, lower.top, riser + half, lower.top + jog_top)
+            riser = x - JOG if 2 * index > count else x + JOG
+            canvas.box(tech.METAL1, min(x, riser) - half, lower.top, max(x, riser) + half, lower.top + jog_top)
             canvas.box(tech.METAL1, riser - half, lower.top, riser + half, tracks["A"])
             canvas.via1(riser, tracks["A"])
             ends["A"].append(riser)
@@ -118,7 +165,15 @@ def cc_pair(layout, sizes, name="cc_pair"):
     # oxide and ring, clear of the outer gate stubs
     space = PAD1 // 2 + tech.dbu(tech.M1_B)
     wiring = kdb.Box(main_x, levels[lower][1] - space, right_x, levels[upper][1] + space)
-    inner = oxide_and_ring(canvas, wiring)
+    if cover:
+        _cover_implant(canvas)
+    inner = oxide_and_ring(canvas, wiring, ring, nets.bulk)
+
+    # sources out across the gate tracks to the ring
+    if track_s is None:
+        for index in range(1, count + 1, 2):
+            upper.column_wire(canvas, index, upper.top, inner.top)
+            lower.column_wire(canvas, index, inner.bottom, lower.bottom)
 
     # dummy gates, sources and drains on the ring
     for row, side in ((upper, 1), (lower, -1)):
@@ -127,17 +182,19 @@ def cc_pair(layout, sizes, name="cc_pair"):
 
     # ports
     middle = (upper.column(0) + upper.column(count)) // 2
-    canvas.label(tech.METAL2, "D1", middle, tracks["A"])
-    canvas.label(tech.METAL2, "D2", middle, tracks["B"])
-    canvas.label(tech.METAL2, "S", middle, source_y)
-    canvas.label(tech.METAL2, "G1", left_x, (levels[lower][0] + levels[upper][0]) // 2)
-    canvas.label(tech.METAL2, "G2", right_x, (levels[lower][1] + levels[upper][1]) // 2)
+    canvas.label(tech.METAL2, nets.d1, middle, tracks["A"])
+    canvas.label(tech.METAL2, nets.d2, middle, tracks["B"])
+    if track_s is not None:
+        canvas.label(tech.METAL2, nets.source, middle, source_y)
+    canvas.label(tech.METAL2, nets.g1, left_x, (levels[lower][0] + levels[upper][0]) // 2)
+    canvas.label(tech.METAL2, nets.g2, right_x, (levels[lower][1] + levels[upper][1]) // 2)
     return canvas.cell
 
 
-def cc_pair_plain(layout, sizes, name="cc_pair_plain"):
-    """M1 beside M2 in one row sharing the middle source, no dummies, p+ ring."""
-    device = _pair_devices(sizes)
+def plain_pair(layout, name, pair):
+    """The first device beside the second in one row sharing the middle source, no dummies, in its ring."""
+    device, nets = pair_devices(pair)
+    ring, cover = KINDS[device.kind]
     cell, unit = devices.mos_unit(layout, device)
     canvas = Canvas(layout, name)
     count = device.units
@@ -149,7 +206,7 @@ def cc_pair_plain(layout, sizes, name="cc_pair_plain"):
     bar_y = row.top + tech.dbu(tech.M1_B) + GATE_PAD // 2
     poly_top = bar_y + tech.dbu(tech.CNT_A) // 2 + tech.dbu(tech.CNT_D)
     gate_half = unit.gates[0].width() // 2
-    for first, label in ((0, "G1"), (count, "G2")):
+    for first, label in ((0, nets.g1), (count, nets.g2)):
         gates = [row.gate(index) for index in range(first, first + count)]
         canvas.box(tech.GATPOLY, gates[0] - gate_half, row.top + tech.dbu(tech.GAT_C), gates[-1] + gate_half, poly_top)
         for x in gates:
@@ -157,11 +214,9 @@ def cc_pair_plain(layout, sizes, name="cc_pair_plain"):
         canvas.box(tech.METAL1, gates[0] - GATE_PAD // 2, bar_y - GATE_PAD // 2, gates[-1] + GATE_PAD // 2, bar_y + GATE_PAD // 2)
         canvas.label(tech.METAL1, label, (gates[0] + gates[-1]) // 2, bar_y)
 
-    # drains to Metal2 tracks below the row, sources to a Metal1 bar beneath them
+    # drains to Metal2 tracks below the row
     drain_y = row.bottom - tech.dbu(tech.M1_B) - PAD1 // 2
-    source_top = drain_y - PAD1 // 2 - tech.dbu(tech.M1_B)
-    source_bottom = source_top - 2 * tech.dbu(tech.M1_A)
-    for first, label in ((0, "D1"), (count, "D2")):
+    for first, label in ((0, nets.d1), (count, nets.d2)):
         columns = range(first + 1, first + count, 2)
         drains = [row.column(index) for index in columns]
         for index, x in zip(columns, drains):
@@ -169,12 +224,44 @@ def cc_pair_plain(layout, sizes, name="cc_pair_plain"):
             canvas.via1(x, drain_y)
         canvas.track2(drain_y, drains[0], drains[-1])
         canvas.label(tech.METAL2, label, (drains[0] + drains[-1]) // 2, drain_y)
+    if cover:
+        _cover_implant(canvas)
+
+    # sources on the ring: straight down across the drain tracks
+    if nets.source_on_ring:
+        wiring = kdb.Box(row.x, drain_y - PAD1 // 2 - tech.dbu(tech.M1_B), row.x + row.width, row.top)
+        inner = oxide_and_ring(canvas, wiring, ring, nets.bulk)
+        for index in range(0, 2 * count + 1, 2):
+            row.column_wire(canvas, index, inner.bottom, row.bottom)
+        return canvas.cell
+
+    # sources to a Metal1 bar beneath the drains; the bar is wider than 0.3 um, so it keeps M1.e from the ring
+    source_top = drain_y - PAD1 // 2 - tech.dbu(tech.M1_B)
+    source_bottom = source_top - 2 * tech.dbu(tech.M1_A)
     for index in range(0, 2 * count + 1, 2):
         row.column_wire(canvas, index, source_bottom, row.bottom)
     canvas.box(tech.METAL1, row.column(0) - half, source_bottom, row.column(2 * count) + half, source_top)
-    canvas.label(tech.METAL1, "S", row.column(count), (source_bottom + source_top) // 2)
-
-    # oxide and ring; the source bar is wider than 0.3 um, so it keeps M1.e from the ring
+    canvas.label(tech.METAL1, nets.source, row.column(count), (source_bottom + source_top) // 2)
     wiring = kdb.Box(row.x, source_bottom - tech.dbu(tech.M1_E), row.x + row.width, row.top)
-    oxide_and_ring(canvas, wiring)
+    oxide_and_ring(canvas, wiring, ring, nets.bulk)
     return canvas.cell
+
+
+def cc_pair(layout, sizes, name="cc_pair"):
+    """M1 and M2 in two rows, ABBA over BAAB, dummies at both ends, p+ ring."""
+    return common_centroid_pair(layout, name, members(sizes, "cc_pair"))
+
+
+def cc_pair_plain(layout, sizes, name="cc_pair_plain"):
+    """M1 beside M2 in one row sharing the middle source, no dummies, p+ ring."""
+    return plain_pair(layout, name, members(sizes, "cc_pair_plain"))
+
+
+def out_pair(layout, sizes, name="out_pair"):
+    """M7 and M8 in two rows, ABBA over BAAB, dummies at both ends, sources on the n+ ring."""
+    return common_centroid_pair(layout, name, members(sizes, "out_pair"))
+
+
+def out_pair_plain(layout, sizes, name="out_pair_plain"):
+    """M7 beside M8 in one row, no dummies, sources on the n+ ring."""
+    return plain_pair(layout, name, members(sizes, "out_pair_plain"))

@@ -7,9 +7,20 @@ import subprocess
 
 import pytest
 
+from drylay import build, netlist, sizing
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SIZES = ROOT / "design" / "comparator.toml"
+
+# every cell that make draws
+BUILT = tuple(build.GENERATORS)
+
+
+def has_nmos(cell):
+    """Whether a built cell holds an NMOS device, read from the netlist writer's table."""
+    return any(isinstance(wiring, netlist.Mos) and sizing.read(SIZES)[name].kind == "sg13_hv_nmos"
+               for name, wiring in netlist.CELLS[cell][1])
 
 
 @pytest.fixture

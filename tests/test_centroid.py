@@ -17,6 +17,9 @@ BUILT = {
     "tail_mirror": ["MTD,MT"],
     "load_array": ["M3,M4", "M5,M6", "M3+M5,M4+M6"],
     "cc_pair": ["M1,M2"],
+    "out_pair": ["M7,M8"],
+    "out_mirror": ["M9,M10"],
+    "bias_mirror": ["MB4,MB3+MB5"],
 }
 
 

@@ -3,10 +3,9 @@
 import klayout.db as kdb
 import pytest
 
-from conftest import ROOT
+from conftest import BUILT, ROOT
 from drylay.checks import gds
 
-BUILT = ("cc_pair", "cc_pair_plain", "tail_mirror", "tail_mirror_plain", "load_array", "load_array_plain", "res_array", "res_array_plain")
 
 
 def write_layout(path, tops=("top",)):

@@ -9,11 +9,10 @@ import klayout.db as kdb
 import pytest
 
 from cases import latchup_cases, panel
-from conftest import ROOT
+from conftest import BUILT, ROOT, has_nmos
 from drylay import tech
 from drylay.checks import latchup
 
-BUILT = ("cc_pair", "cc_pair_plain", "tail_mirror", "tail_mirror_plain", "load_array", "load_array_plain", "res_array", "res_array_plain")
 
 # cases that the kit's deck judges otherwise than this check
 KIT_MISSES = {
@@ -240,8 +239,8 @@ def test_kit_deck_agrees(cases_gds, kit_failed, name):
 @pytest.mark.parametrize("name", BUILT)
 def test_built_primitive(name):
     result = measured(built(name), name)
-    # the PMOS loads sit in an NWell and the resistor has no N+ Activ, so only the NMOS cells have areas to judge
-    if name.startswith(("load_array", "res_array")):
+    # PMOS sit in an NWell and the resistor has no N+ Activ, so only cells with NMOS have areas to judge
+    if not has_nmos(name):
         assert result.areas == 0
     else:
         assert result.areas > 0 and result.ties > 0

@@ -4,7 +4,7 @@ import klayout.db as kdb
 import pytest
 
 from conftest import ROOT, SIZES
-from drylay import devices, drawn, pair, sizing
+from drylay import devices, drawn, netlist, pair, sizing
 
 
 def test_rows_are_abba_over_baab():
@@ -55,15 +55,59 @@ def test_drawn_cells_stand_in_outside_klayout():
         devices.nmos_hv(layout, 2.0, 0.3)
 
 
-@pytest.mark.parametrize("name", ["cc_pair", "cc_pair_plain"])
+def test_pair_of_other_devices_labels_their_nets():
+    pmos = dict(kind="sg13_hv_pmos", unit_w=0.5, unit_l=1.0, units=6)
+    members = [(sizing.Device("PA", **pmos), netlist.Mos(("XA", "GA", "VDD", "VDD"))),
+               (sizing.Device("PB", **pmos), netlist.Mos(("XB", "GB", "VDD", "VDD")))]
+    for draw in (pair.common_centroid_pair, pair.plain_pair):
+        layout = kdb.Layout()
+        found = labels(draw(layout, "copy_pair", members))
+        print(f"pair: {draw.__name__} of PA and PB labels {found}")
+        assert set(found) == {"XA", "XB", "GA", "GB", "VDD"}
+        assert found["VDD"] == 8 and found["XA"] == found["XB"] == 10
+
+
+@pytest.mark.parametrize("change, expected", [
+    (dict(kind="rppd"), "PB must be sg13_hv_nmos or sg13_hv_pmos, not rppd"),
+    (dict(kind="sg13_hv_pmos"), "PA and PB must both be sg13_hv_nmos"),
+    (dict(units=3), "PA and PB must have the same unit size and count"),
+    (dict(series=2), "PB has 2 units in series"),
+])
+def test_pair_names_the_refused_device(change, expected):
+    nmos = dict(kind="sg13_hv_nmos", unit_w=2.0, unit_l=2.0, units=4)
+    members = [(sizing.Device("PA", **nmos), netlist.Mos(("XA", "GA", "S", "VSS"))),
+               (sizing.Device("PB", **(nmos | change)), netlist.Mos(("XB", "GB", "S", "VSS")))]
+    with pytest.raises(pair.LayoutError) as error:
+        pair.common_centroid_pair(kdb.Layout(), "copy_pair", members)
+    print(f"pair: {change} refused: {error.value}")
+    assert expected in str(error.value)
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    (("XA", "GA", "S", "VSS"), ("XB", "GB", "T", "VSS"), "must share their source and bulk nets"),
+    (("XA", "GA", "S", "VSS"), ("XA", "GB", "S", "VSS"), "drains and gates of their own"),
+])
+def test_pair_wiring_is_checked(first, second, expected):
+    nmos = dict(kind="sg13_hv_nmos", unit_w=2.0, unit_l=2.0, units=4)
+    members = [(sizing.Device("PA", **nmos), netlist.Mos(first)), (sizing.Device("PB", **nmos), netlist.Mos(second))]
+    with pytest.raises(pair.LayoutError, match=expected):
+        pair.pair_devices(members)
+
+
+def labels(cell):
+    layout = cell.layout()
+    found = {}
+    for spec in ((8, 25), (10, 25)):
+        index = layout.find_layer(*spec)
+        if index is not None:
+            found |= {shape.text_string: spec[0] for shape in cell.shapes(index).each() if shape.is_text()}
+    return found
+
+
+@pytest.mark.parametrize("name", ["cc_pair", "cc_pair_plain", "out_pair", "out_pair_plain"])
 def test_ports_are_labelled_on_metal(name):
     layout = kdb.Layout()
     layout.read(str(ROOT / "build" / "gds" / f"{name}.gds"))
-    top = layout.top_cell()
-    labels = set()
-    for layer, datatype in ((8, 25), (10, 25)):
-        index = layout.find_layer(layer, datatype)
-        if index is not None:
-            labels |= {shape.text_string for shape in top.shapes(index).each() if shape.is_text()}
-    print(f"pair: {name} labels {sorted(labels)}")
-    assert labels == set(pair.PORTS)
+    found = labels(layout.top_cell())
+    print(f"pair: {name} labels {found}")
+    assert set(found) == set(netlist.CELLS[name][0])

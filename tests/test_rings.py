@@ -8,10 +8,12 @@ import sys
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import BUILT, CASES, ROOT
+from drylay import netlist
 from drylay.checks import rings
 
-BUILT = ("cc_pair", "cc_pair_plain")
+# built cells with MOS devices
+WITH_MOS = [name for name in BUILT if any(isinstance(wiring, netlist.Mos) for _, wiring in netlist.CELLS[name][1])]
 PATCH = ROOT / "tests" / "faults" / "deleted_guard_ring.patch"
 
 # device drawn at the origin: gate 0.75 to 1.25 um across Activ 0 to 1 um, so its centre is (1.000, 0.500)
@@ -100,7 +102,7 @@ def test_cell_without_mos_fails(cases, capsys):
     assert code == 2 and "has no MOS gate" in err
 
 
-@pytest.mark.parametrize("name", BUILT)
+@pytest.mark.parametrize("name", WITH_MOS)
 def test_built_primitive_has_its_rings(name):
     path = ROOT / "build" / "gds" / f"{name}.gds"
     assert path.exists(), f"{path} is missing; run make first"

@@ -7,11 +7,10 @@ import klayout.db as kdb
 import pytest
 
 from cases import panel, wide_space_cases
-from conftest import ROOT
+from conftest import BUILT, ROOT
 from drylay import tech
 from drylay.checks import wide_space
 
-BUILT = ("cc_pair", "cc_pair_plain", "tail_mirror", "tail_mirror_plain", "load_array", "load_array_plain", "res_array", "res_array_plain")
 RULE_NAMES = {rule.name for rule in wide_space.RULES}
 SWEEPS = wide_space_cases.sweep_cases()
 CASES = list(SWEEPS) + list(wide_space_cases.SHAPES)
