@@ -8,14 +8,7 @@ import klayout.db as kdb
 from drylay import tech
 from drylay.geometry import PAD1, PAD2, TRACK2, VIA, Canvas
 
-METALS = (tech.METAL1, tech.METAL2)
-LAYERS = METALS + (tech.VIA1,)
-NAMES = {tech.METAL1: "Metal1", tech.METAL2: "Metal2", tech.VIA1: "Via1"}
 GRID = tech.dbu(tech.GRID)
-
-# Metal2 tracks at wire plus space; Metal1 tracks at Via1 pad plus space, so that
-# vias on neighbouring Metal1 tracks keep their pads apart
-PITCH = (tech.dbu(tech.MN_A + tech.MN_B), PAD1 + tech.dbu(tech.M1_B))
 
 # tracks of free space around the terminals when no routing area is given
 MARGIN = 3
@@ -67,7 +60,47 @@ RULES = {
     tech.METAL2: MetalRules("M2.a", tech.dbu(tech.MN_A), "M2.d", round(tech.MN_D * 1e6), _spacings(
         "M2", tech.MN_B, (tech.MN_E, tech.MN_E_WIDTH, tech.MN_E_RUN), (tech.MN_F, tech.MN_F_WIDTH, tech.MN_F_RUN))),
 }
-VIA_SPACE = Spacing("V1.b", tech.dbu(tech.V1_B))
+
+# Metal3 and Metal4 keep the Metal2 values (Mn rules)
+for _number, _spec in ((3, tech.METAL3), (4, tech.METAL4)):
+    RULES[_spec] = MetalRules(f"M{_number}.a", tech.dbu(tech.MN_A), f"M{_number}.d", round(tech.MN_D * 1e6), _spacings(
+        f"M{_number}", tech.MN_B, (tech.MN_E, tech.MN_E_WIDTH, tech.MN_E_RUN), (tech.MN_F, tech.MN_F_WIDTH, tech.MN_F_RUN)))
+
+
+@dataclass(frozen=True)
+class Stack:
+    """Two metals and the via between them; wires on the lower metal run along x, on the upper along y.
+
+    Vias keep the pads of Via1, whose size and endcap enclosure Via2 and Via3 share.
+    """
+    lower: tuple
+    upper: tuple
+    via: tuple
+    names: tuple
+    via_space: Spacing
+
+    @property
+    def metals(self):
+        return (self.lower, self.upper)
+
+    @property
+    def layers(self):
+        return (self.lower, self.upper, self.via)
+
+    def name(self, spec):
+        return dict(zip(self.layers, self.names))[spec]
+
+    @property
+    def pitch(self):
+        """Upper tracks at wire plus space; lower tracks at via pad plus space, so that
+        vias on neighbouring lower tracks keep their pads apart."""
+        upper, lower = RULES[self.upper], RULES[self.lower]
+        return (upper.width + upper.spacings[0].space, PAD1 + lower.spacings[0].space)
+
+
+METAL1_METAL2 = Stack(tech.METAL1, tech.METAL2, tech.VIA1, ("Metal1", "Metal2", "Via1"), Spacing("V1.b", tech.dbu(tech.V1_B)))
+METAL3_METAL4 = Stack(tech.METAL3, tech.METAL4, tech.VIA3, ("Metal3", "Metal4", "Via3"), Spacing("V3.b", tech.dbu(tech.VN_B)))
+PITCH = METAL1_METAL2.pitch
 
 
 @dataclass
@@ -139,7 +172,9 @@ class Router:
     way unless given.
     """
 
-    def __init__(self, layout, cell, origin=(0, 0), pitch=PITCH, area=None, via_cost=None):
+    def __init__(self, layout, cell, origin=(0, 0), pitch=None, area=None, via_cost=None, stack=METAL1_METAL2):
+        self.stack = stack
+        pitch = pitch or stack.pitch
         if not _on_grid(*origin, *pitch) or min(pitch) <= 0:
             raise ValueError(f"router: origin {origin} and pitch {pitch} must be on the {GRID} nm grid, pitch above 0")
         self.layout, self.cell = layout, cell
@@ -151,27 +186,27 @@ class Router:
 
         # read every metal and via shape below the cell
         self.metal = {}
-        for spec in LAYERS:
+        for spec in self.stack.layers:
             index = layout.find_layer(*spec)
             self.metal[spec] = kdb.Region(cell.begin_shapes_rec(index)) if index is not None else kdb.Region()
 
     def terminal(self, net, layer, box):
         """Add a terminal shape of a net on Metal1 or Metal2."""
         box = _box(box)
-        if layer not in METALS:
+        if layer not in self.stack.metals:
             raise RoutingError(net, f"terminal {box} is on layer {layer}; terminals are on Metal1 or Metal2")
         if box.empty() or box.width() == 0 or box.height() == 0:
-            raise RoutingError(net, f"terminal {box} on {NAMES[layer]} is empty")
+            raise RoutingError(net, f"terminal {box} on {self.stack.name(layer)} is empty")
         if not _on_grid(box.left, box.bottom, box.right, box.top):
-            raise RoutingError(net, f"terminal {box} on {NAMES[layer]} is off the {GRID} nm grid")
+            raise RoutingError(net, f"terminal {box} on {self.stack.name(layer)} is off the {GRID} nm grid")
         self.terminals.setdefault(net, []).append((layer, box))
 
     def set_width(self, net, layer, width):
         """Draw a net's wires on one metal at this width instead of the minimum."""
-        if layer not in METALS:
+        if layer not in self.stack.metals:
             raise RoutingError(net, f"wire width given for layer {layer}; wires are on Metal1 or Metal2")
         if width < RULES[layer].width or width % (2 * GRID):
-            raise RoutingError(net, f"{NAMES[layer]} width {width} nm is below {RULES[layer].width} nm "
+            raise RoutingError(net, f"{self.stack.name(layer)} width {width} nm is below {RULES[layer].width} nm "
                                     f"or not a multiple of {2 * GRID} nm")
         self.widths.setdefault(net, {})[layer] = width
 
@@ -188,21 +223,21 @@ class Router:
         grid = Grid(self.origin, self.pitch, self.area or self._default_area(nets))
 
         # route each net against the nets routed before it
-        drawn = {spec: kdb.Region() for spec in LAYERS}
+        drawn = {spec: kdb.Region() for spec in self.stack.layers}
         results = []
         for net in nets:
             canvas, route = self._route_net(net, grid, drawn)
-            for spec in LAYERS:
+            for spec in self.stack.layers:
                 drawn[spec] += self._shapes(canvas, spec)
             results.append((canvas, route))
 
         # draw once every net has its route
         for canvas, _ in results:
-            for spec in LAYERS:
+            for spec in self.stack.layers:
                 target = self.cell.shapes(self.layout.layer(*spec))
                 for shape in canvas.cell.shapes(canvas.layer(spec)).each():
                     target.insert(shape.polygon if not shape.is_box() else shape.box)
-        for spec in LAYERS:
+        for spec in self.stack.layers:
             self.metal[spec] += drawn[spec]
         return [route for _, route in results]
 
@@ -222,7 +257,7 @@ class Router:
 
         # split all metal into this net's and everything else
         metal = {}
-        for spec in LAYERS:
+        for spec in self.stack.layers:
             region = self.metal[spec] + drawn[spec]
             for terminals in self.terminals.values():
                 for layer, box in terminals:
@@ -230,15 +265,15 @@ class Router:
                         region.insert(box)
             metal[spec] = region.merged()
         groups = self._groups(net, metal, grid)
-        own = {spec: sum((group.metal[spec] for group in groups), kdb.Region()) for spec in LAYERS}
-        others = {spec: metal[spec].not_interacting(own[spec]) for spec in LAYERS}
+        own = {spec: sum((group.metal[spec] for group in groups), kdb.Region()) for spec in self.stack.layers}
+        others = {spec: metal[spec].not_interacting(own[spec]) for spec in self.stack.layers}
 
         # block every step into the spacing of other shapes
         blocked = self._blocked(net, grid, self._forbidden(net, others))
         for group in groups:
             if not any(move[1] not in blocked for state in group.states for move in self._moves(grid, state)):
                 layer, box = group.terminal
-                raise RoutingError(net, f"terminal {box} on {NAMES[layer]} is blocked: "
+                raise RoutingError(net, f"terminal {box} on {self.stack.name(layer)} is blocked: "
                                         "no track leaves it clear of the spacing of other shapes")
 
         avoid, broken = set(), set()
@@ -256,7 +291,7 @@ class Router:
             hit = set()
             for spec, rule, markers in errors:
                 broken.add(rule)
-                near = markers.sized(RULES[spec].space(self.width(net, spec)) if spec in RULES else VIA_SPACE.space)
+                near = markers.sized(RULES[spec].space(self.width(net, spec)) if spec in RULES else self.stack.via_space.space)
                 for element in elements:
                     shapes = kdb.Region()
                     for box in self._element_boxes(net, grid, element).get(spec, []):
@@ -276,12 +311,12 @@ class Router:
             if any(group.metal[layer].interacting(kdb.Region(box)).count() for group in groups):
                 continue
             found = self._connected(metal, layer, box)
-            states = {(column, row, level) for level, spec in enumerate(METALS)
+            states = {(column, row, level) for level, spec in enumerate(self.stack.metals)
                       for polygon in found[spec].each()
                       for column, row in grid.nodes_in(polygon.bbox())
                       if polygon.inside(kdb.Point(grid.x(column), grid.y(row)))}
             if not states:
-                raise RoutingError(net, f"terminal {box} on {NAMES[layer]} holds no track crossing ({grid.describe()})")
+                raise RoutingError(net, f"terminal {box} on {self.stack.name(layer)} holds no track crossing ({grid.describe()})")
             groups.append(Group((layer, box), found, states))
 
         # refuse drawn metal that already reaches another net's terminal
@@ -293,29 +328,28 @@ class Router:
                     raise RoutingError(net, f"drawn metal already joins it to net {other} at {box}")
         return groups
 
-    @staticmethod
-    def _connected(metal, layer, box):
+    def _connected(self, metal, layer, box):
         """Metal and vias joined to a box through touching shapes and Via1."""
-        found = {spec: kdb.Region() for spec in LAYERS}
+        found = {spec: kdb.Region() for spec in self.stack.layers}
         found[layer] = metal[layer].interacting(kdb.Region(box))
         while True:
-            vias = (metal[tech.VIA1].interacting(found[tech.METAL1]) + metal[tech.VIA1].interacting(found[tech.METAL2])).merged()
-            grown = {spec: metal[spec].interacting(found[spec] + vias) for spec in METALS}
-            grown[tech.VIA1] = vias
-            if all(grown[spec].count() == found[spec].count() for spec in LAYERS):
+            vias = (metal[self.stack.via].interacting(found[self.stack.lower]) + metal[self.stack.via].interacting(found[self.stack.upper])).merged()
+            grown = {spec: metal[spec].interacting(found[spec] + vias) for spec in self.stack.metals}
+            grown[self.stack.via] = vias
+            if all(grown[spec].count() == found[spec].count() for spec in self.stack.layers):
                 return grown
             found = grown
 
     def _forbidden(self, net, others):
         """Where new metal of this net may not reach: other shapes grown by the space each one needs."""
         zones = {}
-        for spec in METALS:
+        for spec in self.stack.metals:
             rules = RULES[spec]
             zone = others[spec].sized(rules.space(self.width(net, spec)))
             for rule in rules.spacings[1:]:
                 zone += _wide_parts(others[spec], rule).sized(rule.space)
             zones[spec] = zone.merged()
-        zones[tech.VIA1] = others[tech.VIA1].sized(VIA_SPACE.space).merged()
+        zones[self.stack.via] = others[self.stack.via].sized(self.stack.via_space.space).merged()
         return zones
 
     def _element_boxes(self, net, grid, element):
@@ -323,19 +357,19 @@ class Router:
         kind, column, row = element
         x, y = grid.x(column), grid.y(row)
         if kind == "x":
-            half = self.width(net, tech.METAL1) // 2
-            return {tech.METAL1: [kdb.Box(x - half, y - half, grid.x(column + 1) + half, y + half)]}
+            half = self.width(net, self.stack.lower) // 2
+            return {self.stack.lower: [kdb.Box(x - half, y - half, grid.x(column + 1) + half, y + half)]}
         if kind == "y":
-            half = self.width(net, tech.METAL2) // 2
-            return {tech.METAL2: [kdb.Box(x - half, y - half, x + half, grid.y(row + 1) + half)]}
-        return {tech.VIA1: [kdb.Box(x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)],
-                tech.METAL1: [kdb.Box(x - PAD1 // 2, y - PAD1 // 2, x + PAD1 // 2, y + PAD1 // 2)],
-                tech.METAL2: [kdb.Box(x - TRACK2 // 2, y - PAD2 // 2, x + TRACK2 // 2, y + PAD2 // 2)]}
+            half = self.width(net, self.stack.upper) // 2
+            return {self.stack.upper: [kdb.Box(x - half, y - half, x + half, grid.y(row + 1) + half)]}
+        return {self.stack.via: [kdb.Box(x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)],
+                self.stack.lower: [kdb.Box(x - PAD1 // 2, y - PAD1 // 2, x + PAD1 // 2, y + PAD1 // 2)],
+                self.stack.upper: [kdb.Box(x - TRACK2 // 2, y - PAD2 // 2, x + TRACK2 // 2, y + PAD2 // 2)]}
 
     def _blocked(self, net, grid, zones):
         """Grid steps whose shapes would reach into a forbidden zone, tested all at once."""
-        probes = {spec: kdb.Region() for spec in LAYERS}
-        owners = {spec: {} for spec in LAYERS}
+        probes = {spec: kdb.Region() for spec in self.stack.layers}
+        owners = {spec: {} for spec in self.stack.layers}
         for column in grid.columns:
             for row in grid.rows:
                 elements = [("v", column, row)]
@@ -349,7 +383,7 @@ class Router:
                             probes[spec].insert(box)
                             owners[spec].setdefault((box.left, box.bottom, box.right, box.top), []).append(element)
         blocked = set()
-        for spec in LAYERS:
+        for spec in self.stack.layers:
             probes[spec].merged_semantics = False
             for polygon in probes[spec].overlapping(zones[spec]).each():
                 box = polygon.bbox()
@@ -379,7 +413,7 @@ class Router:
             if path is None:
                 layer, box = pending[0].terminal
                 reason = f" without breaking {', '.join(sorted(broken))}" if broken else ""
-                raise RoutingError(net, f"no path joins terminal {box} on {NAMES[layer]} to the rest of the net{reason}")
+                raise RoutingError(net, f"no path joins terminal {box} on {self.stack.name(layer)} to the rest of the net{reason}")
             states, steps, reached = path
             tree |= states | reached.states
             elements |= steps
@@ -398,7 +432,7 @@ class Router:
         right = max(grid.x(state[0]) for state in targets)
         bottom = min(grid.y(state[1]) for state in targets)
         top = max(grid.y(state[1]) for state in targets)
-        spread = tuple(-(-(VIA + VIA_SPACE.space) // pitch) for pitch in grid.pitch)
+        spread = tuple(-(-(VIA + self.stack.via_space.space) // pitch) for pitch in grid.pitch)
 
         def estimate(state):
             x, y = grid.x(state[0]), grid.y(state[1])
@@ -442,7 +476,7 @@ class Router:
     def _draw(self, net, grid, elements):
         """Wires as runs along each track and Via1 with its pads, on a scratch canvas."""
         canvas = Canvas(kdb.Layout(), net)
-        for kind, spec in (("x", tech.METAL1), ("y", tech.METAL2)):
+        for kind, spec in (("x", self.stack.lower), ("y", self.stack.upper)):
             half = self.width(net, spec) // 2
             for start, stop, fixed in self._runs(kind, elements):
                 if kind == "x":
@@ -451,7 +485,9 @@ class Router:
                     canvas.box(spec, grid.x(fixed) - half, grid.y(start) - half, grid.x(fixed) + half, grid.y(stop) + half)
         for kind, column, row in elements:
             if kind == "v":
-                canvas.via1(grid.x(column), grid.y(row), vertical=True)
+                for spec, boxes in self._element_boxes(net, grid, ("v", column, row)).items():
+                    for box in boxes:
+                        canvas.box(spec, box.left, box.bottom, box.right, box.top)
         return canvas
 
     @staticmethod
@@ -468,7 +504,7 @@ class Router:
 
     def _patch(self, net, canvas, own):
         """Close gaps narrower than the space within the net, and lengthen pieces below the minimum area."""
-        for spec in METALS:
+        for spec in self.stack.metals:
             rules = RULES[spec]
             new = self._shapes(canvas, spec)
             mine = (own[spec] + new).merged()
@@ -483,9 +519,9 @@ class Router:
                 if short <= 0:
                     continue
                 box = polygon.bbox()
-                across = box.height() if spec == tech.METAL1 else box.width()
+                across = box.height() if spec == self.stack.lower else box.width()
                 extra = -(-short // (2 * across * GRID)) * GRID
-                if spec == tech.METAL1:
+                if spec == self.stack.lower:
                     canvas.box(spec, box.left - extra, box.bottom, box.right + extra, box.top)
                 else:
                     canvas.box(spec, box.left, box.bottom - extra, box.right, box.top + extra)
@@ -493,7 +529,7 @@ class Router:
     def _violations(self, metal, canvas):
         """Rule errors that touch the new shapes, checked on everything drawn, as (layer, rule, markers)."""
         errors = []
-        for spec in METALS:
+        for spec in self.stack.metals:
             rules = RULES[spec]
             new = self._shapes(canvas, spec)
             merged = (metal[spec] + new).merged()
@@ -513,8 +549,8 @@ class Router:
                     errors.append((spec, rule, markers))
 
         # Via1 space
-        new = self._shapes(canvas, tech.VIA1)
-        markers = (metal[tech.VIA1] + new).merged().space_check(VIA_SPACE.space).polygons().interacting(new)
+        new = self._shapes(canvas, self.stack.via)
+        markers = (metal[self.stack.via] + new).merged().space_check(self.stack.via_space.space).polygons().interacting(new)
         if markers.count():
-            errors.append((tech.VIA1, VIA_SPACE.rule, markers))
+            errors.append((self.stack.via, self.stack.via_space.rule, markers))
         return errors

@@ -20,9 +20,13 @@ METAL2_PIN = (10, 2)
 METAL2_TEXT = (10, 25)
 PSD = (14, 0)
 VIA1 = (19, 0)
+VIA2 = (29, 0)
+VIA3 = (49, 0)
 SALBLOCK = (28, 0)
 IND = (27, 0)
 METAL3 = (30, 0)
+METAL3_PIN = (30, 2)
+METAL3_TEXT = (30, 25)
 NWELL = (31, 0)
 NWELL_PIN = (31, 2)
 NBULAY = (32, 0)
@@ -36,10 +40,13 @@ POLYRES = (128, 0)
 PWELL = (46, 0)
 PWELL_BLOCK = (46, 21)
 METAL4 = (50, 0)
+METAL4_PIN = (50, 2)
+METAL4_TEXT = (50, 25)
 METAL5 = (67, 0)
 TOPMETAL2 = (134, 0)
 
-PIN_LAYERS = {METAL1: (METAL1_PIN, METAL1_TEXT), METAL2: (METAL2_PIN, METAL2_TEXT)}
+PIN_LAYERS = {METAL1: (METAL1_PIN, METAL1_TEXT), METAL2: (METAL2_PIN, METAL2_TEXT),
+              METAL3: (METAL3_PIN, METAL3_TEXT), METAL4: (METAL4_PIN, METAL4_TEXT)}
 
 # SG13G2 Layout Rules values, um (areas um2)
 ACT_A = 0.15    # Activ width
@@ -84,6 +91,9 @@ MN_F_RUN = 10.0     # Metal2 parallel run above which Mn.f applies
 V1_A = 0.19     # Via1 size
 V1_B = 0.22     # Via1 space
 V1_C1 = 0.05    # Metal1 endcap enclosure of Via1
+VN_A = 0.19     # Via2 and Via3 size
+VN_B = 0.22     # Via2 and Via3 space
+VN_C1 = 0.05    # Metal2 to Metal4 endcap enclosure of Via2 and Via3
 PSD_B = 0.31    # pSD space or notch
 NW_C1 = 0.62    # NWell enclosure of P+Activ inside ThickGateOx
 NW_E = 0.24     # NWell enclosure of an NWell tie, outside ThickGateOx

@@ -11,12 +11,12 @@ import pytest
 from conftest import ROOT
 from drylay import tech
 from drylay.geometry import Canvas
-from drylay.router import PITCH, RULES, Router, RoutingError
+from drylay.router import METAL1_METAL2, METAL3_METAL4, PITCH, RULES, Router, RoutingError
 
 M1, M2, V1 = tech.METAL1, tech.METAL2, tech.VIA1
 
 # terminal strips along their layer's direction, long enough for M1.d and Mn.d
-LENGTH = {M1: 600, M2: 720}
+LENGTH = {M1: 600, M2: 720, tech.METAL3: 720, tech.METAL4: 720}
 
 
 def new_canvas(name="routed"):
@@ -29,7 +29,7 @@ def strip(canvas, layer, x, y, width=None, length=None):
     """A strip centred on a point, running along its layer's direction."""
     width = width or RULES[layer].width
     length = length or LENGTH[layer]
-    if layer == M1:
+    if layer in (M1, tech.METAL3):
         return canvas.centred(layer, x, y, length, width)
     return canvas.centred(layer, x, y, width, length)
 
@@ -55,17 +55,21 @@ def least_space(region):
     return min(pair.distance() for pair in region.space_check(5000).each())
 
 
-def extract(canvas, pins):
-    """Nets of Metal1, Via1 and Metal2 named by their labels, and the net found under each pin."""
+def extract(canvas, pins, stack=METAL1_METAL2):
+    """Nets of the stack's two metals and via named by their labels, and the net found under each pin."""
     layout, cell = canvas.layout, canvas.cell
     netlist = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
-    layers = {spec: netlist.make_layer(layout.layer(*spec), name) for spec, name in ((M1, "metal1"), (V1, "via1"), (M2, "metal2"))}
+    lower, upper, via = stack.layers
+    layers = {spec: netlist.make_layer(layout.layer(*spec), name)
+              for spec, name in ((lower, "lower"), (via, "via"), (upper, "upper"))}
     for spec, layer in layers.items():
         netlist.connect(layer)
-    netlist.connect(layers[M1], layers[V1])
-    netlist.connect(layers[V1], layers[M2])
-    for spec, (_, text) in tech.PIN_LAYERS.items():
-        netlist.connect(layers[spec], netlist.make_text_layer(layout.layer(*text), f"text{spec[0]}"))
+    netlist.connect(layers[lower], layers[via])
+    netlist.connect(layers[via], layers[upper])
+    for spec in layers:
+        if spec in tech.PIN_LAYERS:
+            text = tech.PIN_LAYERS[spec][1]
+            netlist.connect(layers[spec], netlist.make_text_layer(layout.layer(*text), f"text{spec[0]}"))
     netlist.extract_netlist()
     circuit = netlist.netlist().circuit_by_name(cell.name)
     names = sorted(net.name for net in circuit.each_net())
@@ -75,25 +79,29 @@ def extract(canvas, pins):
 
 # crossing nets
 
-def test_crossing_nets_change_layer_and_extract_as_two_nets():
+@pytest.mark.parametrize("stack, pitch_y", [(METAL1_METAL2, 470), (METAL3_METAL4, 500)])
+def test_crossing_nets_change_layer_and_extract_as_two_nets(stack, pitch_y):
     canvas = new_canvas("crossing")
-    router = Router(canvas.layout, canvas.cell)
-    pitch_x, pitch_y = PITCH
+    router = Router(canvas.layout, canvas.cell, stack=stack)
+    lower, upper, _ = stack.layers
+    pitch_x = 410
+    assert stack.pitch == (pitch_x, pitch_y)
     pins = []
     for net, points in (("A", ((0, 2 * pitch_y), (8 * pitch_x, 2 * pitch_y))),
                         ("B", ((4 * pitch_x, 0), (4 * pitch_x, 4 * pitch_y)))):
         for x, y in points:
-            terminal(canvas, router, net, M1, x, y)
-            pins.append((M1, x, y))
+            terminal(canvas, router, net, lower, x, y)
+            pins.append((lower, x, y))
     routes = router.route(["A", "B"])
     for route in routes:
-        print(f"router: {route.net} {route.vias} vias, {route.length} nm")
+        print(f"router: {stack.names} {route.net} {route.vias} vias, {route.length} nm")
 
-    # A straight along its Metal1 track, 8 x 410 = 3280 nm; B up one Metal2 track, 4 x 470 = 1880 nm, with a via at each end
-    assert [(route.net, route.vias, route.length) for route in routes] == [("A", 0, 3280), ("B", 2, 1880)]
-    assert not (metal(canvas, M1) & metal(canvas, M2)).is_empty()
+    # A straight along its lower track, 8 x 410 = 3280 nm; B up one upper track, 4 pitches, with a via at each end
+    assert [(route.net, route.vias, route.length) for route in routes] == [("A", 0, 3280), ("B", 2, 4 * pitch_y)]
+    assert not (metal(canvas, lower) & metal(canvas, upper)).is_empty()
+    assert not metal(canvas, stack.via).is_empty()
 
-    names, found = extract(canvas, pins)
+    names, found = extract(canvas, pins, stack)
     print(f"router: extracted nets {names}, pins on {found}")
     assert names == ["A", "B"]
     assert found == ["A", "A", "B", "B"]
