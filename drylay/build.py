@@ -5,7 +5,7 @@ import sys
 
 import klayout.db as kdb
 
-from drylay import load_array, mirror, pair, resistor_array, rows, sizing
+from drylay import cluster, load_array, mirror, pair, resistor_array, rows, sizing
 
 GENERATORS = {
     "cc_pair": pair.cc_pair,
@@ -16,6 +16,9 @@ GENERATORS = {
     "load_array_plain": load_array.load_array_plain,
     "res_array": resistor_array.res_array,
     "res_array_plain": resistor_array.res_array_plain,
+    "bias_nmos": cluster.from_table("bias_nmos"),
+    "startup_pmos": cluster.from_table("startup_pmos"),
+    "inverters": cluster.from_table("inverters"),
 }
 
 

@@ -60,6 +60,9 @@ Every primitive is built from one unit device, so that ratios are unit counts. E
 | `load_array_plain` | M3 to M6 | M3 beside M5 over M6 beside M4, no dummies, n+ ring |
 | `res_array` | RB (7 `rppd` strips of 0.5/32 um in series) | one row of strips at a 0.68 um pitch joined by Metal1 straps at alternate ends, a dummy strip at both sides, p+ ring |
 | `res_array_plain` | RB | the same strips without dummies, p+ ring |
+| `bias_nmos` | MB1 (8 units of 2/2 um), MB2 (2 units of 1/8 um), MB6 (1 unit of 0.5/5 um), MS2, MS3 (1 unit of 2/2 um each) | two rows whose gate pads face one channel, MB1 with a dummy unit at both ends, then MS2 sharing the dummy's outer source, then MS3, over MB6 beside MB2, p+ ring |
+| `startup_pmos` | MS1 (one chain of 4 units of 0.3/15 um in series) | the four units in rows stacked one above the other under one gate, joined end to end in a serpentine, n+ ring |
+| `inverters` | M11, M13 (PMOS), M12, M14 (NMOS) | M12 beside M14 in a p+ ring, below M11 under M13 in an n+ ring in one NWell, the gate pads of both rings facing each other |
 
 The cells have the ports below, labelled on metal in the top cell.
 
@@ -72,12 +75,17 @@ The cells have the ports below, labelled on metal in the top cell.
 | | TAIL | Metal2 | drain of MT |
 | `load_array` | N3, N4 | Metal2 | drains of M3 and M5, and of M4 and M6 |
 | `res_array` | R1, R2 | Metal1 | the two ends of RB |
+| `bias_nmos` | A, B, C, E, START | Metal1 | the nets of the bias (design notes, Bias reference) |
+| `startup_pmos` | START, A | Metal1 | drain end and gate of MS1 |
+| `inverters` | N7, N9, OUT | Metal1 | input, middle node and output of the two inverters |
 | NMOS and resistor cells | VSS | Metal1 | p+ ring and substrate |
-| `load_array` | VDD | Metal1 | n+ ring, NWell and the PMOS sources |
+| `load_array`, `startup_pmos`, `inverters` | VDD | Metal1 | n+ ring, NWell and the PMOS sources |
 
 A dummy unit has its gate, source, drain and bulk on its rail, so LVS drops it as shorted and the netlist does not list it. Each NMOS group and the resistor sit inside a closed p+ ring that is tied to VSS on Metal1 and doubles as the substrate tie. The PMOS loads sit in one NWell inside a closed n+ ring tied to VDD, which is also the well tie. Every ring keeps the ThickGateOx spacing (TGO.b) from the oxide that covers the devices, including the wider oxide that the kit's PMOS cell draws.
 
 The load units are half-width units, two for each 1/1 um unit of the plan. Five units of one device cannot share a centre with the others in two rows, since each device needs the same count in both rows, so every unit is split in two rather than loosen the centroid tolerance. The lower row is the mirror image of the upper row, so every device has its centre in the middle of the array. Where the drains of the two rows meet different tracks in the channel, the lower riser steps half a column aside. The Metal2 spines that join the gate and drain tracks of N3 at the left end and of N4 at the right end, which make the diode and cross connections, are drawn by the router.
+
+The cells `bias_nmos`, `startup_pmos` and `inverters` come from one generator, `drylay/cluster.py`, which takes the devices and their nets from the netlist writer's table. It abuts the units of each device in a row, tries every split of the devices into rows and keeps the one with the smallest bounding box, and joins the nets with the router on Metal1 and Metal2, adding free tracks to the channels until every net routes. A device of four units or more gets a dummy unit at both ends of its row, and two devices of one unit size abut where their touching columns share a net. A device with units in series is folded into stacked rows instead, since netgen never merges series MOS. The generator refuses a device of another kind, a unit count that its arrangement cannot hold, or a unit too narrow for a via on its contact columns, and names the device.
 
 The areas below come from `signoff run signoff/comparator.toml` on commit d11bb09. Each primitive's area is an area budget (`[[goal]]`) in `signoff/comparator.toml`, set at its first passing run and never raised.
 
@@ -134,7 +142,7 @@ A missing or unreadable GDS, a missing cell, a cell without labels or a gate tha
 
 | path | holds |
 |---|---|
-| `drylay/` | `tech.py` (layers and rule values), `sizing.py` (the table reader), `devices.py` (PCells, and `drawn.py`, the same cells drawn with klayout.db where the PCell library is not loaded), `geometry.py` and `rows.py` (drawing helpers), `rings.py`, `router.py` (the Metal1/Metal2 router), `pair.py`, `mirror.py`, `load_array.py`, `resistor_array.py`, `netlist.py`, `analysis.py` (the hand analysis and its core decks), `delay.py` (the hand estimate of the delay), `ngspice.py` (run folders, the composition of bench decks, reading a run's figures and running a pool of runs), `corners.py` (the specification's corners as kit sections, the grid, INN and the cells of a comparator deck), `build.py` (run by `make` under KLayout) |
+| `drylay/` | `tech.py` (layers and rule values), `sizing.py` (the table reader), `devices.py` (PCells, and `drawn.py`, the same cells drawn with klayout.db where the PCell library is not loaded), `geometry.py` and `rows.py` (drawing helpers), `rings.py`, `router.py` (the Metal1/Metal2 router), `pair.py`, `mirror.py`, `load_array.py`, `resistor_array.py`, `cluster.py` (the generator of `bias_nmos`, `startup_pmos` and `inverters`), `netlist.py`, `analysis.py` (the hand analysis and its core decks), `delay.py` (the hand estimate of the delay), `ngspice.py` (run folders, the composition of bench decks, reading a run's figures and running a pool of runs), `corners.py` (the specification's corners as kit sections, the grid, INN and the cells of a comparator deck), `build.py` (run by `make` under KLayout) |
 | `drylay/checks/` | the project's own checks on built files (`centroid.py`, `rings.py`, `latchup.py`, `wide_space.py`, `no_feedback.py`, and `gds.py`: one top cell, under 50 KB) |
 | `design/comparator.toml` | the sizing table |
 | `benches/` | the ngspice decks that sign-off runs, and the trip search that they share |
