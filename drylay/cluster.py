@@ -17,7 +17,7 @@ KINDS = tuple(RINGS)
 # a device of this many units or more gets a dummy unit at both ends of its row
 DUMMY_UNITS = 4
 
-# Metal1 tracks run at the router's pitch; gate pads sit one track outside the Activ edge
+# Metal1 tracks run at the router's pitch, and each row's gate pads lie on one of them
 TRACK = PITCH[1]
 PAD_OFFSET = tech.dbu(tech.CNT_E + tech.CNT_A / 2)
 # a via pad on a free track keeps M1.b from the metal below it
@@ -32,8 +32,12 @@ NW_F = 0.24
 # ordered, so that a slightly wider row that keeps a net short wins
 SPAN_WEIGHT = 8
 
-# free tracks of a channel, tried in turn until every net routes, and the orders of the nets tried for each
+# Free tracks of a channel are added one at a time until every net routes. Before a track is added, the best
+# few pitches and the next best arrangements of each row are tried, and for each the nets in many orders.
 MOST_TRACKS = 6
+PITCHES = 3
+RANKS = 3
+MOST_VARIANTS = 8
 MOST_ORDERS = 120
 
 TOP, BOTTOM = 1, -1
@@ -110,8 +114,8 @@ class Block:
         self.features.setdefault(net, feature)
 
 
-def check_members(members):
-    """Refuse a device that the cluster cannot hold, naming it."""
+def check_members(ports, members):
+    """Refuse a device that the cluster cannot hold, naming it, and a port on none of the devices."""
     if not members:
         raise LayoutError("a cluster needs at least one device")
     for device, wiring in members:
@@ -124,6 +128,11 @@ def check_members(members):
     series = [device for device, _ in members if device.series > 1]
     if series and len(members) > 1:
         raise LayoutError(f"{series[0].name} has {series[0].series} units in series; a folded chain has a ring of its own")
+
+    nets = {net for _, wiring in members for net in wiring.nets}
+    for port in ports:
+        if port not in nets:
+            raise LayoutError(f"port {port} is on no device of the cluster")
 
     # one ring net for each kind
     for kind in KINDS:
@@ -179,15 +188,10 @@ def _sides(count, alone, lower):
     return [TOP if lower else BOTTOM] * count
 
 
-def plan(members, ring_nets, tracks):
-    """Track pitch, and the rows of each ring in the order given whose stack of rings has the least bounding box,
-    fewer rows first among equals; tracks gives the free tracks of each kind's channels."""
-    scratch = kdb.Layout()
-    scratch.dbu = 0.001
+def plan(groups, ring_nets, tracks, pitch):
+    """Rows of each ring, in the order given, whose stack of rings has the least bounding box, fewer rows first
+    among equals; groups and ring_nets are by kind, tracks gives the free tracks of each kind's channels."""
     kinds = list(ring_nets)
-    groups = {kind: _groups(scratch, [member for member in members if member[0].kind == kind], ring_nets[kind])
-              for kind in kinds}
-    pitch = choose_pitch([group for kind in kinds for group in groups[kind]])
     choices = []
     for number, kind in enumerate(kinds):
         own = groups[kind]
@@ -195,7 +199,7 @@ def plan(members, ring_nets, tracks):
         for trial, partition in enumerate(_partitions(list(range(len(own))))):
             rows = sorted(partition)
             sides = _sides(len(rows), len(kinds) == 1, number == 0)
-            block = draw_block(scratch, f"trial_{kind}_{trial}", [[own[index] for index in row] for row in rows],
+            block = draw_block(own[0].cell.layout(), f"trial_{kind}_{trial}", [[own[index] for index in row] for row in rows],
                                sides, tracks[kind], pitch, RINGS[kind], ring_nets[kind])
             found.append((rows, block.reach.width(), block.reach.height()))
         choices.append(found)
@@ -206,11 +210,12 @@ def plan(members, ring_nets, tracks):
         return width * height, sum(len(rows) for rows, _, _ in choice)
 
     best = min(itertools.product(*choices), key=area)
-    return pitch, {kind: rows for kind, (rows, _, _) in zip(kinds, best)}
+    return {kind: rows for kind, (rows, _, _) in zip(kinds, best)}
 
 
-def choose_pitch(groups):
-    """Metal2 track pitch, on the manufacturing grid and at least the Metal2 pitch, that puts most gates and columns on tracks."""
+def pitches(groups):
+    """Metal2 track pitches on the manufacturing grid and at least the Metal2 pitch, those that put most gates and
+    columns on tracks first, the finer first among equals."""
     step = tech.dbu(tech.GRID)
 
     def score(pitch):
@@ -220,11 +225,11 @@ def choose_pitch(groups):
             on += sum((index * half) % pitch == 0 for index in range(2 * group.count + 1))
         return on, -pitch
 
-    return max(range(LEAST_PITCH, 2 * LEAST_PITCH + step, step), key=score)
+    return sorted(range(LEAST_PITCH, 2 * LEAST_PITCH + step, step), key=score, reverse=True)
 
 
-def _up(value, pitch, origin=0):
-    return origin + -(-(value - origin) // pitch) * pitch
+def _up(value, pitch):
+    return -(-value // pitch) * pitch
 
 
 def _nearest(value, pitch):
@@ -261,10 +266,10 @@ def _spans(order, lefts):
     return sum(max(xs) - min(xs) for xs in found.values())
 
 
-def arrange(row, pitch):
-    """The narrowest order and orientation of a row's groups, as (group, Activ left edge); the given order and
-    no flip first among equals. Groups with dummies keep their sources at the ends."""
-    best = None
+def arrangements(row, pitch):
+    """Orders and orientations of a row's groups, as (order, flips), the narrowest and shortest first; the given
+    order and no flip first among equals. Groups with dummies keep their sources at the ends."""
+    found = []
     orders = itertools.permutations(row) if len(row) <= 4 else [tuple(row)]
     for order in orders:
         choices = [(False,) if group.dummies else (False, True) for group in order]
@@ -272,13 +277,17 @@ def arrange(row, pitch):
             for group, flipped in zip(order, flips):
                 group.flipped = flipped
             lefts = _lefts(order, pitch)
-            cost = lefts[-1] + order[-1].width + _spans(order, lefts) // SPAN_WEIGHT
-            if best is None or cost < best[0]:
-                best = (cost, order, flips, lefts)
-    _, order, flips, lefts = best
+            found.append((lefts[-1] + order[-1].width + _spans(order, lefts) // SPAN_WEIGHT, len(found), order, flips))
+    return [(order, flips) for _, _, order, flips in sorted(found, key=lambda item: item[:2])]
+
+
+def arrange(row, pitch, rank=0):
+    """One arrangement of a row's groups, the best unless a rank is given, as (group, Activ left edge)."""
+    choices = arrangements(row, pitch)
+    order, flips = choices[min(rank, len(choices) - 1)]
     for group, flipped in zip(order, flips):
         group.flipped = flipped
-    return list(zip(order, lefts))
+    return list(zip(order, _lefts(order, pitch)))
 
 
 def _clear(pad, tracks, side=TOP):
@@ -322,14 +331,15 @@ def _tab(canvas, box, y, pitch):
     return canvas.box(tech.METAL1, min(box.left, track - half), y - half, max(box.right, track + half), y + half)
 
 
-def draw_block(layout, name, rows, sides, tracks, pitch, ring, ring_net):
-    """Rows of abutted units, gate pads facing the channels, a guard ring, and the terminals the router joins."""
+def draw_block(layout, name, rows, sides, tracks, pitch, ring, ring_net, ranks=None):
+    """Rows of abutted units, gate pads facing the channels, a guard ring, and the terminals the router joins;
+    ranks picks an arrangement for each row other than the best."""
     canvas = Canvas(layout, name)
     block = Block(canvas, ring_net)
     pads = _stack(rows, sides, tracks)
 
     # order, orientation and x of the groups of each row; rows centred
-    arranged = [arrange(row, pitch) for row in rows]
+    arranged = [arrange(row, pitch, rank) for row, rank in zip(rows, ranks or [0] * len(rows))]
     rows = [[group for group, _ in row] for row in arranged]
     widest = max(row[-1][1] + row[-1][0].width for row in arranged)
     for row, side, pad in zip(arranged, sides, pads):
@@ -446,11 +456,34 @@ def _label_ring(top, block, net, x, y):
     top.label(tech.METAL1, net, centre.x, centre.y)
 
 
-def _build(layout, name, ports, members, tracks):
-    """One attempt at a cluster with the given free tracks in the channels of each kind."""
+def _variants(groups, plans, pitch_list):
+    """Pitch index and arrangement rank of every row, fewest departures from the best first."""
+    ranges = [range(len(pitch_list))]
+    for kind, rows in plans.items():
+        for row in rows:
+            ranges.append(range(min(RANKS, len(arrangements([groups[kind][index] for index in row], pitch_list[0])))))
+    found = sorted(itertools.product(*ranges), key=lambda variant: (sum(variant[1:]), variant[0]))
+    return found[:MOST_VARIANTS]
+
+
+def _build(layout, name, ports, members, tracks, variant):
+    """One attempt at a cluster with the given free tracks in the channels of each kind, and the variant'th pitch
+    and arrangement of the rows; None when there are fewer variants."""
     kinds = [kind for kind in KINDS if any(device.kind == kind for device, _ in members)]
     ring_nets = {kind: next(wiring.nets[3] for device, wiring in members if device.kind == kind) for kind in kinds}
-    pitch, plans = plan(members, ring_nets, tracks)
+
+    # rows planned on a scratch layout at the best pitch
+    scratch = kdb.Layout()
+    scratch.dbu = layout.dbu
+    trials = {kind: _groups(scratch, [member for member in members if member[0].kind == kind], ring_nets[kind])
+              for kind in kinds}
+    pitch_list = pitches([group for kind in kinds for group in trials[kind]])[:PITCHES]
+    plans = plan(trials, ring_nets, tracks, pitch_list[0])
+    variants = _variants(trials, plans, pitch_list)
+    if variant >= len(variants):
+        return None
+    pitch, *ranks = variants[variant]
+    pitch = pitch_list[pitch]
     top = Canvas(layout, name)
 
     # NMOS ring below PMOS ring
@@ -460,7 +493,8 @@ def _build(layout, name, ports, members, tracks):
         rows = [[groups[index] for index in row] for row in plans[kind]]
         sides = _sides(len(rows), len(kinds) == 1, number == 0)
         blocks.append(draw_block(layout, f"{name}_{kind.split('_')[-1]}", rows, sides, tracks[kind],
-                                 pitch, RINGS[kind], ring_nets[kind]))
+                                 pitch, RINGS[kind], ring_nets[kind], ranks[:len(rows)]))
+        ranks = ranks[len(rows):]
 
     # place the rings on the router's grid, the upper one clear of the lower's ring
     terminals, places = {}, []
@@ -515,7 +549,7 @@ def _route(layout, cell, terminals, signals, supplies, pitch, area):
 def cluster(layout, name, ports, members):
     """Devices of one or both kinds in rows inside their rings, nets joined by the router; members are (device, wiring)."""
     members = list(members)
-    check_members(members)
+    check_members(ports, members)
     if members[0][0].series > 1:
         return folded_chain(layout, name, ports, members[0])
     # fewest free tracks first; alone, a ring needs one between its rows; stacked, the tracks may lie in either ring
@@ -524,13 +558,18 @@ def cluster(layout, name, ports, members):
     counts = itertools.product(range(first, MOST_TRACKS + 1), repeat=len(kinds))
     last = None
     for counts in sorted(counts, key=lambda counts: (sum(counts), max(counts))):
-        try:
-            return _build(layout, name, ports, members, dict(zip(kinds, counts)))
-        except RoutingError as error:
-            last = error
-            for cell in [cell for cell in layout.each_cell() if cell.name == name or cell.name.startswith(f"{name}_")]:
-                if not cell.destroyed():
-                    cell.prune_cell()
+        for variant in itertools.count():
+            try:
+                top = _build(layout, name, ports, members, dict(zip(kinds, counts)), variant)
+            except RoutingError as error:
+                last = error
+                for cell in [cell for cell in layout.each_cell() if cell.name == name or cell.name.startswith(f"{name}_")]:
+                    if not cell.destroyed():
+                        cell.prune_cell()
+                continue
+            if top is None:
+                break
+            return top
     raise LayoutError(f"{name}: no route with up to {MOST_TRACKS} free tracks in a channel ({last})")
 
 

@@ -80,7 +80,7 @@ def test_dummies_come_with_four_units():
 ])
 def test_device_that_does_not_fit_is_refused_by_name(members, expected):
     with pytest.raises(LayoutError, match=expected) as refused:
-        build(("X", "Y", "GND"), members)
+        build(("X", "Y"), members)
     print(f"cluster: refused: {refused.value}")
 
 
@@ -101,7 +101,7 @@ def test_single_units_on_one_net_share_a_column():
     layout = new_layout()
     groups = cluster._groups(layout, [(device("NA"), Mos(("X", "Y", "GND", "GND"))),
                                       (device("NB"), Mos(("Z", "W", "GND", "GND")))], "GND")
-    arranged = cluster.arrange(groups, cluster.choose_pitch(groups))
+    arranged = cluster.arrange(groups, cluster.pitches(groups)[0])
     width = arranged[-1][1] + arranged[-1][0].width - arranged[0][1]
     print(f"cluster: {[group.device.name for group, _ in arranged]} flipped {[group.flipped for group, _ in arranged]}, "
           f"{width} nm wide")
@@ -112,7 +112,7 @@ def test_units_on_different_nets_keep_their_own_activ():
     layout = new_layout()
     groups = cluster._groups(layout, [(device("NA"), Mos(("X", "Y", "GND", "GND"))),
                                       (device("NB"), Mos(("Z", "W", "S", "GND")))], "GND")
-    arranged = cluster.arrange(groups, cluster.choose_pitch(groups))
+    arranged = cluster.arrange(groups, cluster.pitches(groups)[0])
     gap = arranged[1][1] - arranged[0][1] - arranged[0][0].width
     print(f"cluster: Activ gap {gap} nm")
     assert gap >= 210

@@ -85,7 +85,7 @@ A dummy unit has its gate, source, drain and bulk on its rail, so LVS drops it a
 
 The load units are half-width units, two for each 1/1 um unit of the plan. Five units of one device cannot share a centre with the others in two rows, since each device needs the same count in both rows, so every unit is split in two rather than loosen the centroid tolerance. The lower row is the mirror image of the upper row, so every device has its centre in the middle of the array. Where the drains of the two rows meet different tracks in the channel, the lower riser steps half a column aside. The Metal2 spines that join the gate and drain tracks of N3 at the left end and of N4 at the right end, which make the diode and cross connections, are drawn by the router.
 
-The cells `bias_nmos`, `startup_pmos` and `inverters` come from one generator, `drylay/cluster.py`, which takes the devices and their nets from the netlist writer's table. It abuts the units of each device in a row, tries every split of the devices into rows and keeps the one with the smallest bounding box, and joins the nets with the router on Metal1 and Metal2, adding free tracks to the channels until every net routes. A device of four units or more gets a dummy unit at both ends of its row, and two devices of one unit size abut where their touching columns share a net. A device with units in series is folded into stacked rows instead, since netgen never merges series MOS. The generator refuses a device of another kind, a unit count that its arrangement cannot hold, or a unit too narrow for a via on its contact columns, and names the device.
+The cells `bias_nmos`, `startup_pmos` and `inverters` come from one generator, `drylay/cluster.py`, which takes the devices and their nets from the netlist writer's table. It abuts the units of each device in a row, tries every split of the devices into rows and keeps the one with the smallest bounding box, and joins the nets with the router on Metal1 and Metal2. Before it adds a free track to the channels, it tries a few track pitches and the next best orders of each row. A device of four units or more gets a dummy unit at both ends of its row, and two devices of one unit size abut where their touching columns share a net. A device with units in series is folded into stacked rows instead, since netgen never merges series MOS. The generator refuses a device of another kind, a unit count that its arrangement cannot hold, or a unit too narrow for a via on its contact columns, and names the device.
 
 The areas below come from `signoff run signoff/comparator.toml` on commit d11bb09. Each primitive's area is an area budget (`[[goal]]`) in `signoff/comparator.toml`, set at its first passing run and never raised.
 
