@@ -96,6 +96,14 @@ The areas below come from `signoff run signoff/comparator.toml` on commit d11bb0
 | `load_array` | 220.09 | 187.39 | 1.17 |
 | `res_array` | 250.71 | 204.64 | 1.23 |
 
+The cells of `drylay/cluster.py` have no plain layout. Their areas come from `signoff run signoff/comparator.toml --only drc,lvs,pex` on commit c0300a8, and each is an area budget in the same way.
+
+| cell | area (um2) |
+|---|---|
+| `bias_nmos` | 221.17 |
+| `startup_pmos` | 90.85 |
+| `inverters` | 57.51 |
+
 ## The whole comparator
 
 The comparator exists as a schematic so far. `make` writes three netlists besides those of the primitives, and they are committed in `netlists/` like the others.
