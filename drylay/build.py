@@ -5,7 +5,7 @@ import sys
 
 import klayout.db as kdb
 
-from drylay import load_array, mirror, pair, resistor_array, rows, sizing
+from drylay import cluster, load_array, mirror, pair, resistor_array, rows, sizing
 
 GENERATORS = {
     "cc_pair": pair.cc_pair,
@@ -22,6 +22,9 @@ GENERATORS = {
     "out_mirror_plain": mirror.out_mirror_plain,
     "bias_mirror": mirror.bias_mirror,
     "bias_mirror_plain": mirror.bias_mirror_plain,
+    "bias_nmos": cluster.from_table("bias_nmos"),
+    "startup_pmos": cluster.from_table("startup_pmos"),
+    "inverters": cluster.from_table("inverters"),
 }
 
 
