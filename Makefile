@@ -9,9 +9,9 @@ export KLAYOUT_PYTHONPATH := $(CURDIR)
 PYTHON ?= python3
 KLAYOUT ?= klayout
 SIZES := design/comparator.toml
-CELLS := cc_pair cc_pair_plain tail_mirror tail_mirror_plain load_array load_array_plain res_array res_array_plain out_pair out_pair_plain out_mirror out_mirror_plain bias_mirror bias_mirror_plain bias_nmos startup_pmos inverters
+CELLS := cc_pair cc_pair_plain tail_mirror tail_mirror_plain load_array load_array_plain res_array res_array_plain out_pair out_pair_plain out_mirror out_mirror_plain bias_mirror bias_mirror_plain bias_nmos startup_pmos inverters comparator
 # cells with a netlist and no layout yet
-SCHEMATICS := load_array_no_feedback comparator comparator_no_feedback
+SCHEMATICS := load_array_no_feedback comparator_no_feedback
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlists/%.spice) $(SCHEMATICS:%=build/netlists/%.spice)
 PACKAGES := build/.python-packages

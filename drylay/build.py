@@ -5,27 +5,27 @@ import sys
 
 import klayout.db as kdb
 
-from drylay import cluster, load_array, mirror, pair, resistor_array, rows, sizing
+from drylay import comparator, generators, rows, sizing
 
-GENERATORS = {
-    "cc_pair": pair.cc_pair,
-    "cc_pair_plain": pair.cc_pair_plain,
-    "tail_mirror": mirror.tail_mirror,
-    "tail_mirror_plain": mirror.tail_mirror_plain,
-    "load_array": load_array.load_array,
-    "load_array_plain": load_array.load_array_plain,
-    "res_array": resistor_array.res_array,
-    "res_array_plain": resistor_array.res_array_plain,
-    "out_pair": pair.out_pair,
-    "out_pair_plain": pair.out_pair_plain,
-    "out_mirror": mirror.out_mirror,
-    "out_mirror_plain": mirror.out_mirror_plain,
-    "bias_mirror": mirror.bias_mirror,
-    "bias_mirror_plain": mirror.bias_mirror_plain,
-    "bias_nmos": cluster.from_table("bias_nmos"),
-    "startup_pmos": cluster.from_table("startup_pmos"),
-    "inverters": cluster.from_table("inverters"),
-}
+# every primitive, and the block drawn from them
+GENERATORS = dict(generators.GENERATORS, comparator=comparator.comparator)
+
+
+def merge_shapes(layout):
+    """Merge the boxes and polygons of each cell on each layer, which keeps the GDS small; texts stay."""
+    for cell in layout.each_cell():
+        if cell.is_library_cell() or cell.is_pcell_variant():
+            continue
+        for index in layout.layer_indexes():
+            shapes = cell.shapes(index)
+            if shapes.is_empty():
+                continue
+            texts = [shape.text for shape in shapes.each() if shape.is_text()]
+            merged = kdb.Region(shapes).merged()
+            shapes.clear()
+            shapes.insert(merged)
+            for text in texts:
+                shapes.insert(text)
 
 
 def build(name, sizes, out_dir):
@@ -38,6 +38,7 @@ def build(name, sizes, out_dir):
     top = GENERATORS[name](layout, sizes, name)
     for other in [cell for cell in layout.top_cells() if cell.cell_index() != top.cell_index()]:
         other.prune_cell()
+    merge_shapes(layout)
     path = os.path.join(out_dir, f"{name}.gds")
     # write unit cells as plain cells, without KLayout's PCell context
     options = kdb.SaveLayoutOptions()

@@ -14,6 +14,26 @@ TRACK2 = tech.dbu(tech.MN_A)
 PITCH2 = tech.dbu(tech.MN_A + tech.MN_B)
 
 
+def shared_cell(layout, name, shapes):
+    """A cell of fixed shapes, (layer, box) centred on its origin, made once in a layout and placed wherever needed.
+
+    Vias and contacts are placed as such cells, so that the GDS of a whole block stays small.
+    """
+    cell = layout.cell(name)
+    if cell is None:
+        cell = layout.create_cell(name)
+        for spec, width, height in shapes:
+            cell.shapes(layout.layer(*spec)).insert(kdb.Box(-(width // 2), -(height // 2), width - width // 2, height - height // 2))
+    return cell
+
+
+def via_cell(layout, via, lower, upper, vertical):
+    """A via with a square pad on the metal below and a pad along the track on the metal above."""
+    upper_pad = (TRACK2, PAD2) if vertical else (PAD2, TRACK2)
+    name = f"via{via[0]}_{'vertical' if vertical else 'horizontal'}"
+    return shared_cell(layout, name, ((via, VIA, VIA), (lower, PAD1, PAD1), (upper, *upper_pad)))
+
+
 class Canvas:
     """A cell with named-layer drawing shortcuts."""
 
@@ -37,12 +57,7 @@ class Canvas:
 
     def via1(self, x, y, vertical=False):
         """Via1 with a square Metal1 pad and a Metal2 pad along its track."""
-        self.centred(tech.VIA1, x, y, VIA, VIA)
-        self.centred(tech.METAL1, x, y, PAD1, PAD1)
-        if vertical:
-            self.centred(tech.METAL2, x, y, TRACK2, PAD2)
-        else:
-            self.centred(tech.METAL2, x, y, PAD2, TRACK2)
+        self.place(via_cell(self.layout, tech.VIA1, tech.METAL1, tech.METAL2, vertical), x, y)
 
     def track2(self, y, start, stop):
         """Horizontal Metal2 track whose ends cover a via pad at start and stop."""
@@ -50,9 +65,10 @@ class Canvas:
 
     def gate_contact(self, x, y, pad):
         """Contact on GatPoly with a Metal1 pad of at least M1.d area."""
-        self.centred(tech.CONT, x, y, CONT, CONT)
-        self.centred(tech.GATPOLY, x, y, CONT + 2 * tech.dbu(tech.CNT_D), CONT + 2 * tech.dbu(tech.CNT_D))
-        self.centred(tech.METAL1, x, y, pad, pad)
+        poly = CONT + 2 * tech.dbu(tech.CNT_D)
+        cell = shared_cell(self.layout, f"gate_contact_{pad}",
+                           ((tech.CONT, CONT, CONT), (tech.GATPOLY, poly, poly), (tech.METAL1, pad, pad)))
+        self.place(cell, x, y)
 
     def label(self, metal, text, x, y):
         """Port label and pin shape on a metal layer at a point inside its wire."""

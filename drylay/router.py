@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from drylay import tech
-from drylay.geometry import PAD1, PAD2, TRACK2, VIA, Canvas
+from drylay.geometry import PAD1, PAD2, TRACK2, VIA, Canvas, via_cell
 
 GRID = tech.dbu(tech.GRID)
 
@@ -231,12 +231,15 @@ class Router:
                 drawn[spec] += self._shapes(canvas, spec)
             results.append((canvas, route))
 
-        # draw once every net has its route
+        # draw once every net has its route, each via as a placed via cell
+        via = via_cell(self.layout, self.stack.via, self.stack.lower, self.stack.upper, True)
         for canvas, _ in results:
             for spec in self.stack.layers:
                 target = self.cell.shapes(self.layout.layer(*spec))
                 for shape in canvas.cell.shapes(canvas.layer(spec)).each():
                     target.insert(shape.polygon if not shape.is_box() else shape.box)
+            for instance in canvas.cell.each_inst():
+                self.cell.insert(kdb.CellInstArray(via.cell_index(), instance.trans))
         for spec in self.stack.layers:
             self.metal[spec] += drawn[spec]
         return [route for _, route in results]
@@ -250,7 +253,7 @@ class Router:
 
     @staticmethod
     def _shapes(canvas, spec):
-        return kdb.Region(canvas.cell.shapes(canvas.layer(spec)))
+        return kdb.Region(canvas.cell.begin_shapes_rec(canvas.layer(spec)))
 
     def _route_net(self, net, grid, drawn):
         """Search, draw and check one net until its route keeps every rule."""
@@ -483,11 +486,10 @@ class Router:
                     canvas.box(spec, grid.x(start) - half, grid.y(fixed) - half, grid.x(stop) + half, grid.y(fixed) + half)
                 else:
                     canvas.box(spec, grid.x(fixed) - half, grid.y(start) - half, grid.x(fixed) + half, grid.y(stop) + half)
+        via = via_cell(canvas.layout, self.stack.via, self.stack.lower, self.stack.upper, True)
         for kind, column, row in elements:
             if kind == "v":
-                for spec, boxes in self._element_boxes(net, grid, ("v", column, row)).items():
-                    for box in boxes:
-                        canvas.box(spec, box.left, box.bottom, box.right, box.top)
+                canvas.place(via, grid.x(column), grid.y(row))
         return canvas
 
     @staticmethod

@@ -3,6 +3,7 @@
 import klayout.db as kdb
 
 from drylay import rings, tech
+from drylay.geometry import Canvas
 
 # gate contact pad, above M1.d area
 GATE_PAD = 310
@@ -44,8 +45,9 @@ class Row:
         return self.top if side > 0 else self.bottom
 
     def place(self, canvas, cell):
-        for index in range(self.count):
-            canvas.place(cell, self.x + index * self.pitch, self.y)
+        """Place the units as one array, which keeps the GDS small."""
+        canvas.cell.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(self.x, self.y),
+                                             kdb.Vector(self.pitch, 0), kdb.Vector(), self.count, 1))
 
     def column_wire(self, canvas, index, y_from, y_to):
         """Metal1 along a contact column, as wide as the column."""
@@ -56,10 +58,22 @@ class Row:
     def gate_pad(self, canvas, index, side):
         """Gate contact just beyond the Activ edge, side +1 above and -1 below; returns its centre y."""
         x, edge = self.gate(index), self.edge(side)
-        y = edge + side * tech.dbu(tech.CNT_E + tech.CNT_A / 2)
-        canvas.box(tech.GATPOLY, x - GATE_PAD // 2, edge, x + GATE_PAD // 2, y)
-        canvas.gate_contact(x, y, GATE_PAD)
+        reach = tech.dbu(tech.CNT_E + tech.CNT_A / 2)
+        y = edge + side * reach
+        canvas.place(gate_pad_cell(canvas, side, reach), x, y)
         return y
+
+
+def gate_pad_cell(canvas, side, reach):
+    """GatPoly from the Activ edge to a gate contact with its Metal1 pad, as one cell centred on the contact."""
+    name = f"gate_pad_{'up' if side > 0 else 'down'}"
+    cell = canvas.layout.cell(name)
+    if cell is None:
+        pad = Canvas(canvas.layout, name)
+        pad.box(tech.GATPOLY, -(GATE_PAD // 2), -side * reach, GATE_PAD // 2, 0)
+        pad.gate_contact(0, 0, GATE_PAD)
+        cell = pad.cell
+    return cell
 
 
 def dummy_tie(canvas, dummy, side, ring_edge):

@@ -1,0 +1,408 @@
+# Comparator floorplan
+
+from dataclasses import dataclass, field
+
+import klayout.db as kdb
+
+from drylay import generators, netlist, tech
+from drylay.geometry import PAD1, PAD2, TRACK2, VIA, Canvas
+from drylay.router import METAL3_METAL4, Router
+from drylay.rows import LayoutError
+
+# the primitives that the block places
+PRIMITIVES = ("cc_pair", "tail_mirror", "load_array", "res_array", "out_pair", "out_mirror", "bias_mirror",
+              "bias_nmos", "startup_pmos", "inverters")
+
+# Rows from the bottom, each a list of cells from the left with their orientation
+# (KLayout's rotation codes, R0, R90, M0, ...). load_array sits right above cc_pair,
+# so that N3 and N4 join the pair's drains straight down.
+FLOORPLAN = (
+    (("res_array", "R90"), ("inverters", "R0")),
+    (("bias_nmos", "R0"),),
+    (("tail_mirror", "R0"),),
+    (("out_mirror", "R0"), ("cc_pair", "R0")),
+    (("load_array", "R0"),),
+    (("out_pair", "R0"), ("startup_pmos", "R0")),
+    (("bias_mirror", "R0"),),
+)
+
+# space between the boxes of two cells, by the kind of their facing edges: p for a p+
+# ring with its pSD, n for an n+ ring in its NWell. Two NWells overlap, so that their
+# rings keep Activ space (0.21 um) and the wells merge; a p+ ring keeps NW.f (0.24 um)
+# from a well; two pSD frames keep pSD space (0.31 um).
+GAPS = {("n", "n"): -270, ("n", "p"): 210, ("p", "n"): 210, ("p", "p"): 310}
+
+# how far a cell's box reaches past the Activ of its ring
+REACH = {"n": tech.dbu(tech.NW_E), "p": tech.dbu(tech.PSD_C1)}
+
+# routing grid of the top-level nets on Metal3 (along x) and Metal4 (along y)
+PITCH = METAL3_METAL4.pitch
+
+# top-level nets the benches probe, labelled without a pin; and the ports
+PROBED = ("N3", "N4", "N7", "N8", "B", "E")
+PORTS = ("INP", "INN", "OUT", "VDD", "VSS")
+
+BRIDGE = 400
+
+# long side of a lone via pad, enough for the Metal2 and Metal3 area rules (0.144 um2)
+LONG_PAD = 500
+M1_SPACE = tech.dbu(tech.M1_B)
+M2_SPACE = tech.dbu(tech.MN_E)
+M3_SPACE = tech.dbu(tech.MN_B)
+
+
+@dataclass
+class Placed:
+    """One primitive placed in the block, with its box and orientation in block coordinates."""
+    name: str
+    cell: kdb.Cell
+    trans: kdb.Trans
+    box: kdb.Box
+    edges: dict
+    nets: dict
+    ports: dict = field(default_factory=dict)
+
+    def port(self, label):
+        if label not in self.ports:
+            raise LayoutError(f"{self.name} has no port {label}")
+        return self.ports[label]
+
+
+def _edge_kinds(cell):
+    """Kind of each side of a cell: n where its NWell reaches the side, else p."""
+    layout = cell.layout()
+    box = cell.bbox()
+    index = layout.find_layer(*tech.NWELL)
+    well = kdb.Region(cell.begin_shapes_rec(index)) if index is not None else kdb.Region()
+    sides = {"left": kdb.Box(box.left, box.bottom, box.left + 1, box.top),
+             "right": kdb.Box(box.right - 1, box.bottom, box.right, box.top),
+             "bottom": kdb.Box(box.left, box.bottom, box.right, box.bottom + 1),
+             "top": kdb.Box(box.left, box.top - 1, box.right, box.top)}
+    kinds = {}
+    for side, strip in sides.items():
+        inside = well & kdb.Region(strip)
+        if inside.is_empty():
+            kinds[side] = "p"
+        elif inside.area() == strip.area():
+            kinds[side] = "n"
+        else:
+            kinds[side] = "pn"
+    return kinds
+
+
+def _gap(first, second):
+    """Space between two facing edges, the larger where an edge is partly well."""
+    return max(GAPS[a, b] for a in first for b in second)
+
+
+def _port_shapes(cell):
+    """Metal1 and Metal2 of the net under each label of a cell, joined through Via1, in its own coordinates."""
+    layout = cell.layout()
+
+    def flat(spec):
+        index = layout.find_layer(*spec)
+        return kdb.Region(cell.begin_shapes_rec(index)).merged() if index is not None else kdb.Region()
+
+    metals = {tech.METAL1: flat(tech.METAL1), tech.METAL2: flat(tech.METAL2)}
+    vias = flat(tech.VIA1)
+    ports = {}
+    for metal in metals:
+        index = layout.find_layer(*tech.PIN_LAYERS[metal][1])
+        if index is None:
+            continue
+        for label in cell.shapes(index).each():
+            if not label.is_text() or label.text_string in ports:
+                continue
+            point = label.text_pos
+            found = {spec: kdb.Region() for spec in metals}
+            found[metal] = metals[metal].interacting(kdb.Region(kdb.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
+            if found[metal].is_empty():
+                raise LayoutError(f"{cell.name}: label {label.text_string} has no metal under it")
+
+            # grow the net through Via1 until it stops
+            while True:
+                joined = vias.interacting(found[tech.METAL1]) + vias.interacting(found[tech.METAL2])
+                grown = {spec: region.interacting(found[spec] + joined) for spec, region in metals.items()}
+                if all(grown[spec].count() == found[spec].count() for spec in metals):
+                    break
+                found = grown
+            ports[label.text_string] = found
+    return ports
+
+
+def _instance_nets(name):
+    """Block net of each port of a primitive: from its instance in the block's netlist, or its own port names."""
+    for member, wiring in netlist.CELLS["comparator"][1]:
+        if isinstance(wiring, netlist.Instance) and wiring.cell == name:
+            return dict(zip(netlist.CELLS[name][0], wiring.nets))
+    return {port: port for port in netlist.CELLS[name][0]}
+
+
+class Block:
+    """The comparator drawn from its primitives in one layout."""
+
+    def __init__(self, layout, sizes, name):
+        self.layout = layout
+        self.canvas = Canvas(layout, name)
+        self.cell = self.canvas.cell
+        self.cells = {cell: generators.GENERATORS[cell](layout, sizes, cell) for cell in PRIMITIVES}
+        self.placed = {}
+        self.grid = (0, 0)
+
+    def layer(self, spec):
+        return self.layout.layer(*spec)
+
+    def flat(self, spec):
+        return kdb.Region(self.cell.begin_shapes_rec(self.layer(spec))).merged()
+
+    # placement
+
+    def place_rows(self, floorplan):
+        """Place the rows from the bottom, each cell as low as the cells under it allow."""
+        margin = max(GAPS.values())
+        for row in floorplan:
+            below = list(self.placed.values())
+            x, left_edge = 0, None
+            for name, orientation in row:
+                cell = self.cells[name]
+                turned = kdb.Trans(getattr(kdb.Trans, orientation))
+                box = cell.bbox().transformed(turned)
+                edges = self._turn_edges(_edge_kinds(cell), turned)
+                if left_edge is not None:
+                    x += _gap(left_edge, edges["left"])
+                y = 0
+                for other in below:
+                    if other.box.left - margin < x + box.width() and other.box.right + margin > x:
+                        y = max(y, other.box.top + _gap(other.edges["top"], edges["bottom"]))
+                placed = self._place(name, cell, turned, x - box.left, y - box.bottom)
+                x, left_edge = placed.box.right, edges["right"]
+        return self.placed
+
+    @staticmethod
+    def _turn_edges(edges, trans):
+        sides = {"left": kdb.Vector(-1, 0), "right": kdb.Vector(1, 0), "bottom": kdb.Vector(0, -1), "top": kdb.Vector(0, 1)}
+        turned = {}
+        for side, normal in sides.items():
+            moved = trans.trans(normal)
+            for other, direction in sides.items():
+                if direction == moved:
+                    turned[other] = edges[side]
+        return turned
+
+    def _place(self, name, cell, turned, dx, dy):
+        trans = kdb.Trans(kdb.Vector(dx, dy)) * turned
+        self.cell.insert(kdb.CellInstArray(cell.cell_index(), trans))
+        box = cell.bbox().transformed(trans)
+        placed = Placed(name, cell, trans, box, self._turn_edges(_edge_kinds(cell), turned), _instance_nets(name))
+        for label, found in _port_shapes(cell).items():
+            placed.ports[label] = {spec: region.transformed(trans) for spec, region in found.items()}
+        self.placed[name] = placed
+        return placed
+
+    # supplies
+
+    def ring(self, placed):
+        """Outer box of a one-kind cell's ring Activ."""
+        kinds = set(placed.edges.values())
+        if len(kinds) != 1 or kinds == {"pn"}:
+            return None
+        kind = kinds.pop()
+        return placed.box.enlarged(-REACH[kind], -REACH[kind])
+
+    def bridges(self):
+        """Short Metal1 bridges across the gap between facing rings of one kind; return the cells joined."""
+        joined = []
+        cells = list(self.placed.values())
+        for index, first in enumerate(cells):
+            for second in cells[index + 1:]:
+                kind = first.edges["top"]
+                one, two = self.ring(first), self.ring(second)
+                if one is None or two is None or set(first.edges.values()) != set(second.edges.values()):
+                    continue
+                width = tech.dbu(tech.CNT_A + 2 * tech.CNT_C)
+                gap = max(GAPS[kind, kind] + 2 * REACH[kind], 0)
+                # horizontal neighbours
+                if abs(two.left - one.right) == gap or abs(one.left - two.right) == gap:
+                    left, right = (one, two) if one.right <= two.left else (two, one)
+                    span = (max(left.bottom, right.bottom) + width, min(left.top, right.top) - width)
+                    if span[1] - span[0] >= BRIDGE:
+                        middle = tech.grid_nm((span[0] + span[1]) // 2)
+                        self.canvas.box(tech.METAL1, left.right - width, middle - BRIDGE // 2, right.left + width, middle + BRIDGE // 2)
+                        joined.append((first.name, second.name))
+                # vertical neighbours
+                elif abs(two.bottom - one.top) == gap or abs(one.bottom - two.top) == gap:
+                    lower, upper = (one, two) if one.top <= two.bottom else (two, one)
+                    span = (max(lower.left, upper.left) + width, min(lower.right, upper.right) - width)
+                    if span[1] - span[0] >= BRIDGE:
+                        for x in self._bridge_points(span):
+                            self.canvas.box(tech.METAL1, x - BRIDGE // 2, lower.top - width, x + BRIDGE // 2, upper.bottom + width)
+                        joined.append((first.name, second.name))
+        return joined
+
+    @staticmethod
+    def _bridge_points(span):
+        """Bridge places along a shared edge: both ends and the middle where it is long."""
+        length = span[1] - span[0]
+        middle = tech.grid_nm((span[0] + span[1]) // 2)
+        if length < 10000:
+            return [middle]
+        return [tech.grid_nm(span[0] + BRIDGE), middle, tech.grid_nm(span[1] - BRIDGE)]
+
+    # access from Metal3
+
+    def grid_node(self, x, y):
+        """Nearest crossing of the top-level routing grid."""
+        (x0, y0), (px, py) = self.grid, PITCH
+        return x0 + round((x - x0) / px) * px, y0 + round((y - y0) / py) * py
+
+    def access(self, net, port, target, others):
+        """Stack vias from a port up to a Metal3 pad that holds a routing grid node; return the pad.
+
+        Candidate points lie on the port's Metal2, then on its Metal1, on a lattice of 100 nm
+        steps, nearest the target first. A point is taken where every new pad keeps its
+        space from the other nets' metal of its layer.
+        """
+        step = 100
+        for metal in (tech.METAL2, tech.METAL1):
+            region = port[metal]
+            if region.is_empty():
+                continue
+            box = region.bbox()
+            centre = box.center()
+            xs = sorted(set(range(tech.grid_nm(box.left), box.right + 1, step)) | {tech.grid_nm(centre.x)})
+            ys = sorted(set(range(tech.grid_nm(box.bottom), box.top + 1, step)) | {tech.grid_nm(centre.y)})
+            points = [(x, y) for x in xs for y in ys]
+            points.sort(key=lambda point: abs(point[0] - target[0]) + abs(point[1] - target[1]))
+            clear = self._without(others, port)
+            for x, y in points:
+                shapes = self._stack(metal, region, x, y)
+                if shapes is not None and self._clear(shapes, clear):
+                    for spec, boxes in shapes.items():
+                        for shape in boxes:
+                            self.canvas.box(spec, shape.left, shape.bottom, shape.right, shape.top)
+                    return shapes[tech.METAL3][0]
+        raise LayoutError(f"net {net}: no place on its port at {port[tech.METAL1].bbox() + port[tech.METAL2].bbox()} "
+                          "for a via stack clear of other metal")
+
+    @staticmethod
+    def _without(others, port):
+        """The other shapes less the port's own metal."""
+        clear = dict(others)
+        for spec in (tech.METAL1, tech.METAL2):
+            clear[spec] = others[spec].not_interacting(port[spec]) if not port[spec].is_empty() else others[spec]
+        return clear
+
+    def _stack(self, metal, region, x, y):
+        """Shapes of a via stack at a point of a port, or None where the port cannot hold its via."""
+        via = kdb.Box(x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
+        shapes = {tech.VIA2: [via]}
+        if metal == tech.METAL1:
+            if not region.interacting(kdb.Region(kdb.Box(x - 1, y - 1, x + 1, y + 1))).count():
+                return None
+            shapes[tech.VIA1] = [via]
+            shapes[tech.METAL1] = [via.enlarged(PAD1 // 2 - VIA // 2)]
+            shapes[tech.METAL2] = [via.enlarged(PAD2 // 2 - VIA // 2, LONG_PAD // 2 - VIA // 2)]
+        elif metal == tech.METAL2:
+            endcap, side = tech.dbu(tech.VN_C1), tech.dbu(tech.GRID)
+            fits = any(kdb.Region(via.enlarged(dx, dy)).inside(region).count()
+                       for dx, dy in ((endcap, side), (side, endcap)))
+            if not fits:
+                return None
+        else:
+            return None
+        node = self.grid_node(x, y)
+        pad = via.enlarged(LONG_PAD // 2 - VIA // 2, PAD2 // 2 - VIA // 2) + kdb.Box(
+            node[0] - LONG_PAD // 2, node[1] - PAD2 // 2, node[0] + LONG_PAD // 2, node[1] + PAD2 // 2)
+        shapes[tech.METAL3] = [pad]
+        return shapes
+
+    @staticmethod
+    def _clear(shapes, others):
+        """Whether new pads keep the space of their layer from the other nets' shapes."""
+        spaces = {tech.METAL1: M1_SPACE, tech.METAL2: M2_SPACE, tech.METAL3: M3_SPACE,
+                  tech.VIA1: tech.dbu(tech.V1_B), tech.VIA2: tech.dbu(tech.VN_B)}
+        for spec, boxes in shapes.items():
+            region = kdb.Region()
+            for box in boxes:
+                region.insert(box)
+            if not (region.sized(spaces[spec] - 1) & others.get(spec, kdb.Region())).is_empty():
+                return False
+        return True
+
+    # nets
+
+    def terminals(self, joined):
+        """Ports of every block net; one supply port for each group of rings that bridges join."""
+        groups = {name: {name} for name in self.placed}
+        for first, second in joined:
+            merged = groups[first] | groups[second]
+            for name in merged:
+                groups[name] = merged
+        found = {}
+        seen = set()
+        for placed in self.placed.values():
+            for label in sorted(placed.ports):
+                net = placed.nets.get(label)
+                if net is None:
+                    raise LayoutError(f"{placed.name}: label {label} is no port of its netlist")
+                if net in ("VDD", "VSS"):
+                    if (net, frozenset(groups[placed.name])) in seen:
+                        continue
+                    seen.add((net, frozenset(groups[placed.name])))
+                found.setdefault(net, []).append((placed, label))
+        return found
+
+    def connect(self, terminals, order=None):
+        """Via stacks from every port to Metal3, the nets routed on Metal3 and Metal4, and the labels."""
+        pads = {}
+        for net in sorted(terminals):
+            ports = terminals[net]
+            centres = [self._centre(placed.port(label)) for placed, label in ports]
+            for placed, label in ports:
+                port = placed.port(label)
+                others = [centre for centre in centres if centre != self._centre(port)] or [self._centre(port)]
+                target = (sum(point.x for point in others) // len(others), sum(point.y for point in others) // len(others))
+                pads.setdefault(net, []).append(self.access(net, port, target, self._others(net, pads)))
+
+        # route every net of two or more ports, the shortest first
+        router = Router(self.layout, self.cell, origin=self.grid, pitch=PITCH, area=self.cell.bbox(), stack=METAL3_METAL4)
+        routed = [net for net in pads if len(pads[net]) > 1]
+        for net in routed:
+            for pad in pads[net]:
+                router.terminal(net, tech.METAL3, pad)
+        spans = {net: sum((kdb.Box(pad) for pad in pads[net]), kdb.Box()) for net in routed}
+        router.route(order or sorted(routed, key=lambda net: spans[net].width() + spans[net].height()))
+
+        # labels in the top cell, with a pin shape on the ports only
+        for net in PORTS + PROBED:
+            if net not in pads:
+                raise LayoutError(f"net {net} has no port in the block")
+            centre = pads[net][0].center()
+            centre = kdb.Point(tech.grid_nm(centre.x), tech.grid_nm(centre.y))
+            self.cell.shapes(self.layer(tech.METAL3_TEXT)).insert(kdb.Text(net, kdb.Trans(centre.x, centre.y)))
+            if net in PORTS:
+                self.canvas.centred(tech.METAL3_PIN, centre.x, centre.y, 100, 100)
+        return pads
+
+    @staticmethod
+    def _centre(port):
+        return (port[tech.METAL1] + port[tech.METAL2]).bbox().center()
+
+    def _others(self, net, pads):
+        """Shapes that a new via stack of a net must keep clear of, by layer."""
+        others = {spec: self.flat(spec) for spec in (tech.METAL1, tech.METAL2, tech.VIA1, tech.VIA2)}
+        others[tech.METAL3] = kdb.Region()
+        for other, boxes in pads.items():
+            if other != net:
+                for box in boxes:
+                    others[tech.METAL3].insert(box)
+        return others
+
+
+def comparator(layout, sizes, name="comparator"):
+    """The whole comparator: primitives in rows, rings bridged, nets on Metal3 and Metal4, ports labelled."""
+    block = Block(layout, sizes, name)
+    block.place_rows(FLOORPLAN)
+    joined = block.bridges()
+    block.connect(block.terminals(joined))
+    return block.cell
