@@ -16,7 +16,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlists/%.spice) $(SCHEMATICS:%=build/netlists/%.spice)
 PACKAGES := build/.python-packages
 
-.PHONY: all packages gds netlists update-netlists test checks rings centroid hand-analysis-tt no-feedback signoff clean
+.PHONY: all packages gds netlists update-netlists test checks rings straps centroid hand-analysis-tt no-feedback signoff clean
 
 all: packages gds netlists
 
@@ -44,12 +44,16 @@ update-netlists: netlists
 
 test: all
 	$(PYTHON) -m pytest -v tests
-	$(MAKE) --no-print-directory checks rings centroid hand-analysis-tt no-feedback
+	$(MAKE) --no-print-directory checks rings straps centroid hand-analysis-tt no-feedback
 
 # guard-ring check on every cell with MOS devices, all of them before the verdict
 RING_CELLS := $(filter-out res_array%,$(CELLS))
 rings: gds
 	@status=0; for cell in $(RING_CELLS); do $(PYTHON) -m drylay.checks.rings build/gds/$$cell.gds $$cell || status=1; done; exit $$status
+
+# every ring's metal to its cell's own VSS or VDD label, on every built cell, all of them before the verdict
+straps: gds
+	@status=0; for cell in $(CELLS); do $(PYTHON) -m drylay.checks.straps build/gds/$$cell.gds $$cell || status=1; done; exit $$status
 
 # common centre of each matched group
 centroid: gds

@@ -56,7 +56,8 @@ def netlist_variant(tmp_path, cell, changed=(), added=()):
 
 
 def run(capsys, gds, cell, groups, netlist=NETLIST):
-    arguments = [gds, cell, "--netlist", str(netlist)]
+    netlists = netlist if isinstance(netlist, (list, tuple)) else [netlist]
+    arguments = [gds, cell, "--netlist"] + [str(path) for path in netlists]
     for group in groups:
         arguments += ["--group", group]
     code = centroid.main(arguments)
@@ -287,3 +288,156 @@ def test_built_cell(capsys, cell, groups):
             assert f"centroid: {name} centre (" in out
         assert f"centroid: group {group} pass" in out
     assert status == 0
+
+
+# ---------------------------------------------------------------- blocks
+
+NETLISTS = ROOT / "netlists"
+BLOCK_NETLISTS = [NETLISTS / f"{name}.spice" for name in ("comparator", "cc_pair", "tail_mirror", "load_array", "res_array")]
+PLACED = CASES / "placed_pair.spice"
+CHAIN = CASES / "centroid_chain.spice"
+
+
+def _case_module(name):
+    spec = importlib.util.spec_from_file_location(name, CASES / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+placed = _case_module("placed")
+chain = _case_module("centroid_chain")
+
+
+def placed_pair(tmp_path, capsys, name="placed_pair", **options):
+    """cc_pair placed in a top cell; the script's progress line is printed again after capture."""
+    path = str(placed.placed_pair(name, **options).write(tmp_path / f"{name}.gds"))
+    progress = capsys.readouterr().out
+    with capsys.disabled():
+        print(progress, end="")
+    return path
+
+
+def test_placed_pair_with_top_labels_passes(tmp_path, capsys):
+    gds = placed_pair(tmp_path, capsys)
+    status, out, err = run(capsys, gds, "placed_pair", ["M1,M2"], [PLACED, NETLISTS / "cc_pair.spice"])
+    assert (status, err) == (0, "")
+    assert "centroid: group M1,M2 pass" in out
+
+
+def test_placed_centre_moves_with_the_placement(tmp_path, capsys):
+    # cc_pair alone, then placed with its box's lower left corner at (5, 7) um
+    alone = tmp_path / "cc_pair.gds"
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    cell = placed.build.GENERATORS["cc_pair"](layout, placed.sizing.read(placed.SIZES), "cc_pair")
+    layout.write(str(alone))
+    box = cell.bbox()
+    first = centroid.measure(str(alone), "cc_pair", str(NETLISTS / "cc_pair.spice")).centres["M1"]
+    moved = centroid.measure(placed_pair(tmp_path, capsys), "placed_pair", [PLACED, NETLISTS / "cc_pair.spice"]).centres["M1"]
+    # the placement shifts every shape by (5 um - left, 7 um - bottom) of the pair's own box
+    shift_x, shift_y = 5.0 - box.left / 1000, 7.0 - box.bottom / 1000
+    print(f"centroid: M1 alone {first.text()}, placed {moved.text()}, shift ({shift_x:.3f}, {shift_y:.3f}) um")
+    assert near(moved, first.x + shift_x, first.y + shift_y)
+    assert moved.area == pytest.approx(first.area)
+
+
+def test_top_label_over_a_child_label_names_the_net(tmp_path, capsys):
+    # the top cell labels N3 where cc_pair labels D1, and so on for every port of the pair
+    extraction = centroid.extract_gates(placed_pair(tmp_path, capsys), "placed_pair")
+    names = {gate.gate for gate in extraction.gates} | {side for gate in extraction.gates for side in gate.sides}
+    print(f"centroid: nets of the placed pair's gate regions: {sorted(names)}")
+    assert names == {"N3", "N4", "INP", "INN", "TAIL", "VSS"}
+
+
+def test_net_named_only_by_a_child_label_fails_by_name(tmp_path, capsys):
+    gds = placed_pair(tmp_path, capsys, "placed_pair_no_tail", leave_out=("S",))
+    status, out, err = run(capsys, gds, "placed_pair_no_tail", ["M1,M2"], [PLACED, NETLISTS / "cc_pair.spice"])
+    assert (status, out) == (2, "")
+    assert "(no label in the cell itself; cc_pair labels it S)" in err and "matches no device" in err
+
+
+def test_two_labels_on_one_net_are_named(tmp_path, capsys):
+    gds = draw(tmp_path)
+    layout = kdb.Layout()
+    layout.read(gds)
+    texts = layout.top_cell().shapes(layout.layer(10, 25))
+    d1 = next(shape.text for shape in texts.each() if shape.text_string == "D1")
+    texts.insert(kdb.Text("N3", kdb.Trans(d1.x - 1000, d1.y)))
+    layout.write(gds)
+    expect_error(capsys, gds, "abba", "one net carries the labels D1 and N3")
+
+
+def test_subcircuit_ports_name_the_nets_inside():
+    devices = centroid.read_netlist([str(path) for path in BLOCK_NETLISTS], "comparator")
+    # Xcc_pair N3 N4 INP INN TAIL VSS cc_pair against .subckt cc_pair D1 D2 G1 G2 S VSS,
+    # and XM1_k D1 G1 S VSS inside: drain D1 is N3, gate G1 is INP, source S is TAIL
+    m1 = devices["M1"]
+    print(f"centroid: M1 on {m1.drain}, {m1.gate}, {m1.source} from {', '.join(m1.units)}")
+    assert (m1.drain, m1.gate, m1.source) == ("N3", "INP", "TAIL")
+    assert m1.units == tuple(f"Xcc_pair.XM1_{unit}" for unit in range(1, 5))
+    assert (devices["MT"].drain, devices["MT"].gate, devices["MT"].source) == ("TAIL", "IREF", "VSS")
+
+
+@pytest.mark.parametrize("groups", sorted(sum(BUILT.values(), [])))
+def test_groups_of_the_primitives_name_block_devices(groups):
+    devices = centroid.read_netlist(BLOCK_NETLISTS, "comparator")
+    assert centroid.parse_group(groups, devices)
+
+
+def test_series_chain_of_the_block_is_read():
+    ms1 = centroid.read_netlist(BLOCK_NETLISTS, "comparator")["MS1"]
+    assert (ms1.drain, ms1.gate, ms1.source, ms1.series) == ("START", "A", "VDD", 4)
+    assert ms1.inner == {"MS1_S1", "MS1_S2", "MS1_S3"}
+
+
+def test_missing_subcircuit_fails(tmp_path, capsys):
+    expect_error(capsys, draw(tmp_path), "comparator",
+                 "Xcc_pair is an instance of 'cc_pair', which no netlist given defines", NETLISTS / "comparator.spice")
+
+
+def test_kit_device_is_never_expanded(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt sg13_hv_nmos D G S B\nXR1 D S B rppd w=1u l=1u\n.ends\n"
+                    ".subckt cell D G S B\nXM1_1 D G S B sg13_hv_nmos w=1u l=1u\nXR2 D S B rppd w=1u l=1u\n.ends\n")
+    devices = centroid.read_netlist(str(path), "cell")
+    assert sorted(devices) == ["M1"] and devices["M1"].units == ("XM1_1",)
+
+
+def test_name_held_by_two_instances_is_refused(tmp_path):
+    path = tmp_path / "twins.spice"
+    path.write_text(".subckt twins A B C\nXleft A B VSS tail_mirror\nXright A C VSS tail_mirror\n.ends\n")
+    devices = centroid.read_netlist([str(path), str(NETLISTS / "tail_mirror.spice")], "twins")
+    assert sorted(devices) == ["Xleft.MT", "Xleft.MTD", "Xright.MT", "Xright.MTD"]
+    with pytest.raises(centroid.CentroidError, match=r"device MTD; name one of Xleft\.MTD, Xright\.MTD"):
+        centroid.parse_group("MTD,MT", devices)
+    assert centroid.parse_group("Xleft.MTD,Xleft.MT", devices)
+
+
+@pytest.mark.parametrize("cell", ["chain", "chain_placed"])
+def test_series_chain_is_assigned_along_its_links(tmp_path, cell):
+    gds = str(chain.draw(tmp_path / f"{cell}.gds", cell))
+    measurement = centroid.measure(gds, cell, str(CHAIN))
+    print("\n".join(measurement.notes))
+    assert "MS1 is a series chain of 4 units from START to VDD; its 4 gate regions are assigned along the chain" \
+        in measurement.notes
+    # gates 1 um square at x = 1.5, 3.0, 4.5 and 6.0 um, y = 0.5 um: centre (3.75, 0.5), area 4 um2
+    ms1 = measurement.centres["MS1"]
+    assert near(ms1, 3.75, 0.5) and ms1.area == pytest.approx(4.0) and ms1.regions == 4
+
+
+def test_chain_with_a_missing_link_fails(tmp_path):
+    gds = str(chain.draw(tmp_path / "chain_five.gds", "chain_five"))
+    with pytest.raises(centroid.CentroidError) as error:
+        centroid.measure(gds, "chain_five", str(CHAIN))
+    print(f"centroid: error: {error.value}")
+    assert "the 4 gate regions with gate 'A' beside unlabelled nets do not make the 5 links of MS1" in str(error.value)
+
+
+def test_command_line_takes_several_netlists(tmp_path, capsys):
+    gds = placed_pair(tmp_path, capsys)
+    command = [sys.executable, "-m", "drylay.checks.centroid", gds, "placed_pair",
+               "--netlist", str(PLACED), str(NETLISTS / "cc_pair.spice"), "--group", "M1,M2"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0 and "centroid: PASS" in result.stdout

@@ -135,3 +135,56 @@ def test_deleted_guard_ring_is_caught(capsys, tmp_path):
     code, _, _, failures = run(capsys, tmp_path / "build" / "gds" / "cc_pair.gds", "cc_pair")
     assert code == 1 and len(failures) == 12
     assert all(re.fullmatch(r"nmos at \(-?\d+\.\d{3}, -?\d+\.\d{3}\) um has no closed p\+ ring tied to VSS", line) for line in failures)
+
+
+# ---------------------------------------------------------------- placed cells
+
+def _placed_cases(folder, names):
+    result = subprocess.run([sys.executable, str(CASES / "placed.py"), str(folder)] + names, capture_output=True, text=True)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    return folder
+
+
+@pytest.fixture(scope="module")
+def placed(tmp_path_factory):
+    """Two tail mirrors drawn by the generators and placed in a top cell, with and without their straps."""
+    return _placed_cases(tmp_path_factory.mktemp("placed"), ["two_tails", "two_tails_one_open"])
+
+
+@pytest.fixture(scope="module")
+def strap_cases(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("straps")
+    result = subprocess.run([sys.executable, str(CASES / "draw_straps.py"), str(folder)], capture_output=True, text=True)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    return folder
+
+
+def test_placed_rings_strapped_to_the_top_label_pass(placed, capsys):
+    code, _, _, failures = run(capsys, placed / "two_tails.gds", "two_tails")
+    assert (code, failures) == (0, [])
+
+
+def test_child_label_does_not_tie_a_placed_ring(placed, capsys):
+    code, out, _, failures = run(capsys, placed / "two_tails_one_open.gds", "two_tails_one_open")
+    # every device of the second copy fails, since its own VSS label names nothing at the top
+    devices = int(re.search(r": (\d+) nmos, 0 pmos", out).group(1))
+    assert code == 1 and devices > 0 and len(failures) == devices // 2
+    assert all(line.endswith("has a p+ ring that is not tied to any labelled net") for line in failures)
+    assert out.count("rings: p+ ring on VSS at ") == 1
+
+
+def test_ring_on_two_labelled_nets_fails(strap_cases, capsys):
+    code, _, _, failures = run(capsys, strap_cases / "straps_short.gds", "straps_short")
+    # the device of the second copy sits 10 um right of the first, centre (11.000, 0.500)
+    assert (code, failures) == (1, ["nmos at (11.000, 0.500) um has its p+ ring tied to S as well as VSS"])
+
+
+@pytest.mark.parametrize("name, message", [
+    ("straps_vss_twice", "label VSS names 2 separate nets"),
+    ("straps_two_names", "one net carries the labels GND and VSS"),
+])
+def test_label_conflict_is_named(strap_cases, capsys, name, message):
+    code, _, err, _ = run(capsys, strap_cases / f"{name}.gds", name)
+    assert code == 2 and message in err

@@ -8,10 +8,10 @@ import klayout.db as kdb
 
 from drylay import tech
 from drylay.checks.layout import read_cell
+from drylay.checks.nets import LABEL_LAYERS, Wiring, corners
 
 # device kind: tap kind, wanted net
 KINDS = {"nmos": ("p+", "VSS"), "pmos": ("n+", "VDD")}
-TEXT_LAYERS = (tech.METAL1_TEXT, tech.METAL2_TEXT)
 
 
 class RingError(ValueError):
@@ -33,10 +33,15 @@ class Ring:
     well: int = -1
     holes: kdb.Region = None
     devices: list = field(default_factory=list)
+    unlabelled: int = 0
 
     @property
     def net(self):
-        return ",".join(self.nets) if self.nets else "no labelled net"
+        return " and ".join(self.nets) if self.nets else "no labelled net"
+
+    @property
+    def closed(self):
+        return self.polygon.holes() > 0
 
 
 @dataclass
@@ -45,72 +50,40 @@ class Report:
     rings: list
     failures: list
     dbu: float
+    notes: list = field(default_factory=list)
 
 
 def _point(box, dbu):
     return f"({(box.left + box.right) / 2 * dbu:.3f}, {(box.bottom + box.top) / 2 * dbu:.3f})"
 
 
-def _corners(box, dbu):
-    return f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f}) to ({box.right * dbu:.3f}, {box.top * dbu:.3f})"
+def load(path, cell_name, error=RingError, extra=()):
+    """Read one cell of a GDS and copy it flat onto the tap, well and metal layers."""
+    layout, cell = read_cell(path, cell_name, error)
+    return Wiring(layout, cell, error, (tech.ACTIV, tech.PSD, tech.NWELL) + tuple(extra), path)
 
 
-def load(path, cell_name):
-    """Read one cell of a GDS and flatten it."""
-    layout, cell = read_cell(path, cell_name, RingError)
-    cell.flatten(True)
-    return layout, cell
+def _merged(wiring, spec):
+    return wiring.regions[spec].merged()
 
 
-def _region(layout, cell, spec):
-    index = layout.find_layer(*spec)
-    if index is None:
-        return kdb.Region()
-    return kdb.Region(cell.shapes(index)).merged()
-
-
-def _labels(layout, cell):
-    found = []
-    for spec in TEXT_LAYERS:
-        index = layout.find_layer(*spec)
-        if index is not None:
-            found += [shape.text_string for shape in cell.shapes(index).each() if shape.is_text()]
-    return found
-
-
-def _tap_nets(layout, cell):
-    """Label names of the net of every tap polygon, traced through Cont, Metal1, Via1 and Metal2."""
-    netlist = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
-
-    def polygons(spec):
-        return netlist.make_polygon_layer(layout.layer(*spec), f"{spec[0]}/{spec[1]}")
-
-    activ, psd, nwell = polygons(tech.ACTIV), polygons(tech.PSD), polygons(tech.NWELL)
-    cont, metal1, via1, metal2 = polygons(tech.CONT), polygons(tech.METAL1), polygons(tech.VIA1), polygons(tech.METAL2)
-    text1 = netlist.make_text_layer(layout.layer(*tech.METAL1_TEXT), "text1")
-    text2 = netlist.make_text_layer(layout.layer(*tech.METAL2_TEXT), "text2")
-    taps = ((activ & psd) - nwell) + ((activ - psd) & nwell)
-    netlist.register(taps, "taps")
-
-    # conductors and their joins
-    for layer in (taps, cont, metal1, via1, metal2):
-        netlist.connect(layer)
-    netlist.connect(taps, cont)
-    netlist.connect(cont, metal1)
-    netlist.connect(metal1, via1)
-    netlist.connect(via1, metal2)
-    netlist.connect(metal1, text1)
-    netlist.connect(metal2, text2)
-    netlist.extract_netlist()
-
-    nets = []
-    circuit = netlist.netlist().circuit_by_name(cell.name)
-    for net in circuit.each_net() if circuit else []:
-        shapes = netlist.shapes_of_net(net, taps, True)
-        if not shapes.is_empty():
-            names = sorted(name for name in net.name.split(",") if name) if net.name else []
-            nets.append((shapes, names))
-    return nets
+def _reach(wiring, rings):
+    """Add to each ring the nets that its contacts reach through metal and vias."""
+    cont = wiring.layer(tech.CONT)
+    regions = [(ring, kdb.Region(ring.polygon), ring.polygon.bbox()) for ring in rings]
+    reached = {id(ring): [] for ring in rings}
+    for net in wiring.nets():
+        contacts = wiring.l2n.shapes_of_net(net, cont, True)
+        if contacts.is_empty():
+            continue
+        box = contacts.bbox()
+        for ring, region, ring_box in regions:
+            if box.overlaps(ring_box) and not contacts.overlapping(region).is_empty():
+                reached[id(ring)].append(net)
+    for ring in rings:
+        names = {wiring.name(net) for net in reached[id(ring)]}
+        ring.nets = sorted(name for name in names if name)
+        ring.unlabelled = sum(wiring.name(net) is None for net in reached[id(ring)])
 
 
 def _well(shape, wells):
@@ -121,32 +94,34 @@ def _well(shape, wells):
     return -1
 
 
-def _rings(kind, taps, wells, nets):
-    """Every tap polygon of one kind, with its holes, its well and its net."""
+def find_rings(wiring):
+    """Every tap polygon of both kinds, with its holes, its well and the labelled nets that its metal reaches."""
+    activ, psd, nwell = (_merged(wiring, spec) for spec in (tech.ACTIV, tech.PSD, tech.NWELL))
+    wells = list(nwell.each())
     found = []
-    for polygon in taps.each():
-        shape = kdb.Region(polygon)
-        holes = kdb.Region(kdb.Polygon(list(polygon.each_point_hull()))) - shape
-        well = _well(shape, wells)
-        names = []
-        for shapes, net_names in nets:
-            if not shapes.interacting(shape).is_empty():
-                names = net_names
-        found.append(Ring(kind, polygon, names, well, holes))
+    for kind, taps in (("p+", ((activ & psd) - nwell).merged()), ("n+", ((activ - psd) & nwell).merged())):
+        for polygon in taps.each():
+            shape = kdb.Region(polygon)
+            holes = kdb.Region(kdb.Polygon(list(polygon.each_point_hull()))) - shape
+            found.append(Ring(kind, polygon, [], _well(shape, wells), holes))
+    _reach(wiring, found)
     return found
 
 
 def _fault(device, own, closed, dbu):
-    """What is wrong with the rings around one device; None when a closed ring of its kind is on its net."""
+    """What is wrong with the rings around one device; None when a closed ring of its kind is on its net alone."""
     tap, wanted = KINDS[device.kind]
     where = f"{device.kind} at {_point(device.box, dbu)} um"
     article = "an" if tap == "n+" else "a"
-    if any(wanted in ring.nets for ring in closed):
+    if any(ring.nets == [wanted] for ring in closed):
         return None
 
     # name the innermost closed ring
     if closed:
         ring = min(closed, key=lambda ring: ring.polygon.bbox().area())
+        if wanted in ring.nets:
+            others = " and ".join(name for name in ring.nets if name != wanted)
+            return f"{where} has its {tap} ring tied to {others} as well as {wanted}"
         if ring.nets:
             return f"{where} has its {tap} ring tied to {ring.net}, not {wanted}"
         return f"{where} has {article} {tap} ring that is not tied to any labelled net"
@@ -159,10 +134,10 @@ def _fault(device, own, closed, dbu):
 
 def check(path, cell_name):
     """Rings and the MOS devices outside a proper ring in one cell."""
-    layout, cell = load(path, cell_name)
-    dbu = layout.dbu
-    activ, psd, nwell = (_region(layout, cell, spec) for spec in (tech.ACTIV, tech.PSD, tech.NWELL))
-    gates = _region(layout, cell, tech.GATPOLY) & activ
+    wiring = load(path, cell_name, extra=(tech.GATPOLY,))
+    dbu = wiring.dbu
+    activ, nwell = _merged(wiring, tech.ACTIV), _merged(wiring, tech.NWELL)
+    gates = _merged(wiring, tech.GATPOLY) & activ
     wells = list(nwell.each())
 
     # gate regions split by the well
@@ -171,13 +146,12 @@ def check(path, cell_name):
         devices.append(Device("pmos", polygon.bbox(), _well(kdb.Region(polygon), wells)))
     if not devices:
         raise RingError(f"{path}: cell '{cell_name}' has no MOS gate (GatPoly over Activ)")
-    if not _labels(layout, cell):
-        raise RingError(f"{path}: cell '{cell_name}' has MOS devices but no labels on Metal1 (8/25) or Metal2 (10/25)")
+    if not wiring.own:
+        raise RingError(f"{path}: cell '{cell_name}' has MOS devices but no labels on {LABEL_LAYERS} in the cell itself")
 
-    # rings of both kinds, with their nets
-    nets = _tap_nets(layout, cell)
-    rings = _rings("p+", ((activ & psd) - nwell).merged(), wells, nets)
-    rings += _rings("n+", ((activ - psd) & nwell).merged(), wells, nets)
+    # rings of both kinds, with the nets that their metal reaches
+    wiring.extract()
+    rings = find_rings(wiring)
 
     # rings of its kind in its well, and those with the device in a hole
     failures = []
@@ -189,7 +163,7 @@ def check(path, cell_name):
         fault = _fault(device, own, closed, dbu)
         if fault:
             failures.append(fault)
-    return Report(devices, [ring for ring in rings if ring.devices], failures, dbu)
+    return Report(devices, [ring for ring in rings if ring.devices], failures, dbu, wiring.notes())
 
 
 def main(argv=None):
@@ -207,9 +181,11 @@ def main(argv=None):
     # summary, rings, failures
     counts = {kind: sum(device.kind == kind for device in report.devices) for kind in KINDS}
     print(f"rings: {args.cell} in {args.gds}: {counts['nmos']} nmos, {counts['pmos']} pmos")
+    for line in report.notes:
+        print(f"rings: {line}")
     for ring in report.rings:
         kind = "nmos" if ring.kind == "p+" else "pmos"
-        print(f"rings: {ring.kind} ring on {ring.net} at {_corners(ring.polygon.bbox(), report.dbu)} um encloses {len(ring.devices)} {kind}")
+        print(f"rings: {ring.kind} ring on {ring.net} at {corners(ring.polygon.bbox(), report.dbu)} um encloses {len(ring.devices)} {kind}")
     for line in report.failures:
         print(f"rings: FAIL {line}")
     total = len(report.devices)

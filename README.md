@@ -121,21 +121,26 @@ To run one bench by hand at one corner, use `signoff sim signoff/comparator.toml
 
 | check | command | passes when |
 |---|---|---|
-| common centre | `make centroid` (`python3 -m drylay.checks.centroid GDS CELL --netlist NETLIST --group A,B`) | the area-weighted gate centres of each matched group (M1 and M2; MTD and MT; M3 and M4, M5 and M6, M3 with M5 against M4 with M6) agree within 5 nm on each axis |
+| common centre | `make centroid` (`python3 -m drylay.checks.centroid GDS CELL --netlist NETLIST ... --group A,B`) | the area-weighted gate centres of each matched group (M1 and M2; MTD and MT; M3 and M4, M5 and M6, M3 with M5 against M4 with M6) agree within 5 nm on each axis |
 | guard rings | `make rings` (`python3 -m drylay.checks.rings GDS CELL`) | every NMOS lies in a closed p+ ring tied to VSS and every PMOS in a closed n+ ring tied to VDD; the resistor cells have no MOS and are left out |
+| ring straps | `make straps` (`python3 -m drylay.checks.straps GDS CELL`) | the metal on every closed p+ ring outside NWell reaches the cell's VSS label, and that on every closed n+ ring in NWell its VDD label, through metal and vias alone, and each ring is printed with its box and the labels that it reaches |
 | file limits | `python3 -m drylay.checks.gds` | each GDS has one top cell and stays under 50 KB |
 | substrate ties | `make checks` (`python3 -m drylay.checks.latchup GDS CELL`) | every part of N+ Activ outside NWell lies within 20 um of a substrate tie (LU.b) |
 | wide-metal spacing | `make checks` (`python3 -m drylay.checks.wide_space GDS CELL`) | every space beside a wide line keeps the wide-metal value of its layer |
 | no-feedback trips | `make no-feedback` (`python3 -m drylay.checks.no_feedback`) | on `comparator_no_feedback` at tt, 27 C, 3.3 V, both trips of v(N3) - v(N4) lie within 1 mV of INN; OUT's trips are printed against a hand estimate of the output stage's offset |
 
-A missing or unreadable GDS, a missing cell, a cell without labels or a gate that cannot be assigned to a device is an error, never a pass.
+A missing or unreadable GDS, a missing cell, a cell without labels or a gate that cannot be assigned to a device is an error, never a pass. So is a cell with a ring but no VSS or VDD label for it, or with no ring at all, in the strap check.
+
+The centroid, ring and strap checks name a net only by the labels of the named cell itself, on Metal1 (8/25), Metal2 (10/25) or Metal3 (30/25), and they trace it through Cont, Metal1, Via1, Metal2, Via2 and Metal3 across every child cell. A primitive is its own top cell, so it is checked as before. In a block such as `comparator`, the labels inside the placed primitives name nothing, so every ring must be strapped in metal to the block's own VSS or VDD label, and every net of a matched group must carry a label of the block. A label that names two separate nets, or a net that carries two labels, is an error that names them. A label that lies on no metal of its layer is printed and names nothing.
+
+On a block, give the centroid check the block's netlist and those of the primitives that it places, as in `--netlist netlists/comparator.spice netlists/cc_pair.spice netlists/tail_mirror.spice netlists/load_array.spice netlists/res_array.spice`. Each instance of the project's own subcircuits is expanded through its ports, so M1 inside `Xcc_pair N3 N4 INP INN TAIL VSS cc_pair` is read on N3, INP and TAIL, and the groups above keep their device names. A device name that two instances hold is written with its instance, as `Xleft.MT`. An instance of a subcircuit that no netlist given defines is an error, and the kit's devices are never expanded. A series chain such as MS1, four units from START to VDD whose inner nets carry no label, has its gate regions assigned along the chain, and the check prints that it did so.
 
 ## Files
 
 | path | holds |
 |---|---|
 | `drylay/` | `tech.py` (layers and rule values), `sizing.py` (the table reader), `devices.py` (PCells, and `drawn.py`, the same cells drawn with klayout.db where the PCell library is not loaded), `geometry.py` and `rows.py` (drawing helpers), `rings.py`, `router.py` (the Metal1/Metal2 router), `pair.py`, `mirror.py`, `load_array.py`, `resistor_array.py`, `netlist.py`, `analysis.py` (the hand analysis and its core decks), `delay.py` (the hand estimate of the delay), `ngspice.py` (run folders, the composition of bench decks, reading a run's figures and running a pool of runs), `corners.py` (the specification's corners as kit sections, the grid, INN and the cells of a comparator deck), `build.py` (run by `make` under KLayout) |
-| `drylay/checks/` | the project's own checks on built files (`centroid.py`, `rings.py`, `latchup.py`, `wide_space.py`, `no_feedback.py`, and `gds.py`: one top cell, under 50 KB) |
+| `drylay/checks/` | the project's own checks on built files (`centroid.py`, `rings.py`, `straps.py`, `latchup.py`, `wide_space.py`, `no_feedback.py`, and `gds.py`: one top cell, under 50 KB), `layout.py` (reading a GDS) and `nets.py` (nets named by the labels of the checked cell itself) |
 | `design/comparator.toml` | the sizing table |
 | `benches/` | the ngspice decks that sign-off runs, and the trip search that they share |
 | `netlists/` | the generated netlists that LVS reads, committed; sign-off checks that they equal a fresh build |
