@@ -38,7 +38,7 @@ REACH = {"n": tech.dbu(tech.NW_E), "p": tech.dbu(tech.PSD_C1)}
 # routing grid of the top-level nets on Metal3 (along x) and Metal4 (along y)
 PITCH = METAL3_METAL4.pitch
 
-# top-level nets the benches probe, labelled without a pin; and the ports
+# top-level nets the benches probe, and the ports; every net is labelled, only the ports with a pin
 PROBED = ("N3", "N4", "N7", "N8", "B", "E")
 PORTS = ("INP", "INN", "OUT", "VDD", "VSS")
 
@@ -373,10 +373,11 @@ class Block:
         spans = {net: sum((kdb.Box(pad) for pad in pads[net]), kdb.Box()) for net in routed}
         router.route(order or sorted(routed, key=lambda net: spans[net].width() + spans[net].height()))
 
-        # labels in the top cell, with a pin shape on the ports only
+        # every net labelled in the top cell, with a pin shape on the ports only
         for net in PORTS + PROBED:
             if net not in pads:
                 raise LayoutError(f"net {net} has no port in the block")
+        for net in sorted(pads):
             centre = pads[net][0].center()
             centre = kdb.Point(tech.grid_nm(centre.x), tech.grid_nm(centre.y))
             self.cell.shapes(self.layer(tech.METAL3_TEXT)).insert(kdb.Text(net, kdb.Trans(centre.x, centre.y)))

@@ -9,11 +9,12 @@ from drylay import tech
 # label layer, the metal that it names, and the metal's name
 LABELS = ((tech.METAL1_TEXT, tech.METAL1, "Metal1"),
           (tech.METAL2_TEXT, tech.METAL2, "Metal2"),
-          (tech.METAL3_TEXT, tech.METAL3, "Metal3"))
-LABEL_LAYERS = "Metal1 (8/25), Metal2 (10/25) or Metal3 (30/25)"
+          (tech.METAL3_TEXT, tech.METAL3, "Metal3"),
+          (tech.METAL4_TEXT, tech.METAL4, "Metal4"))
+LABEL_LAYERS = "Metal1 (8/25), Metal2 (10/25), Metal3 (30/25) or Metal4 (50/25)"
 
 # metal stack from the contacts up, in the order of its joins
-STACK = (tech.CONT, tech.METAL1, tech.VIA1, tech.METAL2, tech.VIA2, tech.METAL3)
+STACK = (tech.CONT, tech.METAL1, tech.VIA1, tech.METAL2, tech.VIA2, tech.METAL3, tech.VIA3, tech.METAL4)
 
 
 @dataclass(frozen=True)
