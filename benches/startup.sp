@@ -15,9 +15,10 @@ Xdut inp inn out vdd 0 comparator
 * resistance is fixed within the 1 % band, so a 1 % change of that voltage is a 1 % change of
 * the current. Signoff renumbers devices, so a device current is not probed.
 
-* Give the operating point 500 Newton steps. With the default 100 it fails at ss and fs, -40 C,
-* and ngspice's pseudo-transient fallback then returns a state with no current in RB.
-.option itl1=500
+* Give the operating point 1000 Newton steps. With the default 100 it fails at ss and fs, -40 C,
+* and with 500 at ff, -40 C, 2.97 V on the sizes of commit e7ac679. ngspice's pseudo-transient
+* fallback then returns a state with no current in RB.
+.option itl1=1000
 
 .control
 set wr_singlescale

@@ -6,8 +6,10 @@ Vinp inp inn 0.2
 Xdut inp inn out vdd 0 comparator
 
 * Allow more Newton steps. N8 carries almost no current while OUT is high, and the
-* fallback after failed gmin and source stepping, a short transient, leaves it unsettled
-.option itl1=1000
+* fallback after failed gmin and source stepping, a short transient, leaves it unsettled.
+* With OUT low at ff_res_high, -40 C, 3.63 V the sizes of commit e7ac679 need 4000 steps,
+* and with fewer the fallback read 20.2 uA against the 15.75 uA of the converged point.
+.option itl1=5000
 
 .control
 * Output high, INP 200 mV above INN

@@ -37,11 +37,12 @@ class Node:
 
 
 def gate_capacitance(device):
-    """Oxide capacitance of all the units of a device, W L C_ox, in F."""
+    """Oxide capacitance of all the units of a device and every link of a series chain, W L C_ox, in F."""
     if device.kind not in OXIDE:
         raise DelayError(f"{device.name}: no oxide thickness for {device.kind}")
-    _positive(unit_w=device.unit_w, unit_l=device.unit_l, units=device.units)
-    return OXIDE_PERMITTIVITY * device.units * device.unit_w * device.unit_l * 1e-12 / OXIDE[device.kind]
+    _positive(unit_w=device.unit_w, unit_l=device.unit_l, units=device.units, series=device.series)
+    area = device.units * device.series * device.unit_w * device.unit_l
+    return OXIDE_PERMITTIVITY * area * 1e-12 / OXIDE[device.kind]
 
 
 def node_capacitance(devices, node):
@@ -53,8 +54,9 @@ def node_capacitance(devices, node):
 
 
 def aspect(device):
-    _positive(unit_w=device.unit_w, unit_l=device.unit_l, units=device.units)
-    return device.units * device.unit_w / device.unit_l
+    """W / L of a device; a chain of series links is one device of their summed length."""
+    _positive(unit_w=device.unit_w, unit_l=device.unit_l, units=device.units, series=device.series)
+    return device.units * device.unit_w / (device.unit_l * device.series)
 
 
 def edge_nodes(devices, edge, point):

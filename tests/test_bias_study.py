@@ -206,17 +206,69 @@ def test_sizing_table_with_another_bias_is_refused(kit_environment, tmp_path):
         bias_study.table_candidate(changed)
 
 
+def test_one_long_start_up_device_is_refused(kit_environment, tmp_path):
+    # the table before MS1 became a chain: one 0.3/60 um unit, which the triode candidate no longer holds
+    changed = tmp_path / "sizes.toml"
+    text = SIZES.read_text()
+    chain = "unit_w = 0.3\nunit_l = 15.0\nunits = 1\nseries = 4\n"
+    assert chain in text
+    changed.write_text(text.replace(chain, "unit_w = 0.3\nunit_l = 60.0\nunits = 1\n"))
+    print(f"bias study: MS1 of the changed table {sizing.read(changed)['MS1']}")
+    with pytest.raises(bias_study.RunError, match="match no candidate"):
+        bias_study.table_candidate(changed)
+
+
 @pytest.mark.parametrize("name", list(bias_study.CANDIDATES))
 def test_every_unit_is_its_own_instance(name):
     candidate = bias_study.CANDIDATES[name]
     deck = bias_study.dc_deck(candidate, "tt", 3.3, 27, "res_array.spice", "0.0005")
     lines = [line for line in deck.splitlines() if line.startswith("XM")]
-    expected = sum(device.units for key, device in candidate.devices.items() if key != "RB")
+    expected = sum(device.units * device.series for key, device in candidate.devices.items() if key != "RB")
     print(f"bias study: {name} has {len(lines)} unit instances")
     assert len(lines) == expected
     assert not any(" m=" in line for line in deck.splitlines())
     free = bias_study.free_deck(candidate, "tt", 3.3, 27, "res_array.spice", {"a": 1.0})
     assert not any(line.startswith("XMS") for line in free.splitlines())
+
+
+def test_start_up_chain_is_the_netlist_chain(kit_environment):
+    # the study's MS1 lines must be those of the generated startup_pmos cell, nets and all
+    generated = netlist.subcircuit("startup_pmos", sizing.read(SIZES)).splitlines()[1:-1]
+    study = [line for line in bias_study.instance_lines(TRIODE) if line.startswith("XMS1_")]
+    print(f"bias study: MS1 as {study}")
+    assert len(study) == 4
+    assert study == generated
+
+
+def test_series_chains_in_parallel_keep_their_own_links():
+    device = sizing.Device("MS1", "sg13_hv_pmos", 0.3, 15.0, 2, 2)
+    candidate = bias_study.Candidate("case", "triode", dict(TRIODE.devices, MS1=device), "case")
+    lines = [line.split()[:5] for line in bias_study.instance_lines(candidate) if line.startswith("XMS1_")]
+    assert lines == [["XMS1_1", "START", "A", "MS1_S1_1", "VDD"], ["XMS1_2", "MS1_S1_1", "A", "VDD", "VDD"],
+                     ["XMS1_3", "START", "A", "MS1_S2_1", "VDD"], ["XMS1_4", "MS1_S2_1", "A", "VDD", "VDD"]]
+
+
+@pytest.mark.parametrize("units, series, expected", [
+    (1, 1, "@n.xms1_1.nsg13_hv_pmos[ids]"),
+    (1, 4, "@n.xms1_1.nsg13_hv_pmos[ids]"),
+    (2, 1, "@n.xms1_1.nsg13_hv_pmos[ids] + @n.xms1_2.nsg13_hv_pmos[ids]"),
+    (2, 2, "@n.xms1_1.nsg13_hv_pmos[ids] + @n.xms1_3.nsg13_hv_pmos[ids]"),
+])
+def test_start_up_draw_takes_one_link_of_each_chain(units, series, expected):
+    device = sizing.Device("MS1", "sg13_hv_pmos", 0.3, 15.0, units, series)
+    assert bias_study.device_current("MS1", device) == expected
+
+
+def test_device_area_counts_every_link():
+    # four 0.3/15 um links against one: three more unit cells
+    single = bias_study.Candidate("single", "triode", dict(TRIODE.devices, MS1=sizing.Device(
+        "MS1", "sg13_hv_pmos", 0.3, 15.0, 1, 1)), "case")
+    link = bias_study.device_area(single) - bias_study.device_area(bias_study.Candidate(
+        "none", "triode", {key: value for key, value in TRIODE.devices.items() if key != "MS1"}, "case"))
+    chained = bias_study.device_area(TRIODE)
+    print(f"bias study: triode device area {chained:.1f} um2, one MS1 link {link:.2f} um2")
+    assert link > 0
+    assert chained - bias_study.device_area(single) == pytest.approx(3 * link, rel=1e-9)
 
 
 def test_tail_current_against_hand_calculation(kit_environment, tmp_path, monkeypatch):

@@ -24,8 +24,8 @@ def test_node_time_by_hand():
 
 
 def test_node_capacitances_by_hand():
-    # N3: M3 10 x 0.5 x 1, M6 16 x 0.5 x 1, M7 5 x 1 x 1 = 18 um2 of PMOS gate
-    # N7: M11 0.25 um2 of PMOS, M12 0.5 um2 of NMOS; N8: M9 and M10 4 um2 of NMOS
+    # N3: M3 10 x 0.5 x 1, M6 16 x 0.5 x 1, M7 10 x 0.5 x 1 = 18 um2 of PMOS gate
+    # N7: M11 0.25 um2 of PMOS, M12 0.5 um2 of NMOS; N8: M9 and M10 2 x 4 x 0.5 x 1 = 4 um2 of NMOS
     found = {node: delay.node_capacitance(DEVICES, node) * 1e15 for node in ("N3", "N4", "N7", "N8")}
     print(f"delay: node capacitances {found} fF")
     assert found["N3"] == pytest.approx(18 * PMOS_OXIDE, rel=1e-4)
@@ -54,6 +54,29 @@ def test_mirror_ratio_scales_the_stage():
     doubled = {node.name: node.time for node in delay.edge_nodes(devices, "rise", POINT)}
     print(f"delay: N7 {base['N7'] * 1e9:.3f} ns, with twice M7 {doubled['N7'] * 1e9:.3f} ns")
     assert doubled["N7"] == pytest.approx(base["N7"] / 2, rel=1e-9)
+
+
+def test_series_links_add_gate_and_length():
+    # M7 as chains of two links: twice its 5 um2 of gate on N3, and half its W / L, so N7 takes twice as long
+    devices = dict(DEVICES)
+    base = devices["M7"]
+    devices["M7"] = sizing.Device(base.name, base.kind, base.unit_w, base.unit_l, base.units, 2)
+    assert delay.gate_capacitance(devices["M7"]) == pytest.approx(2 * delay.gate_capacitance(base), rel=1e-12)
+    assert delay.aspect(devices["M7"]) == pytest.approx(delay.aspect(base) / 2, rel=1e-12)
+    before = {node.name: node.time for node in delay.edge_nodes(DEVICES, "rise", POINT)}
+    after = {node.name: node.time for node in delay.edge_nodes(devices, "rise", POINT)}
+    print(f"delay: N3 {before['N3'] * 1e9:.3f} to {after['N3'] * 1e9:.3f} ns, "
+          f"N7 {before['N7'] * 1e9:.3f} to {after['N7'] * 1e9:.3f} ns with M7 in chains of two")
+    assert after["N3"] == pytest.approx(before["N3"] * (18 + 5) / 18, rel=1e-4)
+    assert after["N7"] == pytest.approx(2 * before["N7"], rel=1e-12)
+
+
+def test_bad_series_count_fails():
+    broken = sizing.Device("M7", "sg13_hv_pmos", 0.5, 1.0, 10, 0)
+    with pytest.raises(delay.DelayError, match="series = 0"):
+        delay.gate_capacitance(broken)
+    with pytest.raises(delay.DelayError, match="series = 0"):
+        delay.aspect(broken)
 
 
 @pytest.mark.parametrize("edge, change, expected", [

@@ -15,12 +15,15 @@ CONTROL = "control nmosHV w=2 l=2 against drawn l=2.005"
 KIT_CELLS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV", "rppd": "rppd"}
 
 
+def device_title(device):
+    """The title of one device of the sizing table, as the comparison script prints it."""
+    last = "b=0" if device.kind == "rppd" else "ng=1"
+    return f"{device.name} {KIT_CELLS[device.kind]} w={device.unit_w:g} l={device.unit_l:g} {last}"
+
+
 def table_titles():
-    """One title for each device of the sizing table, as the comparison script prints it."""
-    titles = []
-    for device in sizing.read(SIZES).values():
-        last = "b=0" if device.kind == "rppd" else "ng=1"
-        titles.append(f"{device.name} {KIT_CELLS[device.kind]} w={device.unit_w:g} l={device.unit_l:g} {last}")
+    """One title for each device of the sizing table, and the extras."""
+    titles = [device_title(device) for device in sizing.read(SIZES).values()]
     return titles + ["extra pmosHV w=0.5 l=1 ng=1", "extra ptap1 w=0.78 l=0.78", "extra ntap1 w=1 l=1"]
 
 
@@ -98,8 +101,9 @@ def test_drawn_cells_match_pcells(run_klayout):
     assert differ == 0
 
     # the other layers seen include the kit's marker layers
-    assert "Substrate" in groups["M7 pmosHV w=1 l=1 ng=1"]["other"][0]
-    assert "HeatRes" in groups["RB rppd w=0.5 l=32 b=0"]["other"][0]
+    sizes = sizing.read(SIZES)
+    assert "Substrate" in groups[device_title(sizes["M7"])]["other"][0]
+    assert "HeatRes" in groups[device_title(sizes["RB"])]["other"][0]
     assert "NWell.pin" in groups["extra ntap1 w=1 l=1"]["other"][0]
 
 

@@ -10,6 +10,8 @@ from conftest import CASES, ROOT
 FIXTURES = ROOT / "tests" / "fixtures"
 NOMINAL = FIXTURES / "dc_allcorners_d11bb09.txt"
 SIGNOFF_VALUES = FIXTURES / "signoff_values_tt_27_3v3_2_samples.csv"
+# sign-off's two samples on the netlists of the current sizing table
+SIGNOFF_DRAWS = FIXTURES / "signoff_values_tt_27_3v3_2_samples_e7ac679.csv"
 SIGNOFF_POINT = "tt temp=27.0 vcm=1.65 vdd=3.3"
 
 
@@ -313,8 +315,10 @@ def test_samples_repeat_signoff_draws(kit_environment, tmp_path):
     results = runs.run_all(work, [1, 2], 2)
     assert not any(isinstance(result, runs.RunError) for result in results), results
     row = runs.summarize([result[0] for result in results], [result[1] for result in results])
-    sigma, _ = monte_carlo.read_signoff_values(SIGNOFF_VALUES.read_text(), SIGNOFF_POINT)
+    sigma, _ = monte_carlo.read_signoff_values(SIGNOFF_DRAWS.read_text(), SIGNOFF_POINT)
     print(f"monte carlo: seeds 1 and 2 give {[result[:2] for result in results]}, sigma {row['width_sigma']:.3f} "
           f"against sign-off's {sigma:.3f} mV")
+
+    # sign-off's samples are 56.6 and 60.1 mV: mean 58.35, sigma 3.5 / sqrt(2) = 2.475
     assert row["width_sigma"] == pytest.approx(sigma, abs=0.01)
-    assert row["width_mean"] == pytest.approx(59.0, abs=0.01)
+    assert row["width_mean"] == pytest.approx(58.35, abs=0.01)

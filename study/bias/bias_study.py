@@ -67,23 +67,23 @@ class Candidate:
         return ("a", "b", "c", "iref") + (("e",) if self.topology == "triode" else ())
 
 
-def _nmos(units, w, l):
-    return ("sg13_hv_nmos", w, l, units)
+def _nmos(units, w, l, series=1):
+    return ("sg13_hv_nmos", w, l, units, series)
 
 
-def _pmos(units, w, l):
-    return ("sg13_hv_pmos", w, l, units)
+def _pmos(units, w, l, series=1):
+    return ("sg13_hv_pmos", w, l, units, series)
 
 
 def _resistor(units):
-    return ("rppd", 0.5, 32.0, units)
+    return ("rppd", 0.5, 32.0, units, 1)
 
 
 def _candidate(name, topology, about, **entries):
-    """A candidate from (kind, unit_w, unit_l, units) entries, with the shared start-up devices."""
-    entries = dict(MS1=_pmos(1, 0.3, 60.0), MS2=_nmos(1, 2.0, 2.0), MS3=_nmos(1, 2.0, 2.0), **entries)
-    devices = {key: sizing.Device(key, kind, float(w), float(l), units)
-               for key, (kind, w, l, units) in entries.items()}
+    """A candidate from (kind, unit_w, unit_l, units, series) entries; the start-up devices are shared unless given."""
+    entries = {"MS1": _pmos(1, 0.3, 60.0), "MS2": _nmos(1, 2.0, 2.0), "MS3": _nmos(1, 2.0, 2.0), **entries}
+    devices = {key: sizing.Device(key, kind, float(w), float(l), units, series)
+               for key, (kind, w, l, units, series) in entries.items()}
     expected = set(TOPOLOGIES[topology]) | {"RB"}
     if set(devices) != expected:
         raise RunError(f"candidate {name}: devices {sorted(devices)} do not match the {topology} topology")
@@ -100,9 +100,10 @@ CANDIDATES = {item.name: item for item in (
     _candidate("beta", "beta", "beta multiplier, MB2 eight times MB1, RB 4 strips",
                MB1=_nmos(1, 2, 2), MB2=_nmos(8, 2, 2), MB3=_pmos(2, 1, 4), MB4=_pmos(2, 1, 4),
                MB5=_pmos(1, 1, 4), RB=_resistor(4)),
+    # the mirror in half-width units and MS1 as four 15 um links in series, as the sizing table draws them
     _candidate("triode", "triode", "threshold-referenced, RB of 7 strips in series with the triode NMOS MB6",
-               MB1=_nmos(8, 2, 2), MB2=_nmos(2, 1, 8), MB3=_pmos(1, 1, 4), MB4=_pmos(3, 1, 4),
-               MB5=_pmos(1, 1, 4), MB6=_nmos(1, 0.5, 5), RB=_resistor(7)),
+               MB1=_nmos(8, 2, 2), MB2=_nmos(2, 1, 8), MB3=_pmos(2, 0.5, 4), MB4=_pmos(6, 0.5, 4),
+               MB5=_pmos(2, 0.5, 4), MB6=_nmos(1, 0.5, 5), RB=_resistor(7), MS1=_pmos(1, 0.3, 15, series=4)),
 )}
 
 
@@ -120,21 +121,30 @@ def table_candidate(path=SIZES):
 # Deck text
 
 def instance_lines(candidate, start=True):
+    """One instance a unit; a series device is a chain from drain to source for each unit, named as in the netlist."""
     lines = []
-    for name, nets in TOPOLOGIES[candidate.topology].items():
+    for name, (drain, gate, source, bulk) in TOPOLOGIES[candidate.topology].items():
         if not start and name in START_DEVICES:
             continue
         device = candidate.devices[name]
-        for index in range(1, device.units + 1):
-            lines.append(f"X{name}_{index} {' '.join(nets)} {device.kind} "
-                         f"w={device.unit_w:g}u l={device.unit_l:g}u ng=1")
+        size = f"{device.kind} w={device.unit_w:g}u l={device.unit_l:g}u ng=1"
+        for unit in range(1, device.units + 1):
+            prefix = f"{name}_S" if device.units == 1 else f"{name}_S{unit}_"
+            nets = [drain] + [f"{prefix}{step}" for step in range(1, device.series)] + [source]
+            for step in range(1, device.series + 1):
+                index = (unit - 1) * device.series + step
+                lines.append(f"X{name}_{index} {nets[step - 1]} {gate} {nets[step]} {bulk} {size}")
     return lines
 
 
 def device_current(name, device):
-    """Sum of the unit drain currents of one device, as an ngspice expression."""
+    """Sum of the drain currents of one device, as an ngspice expression.
+
+    Each chain of a series device carries one current, so take the first link of each chain.
+    """
     model = "nsg13_hv_pmos" if device.kind == "sg13_hv_pmos" else "nsg13_hv_nmos"
-    return " + ".join(f"@n.x{name.lower()}_{index}.{model}[ids]" for index in range(1, device.units + 1))
+    return " + ".join(f"@n.x{name.lower()}_{(unit - 1) * device.series + 1}.{model}[ids]"
+                      for unit in range(1, device.units + 1))
 
 
 def deck_head(candidate, corner, vdd, temperature, what, resistor):
@@ -392,7 +402,7 @@ def device_area(candidate):
     for device in candidate.devices.values():
         cell = drawn.draw(layout, cells[device.kind], w=device.unit_w, l=device.unit_l)
         box = cell.bbox()
-        total += device.units * box.width() * box.height() * 1e-6
+        total += device.units * device.series * box.width() * box.height() * 1e-6
     return total
 
 
