@@ -76,16 +76,18 @@ The comparator has no bias pin, so it carries its own reference. MB1 holds its g
      - source follower that holds B at V_GS of MB1
    * - MB3, MB4, MB5
      - A, C and IREF from the diode MB4 on C
-     - 1, 3, 1 (1/4)
+     - 2, 6, 2 (0.5/4)
      - PMOS mirror
    * - MS1, MS2, MS3
      - START, A; START, A; C, START
-     - 1 (0.3/60), 1 (2/2), 1 (2/2)
+     - 4 in series (0.3/15), 1 (2/2), 1 (2/2)
      - start-up
+
+The mirror's units of 1/4 um are drawn as two half-width units of 0.5/4 um each, because an odd count in one row would put the drains of two devices on one shared column. The ratio of 1 : 3 : 1 and the W/L of each device are unchanged. MS1 is 0.3/60 um drawn as four units of 0.3/15 um in series, so that its layout folds into rows. The netlist writes the chain from START through MS1_S1 to MS1_S3 to VDD, each unit with its gate on A.
 
 With a constant tail the width grows with temperature, because the loads' transconductance per unit current falls, and the width Monte Carlo above put the hot corners at the upper limit. A tail that falls with temperature holds the width still. The gate-source voltage of MB1 falls with temperature and the resistance of MB6 rises, so the tail of the triode candidate falls by a factor of 2.2 to 2.5 from -40 C to 125 C at every corner, and the nominal width stays within 54.3 to 65.9 mV over the seven corners and the whole supply and temperature grid.
 
-Four candidates were compared by ``study/bias/bias_study.py`` with its defaults on commit d11bb09 (each candidate at the 63 points of the seven corners and the grid, INP swept in 0.5 mV steps on the schematic core, with the tail mirror and RB from the generated netlists). The window column is the room that 3 sigma of the width's mismatch leaves, 48.4 to 71.6 mV. The device area adds the unit cells as drylay draws them, without dummies, rings or wiring.
+Four candidates were compared by ``study/bias/bias_study.py`` with its defaults on commit 76664f8 (each candidate at the 63 points of the seven corners and the grid, INP swept in 0.5 mV steps on the schematic core, with the tail mirror and RB from the generated netlists). The window column is the room that 3 sigma of the width's mismatch leaves, 48.4 to 71.6 mV. The device area adds the unit cells as drylay draws them, without dummies, rings or wiring. The triode candidate holds the devices of the sizing table, with the half-width mirror and MS1 as a chain of four. The other three keep units of 1/4 um in the mirror and one 0.3/60 um MS1, and gave the same figures as on commit d11bb09.
 
 .. list-table::
    :header-rows: 1
@@ -123,8 +125,8 @@ Four candidates were compared by ``study/bias/bias_study.py`` with its defaults 
      - +5.7
      - 1.95 to 6.42
      - 14.59
-     - 0.169
-     - 516
+     - 0.173
+     - 562
 
 The triode candidate is the only one with real margin on the width, it draws the least start-up current, and its RB of 7 strips takes the resistor array from 642.4 to 250.7 um2. The beta multiplier is smaller still, but its width spreads past the upper limit at the resistor-low corner. The two plain threshold-referenced candidates sit at the edge of the window, as the planning probe found, and need the 24-strip RB. The study fails when the sizing table holds any other candidate than the one that it picks.
 
@@ -167,7 +169,7 @@ The nominal widths of the chosen bias at every corner and grid point:
      - 64.3
      - 65.3
      - 65.4 to 65.9
-     - 6.42 / 5.02 / 2.95
+     - 6.41 / 5.02 / 2.95
    * - ff_res_high
      - 54.3
      - 55.4 to 56.3
@@ -179,9 +181,17 @@ The width changes by less than 1 mV with the supply, so each cell gives the rang
 Start-up
 ~~~~~~~~
 
-The reference has a second operating point at zero current, as every self-biased source has. While A is low, MS1 pulls START high and MS3 pulls C down, which turns on the PMOS mirror and lifts A. Once A rises, MS2 pulls START low and MS3 lets go. MS1 then draws a small current through its 60 um length, at most 0.169 uA over the grid, within the 0.2 uA allowed for the start-up devices. The study refuses a point where MS3 still carries more than 0.1 % of the reference current, and it compares the operating point with and without the start-up devices (held at the same state by a ``.nodeset``), which differed by at most 7.8 ppm.
+The reference has a second operating point at zero current, as every self-biased source has. While A is low, MS1 pulls START high and MS3 pulls C down, which turns on the PMOS mirror and lifts A. Once A rises, MS2 pulls START low and MS3 lets go. MS1 then draws a small current through its four 15 um units in series, at most 0.173 uA over the grid, within the 0.2 uA allowed for the start-up devices. The study refuses a point where MS3 still carries more than 0.1 % of the reference current, and it compares the operating point with and without the start-up devices (held at the same state by a ``.nodeset``), which differed by at most 5.0 ppm.
 
-The bias study ramps VDD from 0 in 1 us and in 1 ms at each of the 63 points (126 runs) and requires the current in RB and in the tail to settle within 1 % of the operating point within 20 us of the end of the ramp. Every run settled, the slowest 0.11 us after a 1 us ramp (ff_res_high, 3.3 V, 125 C). The same ramps without MS1 to MS3 (``study/bias/bias_study.py --candidates triode --startup bare``) left the reference dead in all 126 runs, so the start-up devices carry the power-up at every point.
+The bias study ramps VDD from 0 in 1 us and in 1 ms at each of the 63 points (126 runs) and requires the current in RB and in the tail to settle within 1 % of the operating point within 20 us of the end of the ramp. In the default run of commit 76664f8 every run settled, the slowest 0.27 us after a 1 us ramp (ff_res_high, 2.97 V, 125 C). The same ramps without MS1 to MS3 (``study/bias/bias_study.py --candidates triode --startup bare``, commit 76664f8) left the reference dead in all 126 runs, so the start-up devices carry the power-up at every point.
+
+Sign-off's start-up rows ramp the whole comparator in the same way and then step INP across the window (``benches/startup.sp``). In the spec run of commit 76664f8 (``signoff run signoff/comparator.toml --only spec``) the longest settling was 0.252 us (ff_res_high, 125 C, 2.97 V), and the largest deviation from 5 us after an event was 0.0025 % (ff, 125 C, 2.97 V), against 5 us and 1 %.
+
+The settling times grew when MS1 became a chain of four. With MS1 as one 0.3/60 um device the study's slowest ramp settled in 0.11 us (commit d11bb09), MS1 drew at most 0.169 uA, and sign-off's longest settling was 0.09 us (commit 84ca3ce). A one-off run of the study's decks on commit 76664f8 at ff_res_high, 2.97 V, 125 C, with MS1 put back to one 0.3/60 um device and the mirror left in half-width units, settled in 0.10 us against 0.27 us with the chain. The half-width mirror alone moved neither figure. In both cases the current in RB overshoots by about 9 % at the end of the 1 us ramp, and with the chain the overshoot decays more slowly. The chain also draws about 2.5 % more than the single device (70.4 against 68.7 nA at that point).
+
+The largest deviation fell from 0.09 % (fs, -40 C, 3.3 V on commit 84ca3ce) to 0.0025 %. On commit 84ca3ce the operating point at that point came from ngspice's gmin stepping and lay 0.09 % from the current that the transient settles to. On the new netlist the two agree there.
+
+The start-up bench gives its operating point 1000 Newton steps, as the dc and tran benches do. With the 500 steps that it had before, the operating point at ff, -40 C, 2.97 V failed on the new netlist, and ngspice's pseudo-transient fallback returned the dead state with 0.07 uV across RB, although both ramps power the reference up there to 0.4285 V. The bench refuses such a fallback, so the first spec run on the new netlist gave no value at that point. The operating point converges with 500 steps when any one of the three changes (MS1, the mirror, M7 to M10) is undone, so the failure is one of convergence and not of the circuit.
 
 Output stage
 ------------
@@ -196,10 +206,10 @@ M7 and M8 copy the currents of the diode loads M3 and M4 at a ratio of 1, M9 and
      - Units (W/L um)
    * - M7, M8 (PMOS)
      - N7, N3, VDD and N8, N4, VDD
-     - 5 (1/1) each
+     - 10 (0.5/1) each
    * - M9, M10 (NMOS)
      - N8, N8, VSS and N7, N8, VSS
-     - 2 (1/1) each
+     - 4 (0.5/1) each
    * - M11, M12
      - N9, N7
      - 1 (0.5/0.5) and 1 (1/0.5)
@@ -207,7 +217,9 @@ M7 and M8 copy the currents of the diode loads M3 and M4 at a ratio of 1, M9 and
      - OUT, N9
      - 2 (2/0.5) and 1 (2/0.5)
 
-The tran and supply benches of sign-off gave the figures below on the schematic, on commit d05e6b2 (``signoff sim signoff/comparator.toml tran --schematic --samples 0`` and the same for ``supply``). Delay is given for the rising and the falling edge of OUT, each as its range over 2.97 to 3.63 V. The supply current is the worst point of each corner, with OUT high and with OUT low.
+M7 and M8 are 5 units of 1/1 um each in the plan and are drawn as 10 half-width units each, so that the two can share a centre in two rows. M9 and M10 are 2 units of 1/1 um each, drawn as 4 half-width units each so that they share drains in pairs. Gate area and W/L stay those of the plan.
+
+The tran and supply benches of sign-off gave the figures below on the schematic, in the spec run of commit 76664f8 (``signoff run signoff/comparator.toml --only spec``). Delay is given for the rising and the falling edge of OUT, each as its range over 2.97 to 3.63 V. The supply current is the worst point of each corner, with OUT high and with OUT low.
 
 .. list-table::
    :header-rows: 1
@@ -218,44 +230,101 @@ The tran and supply benches of sign-off gave the figures below on the schematic,
      - Delay at 125 C (ns)
      - Supply current, high / low (uA)
    * - tt
-     - 17.6 to 18.2 / 21.1 to 21.3
-     - 22.4 to 22.6 / 27.0 to 27.3
-     - 35.2 to 35.6 / 43.0 to 44.1
-     - 12.70 / 17.44
+     - 17.3 to 17.4 / 20.3 to 20.8
+     - 22.3 / 26.2 to 26.7
+     - 34.8 to 35.3 / 42.2 to 43.1
+     - 12.70 / 18.24
    * - ss
-     - 18.6 to 19.0 / 22.1 to 22.2
-     - 23.4 / 27.6 to 28.2
-     - 35.4 to 35.8 / 42.5 to 43.5
-     - 12.54 / 17.30
+     - 18.4 / 21.4 to 21.9
+     - 23.3 / 27.2 to 27.6
+     - 35.4 to 35.6 / 42.2 to 43.0
+     - 12.54 / 17.98
    * - ff
-     - 16.8 to 17.2 / 20.2 to 20.7
-     - 21.5 to 22.1 / 26.2 to 27.0
-     - 35.7 to 36.4 / 44.4 to 45.6
-     - 12.81 / 17.52
+     - 16.3 to 16.4 / 19.3 to 19.7
+     - 21.3 / 25.3 to 26.0
+     - 35.3 to 35.9 / 43.2 to 44.1
+     - 12.81 / 18.44
    * - sf
-     - 17.3 / 20.3 to 20.9
-     - 21.6 to 22.1 / 25.9 to 26.2
-     - 33.3 to 33.8 / 40.2 to 41.2
-     - 13.13 / 17.97
+     - 17.1 to 17.2 / 19.8 to 20.1
+     - 21.3 to 21.4 / 25.0 to 25.4
+     - 32.9 to 33.3 / 39.4 to 40.2
+     - 13.13 / 18.84
    * - fs
-     - 18.3 / 21.9 to 22.2
-     - 23.3 to 23.4 / 28.1 to 28.6
-     - 37.4 to 38.0 / 46.2 to 47.3
-     - 12.23 / 16.87
+     - 18.2 / 21.1 to 21.4
+     - 23.1 to 23.3 / 27.3 to 27.9
+     - 37.2 to 37.6 / 45.3 to 46.3
+     - 12.24 / 17.60
    * - ss_res_low
-     - 17.1 to 17.3 / 20.0 to 20.1
-     - 21.4 to 21.5 / 25.2 to 25.7
-     - 32.8 to 33.2 / 39.2 to 40.2
-     - 14.68 / 20.24
+     - 16.6 to 17.0 / 19.3 to 19.8
+     - 21.4 / 25.0 to 25.2
+     - 32.7 to 33.1 / 38.7 to 39.6
+     - 14.68 / 21.01
    * - ff_res_high
-     - 18.4 to 19.1 / 22.4 to 23.1
-     - 23.6 to 24.2 / 29.1 to 29.9
-     - 38.8 to 39.5 / 48.4 to 49.9
-     - 10.93 / 14.94
+     - 18.2 / 21.6 to 22.1
+     - 23.3 to 23.5 / 28.1 to 28.4
+     - 38.2 to 38.9 / 47.1 to 48.0
+     - 10.94 / 15.75
 
-The worst delay is 49.9 ns at ff_res_high, 125 C, 3.63 V, where the reference gives its lowest tail (1.95 uA), and the worst supply current is 20.24 uA at ss_res_low, -40 C, 3.63 V, where it gives its highest. The settled output stays within 1e-12 V of VDD and 6e-7 V of VSS at every point. The delay falls as the tail current rises, so the reference's fall with temperature, which holds the width, costs delay at 125 C. The supply current is higher with OUT low, because M8 and the diode M9 then carry the copy of the current in M4. With OUT high, M7 pulls N7 to VDD and M10 is off, so the copy of M3 finds no path to VSS.
+The worst delay is 48.0 ns at ff_res_high, 125 C, 3.63 V, where the reference gives its lowest tail (1.95 uA), and the worst supply current is 21.01 uA at ss_res_low, -40 C, 3.63 V, where it gives its highest. The settled output stays within 1e-12 V of VDD and 7e-7 V of VSS at every point. The delay falls as the tail current rises, so the reference's fall with temperature, which holds the width, costs delay at 125 C. The supply current is higher with OUT low, because M8 and the diode M9 then carry the copy of the current in M4. With OUT high, M7 pulls N7 to VDD and M10 is off, so the copy of M3 finds no path to VSS.
 
-The tran bench checks itself against a hand estimate at tt, 27 C, 3.3 V (``drylay/delay.py``, charge over current on N3 or N4, N8, N7 and OUT, with gate capacitance only). It gave 18.9 and 21.5 ns against the simulated 22.4 and 27.2 ns, and the test requires a ratio inside 0.67 to 1.5. The supply bench's figure equals the sum of the drain currents of the PMOS units on VDD to 0.1 nA at the same point.
+The half-width units moved these figures. On commit 84ca3ce, the last with M7 and M8 in units of 1/1 um, the same benches gave 49.9 ns and 20.24 uA, as on commit d05e6b2. M7 and M8 now have the same 0.5/1 um unit as M3 and M4, so they copy the load currents at about 1.02 instead of about 0.90. With OUT low at tt, 27 C, 3.3 V, M8 carries 4.31 uA against the 4.22 uA of M4, where the wider units carried 3.82 uA (a one-off operating point of the supply deck on both netlists). The larger copy slews N7 and N8 faster, which shortens every delay, and with OUT low it raises the supply current through M8 and M9. The output stage study (``study/output_stage/stage.py`` with its defaults, on commits 84ca3ce and 76664f8) agrees: its largest current with OUT low rose from 20.24 to 21.01 uA and its largest falling delay fell from 48.45 to 47.13 ns at ff_res_high, 125 C, 2.97 V.
+
+The supply bench gives its operating points 5000 Newton steps. On the new netlist the point with OUT low at ff_res_high, -40 C, 3.63 V needs 4000, and with the 1000 steps that the bench had before, ngspice's fallback returned 20.20 uA against the 15.75 uA of the converged point. Sign-off only notes such a fallback, so the wrong figure would have stood in the row, below the worst.
+
+The tran bench checks itself against a hand estimate at tt, 27 C, 3.3 V (``drylay/delay.py``, charge over current on N3 or N4, N8, N7 and OUT, with gate capacitance only). On commit 76664f8 it gave 18.9 and 21.5 ns against the simulated 22.3 and 26.3 ns (``tests/test_tran_bench.py::test_delay_matches_charge_over_current``), and the test requires a ratio inside 0.67 to 1.5. The estimate did not move with the half-width units, because they keep the gate area and W/L of each device. The supply bench's figure equals the sum of the drain currents of the 86 PMOS units on VDD at the same point, 9.773 and 14.032 uA, to the 1 nA printed (``tests/test_supply_bench.py::test_current_matches_branch_sum``).
+
+Schematic figures after the half-width units
+--------------------------------------------
+
+Commit e7ac679 drew M7 to M10 and MB3 to MB5 as half-width units and MS1 as a chain of four, with the same gate area and W/L. The table gives the worst figure of each sign-off row on the schematic before that change and in the spec run of commit 76664f8 (``signoff run signoff/comparator.toml --only spec``). The figures before are those of the pending list at commit e7ac679. The tt dc rows and the tran, supply and start-up benches were run again on commit 84ca3ce (``signoff sim signoff/comparator.toml BENCH --schematic``, with ``--corner tt`` for dc and ``--samples 0`` for the others) and gave the same figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Before
+     - Commit 76664f8
+     - Why it moved
+   * - ``hysteresis_width``
+     - 54.7 to 66.0 mV
+     - 54.7 to 66.0 mV
+     - did not move
+   * - ``hysteresis_width_mismatch`` (mean +- 3 sigma, tt)
+     - 50.2 to 70.7 mV
+     - 50.2 to 70.8 mV (tt, 27 C, 2.97 V)
+     - the same seeds now draw over more instances, so every sample differs
+   * - ``window_centre`` (abs(mean) + 3 sigma, tt)
+     - 8.4 mV
+     - 8.4 mV (tt, -40 C, 2.97 V)
+     - did not move
+   * - ``delay``
+     - 49.9 ns
+     - 48.0 ns (ff_res_high, 125 C, 3.63 V)
+     - M7 and M8 copy the load currents at 1.02 instead of 0.90 (Output stage)
+   * - ``supply_current``
+     - 20.2 uA
+     - 21.0 uA (ss_res_low, -40 C, 3.63 V)
+     - the same larger copy, through M8 and M9 with OUT low
+   * - ``output_high``
+     - within 1e-12 V of VDD
+     - within 1e-12 V of VDD
+     - did not move
+   * - ``output_low``
+     - within 6e-7 V of VSS
+     - within 7e-7 V of VSS (ff, -40 C, 3.63 V)
+     - the residue of the solver at a settled output, 6.2e-7 V at most
+   * - ``startup_settling``
+     - 0.09 us
+     - 0.25 us (ff_res_high, 125 C, 2.97 V)
+     - the chain of MS1 (Start-up)
+   * - ``startup_deviation``
+     - 0.09 %
+     - 0.0025 % (ff, 125 C, 2.97 V)
+     - the operating point at fs, -40 C, 3.3 V no longer comes from gmin stepping (Start-up)
+
+The no-feedback check of ``make test`` moved as well. Both trips of v(N3) - v(N4) still lie at +0.000 mV from INN, and OUT trips at +5.748 mV against a hand estimate of +6.449 mV, where commit 84ca3ce gave +4.754 and +5.470 mV. The half-width units of M7, M8 and M10 have lower Early voltages (72.7, 72.7 and 4.9 V against 86.8, 86.8 and 6.0 V), which raise the output stage's systematic offset.
+
+The Monte Carlo and crossing studies of the whole comparator (``study/monte_carlo/``, commit d9c5824) and the square-wave study (commit fc751ec) were run on the sizes before this change and have not been run again.
 
 Running a bench by hand
 -----------------------

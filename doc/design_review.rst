@@ -16,12 +16,12 @@ This table keeps the faults that reviewers found in the comparator's plan, with 
      - With alpha = 1.5 (6:4 load units) the width fell to 40.1 mV at ff_res_high, -40 C, 2.97 V, and to 43.3 mV at ff and fs, -40 C, with an ideal 4 uA tail, against the 8 mV of margin that the plan claimed.
      - high
      - alpha = 1.6 from 8:5 units of 1/1 um. The sizing table holds each of those units as two half-width units (M5/M6 at 16 units of 0.5/1 um, M3/M4 at 10), so that the load array can put every device on one centre, and its test checks the ratio.
-     - The sign-off row ``hysteresis_width`` on the schematic at every corner and point. On commit d11bb09 (``signoff sim signoff/comparator.toml dc --schematic --samples 0``) the width was 54.7 to 66.0 mV, the least at ff_res_high, -40 C. The row on the extracted netlist waits for the comparator's layout (pending ``comparator:spec:hysteresis_width``).
+     - The sign-off row ``hysteresis_width`` on the schematic at every corner and point. On commit 76664f8 (``signoff run signoff/comparator.toml --only spec``) the width was 54.7 to 66.0 mV, the least at ff_res_high, -40 C, as on commit d11bb09. The row on the extracted netlist waits for the comparator's layout (pending ``comparator:spec:hysteresis_width``).
    * - 2
      - With 4 um loads the delay into 0.1 pF was 104 to 117 ns at ss and ff_res_high, 2.97 V, 125 C. N3 and N4 carry 40 um2 of gate each and are slewed by 3 to 4 uA. The slowest corner is ff_res_high, not ss, because the threshold-referenced bias gives its lowest tail there.
      - high
-     - Loads and M7/M8 at L = 1 um (units of 1/1 um in the sizing table), and the delay budget stated at ff_res_high, 125 C.
-     - The tran bench (``benches/tran.sp``) in the sign-off row ``delay`` on the schematic at every corner and point. On commit d05e6b2 the worst delay was 49.9 ns at ff_res_high, 125 C, 3.63 V (design notes, Output stage). The row on the extracted netlist waits for the comparator's layout (pending ``comparator:spec:delay``).
+     - Loads and M7/M8 at L = 1 um (half-width units of 0.5/1 um in the sizing table), and the delay budget stated at ff_res_high, 125 C.
+     - The tran bench (``benches/tran.sp``) in the sign-off row ``delay`` on the schematic at every corner and point. On commit 76664f8 (``signoff run signoff/comparator.toml --only spec``) the worst delay was 48.0 ns at ff_res_high, 125 C, 3.63 V (design notes, Output stage). The row on the extracted netlist waits for the comparator's layout (pending ``comparator:spec:delay``).
    * - 3
      - The planted starved tail (MT from two units to one) raised the delay only 1.5 to 2 times, because delay goes about as the tail current to the power -0.6, so a 20 ns design still passed.
      - high
@@ -51,7 +51,7 @@ This table keeps the faults that reviewers found in the comparator's plan, with 
      - A reviewer's uncompensated threshold-referenced source relaxation-oscillated when INP stepped, and the plan's start-up bench ramped only VDD.
      - medium
      - The start-up bench also steps INP across the window at every corner, and the reference current must settle within 1 % within 5 us without ringing.
-     - The start-up bench (``benches/startup.sp`` with ``benches/startup.py``) in the project's sign-off rows ``startup_settling`` and ``startup_deviation`` at every corner over the temperature and supply grid, with ``tests/test_startup_bench.py``. On the schematic at commit 090aa08 (``signoff sim signoff/comparator.toml startup --schematic --samples 0``) the longest settling was 0.09 us and the largest deviation from 5 us after an event 0.09 %, against 5 us and 1 %.
+     - The start-up bench (``benches/startup.sp`` with ``benches/startup.py``) in the project's sign-off rows ``startup_settling`` and ``startup_deviation`` at every corner over the temperature and supply grid, with ``tests/test_startup_bench.py``. On the schematic at commit 76664f8 (``signoff run signoff/comparator.toml --only spec``) the longest settling was 0.25 us and the largest deviation from 5 us after an event 0.0025 %, against 5 us and 1 % (design notes, Start-up).
    * - 9
      - The width row simulates nominal devices only, while load mismatch moves the two trip points apart. With 40 mismatch samples on the schematic core (ideal 4 uA tail, 2.97 V, 125 C) mean + 3 sigma of the width is 79.9 mV at tt and 81.8 mV at ss, outside 40 to 80 mV. The width sigma is 2.8 to 3.0 mV, smaller than the case assumed, because the trips are correlated and the pair offset moves both alike.
      - high
@@ -61,7 +61,7 @@ This table keeps the faults that reviewers found in the comparator's plan, with 
      - The planning probe's reference stayed dead at ff (both resistor corners) at 125 C and at fs at 27 C and 125 C, all at 2.97 V. Start-up rows at each corner's own supply and temperature power up only one of those points, and the dc, tran and supply benches start from an operating point, so a dead start passes them all. The bias was to be chosen before any start-up transient existed.
      - high
      - The start-up transient (VDD ramps of 1 us and 1 ms) runs at every corner and grid point inside the bias comparison, before the dc rows close, and the sign-off start-up rows carry the specification's supply and temperature grid.
-     - The 126 start-up runs of the bias study (``study/bias/bias_study.py`` on commit d11bb09), in which the chosen reference settled at every point and stayed dead in all 126 runs without its start-up devices (design notes, Bias reference). The project's sign-off rows ``startup_settling`` and ``startup_deviation`` at every corner and grid point (63 runs for each sign-off). A run whose operating point holds no current in RB, or came from ngspice's pseudo-transient fallback, gives no value and fails its row.
+     - The 126 start-up runs of the bias study (``study/bias/bias_study.py`` on commit 76664f8), in which the chosen reference settled at every point and stayed dead in all 126 runs without its start-up devices (design notes, Bias reference). The project's sign-off rows ``startup_settling`` and ``startup_deviation`` at every corner and grid point (63 runs for each sign-off). A run whose operating point holds no current in RB, or came from ngspice's pseudo-transient fallback, gives no value and fails its row.
    * - 11
      - CI budget. A stand-in comparator took 11.8 s for one 0.1 mV sweep over INN +- 200 mV up and down, and 8.8 s for the 4.2 us transient. The specification implies 444 dc runs, 63 tran runs with their own trip sweeps, 63 supply runs, the start-up rows and 189 fault re-runs, about 78 minutes of simulation on 2 cores against 60 minutes for the whole of CI.
      - high
@@ -81,4 +81,4 @@ This table keeps the faults that reviewers found in the comparator's plan, with 
      - With the drains of M5 and M6 cut, OUT's trips sit 1.9 to 3.4 mV below INN over the grid in a reviewer's stand-in, from the output stage's systematic offset. A 1 mV check on OUT fails a reasonably sized stage, or grows the stage only to pass a test.
      - low
      - The 1 mV check applies to v(N3) - v(N4). OUT's trips are reported against a hand estimate of the stage's offset from the drain voltages of M7 to M10.
-     - ``make no-feedback`` in ``make test`` (``drylay/checks/no_feedback.py`` on ``comparator_no_feedback`` at tt, 27 C, 3.3 V), with its tests in ``tests/test_no_feedback.py``. On commit d11bb09 both trips of v(N3) - v(N4) lay at +0.000 mV from INN, and OUT tripped at +4.754 mV against a hand estimate of +5.470 mV.
+     - ``make no-feedback`` in ``make test`` (``drylay/checks/no_feedback.py`` on ``comparator_no_feedback`` at tt, 27 C, 3.3 V), with its tests in ``tests/test_no_feedback.py``. On commit 76664f8 both trips of v(N3) - v(N4) lay at +0.000 mV from INN, and OUT tripped at +5.748 mV against a hand estimate of +6.449 mV (+4.754 and +5.470 mV before M7 to M10 became half-width units, design notes, Schematic figures after the half-width units).

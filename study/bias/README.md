@@ -7,7 +7,9 @@ This study compares candidate bias references for the comparator's tail, on the 
 | `threshold_8` | threshold-referenced, MB1 8/2 um, RB 24 strips |
 | `threshold_32` | threshold-referenced, MB1 32/2 um, RB 24 strips |
 | `beta` | beta multiplier, MB2 eight times MB1, RB 4 strips |
-| `triode` | threshold-referenced with the triode NMOS MB6 in series with RB of 7 strips |
+| `triode` | threshold-referenced with the triode NMOS MB6 in series with RB of 7 strips, the mirror MB3 to MB5 in half-width units of 0.5/4 um and MS1 as four 0.3/15 um units in series, as in the sizing table |
+
+The other three candidates keep the mirror in units of 1/4 um and MS1 as one 0.3/60 um device. A device with a series count is written as a chain from drain to source for each unit, with the inner nets named as the netlist writer names them, and its current is read in the first unit of each chain.
 
 You run it from the project root after `make netlists`.
 
@@ -19,4 +21,4 @@ Last, it ramps VDD from 0 in 1 us and in 1 ms at each point for the picked candi
 
 Each run has its own folder under `build/runs/bias/`, with the kit's `.spiceinit` and one ngspice thread, at most three at a time (`--jobs`). The script exits with status 1 when a run fails, when a value is missing or does not parse, when the operating point came from ngspice's pseudo-transient fallback, when a reference is not running or its start-up still injects current, or when a ramp does not settle.
 
-On commit d11bb09 the default run took 359 s with three jobs, and `--candidates triode --startup bare` took 376 s.
+On commit 76664f8 the default run took 397 s with three jobs on four cores, while one other ngspice run shared them, and `--candidates triode --startup bare` took 268 s. The design notes (Bias reference, Start-up) give their figures.
