@@ -65,6 +65,9 @@ centroid: gds
 	$(PYTHON) -m drylay.checks.centroid build/gds/out_mirror.gds out_mirror --netlist netlists/out_mirror.spice --group M9,M10
 	$(PYTHON) -m drylay.checks.centroid build/gds/bias_mirror.gds bias_mirror --netlist netlists/bias_mirror.spice \
 		--group MB4,MB3+MB5
+	$(PYTHON) -m drylay.checks.centroid build/gds/comparator.gds comparator \
+		--netlist netlists/comparator.spice netlists/cc_pair.spice netlists/tail_mirror.spice netlists/load_array.spice netlists/res_array.spice \
+		--group M1,M2 --group MTD,MT --group M3,M4 --group M5,M6 --group M3+M5,M4+M6 --group M7,M8 --group M9,M10 --group MB4,MB3+MB5
 
 # the own geometry checks on every built cell
 checks: gds

@@ -13,19 +13,6 @@ from drylay.rows import LayoutError
 PRIMITIVES = ("cc_pair", "tail_mirror", "load_array", "res_array", "out_pair", "out_mirror", "bias_mirror",
               "bias_nmos", "startup_pmos", "inverters")
 
-# Rows from the bottom, each a list of cells from the left with their orientation
-# (KLayout's rotation codes, R0, R90, M0, ...). load_array sits right above cc_pair,
-# so that N3 and N4 join the pair's drains straight down.
-FLOORPLAN = (
-    (("res_array", "R90"), ("inverters", "R0")),
-    (("bias_nmos", "R0"),),
-    (("tail_mirror", "R0"),),
-    (("out_mirror", "R0"), ("cc_pair", "R0")),
-    (("load_array", "R0"),),
-    (("out_pair", "R0"), ("startup_pmos", "R0")),
-    (("bias_mirror", "R0"),),
-)
-
 # space between the boxes of two cells, by the kind of their facing edges: p for a p+
 # ring with its pSD, n for an n+ ring in its NWell. Two NWells overlap, so that their
 # rings keep Activ space (0.21 um) and the wells merge; a p+ ring keeps NW.f (0.24 um)
@@ -34,6 +21,9 @@ GAPS = {("n", "n"): -270, ("n", "p"): 210, ("p", "n"): 210, ("p", "p"): 310}
 
 # how far a cell's box reaches past the Activ of its ring
 REACH = {"n": tech.dbu(tech.NW_E), "p": tech.dbu(tech.PSD_C1)}
+
+# half the distance between the N3 and N4 wires from load_array to cc_pair, um
+NET_SPREAD = 3.0
 
 # routing grid of the top-level nets on Metal3 (along x) and Metal4 (along y)
 PITCH = METAL3_METAL4.pitch
@@ -96,15 +86,15 @@ def _gap(first, second):
 
 
 def _port_shapes(cell):
-    """Metal1 and Metal2 of the net under each label of a cell, joined through Via1, in its own coordinates."""
+    """Metal1 to Metal3 of the net under each label of a cell, joined through Via1 and Via2, in its own coordinates."""
     layout = cell.layout()
 
     def flat(spec):
         index = layout.find_layer(*spec)
         return kdb.Region(cell.begin_shapes_rec(index)).merged() if index is not None else kdb.Region()
 
-    metals = {tech.METAL1: flat(tech.METAL1), tech.METAL2: flat(tech.METAL2)}
-    vias = flat(tech.VIA1)
+    metals = {tech.METAL1: flat(tech.METAL1), tech.METAL2: flat(tech.METAL2), tech.METAL3: flat(tech.METAL3)}
+    vias = {(tech.METAL1, tech.METAL2): flat(tech.VIA1), (tech.METAL2, tech.METAL3): flat(tech.VIA2)}
     ports = {}
     for metal in metals:
         index = layout.find_layer(*tech.PIN_LAYERS[metal][1])
@@ -119,10 +109,16 @@ def _port_shapes(cell):
             if found[metal].is_empty():
                 raise LayoutError(f"{cell.name}: label {label.text_string} has no metal under it")
 
-            # grow the net through Via1 until it stops
+            # grow the net through the vias until it stops
             while True:
-                joined = vias.interacting(found[tech.METAL1]) + vias.interacting(found[tech.METAL2])
-                grown = {spec: region.interacting(found[spec] + joined) for spec, region in metals.items()}
+                grown = {}
+                for spec, region in metals.items():
+                    reach = found[spec].dup()
+                    for (below, above), layer in vias.items():
+                        if spec in (below, above):
+                            other = above if spec == below else below
+                            reach += layer.interacting(found[other])
+                    grown[spec] = region.interacting(reach)
                 if all(grown[spec].count() == found[spec].count() for spec in metals):
                     break
                 found = grown
@@ -157,26 +153,28 @@ class Block:
 
     # placement
 
-    def place_rows(self, floorplan):
-        """Place the rows from the bottom, each cell as low as the cells under it allow."""
-        margin = max(GAPS.values())
-        for row in floorplan:
-            below = list(self.placed.values())
-            x, left_edge = 0, None
-            for name, orientation in row:
-                cell = self.cells[name]
-                turned = kdb.Trans(getattr(kdb.Trans, orientation))
-                box = cell.bbox().transformed(turned)
-                edges = self._turn_edges(_edge_kinds(cell), turned)
-                if left_edge is not None:
-                    x += _gap(left_edge, edges["left"])
-                y = 0
-                for other in below:
-                    if other.box.left - margin < x + box.width() and other.box.right + margin > x:
-                        y = max(y, other.box.top + _gap(other.edges["top"], edges["bottom"]))
-                placed = self._place(name, cell, turned, x - box.left, y - box.bottom)
-                x, left_edge = placed.box.right, edges["right"]
-        return self.placed
+    def place(self, name, orientation="R0", left=0, right=None, bottom=0, right_of=(), above=(), centre_x=None, top=None):
+        """Place a primitive by its box: at a left or right edge (um) or to the right of other cells, at a bottom
+        or top edge (um) or above other cells, or centred on an x (um); next to another cell it keeps the space
+        that their facing edges need.
+        """
+        cell = self.cells[name]
+        turned = getattr(kdb.Trans, orientation)
+        box = cell.bbox().transformed(turned)
+        edges = self._turn_edges(_edge_kinds(cell), turned)
+        x = tech.dbu(left)
+        if right is not None:
+            x = tech.dbu(right) - box.width()
+        if centre_x is not None:
+            x = tech.grid_nm(tech.dbu(centre_x) - box.width() // 2)
+        for other in right_of:
+            x = max(x, self.placed[other].box.right + _gap(self.placed[other].edges["right"], edges["left"]))
+        y = tech.dbu(bottom)
+        if top is not None:
+            y = tech.dbu(top) - box.height()
+        for other in above:
+            y = max(y, self.placed[other].box.top + _gap(self.placed[other].edges["top"], edges["bottom"]))
+        return self._place(name, cell, turned, x - box.left, y - box.bottom)
 
     @staticmethod
     def _turn_edges(edges, trans):
@@ -263,7 +261,7 @@ class Block:
         space from the other nets' metal of its layer.
         """
         step = 100
-        for metal in (tech.METAL2, tech.METAL1):
+        for metal in (tech.METAL3, tech.METAL2, tech.METAL1):
             region = port[metal]
             if region.is_empty():
                 continue
@@ -281,14 +279,14 @@ class Block:
                         for shape in boxes:
                             self.canvas.box(spec, shape.left, shape.bottom, shape.right, shape.top)
                     return shapes[tech.METAL3][0]
-        raise LayoutError(f"net {net}: no place on its port at {port[tech.METAL1].bbox() + port[tech.METAL2].bbox()} "
-                          "for a via stack clear of other metal")
+        box = port[tech.METAL1].bbox() + port[tech.METAL2].bbox() + port[tech.METAL3].bbox()
+        raise LayoutError(f"net {net}: no place on its port at {box} for a via stack clear of other metal")
 
     @staticmethod
     def _without(others, port):
         """The other shapes less the port's own metal."""
         clear = dict(others)
-        for spec in (tech.METAL1, tech.METAL2):
+        for spec in (tech.METAL1, tech.METAL2, tech.METAL3):
             clear[spec] = others[spec].not_interacting(port[spec]) if not port[spec].is_empty() else others[spec]
         return clear
 
@@ -296,7 +294,11 @@ class Block:
         """Shapes of a via stack at a point of a port, or None where the port cannot hold its via."""
         via = kdb.Box(x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
         shapes = {tech.VIA2: [via]}
-        if metal == tech.METAL1:
+        if metal == tech.METAL3:
+            if not region.interacting(kdb.Region(kdb.Box(x - 1, y - 1, x + 1, y + 1))).count():
+                return None
+            shapes = {}
+        elif metal == tech.METAL1:
             if not region.interacting(kdb.Region(kdb.Box(x - 1, y - 1, x + 1, y + 1))).count():
                 return None
             shapes[tech.VIA1] = [via]
@@ -352,8 +354,13 @@ class Block:
                 found.setdefault(net, []).append((placed, label))
         return found
 
-    def connect(self, terminals, order=None):
-        """Via stacks from every port to Metal3, the nets routed on Metal3 and Metal4, and the labels."""
+    def connect(self, terminals, hints=None, order=None):
+        """Via stacks from every port to Metal3, the nets routed on Metal3 and Metal4, and the labels.
+
+        A port's via stack goes where its hint puts it, (cell, label): (x, y) in um, or else as
+        near the net's other ports as the metal allows.
+        """
+        hints = hints or {}
         pads = {}
         for net in sorted(terminals):
             ports = terminals[net]
@@ -362,6 +369,8 @@ class Block:
                 port = placed.port(label)
                 others = [centre for centre in centres if centre != self._centre(port)] or [self._centre(port)]
                 target = (sum(point.x for point in others) // len(others), sum(point.y for point in others) // len(others))
+                if (placed.name, label) in hints:
+                    target = tuple(tech.dbu(value) for value in hints[placed.name, label])
                 pads.setdefault(net, []).append(self.access(net, port, target, self._others(net, pads)))
 
         # route every net of two or more ports, the shortest first
@@ -387,23 +396,56 @@ class Block:
 
     @staticmethod
     def _centre(port):
-        return (port[tech.METAL1] + port[tech.METAL2]).bbox().center()
+        return (port[tech.METAL1] + port[tech.METAL2] + port[tech.METAL3]).bbox().center()
 
     def _others(self, net, pads):
         """Shapes that a new via stack of a net must keep clear of, by layer."""
-        others = {spec: self.flat(spec) for spec in (tech.METAL1, tech.METAL2, tech.VIA1, tech.VIA2)}
-        others[tech.METAL3] = kdb.Region()
+        others = {spec: self.flat(spec) for spec in (tech.METAL1, tech.METAL2, tech.METAL3, tech.VIA1, tech.VIA2)}
         for other, boxes in pads.items():
-            if other != net:
+            if other == net:
                 for box in boxes:
-                    others[tech.METAL3].insert(box)
+                    others[tech.METAL3] -= kdb.Region(box)
         return others
 
 
+def floorplan(block):
+    """Where every primitive sits: NMOS at the bottom, PMOS above, the resistor standing at the right.
+
+    cc_pair sits centred under load_array, so that N3 and N4 run as mirror images. The output
+    stage keeps to the right: out_pair above load_array, out_mirror and the inverters under it,
+    with OUT at the inverters.
+    """
+    um = lambda name, side: getattr(block.placed[name].box, side) / 1000
+    width = block.cells["load_array"].bbox().width() / 1000
+    block.place("bias_nmos")
+    block.place("tail_mirror", above=["bias_nmos"])
+    block.place("cc_pair", centre_x=width / 2, above=["tail_mirror"])
+    block.place("out_mirror", "R90", right=width, top=um("cc_pair", "top"))
+    block.place("inverters", right=um("out_mirror", "left") - GAPS["p", "p"] / 1000)
+    block.place("load_array", above=["cc_pair", "out_mirror", "inverters"])
+    block.place("res_array", right_of=["load_array", "out_mirror"])
+    block.place("startup_pmos", above=["load_array"])
+    block.place("out_pair", "M0", right=width, above=["load_array"])
+    block.place("bias_mirror", above=["startup_pmos", "out_pair"])
+
+    # N3 and N4 drop from load_array to the pair as mirror images about its centre, and rise
+    # to out_pair's gate joins at its two ends
+    centre = block.placed["cc_pair"].box.center().x / 1000
+    middle = um("cc_pair", "bottom") + um("cc_pair", "top")
+    hints = {}
+    for net, side in (("N3", -1), ("N4", 1)):
+        x = centre + side * NET_SPREAD
+        hints["cc_pair", "D1" if net == "N3" else "D2"] = (x, middle / 2)
+        hints["load_array", net] = (x, um("load_array", "bottom"))
+        gate = block.placed["out_pair"].box
+        hints["out_pair", net] = ((gate.left if side < 0 else gate.right) / 1000, um("out_pair", "bottom"))
+    return hints
+
+
 def comparator(layout, sizes, name="comparator"):
-    """The whole comparator: primitives in rows, rings bridged, nets on Metal3 and Metal4, ports labelled."""
+    """The whole comparator: primitives placed by the floorplan, rings bridged, nets on Metal3 and Metal4, ports labelled."""
     block = Block(layout, sizes, name)
-    block.place_rows(FLOORPLAN)
+    hints = floorplan(block)
     joined = block.bridges()
-    block.connect(block.terminals(joined))
+    block.connect(block.terminals(joined), hints)
     return block.cell

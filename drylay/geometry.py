@@ -12,6 +12,8 @@ PAD2 = VIA + 2 * tech.dbu(tech.MN_C1)
 TRACK2 = tech.dbu(tech.MN_A)
 # Metal2 track pitch
 PITCH2 = tech.dbu(tech.MN_A + tech.MN_B)
+# a Metal2 pad on its own, above the Metal2 area rule (M2.d) at track width
+ISLAND = 760
 
 
 def shared_cell(layout, name, shapes):
@@ -58,6 +60,21 @@ class Canvas:
     def via1(self, x, y, vertical=False):
         """Via1 with a square Metal1 pad and a Metal2 pad along its track."""
         self.place(via_cell(self.layout, tech.VIA1, tech.METAL1, tech.METAL2, vertical), x, y)
+
+    def via2(self, x, y, island=False):
+        """Via2 with Metal2 and Metal3 pads along x, over a Via1 pad or a Metal2 track.
+
+        An island's Metal2 joins nothing else, so its pad is long enough for the Metal2
+        area rule (M2.d).
+        """
+        lower = ISLAND if island else PAD2
+        name = "via2_island" if island else "via2_horizontal"
+        self.place(shared_cell(self.layout, name, ((tech.VIA2, VIA, VIA), (tech.METAL2, lower, TRACK2),
+                                                   (tech.METAL3, PAD2, TRACK2))), x, y)
+
+    def track3(self, y, start, stop):
+        """Horizontal Metal3 track whose ends cover a via pad at start and stop."""
+        self.box(tech.METAL3, min(start, stop) - PAD2 // 2, y - TRACK2 // 2, max(start, stop) + PAD2 // 2, y + TRACK2 // 2)
 
     def track2(self, y, start, stop):
         """Horizontal Metal2 track whose ends cover a via pad at start and stop."""

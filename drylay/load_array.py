@@ -140,6 +140,8 @@ def _array(layout, sizes, name, upper_owners, lower_owners, drain_first, dummies
             end = tracks[top_net] if bottom_net != top_net else lower.row.top
             upper.row.column_wire(canvas, column, end, upper.row.bottom)
             canvas.via1(x, tracks[top_net])
+            if top_net == near_upper:
+                canvas.via2(x, tracks[top_net], island=True)
             vias[top_net].append(x)
         if bottom_net is not None and bottom_net != top_net:
             if column in jogs:
@@ -151,44 +153,64 @@ def _array(layout, sizes, name, upper_owners, lower_owners, drain_first, dummies
             else:
                 lower.row.column_wire(canvas, column, lower.row.top, tracks[bottom_net])
             canvas.via1(x, tracks[bottom_net])
+            if bottom_net == near_upper:
+                canvas.via2(x, tracks[bottom_net], island=True)
             vias[bottom_net].append(x)
 
-    # gates: pads outside each row, a track beside them for N3 and one beyond for N4
+    # gates: pads outside each row, a Metal2 track beside them and a Metal3 track beyond. The
+    # lower row has the nets the other way round, so that N3 and N4 each get one near track
+    # and one far track, and the far track on Metal3 keeps its coupling to the near one low.
     gate_tracks = []
     for array_row in (upper, lower):
         side = array_row.side
         row = array_row.row
-        levels = {}
+        near, far = NETS if side > 0 else NETS[::-1]
         for index, owner in enumerate(array_row.owners):
             x = row.gate(index)
             level_near = row.gate_pad(canvas, index, side)
-            levels = {"N3": level_near, "N4": level_near + side * PITCH2}
+            level_far = level_near + side * PITCH2
             net = WIRING[owner][1]
-            if net == "N4":
+            if net == far:
                 canvas.box(tech.METAL1, x - GATE_PAD // 2, level_near - side * GATE_PAD // 2,
-                           x + GATE_PAD // 2, levels["N4"] + side * PAD1 // 2)
-            canvas.via1(x, levels[net])
-            gate_tracks.append((net, levels[net], x))
-    outer = {side: max((y for _, y, _ in gate_tracks if (y > 0) == (side > 0)), key=lambda y: side * y)
+                           x + GATE_PAD // 2, level_far + side * PAD1 // 2)
+                canvas.via1(x, level_far)
+                canvas.via2(x, level_far, island=True)
+                gate_tracks.append((net, level_far, x, tech.METAL3))
+            else:
+                canvas.via1(x, level_near)
+                gate_tracks.append((net, level_near, x, tech.METAL2))
+    outer = {side: max((y for _, y, _, _ in gate_tracks if (y > 0) == (side > 0)), key=lambda y: side * y)
              for side in (1, -1)}
 
-    # ends of every track: N3 joins at the left, N4 at the right, beyond every via of the other net
-    xs = [x for _, _, x in gate_tracks] + vias["N3"] + vias["N4"]
-    join = {"N3": min(xs) - PITCH2, "N4": max(xs) + PITCH2}
+    # ends of every track: N3 joins at the left, N4 at the right, beyond every via of the other
+    # net and two tracks clear of the far gates' Metal2 pads, which reach the net through Metal3
+    xs = [x for _, _, x, _ in gate_tracks] + vias["N3"] + vias["N4"]
+    join = {"N3": min(xs) - 2 * PITCH2, "N4": max(xs) + 2 * PITCH2}
     if dummies:
         join = {"N3": min(join["N3"], dummy_width // 2), "N4": max(join["N4"], upper.row.x + upper.row.width + dummy_width // 2)}
     spans = {net: [join[net]] for net in NETS}
     for net in NETS:
-        _track(canvas, tracks[net], vias[net] + [join[net]])
+        if net == near_upper:
+            canvas.track3(tracks[net], min(vias[net] + [join[net]]), max(vias[net] + [join[net]]))
+            canvas.via2(join[net], tracks[net])
+            canvas.track2(tracks[net], join[net], join[net])
+        else:
+            _track(canvas, tracks[net], vias[net] + [join[net]])
         spans[net].append(tracks[net])
-    for net, y, x in gate_tracks:
+    for net, y, x, _ in gate_tracks:
         spans[net].append(y)
     for net in NETS:
         ys = sorted(set(spans[net][1:]))
         for y in ys:
-            xs_net = [x for other, level, x in gate_tracks if other == net and level == y]
-            if xs_net:
-                _track(canvas, y, xs_net + [join[net]])
+            placed = [(x, metal) for other, level, x, metal in gate_tracks if other == net and level == y]
+            if not placed:
+                continue
+            if placed[0][1] == tech.METAL3:
+                canvas.track3(y, min(x for x, _ in placed + [(join[net], None)]), max(x for x, _ in placed + [(join[net], None)]))
+                canvas.via2(join[net], y)
+                canvas.track2(y, join[net], join[net])
+            else:
+                _track(canvas, y, [x for x, _ in placed] + [join[net]])
         _join(canvas, net, join[net], ys)
 
     # oxide, ring and sources
@@ -212,10 +234,15 @@ def _array(layout, sizes, name, upper_owners, lower_owners, drain_first, dummies
             for x in (0, array_row.row.x + array_row.row.width + gap):
                 dummy_tie(canvas, Row(unit, x, array_row.row.y, 1), array_row.side, edge)
 
-    # ports on the channel tracks
+    # ports on the Metal2 channel track, or for the net of the Metal3 one on its near gate track
     middle = (upper.row.column(0) + upper.row.column(upper.row.count)) // 2
     for net in NETS:
-        canvas.label(tech.METAL2, net, middle, tracks[net])
+        if net != near_upper:
+            canvas.label(tech.METAL2, net, middle, tracks[net])
+            continue
+        xs_near = sorted(x for other, _, x, metal in gate_tracks if other == net and metal == tech.METAL2)
+        y = next(level for other, level, _, metal in gate_tracks if other == net and metal == tech.METAL2)
+        canvas.label(tech.METAL2, net, xs_near[len(xs_near) // 2], y)
     return canvas.cell
 
 

@@ -135,36 +135,44 @@ def common_centroid_pair(layout, name, pair):
     for key in ("A", "B"):
         canvas.track2(tracks[key], min(ends[key]), max(ends[key]))
 
-    # gates: track A beside the pads runs left, track B beyond it runs right
+    # gates: the A tracks run left to the dummies, the B tracks right. The upper row has A beside
+    # its pads on Metal2 and B beyond on Metal3, the lower row the other way round, so that each
+    # gate net gets one near and one far track and the far one on Metal3 keeps its coupling low.
     left_x = dummies[upper][0].gate(0)
     right_x = dummies[upper][1].gate(0)
     levels = {}
     for row, side in ((upper, 1), (lower, -1)):
-        a_gates, b_gates = [], []
+        near = "A" if side > 0 else "B"
+        gates = {"A": [], "B": []}
+        level_near = level_far = None
         for index, owner in enumerate(patterns[row]):
             x = row.gate(index)
-            level_a = row.gate_pad(canvas, index, side)
-            level_b = level_a + side * PITCH2
-            if owner == "A":
-                canvas.via1(x, level_a)
-                a_gates.append(x)
+            level_near = row.gate_pad(canvas, index, side)
+            level_far = level_near + side * PITCH2
+            if owner == near:
+                canvas.via1(x, level_near)
             else:
-                canvas.box(tech.METAL1, x - GATE_PAD // 2, level_a - side * GATE_PAD // 2,
-                           x + GATE_PAD // 2, level_b + side * PAD1 // 2)
-                canvas.via1(x, level_b)
-                b_gates.append(x)
-        canvas.track2(level_a, left_x, max(a_gates))
-        canvas.track2(level_b, min(b_gates), right_x)
-        levels[row] = (level_a, level_b)
+                canvas.box(tech.METAL1, x - GATE_PAD // 2, level_near - side * GATE_PAD // 2,
+                           x + GATE_PAD // 2, level_far + side * PAD1 // 2)
+                canvas.via1(x, level_far)
+                canvas.via2(x, level_far, island=True)
+            gates[owner].append(x)
+        far = "B" if near == "A" else "A"
+        ends = {"A": (left_x, max(gates["A"])), "B": (min(gates["B"]), right_x)}
+        canvas.track2(level_near, *ends[near])
+        canvas.track3(level_far, *ends[far])
+        canvas.via2(left_x if far == "A" else right_x, level_far)
+        levels[row] = {near: level_near, far: level_far}
 
     # gate verticals over the dummies
     half = tech.dbu(tech.MN_A) // 2
-    canvas.box(tech.METAL2, left_x - half, levels[lower][0] - half, left_x + half, levels[upper][0] + half)
-    canvas.box(tech.METAL2, right_x - half, levels[lower][1] - half, right_x + half, levels[upper][1] + half)
+    canvas.box(tech.METAL2, left_x - half, levels[lower]["A"] - half, left_x + half, levels[upper]["A"] + half)
+    canvas.box(tech.METAL2, right_x - half, levels[lower]["B"] - half, right_x + half, levels[upper]["B"] + half)
+    outer = {upper: max(levels[upper].values()), lower: min(levels[lower].values())}
 
     # oxide and ring, clear of the outer gate stubs
     space = PAD1 // 2 + tech.dbu(tech.M1_B)
-    wiring = kdb.Box(main_x, levels[lower][1] - space, right_x, levels[upper][1] + space)
+    wiring = kdb.Box(main_x, outer[lower] - space, right_x, outer[upper] + space)
     if cover:
         _cover_implant(canvas)
     inner = oxide_and_ring(canvas, wiring, ring, nets.bulk)
@@ -186,8 +194,8 @@ def common_centroid_pair(layout, name, pair):
     canvas.label(tech.METAL2, nets.d2, middle, tracks["B"])
     if track_s is not None:
         canvas.label(tech.METAL2, nets.source, middle, source_y)
-    canvas.label(tech.METAL2, nets.g1, left_x, (levels[lower][0] + levels[upper][0]) // 2)
-    canvas.label(tech.METAL2, nets.g2, right_x, (levels[lower][1] + levels[upper][1]) // 2)
+    canvas.label(tech.METAL2, nets.g1, left_x, (levels[lower]["A"] + levels[upper]["A"]) // 2)
+    canvas.label(tech.METAL2, nets.g2, right_x, (levels[lower]["B"] + levels[upper]["B"]) // 2)
     return canvas.cell
 
 
