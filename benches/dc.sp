@@ -5,8 +5,10 @@ Vinn inn 0 {vcm}
 Xdut inp inn out vdd 0 comparator
 
 * Allow more Newton steps at the operating point and at each sweep point. The point after
-* a trip otherwise falls back to a short transient, which can leave a node unsettled
-.option itl1=1000 itl2=2000
+* a trip otherwise falls back to a short transient, which can leave a node unsettled. One
+* mismatch sample at tt, -40 C, 3.3 V on the extracted netlist of the first whole layout
+* needed more than 1000 steps at its operating point.
+.option itl1=5000 itl2=2000
 
 * Find each trip in 1 mV steps over INN +- 200 mV, then in 0.1 mV steps within 1 mV of it
 .control

@@ -15,10 +15,11 @@ Xdut inp inn out vdd 0 comparator
 * resistance is fixed within the 1 % band, so a 1 % change of that voltage is a 1 % change of
 * the current. Signoff renumbers devices, so a device current is not probed.
 
-* Give the operating point 1000 Newton steps. With the default 100 it fails at ss and fs, -40 C,
-* and with 500 at ff, -40 C, 2.97 V on the sizes of commit e7ac679. ngspice's pseudo-transient
-* fallback then returns a state with no current in RB.
-.option itl1=1000
+* Give the operating point 5000 Newton steps. With the default 100 it fails at ss and fs, -40 C,
+* with 500 at ff, -40 C, 2.97 V on the sizes of commit e7ac679, and with 1000 at ss, -40 C,
+* 3.3 V on the extracted netlist of the first whole layout. ngspice's pseudo-transient fallback
+* then returns a state with no current in RB.
+.option itl1=5000
 
 .control
 set wr_singlescale

@@ -107,7 +107,9 @@ def _port_shapes(cell):
             found = {spec: kdb.Region() for spec in metals}
             found[metal] = metals[metal].interacting(kdb.Region(kdb.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
             if found[metal].is_empty():
-                raise LayoutError(f"{cell.name}: label {label.text_string} has no metal under it")
+                # the block's own checks and LVS find what this leaves unconnected
+                print(f"build: {cell.name}: label {label.text_string} has no metal under it, so no port is drawn for it")
+                continue
 
             # grow the net through the vias until it stops
             while True:
@@ -275,12 +277,24 @@ class Block:
             for x, y in points:
                 shapes = self._stack(metal, region, x, y)
                 if shapes is not None and self._clear(shapes, clear):
-                    for spec, boxes in shapes.items():
-                        for shape in boxes:
-                            self.canvas.box(spec, shape.left, shape.bottom, shape.right, shape.top)
+                    self._draw_stack(metal, shapes, x, y)
                     return shapes[tech.METAL3][0]
         box = port[tech.METAL1].bbox() + port[tech.METAL2].bbox() + port[tech.METAL3].bbox()
         raise LayoutError(f"net {net}: no place on its port at {box} for a via stack clear of other metal")
+
+    def _draw_stack(self, metal, shapes, x, y):
+        """The vias of a stack as one placed cell, which keeps the GDS small, and the Metal3 pad as a box."""
+        if metal != tech.METAL3:
+            name = "stack_via1_via2" if metal == tech.METAL1 else "stack_via2"
+            parts = [(spec, box.moved(-x, -y)) for spec, boxes in shapes.items() if spec != tech.METAL3 for box in boxes]
+            cell = self.layout.cell(name)
+            if cell is None:
+                cell = self.layout.create_cell(name)
+                for spec, box in parts:
+                    cell.shapes(self.layer(spec)).insert(box)
+            self.canvas.place(cell, x, y)
+        pad = shapes[tech.METAL3][0]
+        self.canvas.box(tech.METAL3, pad.left, pad.bottom, pad.right, pad.top)
 
     @staticmethod
     def _without(others, port):

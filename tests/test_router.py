@@ -278,7 +278,7 @@ def test_vias_keep_their_space_along_a_track():
     terminal(canvas, router, "A", M1, 0, 0)
     terminal(canvas, router, "A", M1, 1230, 340)
     route, = router.route(["A"])
-    vias = kdb.Region(canvas.cell.shapes(canvas.layer(V1)))
+    vias = kdb.Region(canvas.cell.begin_shapes_rec(canvas.layer(V1)))
     print(f"router: {route.vias} vias, least via space {least_space(vias)} nm")
     assert route.vias >= 2
     assert least_space(vias) >= tech.dbu(tech.V1_B)

@@ -60,6 +60,12 @@ Every primitive is built from one unit device, so that ratios are unit counts. E
 | `load_array_plain` | M3 to M6 | M3 beside M5 over M6 beside M4, no dummies, n+ ring |
 | `res_array` | RB (7 `rppd` strips of 0.5/32 um in series) | one row of strips at a 0.68 um pitch joined by Metal1 straps at alternate ends, a dummy strip at both sides, p+ ring |
 | `res_array_plain` | RB | the same strips without dummies, p+ ring |
+| `out_pair` | M7, M8 (10 units of 0.5/1 um each) | the pair generator of `cc_pair`: two rows, ABBA over BAAB, a dummy at both ends of each row, the sources run out to the n+ ring |
+| `out_pair_plain` | M7, M8 | one row, M7 beside M8, no dummies, n+ ring |
+| `out_mirror` | M9 (4 units of 0.5/1 um), M10 (4 units) | the mirror generator of `tail_mirror`: M10 M9 M9 M10 in drain-sharing pairs, a dummy at both ends, p+ ring |
+| `out_mirror_plain` | M9, M10 | one row, M10 beside M9, no dummies, p+ ring |
+| `bias_mirror` | MB3, MB5 (2 units of 0.5/4 um each), MB4 (6 units) | the mirror generator: MB4 MB3 MB4 MB5 MB4 in drain-sharing pairs, the row cut in its middle and its right half placed under its left half, a separate dummy at both ends of each row, n+ ring |
+| `bias_mirror_plain` | MB3 to MB5 | one row, MB3 beside MB5 beside MB4, no dummies, n+ ring |
 | `bias_nmos` | MB1 (8 units of 2/2 um), MB2 (2 units of 1/8 um), MB6 (1 unit of 0.5/5 um), MS2, MS3 (1 unit of 2/2 um each) | two rows whose gate pads face one channel, MB1 with a dummy unit at both ends, then MS2 sharing the dummy's outer source, then MS3, over MB6 beside MB2, p+ ring |
 | `startup_pmos` | MS1 (one chain of 4 units of 0.3/15 um in series) | the four units in rows stacked one above the other under one gate, joined end to end in a serpentine, n+ ring |
 | `inverters` | M11, M13 (PMOS), M12, M14 (NMOS) | M12 beside M14 in a p+ ring, below M11 under M13 in an n+ ring in one NWell, the gate pads of both rings facing each other |
@@ -75,11 +81,17 @@ The cells have the ports below, labelled on metal in the top cell.
 | | TAIL | Metal2 | drain of MT |
 | `load_array` | N3, N4 | Metal2 | drains of M3 and M5, and of M4 and M6 |
 | `res_array` | R1, R2 | Metal1 | the two ends of RB |
+| `out_pair` | N7, N8 | Metal2 | drains of M7 and M8 |
+| | N3, N4 | Metal2 | gates of M7 and M8 |
+| `out_mirror` | N8 | Metal1 | drain and gate of M9, gates of M10 |
+| | N7 | Metal2 | drain of M10 |
+| `bias_mirror` | C | Metal1 | drain and gate of MB4, gates of MB3 and MB5 |
+| | A, IREF | Metal2 | drains of MB3 and MB5 |
 | `bias_nmos` | A, B, C, E, START | Metal1 | the nets of the bias (design notes, Bias reference) |
 | `startup_pmos` | START, A | Metal1 | drain end and gate of MS1 |
 | `inverters` | N7, N9, OUT | Metal1 | input, middle node and output of the two inverters |
 | NMOS and resistor cells | VSS | Metal1 | p+ ring and substrate |
-| `load_array`, `startup_pmos`, `inverters` | VDD | Metal1 | n+ ring, NWell and the PMOS sources |
+| `load_array`, `out_pair`, `bias_mirror`, `startup_pmos`, `inverters` | VDD | Metal1 | n+ ring, NWell and the PMOS sources |
 
 A dummy unit has its gate, source, drain and bulk on its rail, so LVS drops it as shorted and the netlist does not list it. Each NMOS group and the resistor sit inside a closed p+ ring that is tied to VSS on Metal1 and doubles as the substrate tie. The PMOS loads sit in one NWell inside a closed n+ ring tied to VDD, which is also the well tie. Every ring keeps the ThickGateOx spacing (TGO.b) from the oxide that covers the devices, including the wider oxide that the kit's PMOS cell draws.
 
