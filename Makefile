@@ -14,11 +14,13 @@ CELLS := cc_pair cc_pair_plain tail_mirror tail_mirror_plain load_array load_arr
 SCHEMATICS := load_array_no_feedback comparator_no_feedback
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlists/%.spice) $(SCHEMATICS:%=build/netlists/%.spice)
+# blocks handed over with a LEF abstract
+VIEWS := build/views/comparator.lef
 PACKAGES := build/.python-packages
 
-.PHONY: all packages gds netlists update-netlists test checks rings straps centroid hand-analysis-tt no-feedback signoff clean
+.PHONY: all packages gds netlists views update-netlists update-views test checks rings straps centroid hand-analysis-tt no-feedback signoff clean
 
-all: packages gds netlists
+all: packages gds netlists views
 
 # install drylay and its test packages once, and again when pyproject.toml changes
 packages: $(PACKAGES)
@@ -41,6 +43,16 @@ build/netlists/%.spice: $(SIZES) drylay/netlist.py drylay/sizing.py
 # copy fresh netlists over the committed ones after a change of the sizing table
 update-netlists: netlists
 	cp $(NETLISTS) netlists/
+
+views: $(VIEWS)
+
+build/views/%.lef: build/gds/%.gds drylay/lef.py drylay/netlist.py drylay/tech.py
+	@mkdir -p build/views
+	$(PYTHON) -m drylay.lef $< $* --out $@
+
+# copy fresh LEF abstracts over the committed ones after a change of the layout
+update-views: views
+	cp $(VIEWS) views/
 
 test: all
 	$(PYTHON) -m pytest -v tests

@@ -11,6 +11,7 @@ The generators draw with `klayout.db` and place the kit's SG13_dev PCells. Every
 | KLayout (`klayout`) with the Python `klayout` module | drawing the cells, and the kit's DRC |
 | ngspice | simulation benches |
 | Magic and netgen | extraction and LVS inside sign-off |
+| xschem, OpenROAD | the tests of the symbol and of the LEF abstract |
 | `signoff` | the project's sign-off |
 | GNU make, Python 3.11 or newer | the build and the tests |
 
@@ -22,12 +23,12 @@ The IHP SG13G2 kit must be installed under `PDK_ROOT` (default `/opt/pdk`). The 
 
 Two commands do everything:
 
-    make          # every netlist into build/netlists/ and every GDS into build/gds/
+    make          # every netlist into build/netlists/, every GDS into build/gds/ and the comparator's LEF into build/views/
     make test     # the unit tests, the checks on the built GDS, the no-feedback sweep and the tt column of the hand analysis
 
 On first use `make` installs drylay and its test packages with `python3 -m pip install -e '.[test]'`, and it does so again only after `pyproject.toml` changes (the stamp is `build/.python-packages`).
 
-The netlists that LVS reads are committed in `netlists/`. After you change the sizing table, run `make update-netlists` and commit the result, because sign-off fails when a committed netlist differs from a fresh build.
+The netlists that LVS reads are committed in `netlists/`. After you change the sizing table, run `make update-netlists` and commit the result, because sign-off fails when a committed netlist differs from a fresh build. The LEF abstract `views/comparator.lef` is committed and checked in the same way, so run `make update-views` and commit it after any change to the comparator's layout.
 
 `make signoff` runs `signoff run signoff/comparator.toml`. A whole run took about 17 minutes on 2 cores in the CI run of commit 1aaa5e1, most of it the comparator's benches (design notes, Simulation budget). Add `-v` to the command to see the items that passed, and `--only drc,lvs` while you work on a layout.
 
@@ -128,6 +129,56 @@ The comparator exists as a schematic so far. `make` writes three netlists beside
 
 The bias is a threshold-referenced source with a triode NMOS in series with RB and its own start-up devices, and the tail carries four times its output. The output stage folds the copies of the two load currents onto one node and drives OUT through two inverters. The design notes give the devices, the reasons for the choice and the figures over every corner.
 
+## Placing the comparator
+
+The comparator is handed over as an xschem symbol and a LEF abstract, both in `views/`. The symbol is drawn by hand. The LEF is written by `drylay/lef.py` from `build/gds/comparator.gds`.
+
+| port | symbol pin | LEF `DIRECTION` | LEF `USE` |
+|---|---|---|---|
+| INP | `in`, left | `INPUT` | `SIGNAL` |
+| INN | `in`, left | `INPUT` | `SIGNAL` |
+| OUT | `out`, right | `OUTPUT` | `SIGNAL` |
+| VDD | `inout`, top | `INOUT` | `POWER` |
+| VSS | `inout`, bottom | `INOUT` | `GROUND` |
+
+### In xschem
+
+The kit's xschemrc adds the folder in `XSCHEM_USER_LIBRARY_PATH` to the symbol path, so start xschem with the folder of the symbol there and insert `comparator.sym`:
+
+    XSCHEM_USER_LIBRARY_PATH=$PWD/views xschem --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+The symbol is a primitive for xschem's SPICE netlister, so the netlist holds only its instance line, with the ports in the subcircuit's order (`x1 INP INN OUT VDD VSS comparator`). Your deck must include the subcircuits after the kit's model sections, with the kit's `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit` copied beside it:
+
+    .lib cornerMOShv.lib mos_tt
+    .lib cornerRES.lib res_typ
+    .include /path/to/drylay/netlists/cc_pair.spice
+    .include /path/to/drylay/netlists/tail_mirror.spice
+    .include /path/to/drylay/netlists/load_array.spice
+    .include /path/to/drylay/netlists/res_array.spice
+    .include /path/to/drylay/netlists/comparator.spice
+
+`tests/cases/comparator_symbol.sch` is an example. It places the symbol with its supply, INN at `vcm` and a 0.1 pF load on OUT, and INP is driven by the trip search of the dc bench. `tests/test_symbol.py` netlists it with the command below and requires its trip points at tt, 27 C, 3.3 V to equal those of `benches/dc.sp` within 0.1 mV. xschem needs a `.xschem` folder in `HOME`, and two runs that start in the same second can fail, so run them one at a time.
+
+    XSCHEM_USER_LIBRARY_PATH=$PWD/views xschem -n -s -q -x --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc -o build/xschem tests/cases/comparator_symbol.sch
+
+### In a flow
+
+The LEF holds the block as `CLASS BLOCK` with its bounding box as `SIZE`. Each pin is the Metal3 shape under its label in the top cell, and `OBS` covers all other metal of Metal1 to Metal4. The lower left corner of the bounding box is the macro's origin, and `FOREIGN` gives the place of the GDS cell's origin in the macro. Read it after the kit's technology LEF, as in this OpenROAD script for a top cell `top` that instantiates `comparator u_comparator (.INP(inp), .INN(inn), .OUT(out));`:
+
+    read_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+    read_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
+    read_lef views/comparator.lef
+    read_verilog top.v
+    link_design top
+    initialize_floorplan -die_area {0 0 120 100} -core_area {10 10 110 90} -site CoreSite
+    make_tracks
+    place_macro -macro_name u_comparator -location {20 20} -orientation R0
+    add_global_connection -net VDD -pin_pattern {^VDD$} -power
+    add_global_connection -net VSS -pin_pattern {^VSS$} -ground
+    global_connect
+
+OpenROAD warns that the macro has no Liberty cell (ORD-2011), since none is handed over, and that it could not align all the macro's pins to the track grid (MPL-0002), because the pins lie inside the block. Merge `build/gds/comparator.gds` into the final GDS for the macro's layout.
+
 ## Benches
 
 Sign-off runs the decks in `benches/` on the comparator at every corner and point of the specification's grid. The start-up rows are the project's own, in `signoff/comparator.toml`. Each is a plain ngspice deck that prints its figures as `name = value`. signoff supplies the models, the temperature, the cells and the parameters `vdd` and `vcm`.
@@ -167,11 +218,12 @@ On a block, give the centroid check the block's netlist and those of the primiti
 
 | path | holds |
 |---|---|
-| `drylay/` | `tech.py` (layers and rule values), `sizing.py` (the table reader), `devices.py` (PCells, and `drawn.py`, the same cells drawn with klayout.db where the PCell library is not loaded), `geometry.py` and `rows.py` (drawing helpers), `rings.py`, `router.py` (the Metal1/Metal2 router), `pair.py`, `mirror.py`, `load_array.py`, `resistor_array.py`, `cluster.py` (the generator of `bias_nmos`, `startup_pmos` and `inverters`), `netlist.py`, `analysis.py` (the hand analysis and its core decks), `delay.py` (the hand estimate of the delay), `ngspice.py` (run folders, the composition of bench decks, reading a run's figures and running a pool of runs), `corners.py` (the specification's corners as kit sections, the grid, INN and the cells of a comparator deck), `build.py` (run by `make` under KLayout) |
+| `drylay/` | `tech.py` (layers and rule values), `sizing.py` (the table reader), `devices.py` (PCells, and `drawn.py`, the same cells drawn with klayout.db where the PCell library is not loaded), `geometry.py` and `rows.py` (drawing helpers), `rings.py`, `router.py` (the Metal1/Metal2 router), `pair.py`, `mirror.py`, `load_array.py`, `resistor_array.py`, `cluster.py` (the generator of `bias_nmos`, `startup_pmos` and `inverters`), `netlist.py`, `analysis.py` (the hand analysis and its core decks), `delay.py` (the hand estimate of the delay), `ngspice.py` (run folders, the composition of bench decks, reading a run's figures and running a pool of runs), `corners.py` (the specification's corners as kit sections, the grid, INN and the cells of a comparator deck), `lef.py` (the LEF abstract of a block), `build.py` (run by `make` under KLayout) |
 | `drylay/checks/` | the project's own checks on built files (`centroid.py`, `rings.py`, `straps.py`, `latchup.py`, `wide_space.py`, `no_feedback.py`, and `gds.py`: one top cell, under 50 KB), `layout.py` (reading a GDS) and `nets.py` (nets named by the labels of the checked cell itself) |
 | `design/comparator.toml` | the sizing table |
 | `benches/` | the ngspice decks that sign-off runs, and the trip search that they share |
 | `netlists/` | the generated netlists that LVS reads, committed; sign-off checks that they equal a fresh build |
+| `views/` | the comparator's xschem symbol, and its LEF abstract, committed; sign-off checks that the LEF equals a fresh build |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the design review table and the design notes |
 | `study/` | studies outside sign-off, each with its own report (`width_mismatch/`: the hysteresis width under mismatch; `hand_analysis/`: equations (1) and (3) and the inversion-level forms against the ngspice sweep; `bias/`: the bias candidates and their start-up; `output_stage/`: the sizing of M7 to M14; `trip_search/`: the dc bench against a plain sweep; `square_wave/`: the reference laboratory's square wave against the dc bench, and the delay against tail current; `monte_carlo/`: 40 mismatch samples at every corner at its narrowest and widest grid point, and the dc and tran benches at the crossed transistor and resistor corners, both outside CI) |
