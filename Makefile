@@ -18,7 +18,7 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice) $(SCHEMATICS:%=build/netlists/%.sp
 VIEWS := build/views/comparator.lef
 PACKAGES := build/.python-packages
 
-.PHONY: all packages gds netlists views update-netlists update-views test checks rings straps centroid hand-analysis-tt no-feedback signoff clean
+.PHONY: all packages gds netlists views update-netlists update-views test checks rings straps centroid hand-analysis-tt no-feedback picture signoff clean
 
 all: packages gds netlists views
 
@@ -95,6 +95,10 @@ hand-analysis-tt:
 # core trips of the no-feedback comparator at INN, tt, 27 C, 3.3 V
 no-feedback: netlists
 	$(PYTHON) -m drylay.checks.no_feedback
+
+# picture of the block for the design notes
+picture: build/gds/comparator.gds
+	$(KLAYOUT) -zz -r doc/picture.py -rd gds=build/gds/comparator.gds -rd out=doc/comparator.png -rd width=900
 
 signoff: all
 	signoff run signoff/comparator.toml

@@ -326,6 +326,248 @@ The no-feedback check of ``make test`` moved as well. Both trips of v(N3) - v(N4
 
 The Monte Carlo and crossing studies of the whole comparator (``study/monte_carlo/``, commit d9c5824) and the square-wave study (commit fc751ec) were run on the sizes before this change and have not been run again.
 
+Bias and output-stage primitives
+--------------------------------
+
+Every device of the block now sits in a primitive of its own. The pair and mirror generators take the devices they arrange and their nets from the netlist writer's table, and label the ports with those nets, so one generator draws every pair or mirror of its shape. ``cc_pair`` and ``out_pair`` come from the pair generator, ``tail_mirror``, ``out_mirror`` and ``bias_mirror`` from the mirror generator, and ``bias_nmos``, ``startup_pmos`` and ``inverters`` from the cluster generator of ``drylay/cluster.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Devices
+     - Area (um2)
+     - Plain twin (um2)
+     - Ratio
+   * - ``out_pair``
+     - M7, M8
+     - 106.60
+     - 109.66
+     - 0.97
+   * - ``out_mirror``
+     - M9, M10
+     - 48.23
+     - 39.83
+     - 1.21
+   * - ``bias_mirror``
+     - MB3, MB4, MB5
+     - 157.83
+     - 167.41
+     - 0.94
+   * - ``bias_nmos``
+     - MB1, MB2, MB6, MS2, MS3
+     - 221.17
+     -
+     -
+   * - ``startup_pmos``
+     - MS1
+     - 90.85
+     -
+     -
+   * - ``inverters``
+     - M11 to M14
+     - 57.51
+     -
+     -
+
+The areas and ratios come from ``signoff run signoff/comparator.toml`` on commit 72abc8e, and each area is the cell's budget. The sources of ``out_pair`` are on VDD, so the pair generator runs them out across the gate tracks to the n+ ring instead of onto a track in the channel. Its channel then holds two drain tracks, and the pair is smaller than its plain twin.
+
+One row of the bias mirror's 4 um units, 2 : 6 : 2 of them with a dummy at both ends, would be 55.7 um long, longer than the block's side. The row MB4 MB3 MB4 MB5 MB4 (in drain-sharing pairs) is therefore cut in its middle, and its right half is placed under its left half. The fold keeps point symmetry about the cell's centre, so MB4 and the couple MB3 + MB5 keep one centre. The middle pair of MB4 is split by the cut, so the drain of each half stands at a row end, and the dummies of the folded rows keep their own Activ. The folded cell is 34.84 by 4.53 um.
+
+MS1 is four 0.3/15 um units in series, folded into four stacked rows under one gate and joined end to end, so that ``startup_pmos`` is 18.5 um long instead of the 62 um of one 0.3/60 um device (design review, row 16). The start-up figures with the chain are in Start-up above.
+
+The centroid check in ``make test`` reports M7 and M8, M9 and M10, and MB4 against MB3 + MB5 on one centre to 0.0 nm, in the cells and in the whole block.
+
+Coupling between N3 and N4
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+N3 and N4 swing in opposite directions while the latch decides, so the capacitance between them counts twice in the delay. In the first whole layout (commit 72abc8e's parent f5f107f, with the cells as they were drawn for the primitives) the extraction gave 34.1 fF between N3 and N4, 26.4 fF of it inside ``load_array``, whose N3 and N4 gate tracks ran side by side on Metal2 over both rows, and 5.8 fF inside ``out_pair``. The worst delay rose from 48.0 ns on the schematic to 114.4 ns at ff_res_high, 125 C, 3.63 V, and 13 of the 126 delays failed.
+
+Both generators now draw the gate track beyond the pads on Metal3, and the lower row carries the nets the other way round, so that each net has a near track on Metal2 on one row and a far track on Metal3 on the other. In ``load_array`` the net of the upper channel track moved to Metal3 in the same way. The cells keep their size. One-off extractions of the single cells (``signoff extract signoff/comparator.toml load_array`` on each variant) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``load_array`` variant
+     - N3 to N4 (fF)
+   * - both gate tracks and both channel tracks on Metal2 (before)
+     - 26.4
+   * - far gate tracks three pitches out, for comparison only
+     - 14.0
+   * - far gate tracks on Metal3, the lower row's nets swapped
+     - 12.9
+   * - and the upper channel track on Metal3 (drawn)
+     - 9.7
+
+``out_pair`` fell from 5.8 to 1.7 fF in the same way, and N3 and N4 now see the same capacitance to VDD (10.7 fF each in ``load_array``, 3.7 fF each in ``out_pair``), where the far track had given N4 about 40 % more before.
+
+The whole layout
+----------------
+
+The block is laid out by ``drylay/comparator.py`` in one ``klayout.db`` layout. It calls the generators of the ten primitives on that layout and places their cells, so each kit PCell variant exists once under a name of its own. Each primitive keeps its ring. A cell is placed next to another at the least space that their facing edges need: 0.31 um between two p+ rings (pSD space), 0.21 um between a p+ ring and an NWell (NW.f from the p+ Activ), and two NWells overlap by 0.27 um, so that their n+ rings keep 0.21 um of Activ space and the wells merge.
+
+.. figure:: comparator.png
+
+   The comparator as built by ``make`` on commit 72abc8e (``doc/picture.py``).
+
+The floorplan estimate below was made strip by strip from the cells' sizes before the second floorplan was drawn, and the drawn block matches it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Strip, bottom to top
+     - Cells (width x height, um)
+     - Height (um)
+   * - 1
+     - ``bias_nmos`` (31.20 x 7.09); ``inverters`` (4.92 x 11.69) and ``out_mirror`` turned upright (3.04 x 15.84) at the right
+     - 7.09
+   * - 2
+     - ``tail_mirror`` (30.60 x 4.54)
+     - 4.54 + 0.31
+   * - 3
+     - ``cc_pair`` (17.34 x 8.07), centred under ``load_array``
+     - 8.07 + 0.31
+   * - 4
+     - ``load_array`` (42.82 x 5.14)
+     - 5.14 + 0.21
+   * - 5
+     - ``startup_pmos`` (18.54 x 4.90) at the left, ``out_pair`` (20.74 x 5.14) at the right
+     - 5.14 - 0.27
+   * - 6
+     - ``bias_mirror`` (34.84 x 4.53)
+     - 4.53 - 0.27
+   * - right column
+     - ``res_array`` standing (7.40 x 33.88), 0.31 um from ``out_mirror``
+     - 33.88
+
+The strips add up to 34.81 um and the left column is 42.82 um wide, so the block is 50.53 by 34.81 um, 1758.7 um2, against 1436.6 um2 of cells (82 %) and the specification's 2500 um2. The first floorplan stacked the same cells in seven rows 42.82 um wide, with the resistor lying along the bottom, and took 1820.5 um2. Standing the resistor at the right removed one row.
+
+``load_array`` sits above ``cc_pair``, which is centred under it, and N3 and N4 drop from the array to the pair's drains as mirror images, 3 um either side of the pair's centre. The output stage keeps to the right, where OUT leaves the inverters, and N9 stays inside ``inverters``. The bias cells are at the left and the top.
+
+Top-level nets run on Metal3 along x and Metal4 along y over the cells, routed by the library's router on that stack of two metals. The plan routed them in channels between the cells on Metal1 and Metal2. The cells use Metal1 and Metal2 throughout, and ``cc_pair`` and ``out_pair`` hold their drain tracks between the gate joins at both ends, so no Metal1 or Metal2 path leaves them, and channels would have cost about a tenth of the block's area. Each port is reached by a via stack at the point of its metal nearest the net's other ports, or at the point that the floorplan asks for N3 and N4. Rings of one kind that face each other across the least space are joined by short Metal1 bridges, and every other ring gets a via stack to the routed VDD or VSS. The strap check (``make straps``) finds all eleven rings of the block on their top-level labels.
+
+Every net of the block is labelled on Metal3 in the top cell, and only the ports INP, INN, OUT, VDD and VSS carry a pin shape. ``signoff extract signoff/comparator.toml comparator`` gives the subcircuit the ports INP INN OUT VDD VSS only, so no inner label became a pin.
+
+Extraction
+~~~~~~~~~~
+
+Sign-off extracts the block's capacitance (``c``). With wire resistance (``rc``) as well, a one-off copy of the configuration with ``parasitics = "rc"`` on the comparator, run on commit 72abc8e at tt, 27 C, 3.3 V (``signoff sim ... dc --corner tt --samples 0``, and ``tran`` in the same way), gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ``c``
+     - ``rc``
+   * - dc width
+     - 60.7 mV in 4.7 s
+     - 60.7 mV in 72 s
+   * - tran delay
+     - 42.3 and 49.7 ns in 9.3 s
+     - no figure: the operating point of the ``rc`` netlist (1798 resistors) diverged to -28 V on several nets, and the trip search found no crossing
+
+The width agrees to the bench's resolution of 0.1 mV, and the wires are short against RB's 116 kOhm, so the block keeps ``c``.
+
+Figures after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every binding row is now held on the extracted netlist at every corner and grid point. The table compares the worst figure of each row with that of the schematic on commit 76664f8 (Schematic figures after the half-width units above).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Schematic, 76664f8
+     - Extracted, 72abc8e
+     - Where (extracted)
+   * - hysteresis_width
+     - 54.7 to 66.0 mV
+     - 54.7 to 66.0 mV
+     - ff_res_high, -40 C, 2.97 V and ss_res_low, 125 C, 2.97 V
+   * - hysteresis_width_mismatch (tt)
+     - 50.2 to 70.8 mV
+     - 50.1 to 69.2 mV
+     - tt, -40 C, 2.97 V and tt, 27 C, 2.97 V
+   * - window_centre (tt)
+     - 8.4 mV
+     - 9.1 mV
+     - tt, -40 C, 3.3 V
+   * - delay
+     - 48.0 ns
+     - 90.3 ns
+     - ff_res_high, 125 C, 3.63 V
+   * - supply_current
+     - 21.0 uA
+     - 21.0 uA
+     - ss_res_low, -40 C, 3.63 V
+   * - output_high, output_low
+     - within 1e-12 V and 7e-7 V
+     - within 4e-13 V and 5e-7 V
+     -
+   * - startup_settling
+     - 0.25 us
+     - 0.26 us
+     - ff_res_high, 125 C, 2.97 V
+   * - startup_deviation
+     - 0.0025 %
+     - 0.025 %
+     - ff, 125 C, 2.97 V
+   * - area
+     -
+     - 1758.7 um2
+     -
+
+The delay moved most. N3 and N4 still carry about 41 fF of wiring each, 17 fF of it between them, against about 50 fF of gate on each node, so the latch regenerates about twice as slowly as on the schematic. The delay keeps 9.7 % of margin at its worst point. The width, the current and the start-up barely moved, because the bias nodes and the tail carry little wiring against RB's resistance.
+
+Planted faults
+--------------
+
+Each fault is a patch in ``tests/faults/`` that sign-off applies to a copy of the project before it rebuilds the block (``make build/gds/comparator.gds``). Each patch says in its first lines that it is a deliberate test bug. The figures below are those that the sign-off run of commit CIRUN reports under each fault, read from its ``report.json`` by ``python3 -m drylay.fault_figures``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - What the patch draws
+     - Must fail
+     - Figures under the fault
+   * - ``drop_cross_coupling``
+     - the gates of M5 and M6 on their own drains, so they are diodes beside M3 and M4
+     - ``spec:hysteresis_width``
+     - -0.001 to 0.001 mV at all 63 points
+   * - ``double_feedback_width``
+     - M5 and M6 at twice their units (alpha = 3.2), the netlists unchanged
+     - ``spec:hysteresis_width``
+     - 133.8 to 164.4 mV at all 63 points
+   * - ``double_feedback_width_lvs``
+     - the same
+     - ``lvs:comparator``
+     - M5 and M6 at W = 16 um against 8 um
+   * - ``starved_tail``
+     - MT with the two units of MTD and MTD with the eight of MT, so the tail mirrors IREF at 1 : 4 instead of 4 : 1
+     - ``spec:delay``
+     - 308.9 to 888.0 ns at all 126 points
+   * - ``deleted_block_ring``
+     - ``tail_mirror`` without its p+ ring
+     - the ring check on the block
+     - "has no closed p+ ring tied to VSS", for ``tail_mirror``'s 12 gates and for ``cc_pair``'s, whose ring reached VSS only through its bridge to ``tail_mirror``'s ring
+   * - ``padded_dummy_row_block``
+     - a third row of dummy units under ``cc_pair`` and ``out_pair``
+     - the block's area row ``comparator_area``
+     - the block grows past 1758.7 um2
+   * - ``removed_supply_strap``
+     - ``res_array``'s ring without its bridge and via stack
+     - the strap check on the block
+     - "1 of 11 rings do not reach their label"
+   * - ``padded_dummy_row`` and ``deleted_guard_ring``
+     - the primitive faults of the first landing, on the pair generator
+     - ``cc_pair_area``, and the ring check on the primitives
+     - as before
+
+The starved tail follows the square-wave study's depth. Its one MT unit of 2/4 um against MTD's two of 2/2 um is a mirror ratio of 1 : 4, and the mirror generator draws drain-sharing pairs, which cannot hold one unit, so the patch reaches the same ratio by swapping the two unit counts. The delays stay inside the 2 us that the tran bench follows each edge, so every run gives a figure.
+
+The faults that simulate a row take about as long as the row itself: 63 dc runs for each width fault and 63 tran runs for the starved tail, each with its own build and extraction of the patched copy.
+
 Running a bench by hand
 -----------------------
 

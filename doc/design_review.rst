@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the faults that reviewers found in the comparator's plan, with the fix that the plan took and the test or run that covers each one. Rows 1 to 8 come from the first review of the plan, in which three reviewers simulated concrete cases on the schematic with the kit's models and an ideal tail source. Row 9 comes from a second review, which read the plan and the specification without simulating, and was then checked with the width Monte Carlo study. Rows 10 and on come from the review of the step 2 and 3 issues, in which one reviewer ran short schematic simulations. A covering test that does not exist yet is named with its row in the sign-off pending list.
+This table keeps the faults that reviewers found in the comparator's plan, with the fix that the plan took and the test or run that covers each one. Rows 1 to 8 come from the first review of the plan, in which three reviewers simulated concrete cases on the schematic with the kit's models and an ideal tail source. Row 9 comes from a second review, which read the plan and the specification without simulating, and was then checked with the width Monte Carlo study. Rows 10 to 14 come from the review of the step 2 and 3 issues, in which one reviewer ran short schematic simulations. Rows 15 to 19 come from the review of the step 4 and 5 issues, in which one reviewer read the generators and checks and ran the checks on small test layouts without simulating. A covering test that does not exist yet is named with its row in the sign-off pending list.
 
 .. list-table::
    :header-rows: 1
@@ -16,22 +16,22 @@ This table keeps the faults that reviewers found in the comparator's plan, with 
      - With alpha = 1.5 (6:4 load units) the width fell to 40.1 mV at ff_res_high, -40 C, 2.97 V, and to 43.3 mV at ff and fs, -40 C, with an ideal 4 uA tail, against the 8 mV of margin that the plan claimed.
      - high
      - alpha = 1.6 from 8:5 units of 1/1 um. The sizing table holds each of those units as two half-width units (M5/M6 at 16 units of 0.5/1 um, M3/M4 at 10), so that the load array can put every device on one centre, and its test checks the ratio.
-     - The sign-off row ``hysteresis_width`` on the schematic at every corner and point. On commit 76664f8 (``signoff run signoff/comparator.toml --only spec``) the width was 54.7 to 66.0 mV, the least at ff_res_high, -40 C, as on commit d11bb09. The row on the extracted netlist waits for the comparator's layout (pending ``comparator:spec:hysteresis_width``).
+     - The sign-off row ``hysteresis_width`` on the schematic at every corner and point. On commit 76664f8 (``signoff run signoff/comparator.toml --only spec``) the width was 54.7 to 66.0 mV, the least at ff_res_high, -40 C, as on commit d11bb09. On the extracted netlist of the whole layout (sign-off run of commit CIRUN) the width is 54.7 to 66.0 mV, the same.
    * - 2
      - With 4 um loads the delay into 0.1 pF was 104 to 117 ns at ss and ff_res_high, 2.97 V, 125 C. N3 and N4 carry 40 um2 of gate each and are slewed by 3 to 4 uA. The slowest corner is ff_res_high, not ss, because the threshold-referenced bias gives its lowest tail there.
      - high
      - Loads and M7/M8 at L = 1 um (half-width units of 0.5/1 um in the sizing table), and the delay budget stated at ff_res_high, 125 C.
-     - The tran bench (``benches/tran.sp``) in the sign-off row ``delay`` on the schematic at every corner and point. On commit 76664f8 (``signoff run signoff/comparator.toml --only spec``) the worst delay was 48.0 ns at ff_res_high, 125 C, 3.63 V (design notes, Output stage). The row on the extracted netlist waits for the comparator's layout (pending ``comparator:spec:delay``).
+     - The tran bench (``benches/tran.sp``) in the sign-off row ``delay`` on the schematic at every corner and point. On commit 76664f8 (``signoff run signoff/comparator.toml --only spec``) the worst delay was 48.0 ns at ff_res_high, 125 C, 3.63 V (design notes, Output stage). On the extracted netlist of the whole layout the worst delay is 90.3 ns at the same point (sign-off run of commit CIRUN). The first layout gave 114.4 ns there, from 34 fF between N3 and N4, until the far gate tracks moved to Metal3 (design notes, Coupling between N3 and N4).
    * - 3
      - The planted starved tail (MT from two units to one) raised the delay only 1.5 to 2 times, because delay goes about as the tail current to the power -0.6, so a 20 ns design still passed.
      - high
      - MT is 8 units in the sizing table. The fault leaves one unit at several times the unit length, with the depth taken from the step 3 curve of delay against tail current, and the transient follows each edge for at least 2 us.
-     - The delay curve of the square-wave study (``study/square_wave/``, commit fc751ec) names the depth: one MT unit of 2/4 um, 0.077 of the nominal tail, which gives 328 to 391 ns at the slow points and 173 ns at the fastest one on the schematic. The ``[[fault]]`` is not built yet (pending ``drylay:fault:starved_tail``).
+     - The delay curve of the square-wave study (``study/square_wave/``, commit fc751ec) names the depth: one MT unit of 2/4 um, 0.077 of the nominal tail, which gives 328 to 391 ns at the slow points and 173 ns at the fastest one on the schematic. The ``[[fault]]`` ``starved_tail`` (``tests/faults/starved_tail.patch``) swaps the unit counts of MT and MTD in the layout, which mirrors IREF at the same 1 : 4 as that one unit against MTD, since the mirror's drain-sharing pairs cannot hold one unit. In the sign-off run of commit CIRUN it fails ``spec:delay`` at all 126 points with 308.9 to 888.0 ns, every run within the 2 us follow window (``python3 -m drylay.fault_figures``).
    * - 4
      - Cutting the M5/M6 gate wires floats both gates, so ngspice stops on a singular matrix or settles them at 0 V with OUT stuck low, and no width is ever read.
      - medium
-     - The fault cuts the M5/M6 drain wires to N3 and N4, as the reference laboratory does for its no-feedback sweep.
-     - Not built yet. The ``[[fault]]`` for the dropped cross-connection, failing ``spec:hysteresis_width`` (pending ``drylay:fault:drop_cross_coupling``).
+     - The fault rewires the gates of M5 and M6 to their own drains (M5 on N3, M6 on N4), so they become diodes beside M3 and M4 and no node floats. Cutting their drain wires, the fix first taken, is not possible in ``load_array`` (row 15).
+     - The ``[[fault]]`` ``drop_cross_coupling`` (``tests/faults/drop_cross_coupling.patch``). In the sign-off run of commit CIRUN it fails ``spec:hysteresis_width`` at all 63 points with widths of -0.001 to 0.001 mV, with OUT switching in every run (``python3 -m drylay.fault_figures``).
    * - 5
      - Wildcard pending rows such as ``comparator:spec:*`` keep covering a met row that later regresses, so CI ends in SIGNOFF OPEN with exit 0.
      - medium
@@ -41,7 +41,7 @@ This table keeps the faults that reviewers found in the comparator's plan, with 
      - With M5/M6 doubled (alpha = 3.2) the trip points lie 60 to 85 mV from INN, so a sweep sized to the passing window misses a crossing and the run is void.
      - low
      - The dc bench sweeps INN +- 200 mV in 0.1 mV steps, and its trip measures are never in ``may_fail``.
-     - ``benches/dc.sp`` sweeps INN +- 200 mV, and the ``dc`` bench of ``signoff/comparator.toml`` has no ``may_fail``, so a missing crossing voids the run. The dc bench's tests void a run whose stand-in has no crossing (``tests/test_dc_bench.py::test_bad_crossings_void_the_run``). The ``[[fault]]`` for the doubled width is not built yet (pending ``drylay:fault:double_feedback_width``).
+     - ``benches/dc.sp`` sweeps INN +- 200 mV, and the ``dc`` bench of ``signoff/comparator.toml`` has no ``may_fail``, so a missing crossing voids the run. The dc bench's tests void a run whose stand-in has no crossing (``tests/test_dc_bench.py::test_bad_crossings_void_the_run``). The ``[[fault]]`` ``double_feedback_width`` (``tests/faults/double_feedback_width.patch``, the layout's M5 and M6 at twice their units) fails ``spec:hysteresis_width`` at all 63 points with 133.8 to 164.4 mV in the sign-off run of commit CIRUN, and ``double_feedback_width_lvs`` fails LVS, which finds M5 and M6 at W = 16 um against 8 um.
    * - 7
      - At 0.5x M5/M6 (alpha = 0.8) the sweep shows no window, while the weak and strong inversion forms give a negative width and equation (3) a positive shift.
      - low
@@ -82,3 +82,28 @@ This table keeps the faults that reviewers found in the comparator's plan, with 
      - low
      - The 1 mV check applies to v(N3) - v(N4). OUT's trips are reported against a hand estimate of the stage's offset from the drain voltages of M7 to M10.
      - ``make no-feedback`` in ``make test`` (``drylay/checks/no_feedback.py`` on ``comparator_no_feedback`` at tt, 27 C, 3.3 V), with its tests in ``tests/test_no_feedback.py``. On commit 76664f8 both trips of v(N3) - v(N4) lay at +0.000 mV from INN, and OUT tripped at +5.748 mV against a hand estimate of +6.449 mV (+4.754 and +5.470 mV before M7 to M10 became half-width units, design notes, Schematic figures after the half-width units).
+   * - 15
+     - The dropped cross-connection was to cut the M5 and M6 drains from N3 and N4. In ``load_array`` every M3 unit shares its drain diffusion with an M5 unit and every M4 unit with an M6 unit, so the cut also cuts M3 and M4, N3 and N4 are left with no load, OUT never crosses half supply, and the run is void.
+     - high
+     - The patch rewires the gates of M5 and M6 to their own drains, so they become diodes beside M3 and M4 and the window closes. Row 4 is corrected to match.
+     - The ``[[fault]]`` ``drop_cross_coupling``, whose widths are read from ``report.json`` by ``python3 -m drylay.fault_figures`` (tests in ``tests/test_fault_figures.py``): -0.001 to 0.001 mV at all 63 points in the sign-off run of commit CIRUN, and no void run.
+   * - 16
+     - MS1 (0.3/60 um) draws as a unit cell 61.92 by 1.54 um, so the block's long side would be at least about 64 um, and a strip-by-strip count gave about 1800 to 2420 um2 before any channel.
+     - medium
+     - MS1 is four units of 0.3/15 um in series: a ``series`` count in the sizing table, a chain from drain to source in the netlist writer, and four stacked rows under one gate in ``startup_pmos``. The start-up rows and the bias study's ramps run on the new netlist, and the block gets a strip-by-strip estimate before it is drawn.
+     - ``startup_pmos`` is 18.54 by 4.90 um (90.85 um2). The start-up rows pass on the extracted netlist at every point (longest settling 0.26 us, sign-off run of commit CIRUN), and the bias study's 126 ramps on commit 76664f8 settled within 0.27 us (design notes, Start-up). The block is 50.53 by 34.81 um, 1758.7 um2, as its strip estimate gave (design notes, The whole layout). ``tests/test_netlist.py::test_series_device_is_a_chain`` and ``tests/test_sizing.py::test_bad_series_count_is_refused``.
+   * - 17
+     - Each primitive labels its own ring, so two primitives placed with no strap between them and no top-level label still pass the ring check, and LVS passes as well, because extraction shorts two grounds that tap the substrate. A ring that the floorplan leaves unstrapped returns its current through the substrate and passes every check.
+     - medium
+     - The block-level checks read net names only from labels in the top cell, and a strap check requires every ring to reach the top-level VSS or VDD label through metal.
+     - ``make straps`` (``drylay/checks/straps.py``), which finds all eleven rings of the block on their labels. ``tests/test_straps.py::test_placed_tail_without_strap_fails`` and ``::test_unstrapped_ring_fails_with_its_place`` (a case with one unstrapped ring fails with the ring's place) and ``::test_two_placed_tails_pass``. The ``[[fault]]`` ``removed_supply_strap`` leaves ``res_array``'s ring without its bridge and via stack, and the strap check on the block catches it.
+   * - 18
+     - The centroid check cannot run on the whole block. With ``cc_pair`` placed and top-level labels N3 and TAIL on its tracks, the gate nets read as ``D1,N3`` and ``S,TAIL``, and the netlist reader skips the primitives' subcircuit instances, so M1 to M6, MT and MTD are not found.
+     - medium
+     - The block-level checks read net names only from labels in the top cell, the netlist reader expands the project's own subcircuits through their instance ports, and each generator labels its ports with the nets passed to it.
+     - ``make centroid`` on ``build/gds/comparator.gds`` with the block's netlists, which puts M1 and M2, MTD and MT, M3 to M6, M7 and M8, M9 and M10, and MB4 against MB3 + MB5 on one centre to 0.0 nm. ``tests/test_centroid.py::test_top_label_over_a_child_label_names_the_net``, ``::test_net_named_only_by_a_child_label_fails_by_name`` (a leaked child label fails by name) and ``::test_subcircuit_ports_name_the_nets_inside``.
+   * - 19
+     - The bias mirror MB3 : MB4 : MB5 is 1 : 3 : 1 units. The mirror generator refused odd counts and knew two devices, and in any abutted row the odd MB4 would put its drain on a column shared with MB3's or MB5's drain, which shorts A or IREF to C.
+     - low
+     - The sizing table holds the mirror as 2 : 6 : 2 half-width units of 0.5/4 um, with the same W/L and ratio. The mirror generator takes one diode and any number of outputs, places outputs with an odd pair count as couples on mirror places, and folds the 56 um row of the bias mirror in two.
+     - ``tests/test_mirror.py::test_odd_outputs_go_in_mirrored_couples`` (MB4 MB3 MB4 MB5 MB4) and ``::test_unequal_couple_is_refused``; the centroid check of MB3 + MB5 about MB4 in ``bias_mirror`` and in the block (0.0 nm); LVS of ``bias_mirror`` and of the block in sign-off. The bias rows were re-run on the new units on commit 76664f8 (design notes, Schematic figures after the half-width units).

@@ -98,6 +98,8 @@ A dummy unit has its gate, source, drain and bulk on its rail, so LVS drops it a
 
 The load units are half-width units, two for each 1/1 um unit of the plan. Five units of one device cannot share a centre with the others in two rows, since each device needs the same count in both rows, so every unit is split in two rather than loosen the centroid tolerance. The lower row is the mirror image of the upper row, so every device has its centre in the middle of the array. Where the drains of the two rows meet different tracks in the channel, the lower riser steps half a column aside. The Metal2 spines that join the gate and drain tracks of N3 at the left end and of N4 at the right end, which make the diode and cross connections, are drawn by the router.
 
+The pair and mirror generators take the devices they arrange, and their nets, from the netlist writer's table, and label each port with its net, so one generator draws every pair or mirror of its shape. The pair generator runs the sources out to the ring where the source net is the bulk net (`out_pair`), and onto a Metal2 track in the channel otherwise (`cc_pair`). The mirror generator takes one diode and any number of outputs on the diode's gate net. Outputs with an odd number of drain-sharing pairs go in couples on mirror places, each output's drains meet a Metal2 track of its own, and `bias_mirror`'s row, 56 um long in one piece, is cut in its middle and its right half placed under its left half. Each gate net of a pair, and each of N3 and N4 in the load array, runs on a Metal2 track beside the gate pads of one row and on a Metal3 track beyond them on the other row, which keeps the coupling between the two nets low (design notes, Coupling between N3 and N4).
+
 The cells `bias_nmos`, `startup_pmos` and `inverters` come from one generator, `drylay/cluster.py`, which takes the devices and their nets from the netlist writer's table. It abuts the units of each device in a row, tries every split of the devices into rows and keeps the one with the smallest bounding box, and joins the nets with the router on Metal1 and Metal2. Before it adds a free track to the channels, it tries a few track pitches and the next best orders of each row. A device of four units or more gets a dummy unit at both ends of its row, and two devices of one unit size abut where their touching columns share a net. A device with units in series is folded into stacked rows instead, since netgen never merges series MOS. The generator refuses a device of another kind, a unit count that its arrangement cannot hold, or a unit too narrow for a via on its contact columns, and names the device.
 
 The areas below come from `signoff run signoff/comparator.toml` on commit d11bb09. Each primitive's area is an area budget (`[[goal]]`) in `signoff/comparator.toml`, set at its first passing run and never raised.
@@ -117,17 +119,36 @@ The cells of `drylay/cluster.py` have no plain layout. Their areas come from `si
 | `startup_pmos` | 90.85 |
 | `inverters` | 57.51 |
 
+The pair and mirror cells of the output stage and the bias were first signed off on commit 72abc8e (`signoff run signoff/comparator.toml`), and their areas are budgets in the same way.
+
+| cell | area (um2) | plain (um2) | ratio |
+|---|---|---|---|
+| `out_pair` | 106.60 | 109.66 | 0.97 |
+| `out_mirror` | 48.23 | 39.83 | 1.21 |
+| `bias_mirror` | 157.83 | 167.41 | 0.94 |
+
 ## The whole comparator
 
-The comparator exists as a schematic so far. `make` writes three netlists besides those of the primitives, and they are committed in `netlists/` like the others.
+`drylay/comparator.py` draws the cell `comparator` from the primitives in one layout, and `make` builds it into `build/gds/comparator.gds` like the primitives. The cells stand in two bands, the NMOS cells at the bottom and the PMOS cells above them, with `res_array` standing at the right. `cc_pair` sits centred under `load_array`, so that N3 and N4 run as mirror images, and the output stage keeps to the right, where OUT leaves the inverters. The block is 50.53 by 34.81 um (1758.7 um2), and the picture in `doc/comparator.png` is written from the built GDS by `doc/picture.py` (`make picture`).
+
+| step | how |
+|---|---|
+| placement | each cell next to the ones it names, at the least space that their facing edges need: 0.31 um between two p+ rings, 0.21 um between a p+ ring and an NWell; two NWells overlap by 0.27 um, so that their n+ rings keep 0.21 um and the wells merge |
+| supplies | short Metal1 bridges between facing rings of one kind, and a via stack to the routed VDD or VSS for every other group of rings |
+| nets | a via stack from each port up to a Metal3 pad, and the nets routed by the library's router on Metal3 (along x) and Metal4 (along y) over the cells |
+| labels | every net on Metal3 in the top cell; INP, INN, OUT, VDD and VSS with a pin shape as well |
+
+`make` also writes three netlists besides those of the primitives, committed in `netlists/` like the others.
 
 | netlist | holds |
 |---|---|
-| `comparator` | ports INP, INN, OUT, VDD, VSS; one instance each of `cc_pair`, `tail_mirror`, `load_array` and `res_array`, as the layout will place those cells, and the bias and output-stage devices as unit instances |
+| `comparator` | ports INP, INN, OUT, VDD, VSS; one instance each of `cc_pair`, `tail_mirror`, `load_array` and `res_array`, and the bias and output-stage devices as unit instances |
 | `comparator_no_feedback` | the same with `load_array_no_feedback` |
 | `load_array_no_feedback` | the load array with the drains of M5 and M6 cut from N3 and N4 and tied to VDD |
 
-The bias is a threshold-referenced source with a triode NMOS in series with RB and its own start-up devices, and the tail carries four times its output. The output stage folds the copies of the two load currents onto one node and drives OUT through two inverters. The design notes give the devices, the reasons for the choice and the figures over every corner.
+The bias is a threshold-referenced source with a triode NMOS in series with RB and its own start-up devices, and the tail carries four times its output. The output stage folds the copies of the two load currents onto one node and drives OUT through two inverters. The design notes give the devices, the reasons for the choice, the floorplan and the figures over every corner on the schematic and on the extracted layout.
+
+Sign-off runs every row of the specification on the block's extracted netlist (capacitance only, design notes, Extraction). The planted faults of the block are patches in `tests/faults/`, and `python3 -m drylay.fault_figures` prints the figures that sign-off reports under each of them after a run.
 
 ## Placing the comparator
 
@@ -200,17 +221,17 @@ To run one bench by hand at one corner, use `signoff sim signoff/comparator.toml
 
 | check | command | passes when |
 |---|---|---|
-| common centre | `make centroid` (`python3 -m drylay.checks.centroid GDS CELL --netlist NETLIST ... --group A,B`) | the area-weighted gate centres of each matched group (M1 and M2; MTD and MT; M3 and M4, M5 and M6, M3 with M5 against M4 with M6) agree within 5 nm on each axis |
+| common centre | `make centroid` (`python3 -m drylay.checks.centroid GDS CELL --netlist NETLIST ... --group A,B`) | the area-weighted gate centres of each matched group (M1 and M2; MTD and MT; M3 and M4, M5 and M6, M3 with M5 against M4 with M6; M7 and M8; M9 and M10; MB4 against MB3 with MB5) agree within 5 nm on each axis, in each primitive and in the whole block |
 | guard rings | `make rings` (`python3 -m drylay.checks.rings GDS CELL`) | every NMOS lies in a closed p+ ring tied to VSS and every PMOS in a closed n+ ring tied to VDD; the resistor cells have no MOS and are left out |
 | ring straps | `make straps` (`python3 -m drylay.checks.straps GDS CELL`) | the metal on every closed p+ ring outside NWell reaches the cell's VSS label, and that on every closed n+ ring in NWell its VDD label, through metal and vias alone, and each ring is printed with its box and the labels that it reaches |
-| file limits | `python3 -m drylay.checks.gds` | each GDS has one top cell and stays under 50 KB |
+| file limits | `python3 -m drylay.checks.gds` | each GDS has one top cell and stays under 50 KB; the whole block's GDS is about 73 KB, a listed miss of `tests/test_gds.py` |
 | substrate ties | `make checks` (`python3 -m drylay.checks.latchup GDS CELL`) | every part of N+ Activ outside NWell lies within 20 um of a substrate tie (LU.b) |
 | wide-metal spacing | `make checks` (`python3 -m drylay.checks.wide_space GDS CELL`) | every space beside a wide line keeps the wide-metal value of its layer |
 | no-feedback trips | `make no-feedback` (`python3 -m drylay.checks.no_feedback`) | on `comparator_no_feedback` at tt, 27 C, 3.3 V, both trips of v(N3) - v(N4) lie within 1 mV of INN; OUT's trips are printed against a hand estimate of the output stage's offset |
 
 A missing or unreadable GDS, a missing cell, a cell without labels or a gate that cannot be assigned to a device is an error, never a pass. So is a cell with a ring but no VSS or VDD label for it, or with no ring at all, in the strap check.
 
-The centroid, ring and strap checks name a net only by the labels of the named cell itself, on Metal1 (8/25), Metal2 (10/25) or Metal3 (30/25), and they trace it through Cont, Metal1, Via1, Metal2, Via2 and Metal3 across every child cell. A primitive is its own top cell, so it is checked as before. In a block such as `comparator`, the labels inside the placed primitives name nothing, so every ring must be strapped in metal to the block's own VSS or VDD label, and every net of a matched group must carry a label of the block. A label that names two separate nets, or a net that carries two labels, is an error that names them. A label that lies on no metal of its layer is printed and names nothing.
+The centroid, ring and strap checks name a net only by the labels of the named cell itself, on Metal1 (8/25), Metal2 (10/25), Metal3 (30/25) or Metal4 (50/25), and they trace it through Cont, Metal1, Via1, Metal2, Via2, Metal3, Via3 and Metal4 across every child cell. A primitive is its own top cell, so it is checked as before. In a block such as `comparator`, the labels inside the placed primitives name nothing, so every ring must be strapped in metal to the block's own VSS or VDD label, and every net of a matched group must carry a label of the block. A label that names two separate nets, or a net that carries two labels, is an error that names them. A label that lies on no metal of its layer is printed and names nothing.
 
 On a block, give the centroid check the block's netlist and those of the primitives that it places, as in `--netlist netlists/comparator.spice netlists/cc_pair.spice netlists/tail_mirror.spice netlists/load_array.spice netlists/res_array.spice`. Each instance of the project's own subcircuits is expanded through its ports, so M1 inside `Xcc_pair N3 N4 INP INN TAIL VSS cc_pair` is read on N3, INP and TAIL, and the groups above keep their device names. A device name that two instances hold is written with its instance, as `Xleft.MT`. An instance of a subcircuit that no netlist given defines is an error, and the kit's devices are never expanded. A series chain such as MS1, four units from START to VDD whose inner nets carry no label, has its gate regions assigned along the chain, and the check prints that it did so.
 
@@ -218,14 +239,14 @@ On a block, give the centroid check the block's netlist and those of the primiti
 
 | path | holds |
 |---|---|
-| `drylay/` | `tech.py` (layers and rule values), `sizing.py` (the table reader), `devices.py` (PCells, and `drawn.py`, the same cells drawn with klayout.db where the PCell library is not loaded), `geometry.py` and `rows.py` (drawing helpers), `rings.py`, `router.py` (the Metal1/Metal2 router), `pair.py`, `mirror.py`, `load_array.py`, `resistor_array.py`, `cluster.py` (the generator of `bias_nmos`, `startup_pmos` and `inverters`), `netlist.py`, `analysis.py` (the hand analysis and its core decks), `delay.py` (the hand estimate of the delay), `ngspice.py` (run folders, the composition of bench decks, reading a run's figures and running a pool of runs), `corners.py` (the specification's corners as kit sections, the grid, INN and the cells of a comparator deck), `lef.py` (the LEF abstract of a block), `build.py` (run by `make` under KLayout) |
+| `drylay/` | `tech.py` (layers and rule values), `sizing.py` (the table reader), `devices.py` (PCells, and `drawn.py`, the same cells drawn with klayout.db where the PCell library is not loaded), `geometry.py` and `rows.py` (drawing helpers), `rings.py`, `router.py` (the maze router on Metal1 and Metal2, or on Metal3 and Metal4), `pair.py` (the pair generator), `mirror.py` (the mirror generator), `load_array.py`, `resistor_array.py`, `cluster.py` (the generator of `bias_nmos`, `startup_pmos` and `inverters`), `generators.py` (the generator of each primitive), `comparator.py` (the whole block), `netlist.py`, `analysis.py` (the hand analysis and its core decks), `delay.py` (the hand estimate of the delay), `ngspice.py` (run folders, the composition of bench decks, reading a run's figures and running a pool of runs), `corners.py` (the specification's corners as kit sections, the grid, INN and the cells of a comparator deck), `lef.py` (the LEF abstract of a block), `fault_figures.py` (the figures under each planted fault, from sign-off's report), `build.py` (run by `make` under KLayout) |
 | `drylay/checks/` | the project's own checks on built files (`centroid.py`, `rings.py`, `straps.py`, `latchup.py`, `wide_space.py`, `no_feedback.py`, and `gds.py`: one top cell, under 50 KB), `layout.py` (reading a GDS) and `nets.py` (nets named by the labels of the checked cell itself) |
 | `design/comparator.toml` | the sizing table |
 | `benches/` | the ngspice decks that sign-off runs, and the trip search that they share |
 | `netlists/` | the generated netlists that LVS reads, committed; sign-off checks that they equal a fresh build |
 | `views/` | the comparator's xschem symbol, and its LEF abstract, committed; sign-off checks that the LEF equals a fresh build |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table and the design notes |
+| `doc/` | the design review table, the design notes, and the picture of the block with the script that writes it |
 | `study/` | studies outside sign-off, each with its own report (`width_mismatch/`: the hysteresis width under mismatch; `hand_analysis/`: equations (1) and (3) and the inversion-level forms against the ngspice sweep; `bias/`: the bias candidates and their start-up; `output_stage/`: the sizing of M7 to M14; `trip_search/`: the dc bench against a plain sweep; `square_wave/`: the reference laboratory's square wave against the dc bench, and the delay against tail current; `monte_carlo/`: 40 mismatch samples at every corner at its narrowest and widest grid point, and the dc and tran benches at the crossed transistor and resistor corners, both outside CI) |
 | `tests/` | pytest files, with inputs in `tests/cases/`, the planted faults in `tests/faults/` and the router's sign-off test cell in `tests/router/` |
 | `build/` | everything that `make` writes; never committed |
