@@ -8,6 +8,8 @@ export KLAYOUT_PYTHONPATH := $(CURDIR)
 
 PYTHON ?= python3
 KLAYOUT ?= klayout
+OPENVAF ?= openvaf
+SIGNOFF ?= signoff
 SIZES := design/comparator.toml
 CELLS := cc_pair cc_pair_plain tail_mirror tail_mirror_plain load_array load_array_plain res_array res_array_plain out_pair out_pair_plain out_mirror out_mirror_plain bias_mirror bias_mirror_plain bias_nmos startup_pmos inverters comparator
 # cells with a netlist and no layout yet
@@ -15,10 +17,12 @@ SCHEMATICS := load_array_no_feedback comparator_no_feedback
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlists/%.spice) $(SCHEMATICS:%=build/netlists/%.spice)
 PACKAGES := build/.python-packages
+MODEL := build/comparator.osdi
+EXTRACTED := build/extracted/comparator.spice
 
-.PHONY: all packages gds netlists update-netlists test checks rings straps centroid hand-analysis-tt no-feedback signoff clean
+.PHONY: all packages gds netlists model extracted update-netlists test checks rings straps centroid hand-analysis-tt no-feedback model-trips signoff clean
 
-all: packages gds netlists
+all: packages gds netlists model
 
 # install drylay and its test packages once, and again when pyproject.toml changes
 packages: $(PACKAGES)
@@ -38,13 +42,26 @@ build/gds/%.gds: $(SIZES) drylay/*.py
 build/netlists/%.spice: $(SIZES) drylay/netlist.py drylay/sizing.py
 	$(PYTHON) -m drylay.netlist --sizes $(SIZES) --out build/netlists $*
 
+# the Verilog-A model, compiled for ngspice's pre_osdi
+model: $(MODEL)
+
+$(MODEL): views/comparator.va
+	@mkdir -p build
+	$(OPENVAF) views/comparator.va -o $@
+
+# the comparator's extracted netlist, which sign-off simulates and the model check compares against
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): build/gds/comparator.gds netlists/comparator.spice
+	$(SIGNOFF) extract signoff/comparator.toml comparator
+
 # copy fresh netlists over the committed ones after a change of the sizing table
 update-netlists: netlists
 	cp $(NETLISTS) netlists/
 
 test: all
 	$(PYTHON) -m pytest -v tests
-	$(MAKE) --no-print-directory checks rings straps centroid hand-analysis-tt no-feedback
+	$(MAKE) --no-print-directory checks rings straps centroid hand-analysis-tt no-feedback model-trips
 
 # guard-ring check on every cell with MOS devices, all of them before the verdict
 RING_CELLS := $(filter-out res_array%,$(CELLS))
@@ -83,6 +100,10 @@ hand-analysis-tt:
 # core trips of the no-feedback comparator at INN, tt, 27 C, 3.3 V
 no-feedback: netlists
 	$(PYTHON) -m drylay.checks.no_feedback
+
+# trips and delays of the Verilog-A model against the extracted comparator at tt
+model-trips: model extracted
+	$(PYTHON) -m drylay.checks.model
 
 signoff: all
 	signoff run signoff/comparator.toml

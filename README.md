@@ -10,6 +10,7 @@ The generators draw with `klayout.db` and place the kit's SG13_dev PCells. Every
 |---|---|
 | KLayout (`klayout`) with the Python `klayout` module | drawing the cells, and the kit's DRC |
 | ngspice | simulation benches |
+| OpenVAF (`openvaf`) | compiling the Verilog-A model for ngspice |
 | Magic and netgen | extraction and LVS inside sign-off |
 | `signoff` | the project's sign-off |
 | GNU make, Python 3.11 or newer | the build and the tests |
@@ -22,8 +23,8 @@ The IHP SG13G2 kit must be installed under `PDK_ROOT` (default `/opt/pdk`). The 
 
 Two commands do everything:
 
-    make          # every netlist into build/netlists/ and every GDS into build/gds/
-    make test     # the unit tests, the checks on the built GDS, the no-feedback sweep and the tt column of the hand analysis
+    make          # every netlist into build/netlists/, every GDS into build/gds/ and the Verilog-A model into build/comparator.osdi
+    make test     # the unit tests, the checks on the built GDS, the no-feedback sweep, the tt column of the hand analysis and the model check
 
 On first use `make` installs drylay and its test packages with `python3 -m pip install -e '.[test]'`, and it does so again only after `pyproject.toml` changes (the stamp is `build/.python-packages`).
 
@@ -143,6 +144,10 @@ Sign-off runs the decks in `benches/` on the comparator at every corner and poin
 
 To run one bench by hand at one corner, use `signoff sim signoff/comparator.toml dc --corner tt --schematic` (add `--samples 0` to leave out the mismatch samples).
 
+## Verilog-A model
+
+`views/comparator.va` is a behavioural model of the comparator with the same ports, for simulations of the blocks around it. `make` compiles it with OpenVAF into `build/comparator.osdi`. A deck loads it with `pre_osdi build/comparator.osdi` in its control block and includes `views/comparator_va.spice`, which defines the subcircuit `comparator` on the model, so that the benches run on it unchanged. Its parameters are the trip points against INN, the delays, the output levels and the supply current, with terms for temperature and supply. Their defaults and the check against the extracted comparator are in the design notes (Behavioural model).
+
 ## Checks on the built layouts
 
 `make test` runs these on the GDS in `build/gds/` after the unit tests, and each prints its figures.
@@ -156,6 +161,7 @@ To run one bench by hand at one corner, use `signoff sim signoff/comparator.toml
 | substrate ties | `make checks` (`python3 -m drylay.checks.latchup GDS CELL`) | every part of N+ Activ outside NWell lies within 20 um of a substrate tie (LU.b) |
 | wide-metal spacing | `make checks` (`python3 -m drylay.checks.wide_space GDS CELL`) | every space beside a wide line keeps the wide-metal value of its layer |
 | no-feedback trips | `make no-feedback` (`python3 -m drylay.checks.no_feedback`) | on `comparator_no_feedback` at tt, 27 C, 3.3 V, both trips of v(N3) - v(N4) lie within 1 mV of INN; OUT's trips are printed against a hand estimate of the output stage's offset |
+| Verilog-A model | `make model-trips` (`python3 -m drylay.checks.model`) | at tt, the dc bench gives the model both trips within 0.5 mV of the extracted comparator's at each of the nine supply and temperature points, and the tran bench its delays within 0.5 ns at 3.3 V and -40, 27 and 125 C |
 
 A missing or unreadable GDS, a missing cell, a cell without labels or a gate that cannot be assigned to a device is an error, never a pass. So is a cell with a ring but no VSS or VDD label for it, or with no ring at all, in the strap check.
 
@@ -168,12 +174,13 @@ On a block, give the centroid check the block's netlist and those of the primiti
 | path | holds |
 |---|---|
 | `drylay/` | `tech.py` (layers and rule values), `sizing.py` (the table reader), `devices.py` (PCells, and `drawn.py`, the same cells drawn with klayout.db where the PCell library is not loaded), `geometry.py` and `rows.py` (drawing helpers), `rings.py`, `router.py` (the Metal1/Metal2 router), `pair.py`, `mirror.py`, `load_array.py`, `resistor_array.py`, `cluster.py` (the generator of `bias_nmos`, `startup_pmos` and `inverters`), `netlist.py`, `analysis.py` (the hand analysis and its core decks), `delay.py` (the hand estimate of the delay), `ngspice.py` (run folders, the composition of bench decks, reading a run's figures and running a pool of runs), `corners.py` (the specification's corners as kit sections, the grid, INN and the cells of a comparator deck), `build.py` (run by `make` under KLayout) |
-| `drylay/checks/` | the project's own checks on built files (`centroid.py`, `rings.py`, `straps.py`, `latchup.py`, `wide_space.py`, `no_feedback.py`, and `gds.py`: one top cell, under 50 KB), `layout.py` (reading a GDS) and `nets.py` (nets named by the labels of the checked cell itself) |
+| `drylay/checks/` | the project's own checks on built files (`centroid.py`, `rings.py`, `straps.py`, `latchup.py`, `wide_space.py`, `no_feedback.py`, `model.py`: the Verilog-A model against the extracted comparator, and `gds.py`: one top cell, under 50 KB), `layout.py` (reading a GDS) and `nets.py` (nets named by the labels of the checked cell itself) |
 | `design/comparator.toml` | the sizing table |
 | `benches/` | the ngspice decks that sign-off runs, and the trip search that they share |
 | `netlists/` | the generated netlists that LVS reads, committed; sign-off checks that they equal a fresh build |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the design review table and the design notes |
 | `study/` | studies outside sign-off, each with its own report (`width_mismatch/`: the hysteresis width under mismatch; `hand_analysis/`: equations (1) and (3) and the inversion-level forms against the ngspice sweep; `bias/`: the bias candidates and their start-up; `output_stage/`: the sizing of M7 to M14; `trip_search/`: the dc bench against a plain sweep; `square_wave/`: the reference laboratory's square wave against the dc bench, and the delay against tail current; `monte_carlo/`: 40 mismatch samples at every corner at its narrowest and widest grid point, and the dc and tran benches at the crossed transistor and resistor corners, both outside CI) |
+| `views/` | the Verilog-A model of the comparator (`comparator.va`) and the subcircuit that instantiates it (`comparator_va.spice`) |
 | `tests/` | pytest files, with inputs in `tests/cases/`, the planted faults in `tests/faults/` and the router's sign-off test cell in `tests/router/` |
 | `build/` | everything that `make` writes; never committed |
