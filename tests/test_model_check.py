@@ -217,6 +217,13 @@ def test_stale_osdi_fails(tmp_path):
         model.model_control(tmp_path / "comparator.osdi", tmp_path / "comparator.va")
 
 
+@pytest.mark.parametrize("jobs", ["0", "3"])
+def test_jobs_outside_one_and_two_are_refused(jobs):
+    with pytest.raises(SystemExit) as error:
+        model.main(["--jobs", jobs])
+    assert error.value.code == 2
+
+
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(model.ModelError, match="no netlist .*absent.spice; run make extracted first"):
         model.transistor_cells([tmp_path / "absent.spice"])

@@ -228,6 +228,8 @@ def main(argv=None):
     parser.add_argument("--osdi", type=Path, default=OSDI)
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
+    if not 1 <= args.jobs <= 2:
+        parser.error("--jobs must be 1 or 2")
     start = time.monotonic()
     try:
         parameters = read_parameters()
