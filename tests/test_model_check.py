@@ -224,6 +224,11 @@ def test_jobs_outside_one_and_two_are_refused(jobs):
     assert error.value.code == 2
 
 
+def test_netlists_are_given_in_full(monkeypatch):
+    monkeypatch.chdir(CASES)
+    assert model.transistor_cells(["comparator_schmitt.spice"]) == [CASES / "comparator_schmitt.spice"]
+
+
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(model.ModelError, match="no netlist .*absent.spice; run make extracted first"):
         model.transistor_cells([tmp_path / "absent.spice"])

@@ -136,8 +136,8 @@ def check(trip_rows, delay_rows, trip_limit=TRIP_LIMIT, delay_limit=DELAY_LIMIT)
 
 
 def transistor_cells(netlists=(EXTRACTED,)):
-    """The netlists of the transistor comparator, in the order ngspice reads them."""
-    cells = [Path(path) for path in netlists]
+    """The netlists of the transistor comparator in full, since each run reads them from its own folder."""
+    cells = [Path(path).resolve() for path in netlists]
     missing = [str(path) for path in cells if not path.is_file()]
     if not cells or missing:
         raise ModelError(f"no netlist {', '.join(missing)}; run make extracted first")
