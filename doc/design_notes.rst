@@ -326,6 +326,185 @@ The no-feedback check of ``make test`` moved as well. Both trips of v(N3) - v(N4
 
 The Monte Carlo and crossing studies of the whole comparator (``study/monte_carlo/``, commit d9c5824) and the square-wave study (commit fc751ec) were run on the sizes before this change and have not been run again.
 
+Behavioural model
+-----------------
+
+The Verilog-A model ``views/comparator.va`` stands in for the comparator in simulations of the blocks around it. It has the comparator's ports, INP, INN, OUT, VDD and VSS. OUT goes high after a delay once INP rises past the upper trip point, and low after a delay once INP falls past the lower one. The supply draws a constant current that depends on OUT.
+
+The window is a latch on an internal node. The node is driven to a smoothed step of INP - INN whose threshold moves from the upper trip to the lower one as the node goes from 0 to 1, so both states are stable inside the window. A dc sweep therefore keeps its state from point to point, as the trip search needs, and the benches run on the model unchanged. A first-order lag with one time constant for each edge follows the state, and OUT is driven through 100 Ohm from the rail on its side once the lag passes half way.
+
+An ``@(cross)`` event was tried first in a one-off deck. OpenVAF compiled it, but in ngspice-45 it fired neither in a transient nor in a dc sweep, so the model keeps its state on the node. Two parts of the model are workarounds for ngspice:
+
+- The latch is smoothed over 0.1 mV so that Newton converges at each sweep point. The smoothed latch folds about 0.4 mV inside its threshold, so the model moves each threshold out by that distance, which it calculates from the window and the smoothing.
+- ngspice judges the convergence of a node against the node's own voltage, within 1 mV at 1 V. With the state near 1 V, a sweep in 0.1 mV steps carried the high state 0.45 mV past the lower trip. A second node holds the complement of the state, which is near 0 V whenever the state is near 1 V, and the trips became symmetric.
+
+``make`` compiles the model with ``openvaf`` into ``build/comparator.osdi``, and again whenever ``views/comparator.va`` changes. To use it, load the compiled file with ``pre_osdi`` in a control block of your deck and include ``views/comparator_va.spice``, which defines the subcircuit ``comparator`` on the model. ngspice runs ``pre_osdi`` before it reads the netlist. If your deck runs in another folder, give both paths in full.
+
+.. code-block:: spice
+
+   .include /path/to/drylay/views/comparator_va.spice
+   Xdut inp inn out vdd 0 comparator
+   .control
+   pre_osdi /path/to/drylay/build/comparator.osdi
+   .endc
+
+Parameters
+~~~~~~~~~~
+
+Each trip point is a voltage of INP against INN. With T in C and VDD in V, the model uses
+
+- trip(T, VDD) = trip + tc1 (T - 27) + tc2 (T - 27)^2 + vc (VDD - 3.3) for each trip point, and
+- delay(T) = delay (1 + tc1 (T - 27) + tc2 (T - 27)^2) for each edge.
+
+The defaults come from the extracted comparator at tt. The trips and delays are those of the model check in ``make test`` on commit 122e1b5 (``python3 -m drylay.checks.model``), whose transistor figures are those of the design of commit 72abc8e. The output levels and supply currents come from ``signoff sim signoff/comparator.toml tran supply --corner tt --samples 0 --at vdd=3.3 --at temp=27`` on commit 72abc8e.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Unit
+     - Source
+   * - ``trip_upper``, ``trip_lower``
+     - 30.35e-3, -30.35e-3
+     - V
+     - dc bench at 27 C, 3.3 V
+   * - ``trip_upper_tc1``, ``trip_upper_tc2``
+     - 5.32e-6, -5.43e-8
+     - V/K, V/K2
+     - the parabola through the upper trip at -40, 27 and 125 C, 3.3 V
+   * - ``trip_lower_tc1``, ``trip_lower_tc2``
+     - -5.32e-6, 5.43e-8
+     - V/K, V/K2
+     - the same for the lower trip
+   * - ``trip_upper_vc``, ``trip_lower_vc``
+     - 0, 0
+     - V/V
+     - the trips move by 0.1 mV at most with the supply, one bench step, and in opposite directions at -40 and 125 C
+   * - ``temperature_reference``, ``supply_reference``
+     - 27, 3.3
+     - C, V
+     - the point of the defaults
+   * - ``delay_rise``, ``delay_fall``
+     - 42.34e-9, 49.72e-9
+     - s
+     - tran bench at 27 C, 3.3 V, OUT rising and falling
+   * - ``delay_rise_tc1``, ``delay_rise_tc2``
+     - 4.270e-3, 1.690e-5
+     - 1/K, 1/K2
+     - the parabola through the rising delay at -40, 27 and 125 C, 3.3 V
+   * - ``delay_fall_tc1``, ``delay_fall_tc2``
+     - 4.363e-3, 1.757e-5
+     - 1/K, 1/K2
+     - the same for the falling delay
+   * - ``output_high_drop``
+     - 0
+     - V
+     - tran bench, -2.1e-13 V, which is the solver's residue and lies below the parameter's range
+   * - ``output_low``
+     - 0.029e-6
+     - V
+     - tran bench, 2.89e-8 V
+   * - ``supply_current_high``, ``supply_current_low``
+     - 9.773e-6, 14.032e-6
+     - A
+     - supply bench, OUT high and OUT low
+
+Check against the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make model-trips`` runs ``python3 -m drylay.checks.model`` as the last step of ``make test``. At tt it runs the dc bench on the extracted comparator and on the model at the nine points of 2.97, 3.3 and 3.63 V and -40, 27 and 125 C, and the tran bench at 3.3 V and the three temperatures. Each trip of the model must lie within 0.5 mV of the transistors' and each delay within 0.5 ns, at every point. A point past either limit is listed as a miss and fails the check, as does a run that prints an error, no figure or a figure that does not parse.
+
+The check compares the model with the extracted netlist rather than the schematic, because the two differ in delay. The trips are the same on both at all nine points. The delays are not. At tt, 27 C, 3.3 V the schematic gives 22.28 and 26.28 ns and the extracted netlist 42.34 and 49.72 ns, so a model taken from the schematic would give about half the delay of the layout. ``make extracted`` writes the extracted netlist with ``signoff extract signoff/comparator.toml comparator`` in about 1.4 s, which is the netlist that sign-off simulates.
+
+The dc bench refines each trip to 0.1 mV and reads it between two sweep points, which puts the trips of both sides on steps of about 0.1 mV. The delay limit of 0.5 ns is about 1 % of the delay at 27 C, the accuracy that the tran bench gives its delays with its 1 ns time step.
+
+The check in ``taskset -c 4-5 make test`` on commit 122e1b5 gave the tables below, and it ran in 38.6 s on 2 cores. The largest errors are 0.1 mV, one bench step, and 0.04 ns. The schematic's delays come from the one-off run below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply (V)
+     - Temperature (C)
+     - Upper trip, extracted / model (mV)
+     - Lower trip, extracted / model (mV)
+     - Largest error (mV)
+   * - 2.97
+     - -40
+     - 29.65 / 29.75
+     - -29.65 / -29.75
+     - 0.10
+   * - 3.3
+     - -40
+     - 29.75 / 29.75
+     - -29.75 / -29.75
+     - 0.00
+   * - 3.63
+     - -40
+     - 29.75 / 29.75
+     - -29.75 / -29.75
+     - 0.00
+   * - 2.97
+     - 27
+     - 30.35 / 30.35
+     - -30.35 / -30.35
+     - 0.00
+   * - 3.3
+     - 27
+     - 30.35 / 30.35
+     - -30.35 / -30.35
+     - 0.00
+   * - 3.63
+     - 27
+     - 30.35 / 30.35
+     - -30.35 / -30.35
+     - 0.00
+   * - 2.97
+     - 125
+     - 30.35 / 30.35
+     - -30.35 / -30.35
+     - 0.00
+   * - 3.3
+     - 125
+     - 30.35 / 30.35
+     - -30.35 / -30.35
+     - 0.00
+   * - 3.63
+     - 125
+     - 30.25 / 30.35
+     - -30.25 / -30.35
+     - 0.10
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature (C)
+     - Rising delay, extracted / model (ns)
+     - Falling delay, extracted / model (ns)
+     - Schematic, rising / falling (ns)
+   * - -40
+     - 33.44 / 33.44
+     - 39.10 / 39.14
+     - 17.32 / 20.48
+   * - 27
+     - 42.34 / 42.35
+     - 49.72 / 49.75
+     - 22.28 / 26.28
+   * - 125
+     - 66.93 / 66.96
+     - 79.37 / 79.39
+     - 35.15 / 42.54
+
+The one-off schematic run was ``python3 -m drylay.checks.model --netlists`` with the netlists of ``cc_pair``, ``tail_mirror``, ``load_array``, ``res_array`` and ``comparator`` in ``build/netlists/``, on commit 9eb79f7. It gave the same trips as the extracted netlist at all nine points, and it failed on the delays at all three temperatures, by 16.1 to 36.8 ns.
+
+What the model leaves out
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Process corners and mismatch. The check runs at tt only, and the model has no corner parameters. Over the seven corners the nominal width of the schematic spans 54.3 to 65.9 mV (Bias reference).
+- The common-mode input. The trips are taken at INN = 1.65 V. On the extracted netlist, ``signoff sim signoff/comparator.toml dc -j 2 --corner tt --samples 0 --at vdd=2.97,3.3,3.63 --at temp=-40,27,125`` on commit 72abc8e gave widths of 59.1 to 61.1 mV with INN at 1.4, 2.0 and 2.6 V.
+- The delay's dependence on supply, overdrive and load. The delays are those of a 100 mV overdrive into 0.1 pF, and OUT drives its load through a fixed 100 Ohm.
+- The supply current's dependence on temperature and supply, and the start-up of the bias. The model follows INP as soon as VDD is applied.
+
 Running a bench by hand
 -----------------------
 
