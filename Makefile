@@ -8,6 +8,8 @@ export KLAYOUT_PYTHONPATH := $(CURDIR)
 
 PYTHON ?= python3
 KLAYOUT ?= klayout
+OPENVAF ?= openvaf
+SIGNOFF ?= signoff
 SIZES := design/comparator.toml
 CELLS := cc_pair cc_pair_plain tail_mirror tail_mirror_plain load_array load_array_plain res_array res_array_plain out_pair out_pair_plain out_mirror out_mirror_plain bias_mirror bias_mirror_plain bias_nmos startup_pmos inverters comparator
 # cells with a netlist and no layout yet
@@ -17,10 +19,12 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice) $(SCHEMATICS:%=build/netlists/%.sp
 # blocks handed over with a LEF abstract
 VIEWS := build/views/comparator.lef
 PACKAGES := build/.python-packages
+MODEL := build/comparator.osdi
+EXTRACTED := build/extracted/comparator.spice
 
-.PHONY: all packages gds netlists views update-netlists update-views test checks rings straps centroid hand-analysis-tt no-feedback picture signoff clean
+.PHONY: all packages gds netlists views model extracted update-netlists update-views test checks rings straps centroid hand-analysis-tt no-feedback model-trips picture signoff clean
 
-all: packages gds netlists views
+all: packages gds netlists views model
 
 # install drylay and its test packages once, and again when pyproject.toml changes
 packages: $(PACKAGES)
@@ -40,6 +44,19 @@ build/gds/%.gds: $(SIZES) drylay/*.py
 build/netlists/%.spice: $(SIZES) drylay/netlist.py drylay/sizing.py
 	$(PYTHON) -m drylay.netlist --sizes $(SIZES) --out build/netlists $*
 
+# the Verilog-A model, compiled for ngspice's pre_osdi
+model: $(MODEL)
+
+$(MODEL): views/comparator.va
+	@mkdir -p build
+	$(OPENVAF) views/comparator.va -o $@
+
+# the comparator's extracted netlist, which sign-off simulates and the model check compares against
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): build/gds/comparator.gds netlists/comparator.spice
+	$(SIGNOFF) extract signoff/comparator.toml comparator
+
 # copy fresh netlists over the committed ones after a change of the sizing table
 update-netlists: netlists
 	cp $(NETLISTS) netlists/
@@ -56,7 +73,7 @@ update-views: views
 
 test: all
 	$(PYTHON) -m pytest -v tests
-	$(MAKE) --no-print-directory checks rings straps centroid hand-analysis-tt no-feedback
+	$(MAKE) --no-print-directory checks rings straps centroid hand-analysis-tt no-feedback model-trips
 
 # guard-ring check on every cell with MOS devices, all of them before the verdict
 RING_CELLS := $(filter-out res_array%,$(CELLS))
@@ -99,6 +116,10 @@ no-feedback: netlists
 # picture of the block for the design notes
 picture: build/gds/comparator.gds
 	$(KLAYOUT) -zz -r doc/picture.py -rd gds=build/gds/comparator.gds -rd out=doc/comparator.png -rd width=900
+
+# trips and delays of the Verilog-A model against the extracted comparator at tt
+model-trips: model extracted
+	$(PYTHON) -m drylay.checks.model
 
 signoff: all
 	signoff run signoff/comparator.toml
