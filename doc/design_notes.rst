@@ -453,6 +453,121 @@ Extraction
 
 Sign-off extracts the block's capacitance (``c``). With wire resistance (``rc``) as well, a one-off copy of the configuration with ``parasitics = "rc"`` on the comparator, run on commit 72abc8e at tt, 27 C, 3.3 V (``signoff sim ... dc --corner tt --samples 0``, and ``tran`` in the same way), gave:
 
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ``c``
+     - ``rc``
+   * - dc width
+     - 60.7 mV in 4.7 s
+     - 60.7 mV in 72 s
+   * - tran delay
+     - 42.3 and 49.7 ns in 9.3 s
+     - no figure: the operating point of the ``rc`` netlist (1798 resistors) diverged to -28 V on several nets, and the trip search found no crossing
+
+The width agrees to the bench's resolution of 0.1 mV, and the wires are short against RB's 116 kOhm, so the block keeps ``c``.
+
+Figures after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every binding row is now held on the extracted netlist at every corner and grid point. The table compares the worst figure of each row with that of the schematic on commit 76664f8 (Schematic figures after the half-width units above).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Schematic, 76664f8
+     - Extracted, 72abc8e
+     - Where (extracted)
+   * - hysteresis_width
+     - 54.7 to 66.0 mV
+     - 54.7 to 66.0 mV
+     - ff_res_high, -40 C, 2.97 V and ss_res_low, 125 C, 2.97 V
+   * - hysteresis_width_mismatch (tt)
+     - 50.2 to 70.8 mV
+     - 50.1 to 69.2 mV
+     - tt, -40 C, 2.97 V and tt, 27 C, 2.97 V
+   * - window_centre (tt)
+     - 8.4 mV
+     - 9.1 mV
+     - tt, -40 C, 3.3 V
+   * - delay
+     - 48.0 ns
+     - 90.3 ns
+     - ff_res_high, 125 C, 3.63 V
+   * - supply_current
+     - 21.0 uA
+     - 21.0 uA
+     - ss_res_low, -40 C, 3.63 V
+   * - output_high, output_low
+     - within 1e-12 V and 7e-7 V
+     - within 4e-13 V and 5e-7 V
+     -
+   * - startup_settling
+     - 0.25 us
+     - 0.26 us
+     - ff_res_high, 125 C, 2.97 V
+   * - startup_deviation
+     - 0.0025 %
+     - 0.025 %
+     - ff, 125 C, 2.97 V
+   * - area
+     -
+     - 1758.7 um2
+     -
+
+The delay moved most. N3 and N4 still carry about 41 fF of wiring each, 17 fF of it between them, against about 50 fF of gate on each node, so the latch regenerates about twice as slowly as on the schematic. The delay keeps 9.7 % of margin at its worst point. The width, the current and the start-up barely moved, because the bias nodes and the tail carry little wiring against RB's resistance.
+
+Planted faults
+--------------
+
+Each fault is a patch in ``tests/faults/`` that sign-off applies to a copy of the project before it rebuilds the block (``make build/gds/comparator.gds``). Each patch says in its first lines that it is a deliberate test bug. The figures below are those that the sign-off run of commit CIRUN reports under each fault, read from its ``report.json`` by ``python3 -m drylay.fault_figures``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - What the patch draws
+     - Must fail
+     - Figures under the fault
+   * - ``drop_cross_coupling``
+     - the gates of M5 and M6 on their own drains, so they are diodes beside M3 and M4
+     - ``spec:hysteresis_width``
+     - -0.001 to 0.001 mV at all 63 points
+   * - ``double_feedback_width``
+     - M5 and M6 at twice their units (alpha = 3.2), the netlists unchanged
+     - ``spec:hysteresis_width``
+     - 133.8 to 164.4 mV at all 63 points
+   * - ``double_feedback_width_lvs``
+     - the same
+     - ``lvs:comparator``
+     - M5 and M6 at W = 16 um against 8 um
+   * - ``starved_tail``
+     - MT with the two units of MTD and MTD with the eight of MT, so the tail mirrors IREF at 1 : 4 instead of 4 : 1
+     - ``spec:delay``
+     - 308.9 to 888.0 ns at all 126 points
+   * - ``deleted_block_ring``
+     - ``tail_mirror`` without its p+ ring
+     - the ring check on the block
+     - "has no closed p+ ring tied to VSS", for ``tail_mirror``'s 12 gates and for ``cc_pair``'s, whose ring reached VSS only through its bridge to ``tail_mirror``'s ring
+   * - ``padded_dummy_row_block``
+     - a third row of dummy units under ``cc_pair`` and ``out_pair``
+     - the block's area row ``comparator_area``
+     - the block grows past 1758.7 um2
+   * - ``removed_supply_strap``
+     - ``res_array``'s ring without its bridge and via stack
+     - the strap check on the block
+     - "1 of 11 rings do not reach their label"
+   * - ``padded_dummy_row`` and ``deleted_guard_ring``
+     - the primitive faults of the first landing, on the pair generator
+     - ``cc_pair_area``, and the ring check on the primitives
+     - as before
+
+The starved tail follows the square-wave study's depth. Its one MT unit of 2/4 um against MTD's two of 2/2 um is a mirror ratio of 1 : 4, and the mirror generator draws drain-sharing pairs, which cannot hold one unit, so the patch reaches the same ratio by swapping the two unit counts. The delays stay inside the 2 us that the tran bench follows each edge, so every run gives a figure.
+
+The faults that simulate a row take about as long as the row itself: 63 dc runs for each width fault and 63 tran runs for the starved tail, each with its own build and extraction of the patched copy.
+
 Behavioural model
 -----------------
 
@@ -487,23 +602,6 @@ The defaults come from the extracted comparator at tt. The trips and delays are 
 
 .. list-table::
    :header-rows: 1
-
-   * - Bench
-     - ``c``
-     - ``rc``
-   * - dc width
-     - 60.7 mV in 4.7 s
-     - 60.7 mV in 72 s
-   * - tran delay
-     - 42.3 and 49.7 ns in 9.3 s
-     - no figure: the operating point of the ``rc`` netlist (1798 resistors) diverged to -28 V on several nets, and the trip search found no crossing
-
-The width agrees to the bench's resolution of 0.1 mV, and the wires are short against RB's 116 kOhm, so the block keeps ``c``.
-
-Figures after extraction
-~~~~~~~~~~~~~~~~~~~~~~~~
-
-Every binding row is now held on the extracted netlist at every corner and grid point. The table compares the worst figure of each row with that of the schematic on commit 76664f8 (Schematic figures after the half-width units above).
 
    * - Parameter
      - Default
@@ -568,54 +666,6 @@ The check in ``taskset -c 4-5 make test`` on commit 122e1b5 gave the tables belo
 .. list-table::
    :header-rows: 1
 
-   * - Row
-     - Schematic, 76664f8
-     - Extracted, 72abc8e
-     - Where (extracted)
-   * - hysteresis_width
-     - 54.7 to 66.0 mV
-     - 54.7 to 66.0 mV
-     - ff_res_high, -40 C, 2.97 V and ss_res_low, 125 C, 2.97 V
-   * - hysteresis_width_mismatch (tt)
-     - 50.2 to 70.8 mV
-     - 50.1 to 69.2 mV
-     - tt, -40 C, 2.97 V and tt, 27 C, 2.97 V
-   * - window_centre (tt)
-     - 8.4 mV
-     - 9.1 mV
-     - tt, -40 C, 3.3 V
-   * - delay
-     - 48.0 ns
-     - 90.3 ns
-     - ff_res_high, 125 C, 3.63 V
-   * - supply_current
-     - 21.0 uA
-     - 21.0 uA
-     - ss_res_low, -40 C, 3.63 V
-   * - output_high, output_low
-     - within 1e-12 V and 7e-7 V
-     - within 4e-13 V and 5e-7 V
-     -
-   * - startup_settling
-     - 0.25 us
-     - 0.26 us
-     - ff_res_high, 125 C, 2.97 V
-   * - startup_deviation
-     - 0.0025 %
-     - 0.025 %
-     - ff, 125 C, 2.97 V
-   * - area
-     -
-     - 1758.7 um2
-     -
-
-The delay moved most. N3 and N4 still carry about 41 fF of wiring each, 17 fF of it between them, against about 50 fF of gate on each node, so the latch regenerates about twice as slowly as on the schematic. The delay keeps 9.7 % of margin at its worst point. The width, the current and the start-up barely moved, because the bias nodes and the tail carry little wiring against RB's resistance.
-
-Planted faults
---------------
-
-Each fault is a patch in ``tests/faults/`` that sign-off applies to a copy of the project before it rebuilds the block (``make build/gds/comparator.gds``). Each patch says in its first lines that it is a deliberate test bug. The figures below are those that the sign-off run of commit CIRUN reports under each fault, read from its ``report.json`` by ``python3 -m drylay.fault_figures``.
-
    * - Supply (V)
      - Temperature (C)
      - Upper trip, extracted / model (mV)
@@ -669,47 +719,6 @@ Each fault is a patch in ``tests/faults/`` that sign-off applies to a copy of th
 
 .. list-table::
    :header-rows: 1
-
-   * - Fault
-     - What the patch draws
-     - Must fail
-     - Figures under the fault
-   * - ``drop_cross_coupling``
-     - the gates of M5 and M6 on their own drains, so they are diodes beside M3 and M4
-     - ``spec:hysteresis_width``
-     - -0.001 to 0.001 mV at all 63 points
-   * - ``double_feedback_width``
-     - M5 and M6 at twice their units (alpha = 3.2), the netlists unchanged
-     - ``spec:hysteresis_width``
-     - 133.8 to 164.4 mV at all 63 points
-   * - ``double_feedback_width_lvs``
-     - the same
-     - ``lvs:comparator``
-     - M5 and M6 at W = 16 um against 8 um
-   * - ``starved_tail``
-     - MT with the two units of MTD and MTD with the eight of MT, so the tail mirrors IREF at 1 : 4 instead of 4 : 1
-     - ``spec:delay``
-     - 308.9 to 888.0 ns at all 126 points
-   * - ``deleted_block_ring``
-     - ``tail_mirror`` without its p+ ring
-     - the ring check on the block
-     - "has no closed p+ ring tied to VSS", for ``tail_mirror``'s 12 gates and for ``cc_pair``'s, whose ring reached VSS only through its bridge to ``tail_mirror``'s ring
-   * - ``padded_dummy_row_block``
-     - a third row of dummy units under ``cc_pair`` and ``out_pair``
-     - the block's area row ``comparator_area``
-     - the block grows past 1758.7 um2
-   * - ``removed_supply_strap``
-     - ``res_array``'s ring without its bridge and via stack
-     - the strap check on the block
-     - "1 of 11 rings do not reach their label"
-   * - ``padded_dummy_row`` and ``deleted_guard_ring``
-     - the primitive faults of the first landing, on the pair generator
-     - ``cc_pair_area``, and the ring check on the primitives
-     - as before
-
-The starved tail follows the square-wave study's depth. Its one MT unit of 2/4 um against MTD's two of 2/2 um is a mirror ratio of 1 : 4, and the mirror generator draws drain-sharing pairs, which cannot hold one unit, so the patch reaches the same ratio by swapping the two unit counts. The delays stay inside the 2 us that the tran bench follows each edge, so every run gives a figure.
-
-The faults that simulate a row take about as long as the row itself: 63 dc runs for each width fault and 63 tran runs for the starved tail, each with its own build and extraction of the patched copy.
 
    * - Temperature (C)
      - Rising delay, extracted / model (ns)
