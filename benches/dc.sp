@@ -10,10 +10,10 @@ Xdut inp inn out vdd 0 comparator
 * needed more than 1000 steps at its operating point.
 .option itl1=5000 itl2=2000
 
-* Find each trip in 1 mV steps over INN +- 200 mV, then in 0.1 mV steps within 1 mV of it
+* Find each trip in 2 mV steps over INN +- 200 mV, then in 0.1 mV steps within 2 mV of it
 .control
 let trip_span = 0.2
-let trip_step = 1m
+let trip_step = 2m
 let trip_far = 10m
 let trip_zone = 1m
 let trip_resolution = 0.1m

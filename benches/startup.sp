@@ -9,6 +9,7 @@ Vinp inp 0 dc {vcm - swing} pwl(0 {vcm - swing} {ramp + window} {vcm - swing}
 + {ramp + window + edge} {vcm + swing} {ramp + 2 * window} {vcm + swing}
 + {ramp + 2 * window + edge} {vcm - swing})
 Cload out 0 0.1p
+Vbreak break 0 dc 0 pwl(0 0 {ramp} 0 {ramp + 100n} 1 r={ramp})
 Xdut inp inn out vdd 0 comparator
 
 * The reference current is read as the voltage across RB, which carries it alone. The
@@ -31,13 +32,14 @@ op
 let rb_dc_v = v(xdut.b) - v(xdut.e)
 print rb_dc_v
 
-* Ramp in 1 us and in 1 ms, each followed by three windows of 20 us. The step is capped at
-* 100 ns so that the settling is read between close samples.
+* Ramp in 1 us and in 1 ms, each followed by three windows of 20 us. The corners of Vbreak
+* hold every step after the ramp within 100 ns, so that the settling is read between close
+* samples, while the ramp itself takes steps of up to 1 us.
 foreach ramp_us 1 1000
   alterparam ramp = {$ramp_us * 1e-6}
   reset
   let stop = ($ramp_us + 60) * 1e-6
-  tran 10n $&stop 0 100n
+  tran 10n $&stop 0 1u
   let rb_v = v(xdut.b) - v(xdut.e)
   wrdata startup_{$ramp_us}us.txt v(vdd) v(inp) rb_v
 end
