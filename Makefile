@@ -100,6 +100,12 @@ no-feedback: netlists
 picture: build/gds/comparator.gds
 	$(KLAYOUT) -zz -r doc/picture.py -rd gds=build/gds/comparator.gds -rd out=doc/comparator.png -rd width=900
 
+# plots of the datasheet, on the extracted comparator at tt, 27 C, 3.3 V
+.PHONY: plots
+plots: all
+	signoff extract signoff/comparator.toml comparator
+	$(PYTHON) doc/plots.py
+
 signoff: all
 	signoff run signoff/comparator.toml
 
