@@ -32,6 +32,8 @@ The netlists that LVS reads are committed in `netlists/`. After you change the s
 
 `make signoff` runs `signoff run signoff/comparator.toml`. A whole run took about 17 minutes on 2 cores in the CI run of commit 1aaa5e1, most of it the comparator's benches (design notes, Simulation budget). Add `-v` to the command to see the items that passed, and `--only drc,lvs` while you work on a layout.
 
+`make plots` writes the datasheet's two plots, `doc/hysteresis.png` and `doc/step_response.png`, from the extracted comparator at tt, 27 C, 3.3 V. It runs `signoff extract signoff/comparator.toml comparator` and then `doc/plots.py`, which takes about 20 s and fails when a run fails or a plot is not written. It is not part of `make test`, so run it and commit the plots after any change of the layout.
+
 `.ci/run` is what CI runs on a fresh clone. It runs `make`, `make test` and sign-off, prints `signoff/pending`, and fails when sign-off fails. It works with an empty `HOME`.
 
 ## The sizing table
@@ -246,7 +248,7 @@ On a block, give the centroid check the block's netlist and those of the primiti
 | `netlists/` | the generated netlists that LVS reads, committed; sign-off checks that they equal a fresh build |
 | `views/` | the comparator's xschem symbol, and its LEF abstract, committed; sign-off checks that the LEF equals a fresh build |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table, the design notes, and the picture of the block with the script that writes it |
+| `doc/` | the datasheet with its two plots and `plots.py`, which writes them, the design review table, the design notes, and the picture of the block with the script that writes it |
 | `study/` | studies outside sign-off, each with its own report (`width_mismatch/`: the hysteresis width under mismatch; `hand_analysis/`: equations (1) and (3) and the inversion-level forms against the ngspice sweep; `bias/`: the bias candidates and their start-up; `output_stage/`: the sizing of M7 to M14; `trip_search/`: the dc bench against a plain sweep; `square_wave/`: the reference laboratory's square wave against the dc bench, and the delay against tail current; `monte_carlo/`: 40 mismatch samples at every corner at its narrowest and widest grid point, and the dc and tran benches at the crossed transistor and resistor corners, both outside CI) |
 | `tests/` | pytest files, with inputs in `tests/cases/`, the planted faults in `tests/faults/` and the router's sign-off test cell in `tests/router/` |
 | `build/` | everything that `make` writes; never committed |
