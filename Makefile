@@ -22,7 +22,7 @@ PACKAGES := build/.python-packages
 MODEL := build/comparator.osdi
 EXTRACTED := build/extracted/comparator.spice
 
-.PHONY: all packages gds netlists views model extracted update-netlists update-views test checks rings straps centroid hand-analysis-tt no-feedback model-trips picture signoff clean
+.PHONY: all packages gds netlists views model extracted update-netlists update-views test checks rings straps centroid hand-analysis-tt no-feedback model-trips picture plots signoff clean
 
 all: packages gds netlists views model
 
@@ -120,6 +120,10 @@ picture: build/gds/comparator.gds
 # trips and delays of the Verilog-A model against the extracted comparator at tt
 model-trips: model extracted
 	$(PYTHON) -m drylay.checks.model
+
+# plots of the datasheet, on the extracted comparator at tt, 27 C, 3.3 V
+plots: all extracted
+	$(PYTHON) doc/plots.py
 
 signoff: all
 	signoff run signoff/comparator.toml
