@@ -763,36 +763,49 @@ Each run goes into its own folder under ``build/runs/``, beside a copy of the ki
 Simulation budget
 -----------------
 
-CI must end within 60 minutes on 2 cores, and sign-off's benches take most of it. The trip search that the dc and tran benches share (``benches/trips.inc``) sweeps INP once in 1 mV steps and then refines each trip in a zone around it, so a dc run costs about a sixth of a plain 0.1 mV sweep over INN +- 200 mV (1.2 s against 7.3 s at tt, 27 C, 3.3 V in ``tests/test_dc_bench.py::test_comparator_matches_full_sweep``, with the same width of 60.7 mV). The tran bench stops after the 1 mV sweep, which is enough for its 100 mV overdrive.
+CI must end within 60 minutes on 2 cores, and sign-off's benches take most of it. Every row now runs on the extracted netlist, and three planted faults run a row of their own: 63 dc runs for each width fault and 63 tran runs for the starved tail.
 
-The table gives each bench's runs in one sign-off and the median time of one run in the fresh-clone ``.ci/run`` of commit 1aaa5e1 on 2 cores (``taskset -c 6,7``, with an empty HOME). The whole of that CI run took 18 min 25 s, of which the spec check took 947 s.
+The table gives each bench's runs in one sign-off and the median time of one run in two fresh-clone ``.ci/run`` runs on 2 cores (``taskset -c 6,7``, with an empty HOME), read from the times of each run folder's deck and log. The schematic column is the run of commit 1aaa5e1, before the layout existed. The extracted column is the run of commit c706e70, in which sign-off passed and the whole of CI took 52 min 44 s: 12 minutes to build and test, 1848 s for the spec check and 951 s for the faults.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs in one sign-off
-     - Median run (s)
-     - Total (core-s)
+     - Median run, schematic (s)
+     - Median run, extracted (s)
+     - Total, extracted (core-s)
    * - dc
      - 444 (63 nominal, 360 with mismatch, 21 for the common-mode stretch row)
      - 1.68
-     - 849
+     - 3.54
+     - 2131
    * - tran
      - 63
      - 4.67
-     - 301
+     - 7.19
+     - 463
    * - supply
      - 63
      - 0.63
-     - 48
+     - 1.67
+     - 144
    * - startup
      - 63 (each with both ramps)
      - 9.96
-     - 653
-   * - planted faults of step 4, not built yet
-     - 63 dc for the dropped cross-connection, 63 dc for the doubled width, 63 tran for the starved tail
-     - 1.68 and 4.67, estimated
-     - about 510, estimated
+     - 14.41
+     - 913
+   * - faults
+     - 63 dc for ``drop_cross_coupling``, 63 dc for ``double_feedback_width``, 63 tran for ``starved_tail``
+     -
+     - 8.01, 9.69 and 15.66
+     - 2190
 
-The benches built so far take 1851 core-s, 15.4 minutes on 2 cores. With the faults of step 4, and with every run taking half as long again on the extracted netlist, the spec check would take about 29 minutes on 2 cores, and CI about 33. The estimate for extraction is an assumption, to be replaced by a measurement once the comparator has a layout.
+Extraction slowed the dc runs by a factor of 2.1, the tran runs by 1.5, the supply runs by 2.7 and the start-up runs by 1.4. The runs under a fault take longer than the clean ones: the starved tail's delays run to 888 ns, and the width faults move the trips away from the clean windows.
+
+Two changes cut the time without changing what the benches measure, and CI now builds and tests with two jobs.
+
+- The dc bench's coarse sweep steps 2 mV instead of 1 mV. The fine sweeps then start from a zone of 2 mV around each trip, and each trip is still found to 0.1 mV. At tt, 27 C, 3.3 V a run took 2.9 s against 3.9 s on one core, with the same trips to 0.01 mV, and the 63 nominal widths and the 21 common-mode widths of ``signoff sim signoff/comparator.toml dc --samples 0`` on commit 83d2ca0 spanned the same 54.7 to 66.0 mV and 54.3 to 64.3 mV.
+- The start-up bench lets the 1 ms supply ramp take steps of up to 1 us, where nothing is measured, and holds every step after the ramp within 100 ns through the corners of a source that breaks every 100 ns from the end of the ramp on. The run at ff_res_high, 125 C, 2.97 V took 8.6 s against 14.0 s. Its settling read 0.253 against 0.258 us, and its largest deviation 0.0000 against 0.0115 %. The longer steps of before had left a drift of about 0.01 % in the current in RB after each INP step, at the size of ngspice's tolerance, and the new steps leave none.
+
+NEWRUN

@@ -31,7 +31,7 @@ On first use `make` installs drylay and its test packages with `python3 -m pip i
 
 The netlists that LVS reads are committed in `netlists/`. After you change the sizing table, run `make update-netlists` and commit the result, because sign-off fails when a committed netlist differs from a fresh build. The LEF abstract `views/comparator.lef` is committed and checked in the same way, so run `make update-views` and commit it after any change to the comparator's layout.
 
-`make signoff` runs `signoff run signoff/comparator.toml`. A whole run took about 17 minutes on 2 cores in the CI run of commit 1aaa5e1, most of it the comparator's benches (design notes, Simulation budget). Add `-v` to the command to see the items that passed, and `--only drc,lvs` while you work on a layout.
+`make signoff` runs `signoff run signoff/comparator.toml`. A whole run takes about 35 minutes on 2 cores, most of it the comparator's benches on the extracted netlist and the planted faults (design notes, Simulation budget, which names the runs). Add `-v` to the command to see the items that passed, and `--only drc,lvs` while you work on a layout.
 
 `make plots` writes the datasheet's two plots, `doc/hysteresis.png` and `doc/step_response.png`, from the extracted comparator at tt, 27 C, 3.3 V. It runs `signoff extract signoff/comparator.toml comparator` and then `doc/plots.py`, which takes about 20 s and fails when a run fails or a plot is not written. It is not part of `make test`, so run it and commit the plots after any change of the layout.
 
@@ -209,10 +209,10 @@ Sign-off runs the decks in `benches/` on the comparator at every corner and poin
 
 | bench | prints | method |
 |---|---|---|
-| `dc.sp` | `width_mv`, `centre_mv` | INN at `vcm`, INP swept from INN - 200 mV to INN + 200 mV and back in 1 mV steps, then fine sweeps around each trip down to 0.1 mV; a trip is where OUT crosses half supply |
+| `dc.sp` | `width_mv`, `centre_mv` | INN at `vcm`, INP swept from INN - 200 mV to INN + 200 mV and back in 2 mV steps, then fine sweeps around each trip down to 0.1 mV; a trip is where OUT crosses half supply |
 | `tran.sp` | `delay_ns` (each edge), `voh_drop_v`, `vol_v` | the trips found as in `dc.sp` at 1 mV, then INP steps from 100 mV below the lower trip to 100 mV above the upper one and back with 1 ns edges, into 0.1 pF, each edge followed for 2 us |
 | `supply.sp` | `idd_ua` (OUT high, OUT low) | operating points with INP 200 mV above and below INN |
-| `startup.sp` | `settle_us`, `deviation_pct` (from `startup.py`, run after the deck) | VDD ramps from 0 in 1 us and in 1 ms, then INP steps from INN - 150 mV to INN + 150 mV and back; the current in RB, read as the voltage across it, must settle within 1 % of its dc value within 5 us of each event and stay there |
+| `startup.sp` | `settle_us`, `deviation_pct` (from `startup.py`, run after the deck) | VDD ramps from 0 in 1 us and in 1 ms, then INP steps from INN - 150 mV to INN + 150 mV and back, with every step after the ramp held within 100 ns; the current in RB, read as the voltage across it, must settle within 1 % of its dc value within 5 us of each event and stay there |
 
 `benches/trips.inc` holds the trip search that `dc.sp` and `tran.sp` share. Every sweep of it starts below the window, where the latch has one state, and runs up and back down in one analysis, so no sweep point inside the window is solved from scratch. A missing crossing, a second crossing on one half of a sweep, or OUT above half supply at the start prints an `Error` line, and sign-off voids the run.
 
