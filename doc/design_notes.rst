@@ -381,7 +381,7 @@ The centroid check in ``make test`` reports M7 and M8, M9 and M10, and MB4 again
 Coupling between N3 and N4
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-N3 and N4 swing in opposite directions while the latch decides, so the capacitance between them counts twice in the delay. In the first whole layout (commit 72abc8e's parent f5f107f, with the cells as they were drawn for the primitives) the extraction gave 34.1 fF between N3 and N4, 26.4 fF of it inside ``load_array``, whose N3 and N4 gate tracks ran side by side on Metal2 over both rows, and 5.8 fF inside ``out_pair``. The worst delay rose from 48.0 ns on the schematic to 114.4 ns at ff_res_high, 125 C, 3.63 V, and 13 of the 126 delays failed.
+N3 and N4 swing in opposite directions while the latch decides, so the capacitance between them counts twice in the delay. In the first whole layout (commit 0f59add, with the cells as they were drawn for the primitives) the extraction gave 34.1 fF between N3 and N4, 26.4 fF of it inside ``load_array``, whose N3 and N4 gate tracks ran side by side on Metal2 over both rows, and 5.8 fF inside ``out_pair``. The worst delay rose from 48.0 ns on the schematic to 114.4 ns at ff_res_high, 125 C, 3.63 V, and 13 of the 126 delays failed.
 
 Both generators now draw the gate track beyond the pads on Metal3, and the lower row carries the nets the other way round, so that each net has a near track on Metal2 on one row and a far track on Metal3 on the other. In ``load_array`` the net of the upper channel track moved to Metal3 in the same way. The cells keep their size. One-off extractions of the single cells (``signoff extract signoff/comparator.toml load_array`` on each variant) gave:
 

@@ -17,6 +17,17 @@ SIZES = ROOT / "design" / "comparator.toml"
 BUILT = tuple(build.GENERATORS)
 
 
+def labels(cell):
+    """Texts on the Metal1 and Metal2 label layers of a cell itself, with the metal layer of each."""
+    layout = cell.layout()
+    found = {}
+    for spec in ((8, 25), (10, 25)):
+        index = layout.find_layer(*spec)
+        if index is not None:
+            found |= {shape.text_string: spec[0] for shape in cell.shapes(index).each() if shape.is_text()}
+    return found
+
+
 def has_nmos(cell):
     """Whether a built cell holds an NMOS device, read from the netlist writer's table."""
     return any(isinstance(wiring, netlist.Mos) and sizing.read(SIZES)[name].kind == "sg13_hv_nmos"

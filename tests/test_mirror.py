@@ -3,7 +3,7 @@
 import klayout.db as kdb
 import pytest
 
-from conftest import ROOT, SIZES
+from conftest import ROOT, SIZES, labels
 from drylay import mirror, netlist, sizing
 from drylay.rows import LayoutError
 
@@ -90,16 +90,6 @@ def test_output_in_both_folded_rows_is_refused():
     folded = simple(8, 2)
     with pytest.raises(LayoutError, match="T has drains in both rows of the folded mirror"):
         mirror.draw_folded_mirror(kdb.Layout(), "folded", folded, mirror.mirror_pattern(folded))
-
-
-def labels(cell):
-    layout = cell.layout()
-    found = {}
-    for spec in ((8, 25), (10, 25)):
-        index = layout.find_layer(*spec)
-        if index is not None:
-            found |= {shape.text_string: spec[0] for shape in cell.shapes(index).each() if shape.is_text()}
-    return found
 
 
 @pytest.mark.parametrize("draw", [mirror.common_centroid_mirror, mirror.plain_mirror])

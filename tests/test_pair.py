@@ -3,7 +3,7 @@
 import klayout.db as kdb
 import pytest
 
-from conftest import ROOT, SIZES
+from conftest import ROOT, SIZES, labels
 from drylay import devices, drawn, netlist, pair, sizing
 
 
@@ -92,16 +92,6 @@ def test_pair_wiring_is_checked(first, second, expected):
     members = [(sizing.Device("PA", **nmos), netlist.Mos(first)), (sizing.Device("PB", **nmos), netlist.Mos(second))]
     with pytest.raises(pair.LayoutError, match=expected):
         pair.pair_devices(members)
-
-
-def labels(cell):
-    layout = cell.layout()
-    found = {}
-    for spec in ((8, 25), (10, 25)):
-        index = layout.find_layer(*spec)
-        if index is not None:
-            found |= {shape.text_string: spec[0] for shape in cell.shapes(index).each() if shape.is_text()}
-    return found
 
 
 @pytest.mark.parametrize("name", ["cc_pair", "cc_pair_plain", "out_pair", "out_pair_plain"])
