@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from drylay import generators, netlist, tech
-from drylay.geometry import PAD1, PAD2, TRACK2, VIA, Canvas
+from drylay.geometry import PAD1, PAD2, VIA, Canvas
 from drylay.router import METAL3_METAL4, Router
 from drylay.rows import LayoutError
 
@@ -32,10 +32,13 @@ PITCH = METAL3_METAL4.pitch
 PROBED = ("N3", "N4", "N7", "N8", "B", "E")
 PORTS = ("INP", "INN", "OUT", "VDD", "VSS")
 
+# length of a Metal1 bridge between two rings, short of the 1 um run over which M1.e applies
 BRIDGE = 400
 
 # long side of a lone via pad, enough for the Metal2 and Metal3 area rules (0.144 um2)
 LONG_PAD = 500
+
+# space of a new via pad from other metal; on Metal2 the wide-line value, since some tracks are wide
 M1_SPACE = tech.dbu(tech.M1_B)
 M2_SPACE = tech.dbu(tech.MN_E)
 M3_SPACE = tech.dbu(tech.MN_B)
@@ -222,7 +225,7 @@ class Block:
                 width = tech.dbu(tech.CNT_A + 2 * tech.CNT_C)
                 gap = max(GAPS[kind, kind] + 2 * REACH[kind], 0)
                 # horizontal neighbours
-                if abs(two.left - one.right) == gap or abs(one.left - two.right) == gap:
+                if gap in (two.left - one.right, one.left - two.right):
                     left, right = (one, two) if one.right <= two.left else (two, one)
                     span = (max(left.bottom, right.bottom) + width, min(left.top, right.top) - width)
                     if span[1] - span[0] >= BRIDGE:
@@ -230,7 +233,7 @@ class Block:
                         self.canvas.box(tech.METAL1, left.right - width, middle - BRIDGE // 2, right.left + width, middle + BRIDGE // 2)
                         joined.append((first.name, second.name))
                 # vertical neighbours
-                elif abs(two.bottom - one.top) == gap or abs(one.bottom - two.top) == gap:
+                elif gap in (two.bottom - one.top, one.bottom - two.top):
                     lower, upper = (one, two) if one.top <= two.bottom else (two, one)
                     span = (max(lower.left, upper.left) + width, min(lower.right, upper.right) - width)
                     if span[1] - span[0] >= BRIDGE:
