@@ -1,7 +1,6 @@
 # Datasheet plots
 
 import argparse
-import math
 import sys
 import time
 from pathlib import Path
@@ -68,30 +67,7 @@ class PlotError(RuntimeError):
 
 def read_columns(path, names):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
-    try:
-        lines = Path(path).read_text().split("\n")
-    except OSError as error:
-        raise PlotError(f"{path}: cannot read the waveform ({error.strerror})") from None
-    rows = [line.split() for line in lines if line.strip()]
-    if len(rows) < 3:
-        raise PlotError(f"{path}: fewer than two points")
-    header = rows[0]
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise PlotError(f"{path}: no column {', '.join(missing)}")
-    columns = {name: [] for name in header}
-    for number, row in enumerate(rows[1:], 2):
-        if len(row) != len(header):
-            raise PlotError(f"{path}:{number}: {len(row)} values for {len(header)} columns")
-        for name, text in zip(header, row):
-            try:
-                value = float(text)
-            except ValueError:
-                raise PlotError(f"{path}:{number}: unreadable value '{text}'") from None
-            if not math.isfinite(value):
-                raise PlotError(f"{path}:{number}: value {text} is not finite")
-            columns[name].append(value)
-    return columns
+    return ngspice.read_columns(path, names, PlotError)
 
 
 def crossings(x, y, level):

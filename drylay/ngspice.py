@@ -1,5 +1,6 @@
 # ngspice run folders
 
+import math
 import os
 import re
 import shutil
@@ -108,6 +109,40 @@ def number(found, key, label, error=SimulationError):
         return float(found[key])
     except (KeyError, ValueError):
         raise error(f"{label}: no value for {key}") from None
+
+
+def read_columns(path, names, error=SimulationError, what="waveform"):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name.
+
+    A missing file or column, a short row, a value that is not a finite number, or fewer
+    than two points raises error.
+    """
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as error_found:
+        raise error(f"{path}: cannot read the {what} ({error_found.strerror})") from None
+    rows = [line.split() for line in lines if line.strip()]
+    if not rows:
+        raise error(f"{path}: empty {what}")
+    header = rows[0]
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise error(f"{path}: no column {', '.join(missing)}")
+    columns = {name: [] for name in header}
+    for number, row in enumerate(rows[1:], 2):
+        if len(row) != len(header):
+            raise error(f"{path}:{number}: {len(row)} values for {len(header)} columns")
+        for name, text in zip(header, row):
+            try:
+                value = float(text)
+            except ValueError:
+                raise error(f"{path}:{number}: unreadable value '{text}'") from None
+            if not math.isfinite(value):
+                raise error(f"{path}:{number}: value {text} is not finite")
+            columns[name].append(value)
+    if len(columns[header[0]]) < 2:
+        raise error(f"{path}: fewer than two points")
+    return columns
 
 
 def run_pool(work, items, jobs, error=SimulationError, show=None):

@@ -64,32 +64,7 @@ class Crossing:
 
 def read_sweep(path):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
-    try:
-        lines = Path(path).read_text().split("\n")
-    except OSError as error:
-        raise SweepError(f"{path}: cannot read the sweep ({error.strerror})") from None
-    rows = [line.split() for line in lines if line.strip()]
-    if not rows:
-        raise SweepError(f"{path}: empty sweep")
-    names = rows[0]
-    missing = [name for name in COLUMNS if name not in names]
-    if missing:
-        raise SweepError(f"{path}: no column {', '.join(missing)}")
-    columns = {name: [] for name in names}
-    for number, row in enumerate(rows[1:], 2):
-        if len(row) != len(names):
-            raise SweepError(f"{path}:{number}: {len(row)} values for {len(names)} columns")
-        for name, text in zip(names, row):
-            try:
-                value = float(text)
-            except ValueError:
-                raise SweepError(f"{path}:{number}: unreadable value '{text}'") from None
-            if not math.isfinite(value):
-                raise SweepError(f"{path}:{number}: value {text} is not finite")
-            columns[name].append(value)
-    if len(columns[names[0]]) < 2:
-        raise SweepError(f"{path}: fewer than two points")
-    return columns
+    return ngspice.read_columns(path, COLUMNS, SweepError, "sweep")
 
 
 def crossing(columns, signal, level, label):
