@@ -54,7 +54,7 @@ Every binding row holds at each of the seven corners over the whole grid of 2.97
 Characteristics
 ---------------
 
-The figures below come from the sign-off run in a fresh-clone CI run (``.ci/run``) of commit c706e70, which ran ``signoff run signoff/comparator.toml`` on the extracted netlist of the block and ended in SIGNOFF PASS. They are taken from that run's table of the specification and its list of values at every point. The typical figure is the one at tt, 27 C, 3.3 V and INN = 1.65 V. The worst figure is the one nearest a limit, as sign-off picks it, with its corner and point. Where a row holds two figures at each point, such as both edges of the delay, both are given.
+The figures below come from the sign-off run in a fresh-clone CI run (``.ci/run``) of commit 7ac595b, which ran ``signoff run signoff/comparator.toml`` on the extracted netlist of the block and ended in SIGNOFF PASS. They are taken from that run's table of the specification and its list of values at every point. The typical figure is the one at tt, 27 C, 3.3 V and INN = 1.65 V. The worst figure is the one nearest a limit, as sign-off picks it, with its corner and point. Where a row holds two figures at each point, such as both edges of the delay, both are given.
 
 .. list-table:: The specification
    :header-rows: 1
@@ -120,14 +120,14 @@ The figures below come from the sign-off run in a fresh-clone CI run (``.ci/run`
      - tt, -40 C, 2.97 V
    * - ``startup_settling``, time for the bias current to settle within 1 % after a supply ramp of 1 us or 1 ms and after each INP step
      - at most 5 us
-     - 0.0092 us
-     - 0.258 us
+     - 0.014 us
+     - 0.253 us
      - ff_res_high, 125 C, 2.97 V
    * - ``startup_deviation``, largest deviation of the bias current from 5 us after each event
      - at most 1 %
-     - 0.019 %
-     - 0.025 %
-     - ff, 125 C, 2.97 V
+     - 0.0000 %
+     - 0.0000 %
+     - every point
    * - ``comparator_area``, the block's area budget
      - at most 1758.6967 um2
      - 1758.69665 um2
@@ -169,7 +169,7 @@ The block is 50.53 by 34.805 um, 1758.7 um2 with its guard rings.
 Hysteresis and step response
 ----------------------------
 
-The two plots were made by ``make plots`` on commit 1338f0e, whose layout is that of commit c706e70. It extracts the block with ``signoff extract signoff/comparator.toml comparator``, which gives the same netlist that the sign-off run simulated, and runs ``doc/plots.py``, which simulates it with ngspice at tt, 27 C and 3.3 V with INN = 1.65 V. The whole target took 18.5 s (``taskset -c 0-1 make plots``). It is not part of ``make test``, since it needs the extraction. The tests of its waveform readers are.
+The two plots were made by ``make plots`` on commit 1338f0e, whose layout is that of commits c706e70 and 7ac595b. It extracts the block with ``signoff extract signoff/comparator.toml comparator``, which gives the same netlist that the sign-off run simulated, and runs ``doc/plots.py``, which simulates it with ngspice at tt, 27 C and 3.3 V with INN = 1.65 V. The whole target took 18.5 s (``taskset -c 0-1 make plots``). It is not part of ``make test``, since it needs the extraction. The tests of its waveform readers are.
 
 .. figure:: hysteresis.png
 

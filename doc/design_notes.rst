@@ -471,14 +471,14 @@ The width agrees to the bench's resolution of 0.1 mV, and the wires are short ag
 Figures after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every binding row is now held on the extracted netlist at every corner and grid point. The table compares the worst figure of each row with that of the schematic on commit 76664f8 (Schematic figures after the half-width units above).
+Every binding row is now held on the extracted netlist at every corner and grid point. The table compares the worst figure of each row in the sign-off run of the fresh-clone ``.ci/run`` of commit 7ac595b with that of the schematic on commit 76664f8 (Schematic figures after the half-width units above). The run of commit c706e70, before the start-up bench took longer steps during its ramp (Simulation budget below), gave the same figures but for the start-up rows, 0.258 us and 0.025 %.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Schematic, 76664f8
-     - Extracted, 72abc8e
+     - Extracted, 7ac595b
      - Where (extracted)
    * - hysteresis_width
      - 54.7 to 66.0 mV
@@ -506,12 +506,12 @@ Every binding row is now held on the extracted netlist at every corner and grid 
      -
    * - startup_settling
      - 0.25 us
-     - 0.26 us
+     - 0.25 us
      - ff_res_high, 125 C, 2.97 V
    * - startup_deviation
      - 0.0025 %
-     - 0.025 %
-     - ff, 125 C, 2.97 V
+     - 0.0000 %
+     - every point
    * - area
      -
      - 1758.7 um2
@@ -522,7 +522,7 @@ The delay moved most. N3 and N4 still carry about 41 fF of wiring each, 17 fF of
 Planted faults
 --------------
 
-Each fault is a patch in ``tests/faults/`` that sign-off applies to a copy of the project before it rebuilds the block (``make build/gds/comparator.gds``). Each patch says in its first lines that it is a deliberate test bug. The figures below are those that the sign-off run of commit CIRUN reports under each fault, read from its ``report.json`` by ``python3 -m drylay.fault_figures``.
+Each fault is a patch in ``tests/faults/`` that sign-off applies to a copy of the project before it rebuilds the block (``make build/gds/comparator.gds``). Each patch says in its first lines that it is a deliberate test bug. The figures below are those that the sign-off run of commit 7ac595b reports under each fault, read from its ``report.json`` by ``python3 -m drylay.fault_figures``.
 
 .. list-table::
    :header-rows: 1
@@ -554,7 +554,7 @@ Each fault is a patch in ``tests/faults/`` that sign-off applies to a copy of th
    * - ``padded_dummy_row_block``
      - a third row of dummy units under ``cc_pair`` and ``out_pair``
      - the block's area row ``comparator_area``
-     - the block grows past 1758.7 um2
+     - 1967.4 um2 against 1758.7 um2
    * - ``removed_supply_strap``
      - ``res_array``'s ring without its bridge and via stack
      - the strap check on the block
@@ -808,4 +808,28 @@ Two changes cut the time without changing what the benches measure, and CI now b
 - The dc bench's coarse sweep steps 2 mV instead of 1 mV. The fine sweeps then start from a zone of 2 mV around each trip, and each trip is still found to 0.1 mV. At tt, 27 C, 3.3 V a run took 2.9 s against 3.9 s on one core, with the same trips to 0.01 mV, and the 63 nominal widths and the 21 common-mode widths of ``signoff sim signoff/comparator.toml dc --samples 0`` on commit 83d2ca0 spanned the same 54.7 to 66.0 mV and 54.3 to 64.3 mV.
 - The start-up bench lets the 1 ms supply ramp take steps of up to 1 us, where nothing is measured, and holds every step after the ramp within 100 ns through the corners of a source that breaks every 100 ns from the end of the ramp on. The run at ff_res_high, 125 C, 2.97 V took 8.6 s against 14.0 s. Its settling read 0.253 against 0.258 us, and its largest deviation 0.0000 against 0.0115 %. The longer steps of before had left a drift of about 0.01 % in the current in RB after each INP step, at the size of ngspice's tolerance, and the new steps leave none.
 
-NEWRUN
+The fresh-clone ``.ci/run`` of commit 7ac595b, with both changes and two jobs for the build and the tests, passed sign-off in 48 min 6 s on 2 cores: 1 min 5 s to build, 4 min 33 s to test, 1576 s for the spec check and 972 s for the faults.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Median run (s), 7ac595b
+     - Total (core-s), 7ac595b
+   * - dc
+     - 3.13
+     - 1935
+   * - tran
+     - 6.47
+     - 423
+   * - supply
+     - 1.35
+     - 119
+   * - startup
+     - 9.79
+     - 636
+   * - faults: dc for ``drop_cross_coupling`` and ``double_feedback_width``, tran for ``starved_tail``
+     - 7.72, 8.92 and 16.51
+     - 2272
+
+The faults take a third of CI between them. Each builds its patched copy of the block in about 30 s, 22 s of it in ``bias_nmos``, whose generator tries its channels with one free track before it takes two, and extracts it before its rows run. The starved tail's 63 transients alone take 1027 core-s. CI keeps about 12 minutes to the limit on an idle machine with 2 cores.

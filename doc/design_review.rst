@@ -16,22 +16,22 @@ This table keeps the faults that reviewers found in the comparator's plan, with 
      - With alpha = 1.5 (6:4 load units) the width fell to 40.1 mV at ff_res_high, -40 C, 2.97 V, and to 43.3 mV at ff and fs, -40 C, with an ideal 4 uA tail, against the 8 mV of margin that the plan claimed.
      - high
      - alpha = 1.6 from 8:5 units of 1/1 um. The sizing table holds each of those units as two half-width units (M5/M6 at 16 units of 0.5/1 um, M3/M4 at 10), so that the load array can put every device on one centre, and its test checks the ratio.
-     - The sign-off row ``hysteresis_width`` on the schematic at every corner and point. On commit 76664f8 (``signoff run signoff/comparator.toml --only spec``) the width was 54.7 to 66.0 mV, the least at ff_res_high, -40 C, as on commit d11bb09. On the extracted netlist of the whole layout (sign-off run of commit CIRUN) the width is 54.7 to 66.0 mV, the same.
+     - The sign-off row ``hysteresis_width`` on the schematic at every corner and point. On commit 76664f8 (``signoff run signoff/comparator.toml --only spec``) the width was 54.7 to 66.0 mV, the least at ff_res_high, -40 C, as on commit d11bb09. On the extracted netlist of the whole layout (sign-off run of commit 7ac595b) the width is 54.7 to 66.0 mV, the same.
    * - 2
      - With 4 um loads the delay into 0.1 pF was 104 to 117 ns at ss and ff_res_high, 2.97 V, 125 C. N3 and N4 carry 40 um2 of gate each and are slewed by 3 to 4 uA. The slowest corner is ff_res_high, not ss, because the threshold-referenced bias gives its lowest tail there.
      - high
      - Loads and M7/M8 at L = 1 um (half-width units of 0.5/1 um in the sizing table), and the delay budget stated at ff_res_high, 125 C.
-     - The tran bench (``benches/tran.sp``) in the sign-off row ``delay`` on the schematic at every corner and point. On commit 76664f8 (``signoff run signoff/comparator.toml --only spec``) the worst delay was 48.0 ns at ff_res_high, 125 C, 3.63 V (design notes, Output stage). On the extracted netlist of the whole layout the worst delay is 90.3 ns at the same point (sign-off run of commit CIRUN). The first layout gave 114.4 ns there, from 34 fF between N3 and N4, until the far gate tracks moved to Metal3 (design notes, Coupling between N3 and N4).
+     - The tran bench (``benches/tran.sp``) in the sign-off row ``delay`` on the schematic at every corner and point. On commit 76664f8 (``signoff run signoff/comparator.toml --only spec``) the worst delay was 48.0 ns at ff_res_high, 125 C, 3.63 V (design notes, Output stage). On the extracted netlist of the whole layout the worst delay is 90.3 ns at the same point (sign-off run of commit 7ac595b). The first layout gave 114.4 ns there, from 34 fF between N3 and N4, until the far gate tracks moved to Metal3 (design notes, Coupling between N3 and N4).
    * - 3
      - The planted starved tail (MT from two units to one) raised the delay only 1.5 to 2 times, because delay goes about as the tail current to the power -0.6, so a 20 ns design still passed.
      - high
      - MT is 8 units in the sizing table. The fault leaves one unit at several times the unit length, with the depth taken from the step 3 curve of delay against tail current, and the transient follows each edge for at least 2 us.
-     - The delay curve of the square-wave study (``study/square_wave/``, commit fc751ec) names the depth: one MT unit of 2/4 um, 0.077 of the nominal tail, which gives 328 to 391 ns at the slow points and 173 ns at the fastest one on the schematic. The ``[[fault]]`` ``starved_tail`` (``tests/faults/starved_tail.patch``) swaps the unit counts of MT and MTD in the layout, which mirrors IREF at the same 1 : 4 as that one unit against MTD, since the mirror's drain-sharing pairs cannot hold one unit. In the sign-off run of commit CIRUN it fails ``spec:delay`` at all 126 points with 308.9 to 888.0 ns, every run within the 2 us follow window (``python3 -m drylay.fault_figures``).
+     - The delay curve of the square-wave study (``study/square_wave/``, commit fc751ec) names the depth: one MT unit of 2/4 um, 0.077 of the nominal tail, which gives 328 to 391 ns at the slow points and 173 ns at the fastest one on the schematic. The ``[[fault]]`` ``starved_tail`` (``tests/faults/starved_tail.patch``) swaps the unit counts of MT and MTD in the layout, which mirrors IREF at the same 1 : 4 as that one unit against MTD, since the mirror's drain-sharing pairs cannot hold one unit. In the sign-off run of commit 7ac595b it fails ``spec:delay`` at all 126 points with 308.9 to 888.0 ns, every run within the 2 us follow window (``python3 -m drylay.fault_figures``).
    * - 4
      - Cutting the M5/M6 gate wires floats both gates, so ngspice stops on a singular matrix or settles them at 0 V with OUT stuck low, and no width is ever read.
      - medium
      - The fault rewires the gates of M5 and M6 to their own drains (M5 on N3, M6 on N4), so they become diodes beside M3 and M4 and no node floats. Cutting their drain wires, the fix first taken, is not possible in ``load_array`` (row 15).
-     - The ``[[fault]]`` ``drop_cross_coupling`` (``tests/faults/drop_cross_coupling.patch``). In the sign-off run of commit CIRUN it fails ``spec:hysteresis_width`` at all 63 points with widths of -0.001 to 0.001 mV, with OUT switching in every run (``python3 -m drylay.fault_figures``).
+     - The ``[[fault]]`` ``drop_cross_coupling`` (``tests/faults/drop_cross_coupling.patch``). In the sign-off run of commit 7ac595b it fails ``spec:hysteresis_width`` at all 63 points with widths of -0.001 to 0.001 mV, with OUT switching in every run (``python3 -m drylay.fault_figures``).
    * - 5
      - Wildcard pending rows such as ``comparator:spec:*`` keep covering a met row that later regresses, so CI ends in SIGNOFF OPEN with exit 0.
      - medium
@@ -41,7 +41,7 @@ This table keeps the faults that reviewers found in the comparator's plan, with 
      - With M5/M6 doubled (alpha = 3.2) the trip points lie 60 to 85 mV from INN, so a sweep sized to the passing window misses a crossing and the run is void.
      - low
      - The dc bench sweeps INN +- 200 mV in 0.1 mV steps, and its trip measures are never in ``may_fail``.
-     - ``benches/dc.sp`` sweeps INN +- 200 mV, and the ``dc`` bench of ``signoff/comparator.toml`` has no ``may_fail``, so a missing crossing voids the run. The dc bench's tests void a run whose stand-in has no crossing (``tests/test_dc_bench.py::test_bad_crossings_void_the_run``). The ``[[fault]]`` ``double_feedback_width`` (``tests/faults/double_feedback_width.patch``, the layout's M5 and M6 at twice their units) fails ``spec:hysteresis_width`` at all 63 points with 133.8 to 164.4 mV in the sign-off run of commit CIRUN, and ``double_feedback_width_lvs`` fails LVS, which finds M5 and M6 at W = 16 um against 8 um.
+     - ``benches/dc.sp`` sweeps INN +- 200 mV, and the ``dc`` bench of ``signoff/comparator.toml`` has no ``may_fail``, so a missing crossing voids the run. The dc bench's tests void a run whose stand-in has no crossing (``tests/test_dc_bench.py::test_bad_crossings_void_the_run``). The ``[[fault]]`` ``double_feedback_width`` (``tests/faults/double_feedback_width.patch``, the layout's M5 and M6 at twice their units) fails ``spec:hysteresis_width`` at all 63 points with 133.8 to 164.4 mV in the sign-off run of commit 7ac595b, and ``double_feedback_width_lvs`` fails LVS, which finds M5 and M6 at W = 16 um against 8 um.
    * - 7
      - At 0.5x M5/M6 (alpha = 0.8) the sweep shows no window, while the weak and strong inversion forms give a negative width and equation (3) a positive shift.
      - low
@@ -86,12 +86,12 @@ This table keeps the faults that reviewers found in the comparator's plan, with 
      - The dropped cross-connection was to cut the M5 and M6 drains from N3 and N4. In ``load_array`` every M3 unit shares its drain diffusion with an M5 unit and every M4 unit with an M6 unit, so the cut also cuts M3 and M4, N3 and N4 are left with no load, OUT never crosses half supply, and the run is void.
      - high
      - The patch rewires the gates of M5 and M6 to their own drains, so they become diodes beside M3 and M4 and the window closes. Row 4 is corrected to match.
-     - The ``[[fault]]`` ``drop_cross_coupling``, whose widths are read from ``report.json`` by ``python3 -m drylay.fault_figures`` (tests in ``tests/test_fault_figures.py``): -0.001 to 0.001 mV at all 63 points in the sign-off run of commit CIRUN, and no void run.
+     - The ``[[fault]]`` ``drop_cross_coupling``, whose widths are read from ``report.json`` by ``python3 -m drylay.fault_figures`` (tests in ``tests/test_fault_figures.py``): -0.001 to 0.001 mV at all 63 points in the sign-off run of commit 7ac595b, and no void run.
    * - 16
      - MS1 (0.3/60 um) draws as a unit cell 61.92 by 1.54 um, so the block's long side would be at least about 64 um, and a strip-by-strip count gave about 1800 to 2420 um2 before any channel.
      - medium
      - MS1 is four units of 0.3/15 um in series: a ``series`` count in the sizing table, a chain from drain to source in the netlist writer, and four stacked rows under one gate in ``startup_pmos``. The start-up rows and the bias study's ramps run on the new netlist, and the block gets a strip-by-strip estimate before it is drawn.
-     - ``startup_pmos`` is 18.54 by 4.90 um (90.85 um2). The start-up rows pass on the extracted netlist at every point (longest settling 0.26 us, sign-off run of commit CIRUN), and the bias study's 126 ramps on commit 76664f8 settled within 0.27 us (design notes, Start-up). The block is 50.53 by 34.81 um, 1758.7 um2, as its strip estimate gave (design notes, The whole layout). ``tests/test_netlist.py::test_series_device_is_a_chain`` and ``tests/test_sizing.py::test_bad_series_count_is_refused``.
+     - ``startup_pmos`` is 18.54 by 4.90 um (90.85 um2). The start-up rows pass on the extracted netlist at every point (longest settling 0.25 us, sign-off run of commit 7ac595b), and the bias study's 126 ramps on commit 76664f8 settled within 0.27 us (design notes, Start-up). The block is 50.53 by 34.81 um, 1758.7 um2, as its strip estimate gave (design notes, The whole layout). ``tests/test_netlist.py::test_series_device_is_a_chain`` and ``tests/test_sizing.py::test_bad_series_count_is_refused``.
    * - 17
      - Each primitive labels its own ring, so two primitives placed with no strap between them and no top-level label still pass the ring check, and LVS passes as well, because extraction shorts two grounds that tap the substrate. A ring that the floorplan leaves unstrapped returns its current through the substrate and passes every check.
      - medium

@@ -8,9 +8,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 # a failing row as sign-off words it in a fault's own report
-ROW = re.compile(r"(?P<worst>-?\d[\d.e+-]*) (?P<unit>\S+) \((?P<limit>[^)]*)\) at (?P<where>[^;]+); "
-                 r"(?P<count>\d+) values from (?P<least>-?\d[\d.e+-]*) to (?P<greatest>-?\d[\d.e+-]*), "
-                 r"(?P<outside>\d+) outside")
+ROW = re.compile(r"(?P<worst>-?\d[\d.e+-]*) (?P<unit>\S+) \((?P<limit>[^)]*)\) at (?P<where>[^;]+)"
+                 r"(; (?P<count>\d+) values from (?P<least>-?\d[\d.e+-]*) to (?P<greatest>-?\d[\d.e+-]*), "
+                 r"(?P<outside>\d+) outside)?$")
 
 
 class ReportError(ValueError):
@@ -50,14 +50,19 @@ def _load(path):
 
 def parse_row(row, text):
     """The figures of one failing row from sign-off's words for it."""
-    found = ROW.search(text)
+    found = ROW.match(text.strip())
     if not found:
         raise ReportError(f"row {row}: no figures in '{text}'")
     values = found.groupdict()
+    worst = float(values["worst"])
+
+    # a row of one figure, such as an area, names no range
+    if values["count"] is None:
+        return RowFigures(row, worst, values["unit"], values["limit"], values["where"].strip(), 1, worst, worst, 1)
     least, greatest = float(values["least"]), float(values["greatest"])
     if least > greatest:
         raise ReportError(f"row {row}: least {least} above greatest {greatest} in '{text}'")
-    return RowFigures(row, float(values["worst"]), values["unit"], values["limit"], values["where"].strip(),
+    return RowFigures(row, worst, values["unit"], values["limit"], values["where"].strip(),
                       int(values["count"]), least, greatest, int(values["outside"]))
 
 

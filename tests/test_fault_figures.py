@@ -50,3 +50,10 @@ def test_row_words_are_read(text, least, greatest):
 def test_least_above_greatest_is_refused():
     with pytest.raises(fault_figures.ReportError, match="least 0.001 above greatest -0.001"):
         fault_figures.parse_row("hysteresis_width", "0.001 mV (at least 40) at tt; 63 values from 0.001 to -0.001, 63 outside")
+
+
+def test_row_of_one_figure_is_read():
+    row = fault_figures.parse_row("cc_pair_area", "204.4564 um2 (at most 139.9338) at the bounding box of cc_pair")
+    print(f"fault_figures: {row}")
+    assert (row.worst, row.least, row.greatest, row.count, row.outside) == (204.4564, 204.4564, 204.4564, 1, 1)
+    assert row.where == "the bounding box of cc_pair" and row.limit == "at most 139.9338"
