@@ -103,6 +103,26 @@ def errors(output):
     return [line.strip() for line in output.split("\n") if re.match(r"\s*(error|fatal)\b", line, re.I)]
 
 
+def printed_values(output, name, count, label, error=SimulationError):
+    """The count values that a run printed as 'name = value'; a run with an error line has none."""
+    found = errors(output)
+    if found:
+        raise error(f"{label}: ngspice said '{found[0]}'")
+    printed = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)\s*$", output)
+    if len(printed) != count:
+        raise error(f"{label}: {name} printed {len(printed)} times, not {count}")
+    numbers = []
+    for text in printed:
+        try:
+            value = float(text)
+        except ValueError:
+            raise error(f"{label}: unreadable {name} '{text}'") from None
+        if not math.isfinite(value):
+            raise error(f"{label}: {name} = {text} is not finite")
+        numbers.append(value)
+    return numbers
+
+
 def number(found, key, label, error=SimulationError):
     """One figure of a run's 'name = value' lines as a float; a missing or garbled one raises error."""
     try:

@@ -216,7 +216,7 @@ def test_figures_are_read():
     ("width_mv = 60.7\n", "centre_mv printed 0 times"),
     (OUTPUT + "width_mv = 61\n", "width_mv printed 2 times"),
     (OUTPUT.replace("-1.5e+00", "-1.5e+0x"), "unreadable centre_mv"),
-    (OUTPUT.replace("-1.5e+00", "nan"), "not a number"),
+    (OUTPUT.replace("-1.5e+00", "nan"), "centre_mv = nan is not finite"),
     ("Error: OUT crosses half supply 0 times on the way up in sweep 0\n" + OUTPUT, "OUT crosses half supply 0"),
     ("", "width_mv printed 0 times"),
 ])

@@ -1,7 +1,6 @@
 # Verilog-A model against the transistor trips
 
 import argparse
-import math
 import re
 import sys
 import time
@@ -73,22 +72,7 @@ def read_parameters(path=SOURCE):
 
 def values(output, name, count, label):
     """The count values that a run printed as 'name = value'; a run with an error line has none."""
-    errors = ngspice.errors(output)
-    if errors:
-        raise ModelError(f"{label}: ngspice said '{errors[0]}'")
-    printed = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)", output)
-    if len(printed) != count:
-        raise ModelError(f"{label}: {name} printed {len(printed)} times, not {count}")
-    numbers = []
-    for text in printed:
-        try:
-            number = float(text)
-        except ValueError:
-            raise ModelError(f"{label}: unreadable {name} '{text}'") from None
-        if not math.isfinite(number):
-            raise ModelError(f"{label}: {name} = {text} is not finite")
-        numbers.append(number)
-    return numbers
+    return ngspice.printed_values(output, name, count, label, ModelError)
 
 
 def read_trips(output, label):

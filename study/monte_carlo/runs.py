@@ -1,7 +1,6 @@
 # Decks, runs and statistics of the corner studies
 
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -56,22 +55,7 @@ def simulate(folder, text):
 
 def read_values(output, name, count, where):
     """Every value that a run printed as 'name = number', which must be exactly count of them."""
-    errors = ngspice.errors(output)
-    if errors:
-        raise RunError(f"{where}: {errors[0]}")
-    texts = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", output)
-    if len(texts) != count:
-        raise RunError(f"{where}: {name} printed {len(texts)} times, not {count}")
-    values = []
-    for text in texts:
-        try:
-            value = float(text)
-        except ValueError:
-            raise RunError(f"{where}: unreadable {name} = {text}") from None
-        if not math.isfinite(value):
-            raise RunError(f"{where}: {name} = {text} is not a number")
-        values.append(value)
-    return values
+    return ngspice.printed_values(output, name, count, where, RunError)
 
 
 def read_figures(output, names, where):
