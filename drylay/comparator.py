@@ -28,6 +28,10 @@ NET_SPREAD = 3.0
 # routing grid of the top-level nets on Metal3 (along x) and Metal4 (along y)
 PITCH = METAL3_METAL4.pitch
 
+# bias nets, routed around the cells that hold N3 and N4, so that their wiring stays on the latch alone
+BIAS_NETS = ("A", "C", "E", "IREF", "START")
+LATCH_CELLS = ("cc_pair", "load_array", "out_pair")
+
 # top-level nets the benches probe, and the ports; every net is labelled, only the ports with a pin
 PROBED = ("N3", "N4", "N7", "N8", "B", "E")
 PORTS = ("INP", "INN", "OUT", "VDD", "VSS")
@@ -371,13 +375,15 @@ class Block:
                 found.setdefault(net, []).append((placed, label))
         return found
 
-    def connect(self, terminals, hints=None, order=None):
+    def connect(self, terminals, hints=None, order=None, keep_out=None):
         """Via stacks from every port to Metal3, the nets routed on Metal3 and Metal4, and the labels.
 
         A port's via stack goes where its hint puts it, (cell, label): (x, y) in um, or else as
-        near the net's other ports as the metal allows.
+        near the net's other ports as the metal allows. keep_out names, for a net, the placed
+        cells that its route must not cross.
         """
         hints = hints or {}
+        keep_out = keep_out or {}
         pads = {}
         for net in sorted(terminals):
             ports = terminals[net]
@@ -396,6 +402,8 @@ class Block:
         for net in routed:
             for pad in pads[net]:
                 router.terminal(net, tech.METAL3, pad)
+            for name in keep_out.get(net, ()):
+                router.keep_out(net, self.placed[name].box)
         spans = {net: sum((kdb.Box(pad) for pad in pads[net]), kdb.Box()) for net in routed}
         router.route(order or sorted(routed, key=lambda net: spans[net].width() + spans[net].height()))
 
@@ -464,5 +472,5 @@ def comparator(layout, sizes, name="comparator"):
     block = Block(layout, sizes, name)
     hints = floorplan(block)
     joined = block.bridges()
-    block.connect(block.terminals(joined), hints)
+    block.connect(block.terminals(joined), hints, keep_out={net: LATCH_CELLS for net in BIAS_NETS})
     return block.cell

@@ -1,9 +1,11 @@
 # Merged PMOS load array
 
+from dataclasses import dataclass, field
+
 import klayout.db as kdb
 
 from drylay import devices, netlist, rings, tech
-from drylay.geometry import PAD1, PITCH2, Canvas
+from drylay.geometry import ISLAND, PAD1, PAD2, PITCH2, Canvas
 from drylay.router import Router
 from drylay.rows import GATE_PAD, LayoutError, Row, dummy_tie, oxide_and_ring
 
@@ -31,37 +33,67 @@ def _load_devices(sizes):
     return loads
 
 
-def _spread(slots, count, first, second):
-    """Give count of the slots to first, evenly spread, and the rest to second."""
-    owners = [second] * len(slots)
-    for index in range(count):
-        owners[(2 * index + 1) * len(slots) // (2 * count)] = first
-    return dict(zip(slots, owners))
+def _segment(diode, diode_count, cross, cross_count):
+    """Units of one gate net in drain-sharing pairs, the odd device's single unit at the row end."""
+    singles = [name for name, count in ((diode, diode_count), (cross, cross_count)) if count % 2]
+    if len(singles) > 1:
+        raise LayoutError(f"{diode} and {cross} both have an odd unit count in a half row; "
+                          "one of them must be even to share every drain")
+    pairs = [diode] * (diode_count // 2) + [cross] * (cross_count // 2)
+    return singles, pairs
 
 
-def interleaved_row(counts):
-    """Upper row of the array: units in drain-sharing pairs, the lower row is its mirror image."""
-    n3 = counts["M3"] + counts["M5"]
-    n4 = counts["M4"] + counts["M6"]
-    if n3 != n4:
-        raise LayoutError(f"N3 and N4 carry {n3} and {n4} units in a row; they must be equal")
+def _drain_net(owner):
+    return WIRING[owner][0]
 
-    # drain net of each pair, symmetric about the middle where the count allows;
-    # an odd count puts one unit of each net at the ends
-    single = n3 % 2
-    pairs = n3 - single
-    alternate = [NETS[(index + 1) % 2] for index in range(pairs)]
-    half = alternate[: pairs // 2]
-    drains = half + half[::-1] if half.count("N3") * 2 == len(half) or (pairs // 2) % 2 == 0 else alternate
-    nets = (["N3"] if single else []) + [net for net in drains for _ in (0, 1)] + (["N4"] if single else [])
 
-    # diode and cross-coupled units spread over the slots of each drain net
-    owners = {}
-    slots3 = [index for index, net in enumerate(nets) if net == "N3"]
-    slots4 = [index for index, net in enumerate(nets) if net == "N4"]
-    owners |= _spread(slots3, counts["M3"], "M3", "M5")
-    owners |= _spread(slots4, counts["M4"], "M4", "M6")
-    return [owners[index] for index in range(len(nets))], bool(single)
+def gate_net_row(counts):
+    """Upper row of the array: M3 and M6 (gate N3) on the left, M4 and M5 (gate N4) on the right.
+
+    Units sit in drain-sharing pairs and an odd device keeps one unit at its row end. The lower
+    row is the point mirror of the upper one, so every device has its centre in the middle of
+    the array. Of the orders of the pairs, the one whose drain columns agree most often with the
+    mirrored row is kept, since every column where they differ costs a jog in the channel.
+    """
+    left_singles, left_pairs = _segment("M3", counts["M3"], "M6", counts["M6"])
+    right_singles, right_pairs = _segment("M4", counts["M4"], "M5", counts["M5"])
+    if len(left_singles) != len(right_singles):
+        raise LayoutError("the two halves of a row must both have a single unit at their end, or neither")
+    if len(left_pairs) != len(right_pairs):
+        raise LayoutError(f"gate N3 and gate N4 carry {2 * len(left_pairs) + len(left_singles)} and "
+                          f"{2 * len(right_pairs) + len(right_singles)} units in a row; they must be equal")
+
+    best = None
+    for left in _orders(left_pairs):
+        for right in _orders(right_pairs):
+            owners = left_singles + [name for name in left for _ in (0, 1)]
+            owners += [name for name in right for _ in (0, 1)] + right_singles
+            drains = [_drain_net(name) for name in left]
+            mirrored = [_drain_net(name) for name in right[::-1]]
+            misses = sum(one != other for one, other in zip(drains, mirrored))
+            if best is None or misses < best[0]:
+                best = (misses, owners)
+    return best[1], bool(left_singles)
+
+
+def _orders(pairs):
+    """Every distinct order of a half row's pairs, the first device's pairs placed among the rest."""
+    first = pairs[0]
+    count = pairs.count(first)
+    others = [name for name in pairs if name != first]
+    orders = []
+    for places in _choose(len(pairs), count):
+        order, rest = [], iter(others)
+        for index in range(len(pairs)):
+            order.append(first if index in places else next(rest))
+        orders.append(order)
+    return orders
+
+
+def _choose(size, count, start=0):
+    if count == 0:
+        return [()]
+    return [(index,) + rest for index in range(start, size) for rest in _choose(size, count - 1, index + 1)]
 
 
 def drain_nets(owners, drain_first):
@@ -90,6 +122,16 @@ class ArrayRow:
     def sources(self):
         start = 1 if self.drain_first else 0
         return range(start, len(self.owners) + 1, 2)
+
+
+@dataclass
+class GateTrack:
+    """The gate pads of one net along one row, on the track at y, nm; end is -1 or 1 for the left or right spine."""
+    net: str
+    y: int
+    xs: list
+    metal: tuple
+    end: int = field(default=0)
 
 
 def _track(canvas, y, xs):
@@ -130,6 +172,16 @@ def _array(layout, sizes, name, upper_owners, lower_owners, drain_first, dummies
     for array_row in (upper, lower):
         array_row.row.place(canvas, cell)
 
+    # Each channel track runs on Metal3 over one half of the array and on Metal2 over the other, the
+    # two nets the other way round, so that N3 and N4 carry the same wiring and the two tracks never
+    # run side by side on one metal. The layers change at the middle column, or beside it where it
+    # holds a drain.
+    middle = lower.row.count // 2
+    split = lower.row.column(middle) if middle not in columns else lower.row.gate(middle)
+
+    def metal(net, x):
+        return tech.METAL3 if (net == near_upper) == (x < split) else tech.METAL2
+
     # drains into the channel, straight where both rows agree, the lower riser stepped aside where they cross
     half = lower.row.column_width // 2
     vias = {net: [] for net in NETS}
@@ -140,7 +192,7 @@ def _array(layout, sizes, name, upper_owners, lower_owners, drain_first, dummies
             end = tracks[top_net] if bottom_net != top_net else lower.row.top
             upper.row.column_wire(canvas, column, end, upper.row.bottom)
             canvas.via1(x, tracks[top_net])
-            if top_net == near_upper:
+            if metal(top_net, x) == tech.METAL3:
                 canvas.via2(x, tracks[top_net], island=True)
             vias[top_net].append(x)
         if bottom_net is not None and bottom_net != top_net:
@@ -153,71 +205,100 @@ def _array(layout, sizes, name, upper_owners, lower_owners, drain_first, dummies
             else:
                 lower.row.column_wire(canvas, column, lower.row.top, tracks[bottom_net])
             canvas.via1(x, tracks[bottom_net])
-            if bottom_net == near_upper:
+            if metal(bottom_net, x) == tech.METAL3:
                 canvas.via2(x, tracks[bottom_net], island=True)
             vias[bottom_net].append(x)
 
-    # gates: pads outside each row, a Metal2 track beside them and a Metal3 track beyond. The
-    # lower row has the nets the other way round, so that N3 and N4 each get one near track
-    # and one far track, and the far track on Metal3 keeps its coupling to the near one low.
+    # gates: a pad beyond each unit and a Metal2 track of its gate net beside the pads. Where the
+    # two gate nets of one row overlap along it, the second net takes a Metal3 track beyond the
+    # first, which keeps its coupling to the near one low.
     gate_tracks = []
     for array_row in (upper, lower):
-        side = array_row.side
-        row = array_row.row
-        near, far = NETS if side > 0 else NETS[::-1]
+        side, row = array_row.side, array_row.row
+        by_net = {}
         for index, owner in enumerate(array_row.owners):
-            x = row.gate(index)
-            level_near = row.gate_pad(canvas, index, side)
-            level_far = level_near + side * PITCH2
-            net = WIRING[owner][1]
-            if net == far:
-                canvas.box(tech.METAL1, x - GATE_PAD // 2, level_near - side * GATE_PAD // 2,
-                           x + GATE_PAD // 2, level_far + side * PAD1 // 2)
-                canvas.via1(x, level_far)
-                canvas.via2(x, level_far, island=True)
-                gate_tracks.append((net, level_far, x, tech.METAL3))
-            else:
-                canvas.via1(x, level_near)
-                gate_tracks.append((net, level_near, x, tech.METAL2))
-    outer = {side: max((y for _, y, _, _ in gate_tracks if (y > 0) == (side > 0)), key=lambda y: side * y)
+            by_net.setdefault(WIRING[owner][1], []).append(index)
+        order = [net for net in (NETS if side > 0 else NETS[::-1]) if net in by_net]
+        spans = {net: (row.gate(by_net[net][0]), row.gate(by_net[net][-1])) for net in order}
+        overlap = len(order) == 2 and spans[order[0]][0] < spans[order[1]][1] and spans[order[1]][0] < spans[order[0]][1]
+        for net in order:
+            far = overlap and net == order[1]
+            xs = []
+            for index in by_net[net]:
+                x = row.gate(index)
+                level_near = row.gate_pad(canvas, index, side)
+                level_far = level_near + side * PITCH2
+                if far:
+                    canvas.box(tech.METAL1, x - GATE_PAD // 2, level_near - side * GATE_PAD // 2,
+                               x + GATE_PAD // 2, level_far + side * PAD1 // 2)
+                    canvas.via1(x, level_far)
+                    canvas.via2(x, level_far, island=True)
+                else:
+                    canvas.via1(x, level_near)
+                xs.append(x)
+            gate_tracks.append(GateTrack(net, level_far if far else level_near, xs, tech.METAL3 if far else tech.METAL2))
+    outer = {side: max((track.y for track in gate_tracks if (track.y > 0) == (side > 0)), key=lambda y: side * y)
              for side in (1, -1)}
 
-    # ends of every track: N3 joins at the left, N4 at the right, beyond every via of the other
-    # net and two tracks clear of the far gates' Metal2 pads, which reach the net through Metal3
-    xs = [x for _, _, x, _ in gate_tracks] + vias["N3"] + vias["N4"]
-    join = {"N3": min(xs) - 2 * PITCH2, "N4": max(xs) + 2 * PITCH2}
+    # each gate track joins its channel track at the nearer end of the array, the net of the
+    # Metal2 channel track innermost where two spines of one end overlap, so that no Metal2
+    # track has to cross the other net's spine
+    middle_gate = (upper.row.gate(0) + upper.row.gate(upper.row.count - 1)) / 2
+    for track in gate_tracks:
+        centre = sum(track.xs) / len(track.xs)
+        track.end = -1 if centre < middle_gate or (centre == middle_gate and track.net == NETS[0]) else 1
+    xs = [x for track in gate_tracks for x in track.xs] + vias["N3"] + vias["N4"]
+    base = {-1: min(xs) - 2 * PITCH2, 1: max(xs) + 2 * PITCH2}
     if dummies:
-        join = {"N3": min(join["N3"], dummy_width // 2), "N4": max(join["N4"], upper.row.x + upper.row.width + dummy_width // 2)}
-    spans = {net: [join[net]] for net in NETS}
-    for net in NETS:
-        if net == near_upper:
-            canvas.track3(tracks[net], min(vias[net] + [join[net]]), max(vias[net] + [join[net]]))
-            canvas.via2(join[net], tracks[net])
-            canvas.track2(tracks[net], join[net], join[net])
-        else:
-            _track(canvas, tracks[net], vias[net] + [join[net]])
-        spans[net].append(tracks[net])
-    for net, y, x, _ in gate_tracks:
-        spans[net].append(y)
-    for net in NETS:
-        ys = sorted(set(spans[net][1:]))
-        for y in ys:
-            placed = [(x, metal) for other, level, x, metal in gate_tracks if other == net and level == y]
-            if not placed:
-                continue
-            if placed[0][1] == tech.METAL3:
-                canvas.track3(y, min(x for x, _ in placed + [(join[net], None)]), max(x for x, _ in placed + [(join[net], None)]))
-                canvas.via2(join[net], y)
-                canvas.track2(y, join[net], join[net])
-            else:
-                _track(canvas, y, [x for x, _ in placed] + [join[net]])
-        _join(canvas, net, join[net], ys)
+        base = {-1: min(base[-1], dummy_width // 2), 1: max(base[1], upper.row.x + upper.row.width + dummy_width // 2)}
+    spines = {}
+    for end in (-1, 1):
+        ranges = {}
+        for track in gate_tracks:
+            if track.end == end:
+                ranges.setdefault(track.net, {tracks[track.net]}).add(track.y)
+        nets = sorted(ranges, key=lambda net: metal(net, base[end]) == tech.METAL3)
+        for index, net in enumerate(nets):
+            clash = index > 0 and min(ranges[net]) <= max(ranges[nets[0]]) and min(ranges[nets[0]]) <= max(ranges[net])
+            spines[net, end] = (base[end] + end * 2 * PITCH2 if clash else base[end], sorted(ranges[net]))
 
-    # oxide, ring and sources
+    # channel tracks out to their spines, each half on its own metal
+    for net in NETS:
+        xs = vias[net] + [x for (other, _), (x, _) in spines.items() if other == net]
+        y = tracks[net]
+        # the Metal2 half reaches over an island next to the split, which would leave a notch
+        near = [x for x in xs if abs(x - split) < (ISLAND + PAD2) // 2 + tech.dbu(tech.MN_B)]
+        for part in ([x for x in xs if x < split] + [split], [split] + [x for x in xs if x > split]):
+            if len(part) < 2:
+                continue
+            if metal(net, part[0] if part[0] != split else part[-1]) == tech.METAL3:
+                canvas.track3(y, min(part), max(part))
+            else:
+                _track(canvas, y, part + near)
+        if min(xs) < split < max(xs):
+            canvas.via2(split, y)
+        for (other, end), (x, _) in spines.items():
+            if other == net and metal(net, x) == tech.METAL3:
+                canvas.via2(x, y)
+                canvas.track2(y, x, x)
+
+    # gate tracks out to their spines, then the spines
+    for track in gate_tracks:
+        x = spines[track.net, track.end][0]
+        if track.metal == tech.METAL3:
+            canvas.track3(track.y, min(track.xs + [x]), max(track.xs + [x]))
+            canvas.via2(x, track.y)
+            canvas.track2(track.y, x, x)
+        else:
+            _track(canvas, track.y, track.xs + [x])
+    for (net, _), (x, ys) in sorted(spines.items()):
+        _join(canvas, net, x, ys)
+
+    # oxide, ring and sources; the ring sits symmetric about the rows, so N3 and N4 keep mirror places
     space = PAD1 // 2 + tech.dbu(tech.M1_B)
-    left = min(join.values()) - PITCH2
-    right = max(join.values()) + PITCH2
-    wiring = kdb.Box(left, outer[-1] - space, right, outer[1] + space)
+    centre = upper.row.x + upper.row.width // 2
+    reach = max(max(abs(x - centre) for x, _ in spines.values()), *(abs(x - centre) for x in base.values())) + PITCH2
+    wiring = kdb.Box(centre - reach, outer[-1] - space, centre + reach, outer[1] + space)
     if dummies:
         for array_row in (upper, lower):
             for x in (0, array_row.row.x + array_row.row.width + gap):
@@ -234,15 +315,11 @@ def _array(layout, sizes, name, upper_owners, lower_owners, drain_first, dummies
             for x in (0, array_row.row.x + array_row.row.width + gap):
                 dummy_tie(canvas, Row(unit, x, array_row.row.y, 1), array_row.side, edge)
 
-    # ports on the Metal2 channel track, or for the net of the Metal3 one on its near gate track
-    middle = (upper.row.column(0) + upper.row.column(upper.row.count)) // 2
+    # ports on the Metal2 half of each channel track
+    left, right = upper.row.column(0), upper.row.column(upper.row.count)
     for net in NETS:
-        if net != near_upper:
-            canvas.label(tech.METAL2, net, middle, tracks[net])
-            continue
-        xs_near = sorted(x for other, _, x, metal in gate_tracks if other == net and metal == tech.METAL2)
-        y = next(level for other, level, _, metal in gate_tracks if other == net and metal == tech.METAL2)
-        canvas.label(tech.METAL2, net, xs_near[len(xs_near) // 2], y)
+        x = (left + split) // 2 if metal(net, left) == tech.METAL2 else (split + right) // 2
+        canvas.label(tech.METAL2, net, x, tracks[net])
     return canvas.cell
 
 
@@ -257,10 +334,10 @@ def _join(canvas, net, x, ys):
 
 
 def load_array(layout, sizes, name="load_array"):
-    """M3 to M6 interleaved in two mirrored rows on one centre, dummies at the ends, n+ ring."""
+    """M3 to M6 in two rows by gate net, A|B over B|A on one centre, dummies at the ends, n+ ring."""
     loads = _load_devices(sizes)
     counts = {device.name: device.units // 2 for device in loads}
-    owners, drain_first = interleaved_row(counts)
+    owners, drain_first = gate_net_row(counts)
     return _array(layout, sizes, name, owners, owners[::-1], drain_first, True)
 
 

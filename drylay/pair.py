@@ -58,17 +58,30 @@ def row_pattern(count, first="A", second="B"):
     return [first if ((index + 1) // 2) % 2 == 0 else second for index in range(count)]
 
 
+def gate_net_pattern(count, first="A", second="B"):
+    """Unit order of one row by gate net, first on the left half and second on the right.
+
+    With an odd count a half, each half has one unit at its row end and pairs that share a
+    drain, so the drains stay on the even columns as in row_pattern.
+    """
+    half = count // 2
+    if count % 2 or half % 2 == 0:
+        raise LayoutError(f"a row by gate net needs an odd number of units a half, not {count} in a row")
+    return [first] * half + [second] * half
+
+
 def _cover_implant(canvas):
     """One pSD over every unit, so that no pSD notch is left between rows."""
     implant = kdb.Region(canvas.cell.begin_shapes_rec(canvas.layer(tech.PSD))).bbox()
     canvas.box(tech.PSD, implant.left, implant.bottom, implant.right, implant.top)
 
 
-def common_centroid_pair(layout, name, pair):
+def common_centroid_pair(layout, name, pair, by_gate=False):
     """Two rows, ABBA over BAAB, dummies at both ends, in a ring of the devices' kind on their bulk net.
 
     Sources join on a Metal2 track in the channel between the rows, or run out to the ring
-    where the source net is the bulk net.
+    where the source net is the bulk net. With by_gate the rows hold A|B over B|A instead, so
+    that the upper row's two gate nets need no track beyond each other.
     """
     device, nets = pair_devices(pair)
     ring, cover = KINDS[device.kind]
@@ -93,7 +106,8 @@ def common_centroid_pair(layout, name, pair):
     main_x = unit.activ.width() + gap
     lower = Row(unit, main_x, -unit.activ.bottom, count)
     upper = Row(unit, main_x, lower.y + unit.activ.height() + channel, count)
-    patterns = {upper: row_pattern(count, "A", "B"), lower: row_pattern(count, "B", "A")}
+    pattern = gate_net_pattern if by_gate else row_pattern
+    patterns = {upper: pattern(count, "A", "B"), lower: pattern(count, "B", "A")}
     right_x = main_x + upper.width + gap
     dummies = {}
     for row in (upper, lower):
@@ -135,31 +149,40 @@ def common_centroid_pair(layout, name, pair):
     for key in ("A", "B"):
         canvas.track2(tracks[key], min(ends[key]), max(ends[key]))
 
-    # gates: the A tracks run left to the dummies, the B tracks right. The upper row has A beside
-    # its pads on Metal2 and B beyond on Metal3, the lower row the other way round, so that each
-    # gate net gets one near and one far track and the far one on Metal3 keeps its coupling low.
+    # gates: the A tracks run left to the dummies, the B tracks right. A row whose two nets overlap
+    # on the way to their ends has the near net beside its pads on Metal2 and the other beyond on
+    # Metal3. In two ABBA rows the upper row has A near and the lower row B, so that each gate
+    # net gets one near and one far track and the far one on Metal3 keeps its coupling low. By
+    # gate net only the lower row overlaps, and A is near there, which leaves N3 and N4 of the
+    # comparator with the same wiring.
     left_x = dummies[upper][0].gate(0)
     right_x = dummies[upper][1].gate(0)
     levels = {}
     for row, side in ((upper, 1), (lower, -1)):
-        near = "A" if side > 0 else "B"
+        near = "A" if side > 0 or by_gate else "B"
+        far = "B" if near == "A" else "A"
         gates = {"A": [], "B": []}
+        for index, owner in enumerate(patterns[row]):
+            gates[owner].append(row.gate(index))
+        ends = {"A": (left_x, max(gates["A"])), "B": (min(gates["B"]), right_x)}
+        apart = ends["A"][1] < ends["B"][0]
         level_near = level_far = None
         for index, owner in enumerate(patterns[row]):
             x = row.gate(index)
             level_near = row.gate_pad(canvas, index, side)
             level_far = level_near + side * PITCH2
-            if owner == near:
+            if owner == near or apart:
                 canvas.via1(x, level_near)
             else:
                 canvas.box(tech.METAL1, x - GATE_PAD // 2, level_near - side * GATE_PAD // 2,
                            x + GATE_PAD // 2, level_far + side * PAD1 // 2)
                 canvas.via1(x, level_far)
                 canvas.via2(x, level_far, island=True)
-            gates[owner].append(x)
-        far = "B" if near == "A" else "A"
-        ends = {"A": (left_x, max(gates["A"])), "B": (min(gates["B"]), right_x)}
         canvas.track2(level_near, *ends[near])
+        if apart:
+            canvas.track2(level_near, *ends[far])
+            levels[row] = {near: level_near, far: level_near}
+            continue
         canvas.track3(level_far, *ends[far])
         canvas.via2(left_x if far == "A" else right_x, level_far)
         levels[row] = {near: level_near, far: level_far}
@@ -266,8 +289,8 @@ def cc_pair_plain(layout, sizes, name="cc_pair_plain"):
 
 
 def out_pair(layout, sizes, name="out_pair"):
-    """M7 and M8 in two rows, ABBA over BAAB, dummies at both ends, sources on the n+ ring."""
-    return common_centroid_pair(layout, name, members(sizes, "out_pair"))
+    """M7 and M8 in two rows by gate net, A|B over B|A, dummies at both ends, sources on the n+ ring."""
+    return common_centroid_pair(layout, name, members(sizes, "out_pair"), by_gate=True)
 
 
 def out_pair_plain(layout, sizes, name="out_pair_plain"):

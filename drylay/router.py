@@ -183,6 +183,7 @@ class Router:
         self.via_cost = via_cost if via_cost is not None else sum(pitch)
         self.terminals = {}
         self.widths = {}
+        self.keep_outs = {}
 
         # read every metal and via shape below the cell
         self.metal = {}
@@ -200,6 +201,13 @@ class Router:
         if not _on_grid(box.left, box.bottom, box.right, box.top):
             raise RoutingError(net, f"terminal {box} on {self.stack.name(layer)} is off the {GRID} nm grid")
         self.terminals.setdefault(net, []).append((layer, box))
+
+    def keep_out(self, net, box):
+        """Keep every wire and via of a net out of a box, for example off a cell whose nets it must not couple to."""
+        box = _box(box)
+        if box.empty():
+            raise RoutingError(net, f"keep-out box {box} is empty")
+        self.keep_outs.setdefault(net, []).append(box)
 
     def set_width(self, net, layer, width):
         """Draw a net's wires on one metal at this width instead of the minimum."""
@@ -271,8 +279,12 @@ class Router:
         own = {spec: sum((group.metal[spec] for group in groups), kdb.Region()) for spec in self.stack.layers}
         others = {spec: metal[spec].not_interacting(own[spec]) for spec in self.stack.layers}
 
-        # block every step into the spacing of other shapes
-        blocked = self._blocked(net, grid, self._forbidden(net, others))
+        # block every step into the spacing of other shapes, and into the net's keep-out boxes
+        zones = self._forbidden(net, others)
+        for box in self.keep_outs.get(net, []):
+            for spec in self.stack.layers:
+                zones[spec] += kdb.Region(box)
+        blocked = self._blocked(net, grid, zones)
         for group in groups:
             if not any(move[1] not in blocked for state in group.states for move in self._moves(grid, state)):
                 layer, box = group.terminal

@@ -26,6 +26,25 @@ def test_pattern_balances_and_shares_drains(count):
     assert sum(index % count for index in positions) * 2 == len(positions) * (count - 1)
 
 
+@pytest.mark.parametrize("count", [2, 6, 10, 14])
+def test_gate_net_pattern_shares_drains_and_keeps_one_centre(count):
+    upper = pair.gate_net_pattern(count)
+    lower = pair.gate_net_pattern(count, "B", "A")
+    print(f"pair: {count} units a row by gate net, {''.join(upper)} over {''.join(lower)}")
+    assert upper[: count // 2] == ["A"] * (count // 2) and lower[: count // 2] == ["B"] * (count // 2)
+    # drains on the even columns, as in the ABBA rows
+    for column in range(2, count, 2):
+        assert upper[column - 1] == upper[column]
+    positions = [index for index, owner in enumerate(upper + lower) if owner == "A"]
+    assert sum(index % count for index in positions) * 2 == len(positions) * (count - 1)
+
+
+@pytest.mark.parametrize("count", [4, 8, 5])
+def test_gate_net_pattern_refuses_an_even_half(count):
+    with pytest.raises(pair.LayoutError, match="odd number of units a half"):
+        pair.gate_net_pattern(count)
+
+
 def test_odd_unit_count_is_refused(kit_environment, tmp_path):
     sizes = dict(sizing.read(SIZES))
     for name in ("M1", "M2"):
