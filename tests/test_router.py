@@ -447,3 +447,44 @@ def test_detour_takes_the_nearer_free_track(side):
     print(f"router: detour {route.vias} vias, {route.length} nm, Metal1 over the shape at y = {[box.center().y for box in crossing]}")
     assert (route.vias, route.length) == (4, 5160)
     assert [box.center().y for box in crossing] == [side * 2 * 470]
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_keep_out_box_is_passed_round_like_drawn_metal(side):
+    # a keep-out box of net A where the detour test has its Metal1 shape: with nothing drawn
+    # there, A still takes the nearer free row, 2 rows away on the side given, while net B,
+    # which has no keep-out, runs straight through the box 2 rows away on the other side
+    canvas = new_canvas("kept_out")
+    near, far = 600, -1100
+    box = kdb.Box(1230, min(side * near, side * far), 2050, max(side * near, side * far))
+    router = Router(canvas.layout, canvas.cell, area=kdb.Box(-500, -2500, 3800, 2500))
+    terminal(canvas, router, "A", M1, 0, 0)
+    terminal(canvas, router, "A", M1, 3280, 0)
+    terminal(canvas, router, "B", M1, 0, -side * 940)
+    terminal(canvas, router, "B", M1, 3280, -side * 940)
+    router.keep_out("A", box)
+    routes = router.route(["A", "B"])
+    print(f"router: A {routes[0].vias} vias, {routes[0].length} nm; B {routes[1].vias} vias, {routes[1].length} nm")
+    assert (routes[0].vias, routes[0].length) == (4, 5160)
+    assert (routes[1].vias, routes[1].length) == (0, 3280)
+    assert metal(canvas, M1).interacting(kdb.Region(box)).count() == 1
+
+
+def test_net_that_can_only_cross_its_keep_out_is_refused():
+    canvas = new_canvas("fenced")
+    router = Router(canvas.layout, canvas.cell, area=kdb.Box(-500, -1000, 3800, 1000))
+    terminal(canvas, router, "A", M1, 0, 0)
+    terminal(canvas, router, "A", M1, 3280, 0)
+    router.keep_out("A", kdb.Box(1230, -2000, 2050, 2000))
+    before = snapshot(canvas.layout)
+    with pytest.raises(RoutingError) as error:
+        router.route(["A"])
+    print(f"router: {error.value}")
+    assert error.value.net == "A"
+    assert snapshot(canvas.layout) == before
+
+
+def test_empty_keep_out_box_is_refused():
+    router = Router(new_canvas().layout, new_canvas().cell)
+    with pytest.raises(RoutingError, match="keep-out box .* is empty"):
+        router.keep_out("A", kdb.Box())
