@@ -25,12 +25,12 @@ module comparator(INP, INN, OUT, VDD, VSS);
     parameter real supply_reference = 3.3 from (0:inf);
 
     // Delay from INP crossing a trip to OUT crossing half supply, and its terms in 1/K and 1/K2
-    parameter real delay_rise = 42.34e-9 from [0.1e-9:inf);
-    parameter real delay_fall = 49.72e-9 from [0.1e-9:inf);
-    parameter real delay_rise_tc1 = 4.270e-3;
-    parameter real delay_rise_tc2 = 1.690e-5;
-    parameter real delay_fall_tc1 = 4.363e-3;
-    parameter real delay_fall_tc2 = 1.757e-5;
+    parameter real delay_rise = 35.25e-9 from [0.1e-9:inf);
+    parameter real delay_fall = 42.83e-9 from [0.1e-9:inf);
+    parameter real delay_rise_tc1 = 4.286e-3;
+    parameter real delay_rise_tc2 = 1.738e-5;
+    parameter real delay_fall_tc1 = 4.474e-3;
+    parameter real delay_fall_tc2 = 1.773e-5;
 
     // Settled output levels
     parameter real output_high_drop = 0.0 from [0:inf);
