@@ -401,6 +401,49 @@ Both generators now draw the gate track beyond the pads on Metal3, and the lower
 
 ``out_pair`` fell from 5.8 to 1.7 fF in the same way, and N3 and N4 now see the same capacitance to VDD (10.7 fF each in ``load_array``, 3.7 fF each in ``out_pair``), where the far track had given N4 about 40 % more before.
 
+Load array by gate net
+~~~~~~~~~~~~~~~~~~~~~~
+
+In the first whole layout N3 carried 42.4 fF of wiring and N4 40.3 fF, 17.5 fF of it between them, and the delay kept 9.7 % of margin (sign-off run of commit 7ac595b). Inside ``load_array`` the long gate tracks carried most of it, because every row held units of both gate nets. The array now holds the units of one gate net in each half row: M3 and M6 (gate N3) on the left of the upper row, M4 and M5 (gate N4) on its right, and the lower row is the point mirror of the upper one (A|B over B|A). Each gate track then spans half a row on Metal2 and joins its net's channel track at the nearer end of the array, so no Metal3 gate track is left. Every device keeps its centre in the middle of the array (0.0 nm in ``make centroid``), and the cell keeps its 42.82 by 5.14 um, since its ring is set by the thick-oxide spacing of the rows and not by the tracks.
+
+Of the orders of the pairs in each half, the generator keeps the one whose drain columns agree most often with the mirrored row, because each column where they differ costs a jog in the channel. Two of the six column pairs must differ, with 2 diode pairs and 4 cross pairs a half, and the columns of the two end units differ as well.
+
+Each drain channel track runs on Metal3 over one half of the array and on Metal2 over the other, the two nets the other way round. With the Metal3 track on one net alone, N3 carried 18.6 fF in the array and N4 16.6 fF, since N3's drain vias had Metal2 islands beside N4's Metal2 track.
+
+``out_pair`` is sorted the same way, M7 beside M8 over M8 beside M7. Its upper row then needs no track beyond the pads, while in its lower row each net still runs past the other half to its end, so M7's gate net N3 keeps the near track there and M8's N4 the far one on Metal3. The bias nets A, C, E, IREF and START are routed round ``cc_pair``, ``load_array`` and ``out_pair`` by keep-out boxes of the router, over ``res_array`` at the right instead.
+
+The table gives the wiring of N3 and N4 from ``signoff extract signoff/comparator.toml comparator``, summed from the capacitors of the extracted netlist, after each step on the way to commit d297e05. The first column is the layout of commit 64dfa1c.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - N3 (fF)
+     - N4 (fF)
+     - Between them (fF)
+   * - first layout, commit 64dfa1c
+     - 42.4
+     - 40.3
+     - 17.5
+   * - load array by gate net
+     - 33.7
+     - 31.2
+     - 10.3
+   * - bias nets round the cells of N3 and N4
+     - 32.1
+     - 30.3
+     - 10.6
+   * - channel tracks half on Metal2 and half on Metal3
+     - 31.9
+     - 30.7
+     - 10.8
+   * - ``out_pair`` by gate net, N3 near in its lower row (commit d297e05)
+     - 29.7
+     - 29.7
+     - 9.6
+
+Extracted alone, ``load_array`` gives 18.0 fF on N3 and 18.1 fF on N4, 6.6 fF between them, where the first layout's array gave 25.9 fF on N3 and 12.8 fF between them. ``out_pair`` gives 6.7 and 7.2 fF, 1.5 fF between them, against 8.7 and 2.6 fF before. Of N3's 29.7 fF in the block, 13.3 fF is to VDD, mostly the gate and channel tracks over the array's NWell and the source wires that cross under the gate tracks, and 9.6 fF to N4, 6.6 fF of it between the two channel tracks, which run side by side over the whole array. Both nets meet the target of 30 fF and the coupling that of 12 fF.
+
 The whole layout
 ----------------
 

@@ -60,11 +60,11 @@ Every primitive is built from one unit device, so that ratios are unit counts. E
 | `cc_pair_plain` | M1, M2 | one row, M1 beside M2 sharing the middle source, no dummies, p+ ring |
 | `tail_mirror` | MTD (2 units of 2/2 um), MT (8 units) | one row of drain-sharing pairs, MT MT MTD MT MT, gates on a poly bar, one dummy unit at both ends sharing the outer source, p+ ring |
 | `tail_mirror_plain` | MTD, MT | one row, MT beside MTD, no dummies, p+ ring |
-| `load_array` | M3, M4 (10 units of 0.5/1 um each), M5, M6 (16 units each) | two rows facing a drain channel, the lower row the mirror image of the upper, a separate dummy at both ends of each row, n+ ring in one NWell |
+| `load_array` | M3, M4 (10 units of 0.5/1 um each), M5, M6 (16 units each) | two rows facing a drain channel, each half row holding the units of one gate net (M3 with M6 on N3, M4 with M5 on N4), A|B over B|A, a separate dummy at both ends of each row, n+ ring in one NWell |
 | `load_array_plain` | M3 to M6 | M3 beside M5 over M6 beside M4, no dummies, n+ ring |
 | `res_array` | RB (7 `rppd` strips of 0.5/32 um in series) | one row of strips at a 0.68 um pitch joined by Metal1 straps at alternate ends, a dummy strip at both sides, p+ ring |
 | `res_array_plain` | RB | the same strips without dummies, p+ ring |
-| `out_pair` | M7, M8 (10 units of 0.5/1 um each) | the pair generator of `cc_pair`: two rows, ABBA over BAAB, a dummy at both ends of each row, the sources run out to the n+ ring |
+| `out_pair` | M7, M8 (10 units of 0.5/1 um each) | the pair generator of `cc_pair` by gate net: two rows, M7 beside M8 over M8 beside M7, a dummy at both ends of each row, the sources run out to the n+ ring |
 | `out_pair_plain` | M7, M8 | one row, M7 beside M8, no dummies, n+ ring |
 | `out_mirror` | M9 (4 units of 0.5/1 um), M10 (4 units) | the mirror generator of `tail_mirror`: M10 M9 M9 M10 in drain-sharing pairs, a dummy at both ends, p+ ring |
 | `out_mirror_plain` | M9, M10 | one row, M10 beside M9, no dummies, p+ ring |
@@ -99,9 +99,9 @@ The cells have the ports below, labelled on metal in the top cell.
 
 A dummy unit has its gate, source, drain and bulk on its rail, so LVS drops it as shorted and the netlist does not list it. Each NMOS group and the resistor sit inside a closed p+ ring that is tied to VSS on Metal1 and doubles as the substrate tie. The PMOS loads sit in one NWell inside a closed n+ ring tied to VDD, which is also the well tie. Every ring keeps the ThickGateOx spacing (TGO.b) from the oxide that covers the devices, including the wider oxide that the kit's PMOS cell draws.
 
-The load units are half-width units, two for each 1/1 um unit of the plan. Five units of one device cannot share a centre with the others in two rows, since each device needs the same count in both rows, so every unit is split in two rather than loosen the centroid tolerance. The lower row is the mirror image of the upper row, so every device has its centre in the middle of the array. Where the drains of the two rows meet different tracks in the channel, the lower riser steps half a column aside. The Metal2 spines that join the gate and drain tracks of N3 at the left end and of N4 at the right end, which make the diode and cross connections, are drawn by the router.
+The load units are half-width units, two for each 1/1 um unit of the plan. Five units of one device cannot share a centre with the others in two rows, since each device needs the same count in both rows, so every unit is split in two rather than loosen the centroid tolerance. Each half row holds the units of one gate net, so no gate track runs the length of the array: the upper row has M3 and M6 (gate N3) on the left and M4 and M5 (gate N4) on the right, and the lower row is its point mirror. Every device therefore has its centre in the middle of the array, and N3 and N4 see the same wiring. Each drain channel track runs on Metal3 over one half of the array and on Metal2 over the other, the two nets the other way round. Where the drains of the two rows meet different tracks in the channel, the lower riser steps half a column aside. The Metal2 spines that join each gate track to its net's channel track at the nearer end of the array, which make the diode and cross connections, are drawn by the router.
 
-The pair and mirror generators take the devices they arrange, and their nets, from the netlist writer's table, and label each port with its net, so one generator draws every pair or mirror of its shape. The pair generator runs the sources out to the ring where the source net is the bulk net (`out_pair`), and onto a Metal2 track in the channel otherwise (`cc_pair`). The mirror generator takes one diode and any number of outputs on the diode's gate net. Outputs with an odd number of drain-sharing pairs go in couples on mirror places, each output's drains meet a Metal2 track of its own, and `bias_mirror`'s row, 56 um long in one piece, is cut in its middle and its right half placed under its left half. Each gate net of a pair, and each of N3 and N4 in the load array, runs on a Metal2 track beside the gate pads of one row and on a Metal3 track beyond them on the other row, which keeps the coupling between the two nets low (design notes, Coupling between N3 and N4).
+The pair and mirror generators take the devices they arrange, and their nets, from the netlist writer's table, and label each port with its net, so one generator draws every pair or mirror of its shape. The pair generator runs the sources out to the ring where the source net is the bulk net (`out_pair`), and onto a Metal2 track in the channel otherwise (`cc_pair`). The mirror generator takes one diode and any number of outputs on the diode's gate net. Outputs with an odd number of drain-sharing pairs go in couples on mirror places, each output's drains meet a Metal2 track of its own, and `bias_mirror`'s row, 56 um long in one piece, is cut in its middle and its right half placed under its left half. In `cc_pair` each gate net runs on a Metal2 track beside the gate pads of one row and on a Metal3 track beyond them on the other row, which keeps the coupling between the two nets low. `out_pair` holds its rows by gate net, so only its lower row needs a Metal3 track beyond the pads (design notes, Coupling between N3 and N4).
 
 The cells `bias_nmos`, `startup_pmos` and `inverters` come from one generator, `drylay/cluster.py`, which takes the devices and their nets from the netlist writer's table. It abuts the units of each device in a row, tries every split of the devices into rows and keeps the one with the smallest bounding box, and joins the nets with the router on Metal1 and Metal2. Before it adds a free track to the channels, it tries a few track pitches and the next best orders of each row. A device of four units or more gets a dummy unit at both ends of its row, and two devices of one unit size abut where their touching columns share a net. A device with units in series is folded into stacked rows instead, since netgen never merges series MOS. The generator refuses a device of another kind, a unit count that its arrangement cannot hold, or a unit too narrow for a via on its contact columns, and names the device.
 
@@ -138,7 +138,7 @@ The pair and mirror cells of the output stage and the bias were first signed off
 |---|---|
 | placement | each cell next to the ones it names, at the least space that their facing edges need: 0.31 um between two p+ rings, 0.21 um between a p+ ring and an NWell; two NWells overlap by 0.27 um, so that their n+ rings keep 0.21 um and the wells merge |
 | supplies | short Metal1 bridges between facing rings of one kind, and a via stack to the routed VDD or VSS for every other group of rings |
-| nets | a via stack from each port up to a Metal3 pad, and the nets routed by the library's router on Metal3 (along x) and Metal4 (along y) over the cells |
+| nets | a via stack from each port up to a Metal3 pad, and the nets routed by the library's router on Metal3 (along x) and Metal4 (along y) over the cells; the bias nets A, C, E, IREF and START pass round `cc_pair`, `load_array` and `out_pair`, which hold N3 and N4 |
 | labels | every net on Metal3 in the top cell; INP, INN, OUT, VDD and VSS with a pin shape as well |
 
 `make` also writes three netlists besides those of the primitives, committed in `netlists/` like the others.
