@@ -5,10 +5,14 @@ import sys
 
 import klayout.db as kdb
 
-from drylay import comparator, generators, rows, sizing
+from drylay import arrays, comparator, generators, rows, sizing
 
 # every primitive, and the block drawn from them
 GENERATORS = dict(generators.GENERATORS, comparator=comparator.comparator)
+
+
+class BuildError(Exception):
+    pass
 
 
 def merge_shapes(layout):
@@ -28,17 +32,31 @@ def merge_shapes(layout):
                 shapes.insert(text)
 
 
-def build(name, sizes, out_dir):
-    """Draw one cell and write its GDS with the unit cells as children of one top cell."""
+def compact(layout, top):
+    """Place repeated boxes and instances as arrays and merge the rest, with the same flat geometry."""
+    arrays.static_devices(layout)
+    arrays.place_boxes(layout, list(layout.each_cell()), top)
+    merge_shapes(layout)
+    arrays.place_instances(layout)
+
+
+def draw(name, sizes):
+    """Draw one cell in a layout of its own, with nothing but its tree."""
     if name not in GENERATORS:
-        raise SystemExit(f"build: unknown cell '{name}'; known: {', '.join(sorted(GENERATORS))}")
+        raise BuildError(f"unknown cell '{name}'; known: {', '.join(sorted(GENERATORS))}")
     layout = kdb.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
     top = GENERATORS[name](layout, sizes, name)
     for other in [cell for cell in layout.top_cells() if cell.cell_index() != top.cell_index()]:
         other.prune_cell()
-    merge_shapes(layout)
+    return layout, top
+
+
+def build(name, sizes, out_dir):
+    """Draw one cell and write its GDS with the unit cells as children of one top cell."""
+    layout, top = draw(name, sizes)
+    compact(layout, top)
     path = os.path.join(out_dir, f"{name}.gds")
     # write unit cells as plain cells, without KLayout's PCell context
     options = kdb.SaveLayoutOptions()
@@ -59,6 +77,6 @@ def main(cells, sizes_path, out_dir):
 if "cells" in globals():
     try:
         main(globals()["cells"].split(), globals().get("sizes", "design/comparator.toml"), globals().get("out", "build/gds"))
-    except (sizing.SizingError, rows.LayoutError) as error:
+    except (sizing.SizingError, rows.LayoutError, BuildError) as error:
         print(f"build: {error}", file=sys.stderr)
         sys.exit(1)

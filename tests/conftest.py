@@ -41,18 +41,18 @@ def kit_environment(monkeypatch):
     return os.environ
 
 
-@pytest.fixture
-def run_klayout(kit_environment):
+def klayout_script(script, **variables):
     """Run a script under 'klayout -zz' with the kit's PCells and drylay on its path."""
     klayout = shutil.which("klayout")
     assert klayout, "klayout is not installed"
-    environment = dict(os.environ, KLAYOUT_PYTHONPATH=str(ROOT),
+    environment = dict(os.environ, PDK="ihp-sg13g2", KLAYOUT_PYTHONPATH=str(ROOT),
                        KLAYOUT_PATH=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout"))
+    command = [klayout, "-zz", "-r", script]
+    for name, value in variables.items():
+        command += ["-rd", f"{name}={value}"]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=environment)
 
-    def run(script, **variables):
-        command = [klayout, "-zz", "-r", script]
-        for name, value in variables.items():
-            command += ["-rd", f"{name}={value}"]
-        return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=environment)
 
-    return run
+@pytest.fixture
+def run_klayout(kit_environment):
+    return klayout_script

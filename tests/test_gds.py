@@ -24,9 +24,10 @@ def padded(path, size):
     return path
 
 
-# The whole block's GDS is above the limit: the kit's PCell variants alone take about 16 KB of it,
-# and vias, contacts and unit rows are already placed as cells and arrays. Listed as a miss.
-BLOCK_MISS = pytest.mark.xfail(strict=True, reason="listed miss: the comparator's GDS is about 73 KB, above 50 KB")
+# The whole block's GDS is above the limit after the array pass of drylay/arrays.py: the kit's
+# device cells take about 11 KB of it, and vias and wires off any even pitch most of the rest.
+# Listed as a miss.
+BLOCK_MISS = pytest.mark.xfail(strict=True, reason="listed miss: the comparator's GDS is about 53 KB, above 50 KB")
 
 
 @pytest.mark.parametrize("name", [pytest.param(name, marks=BLOCK_MISS) if name == "comparator" else name for name in BUILT])

@@ -29,6 +29,8 @@ Two commands do everything:
 
 On first use `make` installs drylay and its test packages with `python3 -m pip install -e '.[test]'`, and it does so again only after `pyproject.toml` changes (the stamp is `build/.python-packages`).
 
+Before it writes a GDS, `drylay/build.py` makes the file smaller without changing its flat geometry. It replaces each kit PCell variant by a static copy of the same name. It moves runs of equal boxes of one layer at an even pitch into one shared cell for each layer and size, placed as an array, wherever that takes fewer bytes than the merged shapes did, so the contacts of the devices become arrays of the cell `ring_contact`. It then merges the shapes left on each layer, and places single instances of one cell at an even pitch as arrays. A box under a label stays in its cell, and so does every box of a labelled wire in the top cell, because the LEF writer reads a pin from the top cell's own metal. `tests/test_arrays.py` builds every cell under KLayout and checks that each layer, flattened, and every label are the same before the pass and in the written file.
+
 The netlists that LVS reads are committed in `netlists/`. After you change the sizing table, run `make update-netlists` and commit the result, because sign-off fails when a committed netlist differs from a fresh build. The LEF abstract `views/comparator.lef` is committed and checked in the same way, so run `make update-views` and commit it after any change to the comparator's layout.
 
 `make signoff` runs `signoff run signoff/comparator.toml`. A whole run takes about 35 minutes on 2 cores, most of it the comparator's benches on the extracted netlist and the planted faults (design notes, Simulation budget, which names the runs). Add `-v` to the command to see the items that passed, and `--only drc,lvs` while you work on a layout.
@@ -231,7 +233,7 @@ To run one bench by hand at one corner, use `signoff sim signoff/comparator.toml
 | common centre | `make centroid` (`python3 -m drylay.checks.centroid GDS CELL --netlist NETLIST ... --group A,B`) | the area-weighted gate centres of each matched group (M1 and M2; MTD and MT; M3 and M4, M5 and M6, M3 with M5 against M4 with M6; M7 and M8; M9 and M10; MB4 against MB3 with MB5) agree within 5 nm on each axis, in each primitive and in the whole block |
 | guard rings | `make rings` (`python3 -m drylay.checks.rings GDS CELL`) | every NMOS lies in a closed p+ ring tied to VSS and every PMOS in a closed n+ ring tied to VDD; the resistor cells have no MOS and are left out |
 | ring straps | `make straps` (`python3 -m drylay.checks.straps GDS CELL`) | the metal on every closed p+ ring outside NWell reaches the cell's VSS label, and that on every closed n+ ring in NWell its VDD label, through metal and vias alone, and each ring is printed with its box and the labels that it reaches |
-| file limits | `python3 -m drylay.checks.gds` | each GDS has one top cell and stays under 50 KB; the whole block's GDS is about 73 KB, a listed miss of `tests/test_gds.py` |
+| file limits | `python3 -m drylay.checks.gds` | each GDS has one top cell and stays under 50 KB; the whole block's GDS is about 53 KB, a listed miss of `tests/test_gds.py` |
 | substrate ties | `make checks` (`python3 -m drylay.checks.latchup GDS CELL`) | every part of N+ Activ outside NWell lies within 20 um of a substrate tie (LU.b) |
 | wide-metal spacing | `make checks` (`python3 -m drylay.checks.wide_space GDS CELL`) | every space beside a wide line keeps the wide-metal value of its layer |
 | no-feedback trips | `make no-feedback` (`python3 -m drylay.checks.no_feedback`) | on `comparator_no_feedback` at tt, 27 C, 3.3 V, both trips of v(N3) - v(N4) lie within 1 mV of INN; OUT's trips are printed against a hand estimate of the output stage's offset |
@@ -247,7 +249,7 @@ On a block, give the centroid check the block's netlist and those of the primiti
 
 | path | holds |
 |---|---|
-| `drylay/` | `tech.py` (layers and rule values), `sizing.py` (the table reader), `devices.py` (PCells, and `drawn.py`, the same cells drawn with klayout.db where the PCell library is not loaded), `geometry.py` and `rows.py` (drawing helpers), `rings.py`, `router.py` (the maze router on Metal1 and Metal2, or on Metal3 and Metal4), `pair.py` (the pair generator), `mirror.py` (the mirror generator), `load_array.py`, `resistor_array.py`, `cluster.py` (the generator of `bias_nmos`, `startup_pmos` and `inverters`), `generators.py` (the generator of each primitive), `comparator.py` (the whole block), `netlist.py`, `analysis.py` (the hand analysis and its core decks), `delay.py` (the hand estimate of the delay), `ngspice.py` (run folders, the composition of bench decks, reading a run's figures and running a pool of runs), `corners.py` (the specification's corners as kit sections, the grid, INN and the cells of a comparator deck), `lef.py` (the LEF abstract of a block), `fault_figures.py` (the figures under each planted fault, from sign-off's report), `build.py` (run by `make` under KLayout) |
+| `drylay/` | `tech.py` (layers and rule values), `sizing.py` (the table reader), `devices.py` (PCells, and `drawn.py`, the same cells drawn with klayout.db where the PCell library is not loaded), `geometry.py` and `rows.py` (drawing helpers), `rings.py`, `router.py` (the maze router on Metal1 and Metal2, or on Metal3 and Metal4), `pair.py` (the pair generator), `mirror.py` (the mirror generator), `load_array.py`, `resistor_array.py`, `cluster.py` (the generator of `bias_nmos`, `startup_pmos` and `inverters`), `generators.py` (the generator of each primitive), `comparator.py` (the whole block), `netlist.py`, `analysis.py` (the hand analysis and its core decks), `delay.py` (the hand estimate of the delay), `ngspice.py` (run folders, the composition of bench decks, reading a run's figures and running a pool of runs), `corners.py` (the specification's corners as kit sections, the grid, INN and the cells of a comparator deck), `lef.py` (the LEF abstract of a block), `fault_figures.py` (the figures under each planted fault, from sign-off's report), `build.py` (run by `make` under KLayout), `arrays.py` (the array pass that `build.py` runs before it writes a GDS) |
 | `drylay/checks/` | the project's own checks on built files (`centroid.py`, `rings.py`, `straps.py`, `latchup.py`, `wide_space.py`, `no_feedback.py`, `model.py`: the Verilog-A model against the extracted comparator, and `gds.py`: one top cell, under 50 KB), `layout.py` (reading a GDS) and `nets.py` (nets named by the labels of the checked cell itself) |
 | `design/comparator.toml` | the sizing table |
 | `benches/` | the ngspice decks that sign-off runs, and the trip search that they share |
