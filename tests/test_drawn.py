@@ -6,7 +6,7 @@ import klayout.db as kdb
 import pytest
 
 from conftest import ROOT, SIZES
-from drylay import devices, drawn, pair, sizing, tech
+from drylay import build, devices, drawn, pair, sizing, tech
 
 LINE = re.compile(r"^drawn: (?P<title>.+?) \| (?P<group>\w+) \| (?P<detail>.*) \| (?P<verdict>same|DIFFERENT)$")
 DONE = re.compile(r"^drawn: done, (?P<devices>\d+) devices, (?P<differ>\d+) groups differ$")
@@ -278,6 +278,9 @@ def test_generators_build_the_same_gds_from_drawn_cells(kit_environment, layout,
     built = kdb.Layout()
     built.read(str(ROOT / "build" / "gds" / f"{name}.gds"))
     top = {"cc_pair": pair.cc_pair, "cc_pair_plain": pair.cc_pair_plain}[name](layout, sizing.read(SIZES), name)
+
+    # the same array pass as make runs before it writes
+    build.compact(layout, top)
 
     # every layer of either layout, flat
     infos = {(info.layer, info.datatype) for source in (layout, built)
