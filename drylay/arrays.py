@@ -4,8 +4,8 @@ from collections import defaultdict
 
 import klayout.db as kdb
 
-# fewest members of a new array of instances; a pair of instances joins only a larger lattice
-LEAST_INSTANCES = 3
+# fewest members of a new array of instances
+LEAST_INSTANCES = 2
 # fewest members of a new array of boxes, which moves only where it saves bytes
 LEAST_BOXES = 2
 

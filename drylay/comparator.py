@@ -419,6 +419,14 @@ class Block:
                 self.canvas.centred(tech.METAL3_PIN, centre.x, centre.y, 100, 100)
         return pads
 
+    def unlabel(self):
+        """Drop the labels and pin shapes of the placed primitives, which name nothing in the block."""
+        for cell in self.cells.values():
+            for spec in (spec for pair in tech.PIN_LAYERS.values() for spec in pair):
+                index = self.layout.find_layer(*spec)
+                if index is not None:
+                    cell.shapes(index).clear()
+
     @staticmethod
     def _centre(port):
         return (port[tech.METAL1] + port[tech.METAL2] + port[tech.METAL3]).bbox().center()
@@ -473,4 +481,5 @@ def comparator(layout, sizes, name="comparator"):
     hints = floorplan(block)
     joined = block.bridges()
     block.connect(block.terminals(joined), hints, keep_out={net: LATCH_CELLS for net in BIAS_NETS})
+    block.unlabel()
     return block.cell

@@ -78,18 +78,25 @@ def test_three_instances_in_a_row_become_one_array():
     assert instances(top) == [("via", 1, 3)]
 
 
-def test_two_instances_in_a_row_stay_single():
+def test_two_instances_in_a_row_become_one_array():
     layout, top = new_layout()
     place(top, child(layout), [(0, 0), (500, 0)])
     compacted(layout, top, lambda: arrays.place_instances(layout))
-    assert instances(top) == [("via", 1, 1), ("via", 1, 1)]
+    assert instances(top) == [("via", 1, 2)]
 
 
-def test_uneven_pitch_stays_single():
+def test_one_instance_stays_single():
+    layout, top = new_layout()
+    place(top, child(layout), [(0, 0)])
+    compacted(layout, top, lambda: arrays.place_instances(layout))
+    assert instances(top) == [("via", 1, 1)]
+
+
+def test_uneven_pitch_leaves_the_odd_one_single():
     layout, top = new_layout()
     place(top, child(layout), [(0, 0), (500, 0), (1100, 0)])
     compacted(layout, top, lambda: arrays.place_instances(layout))
-    assert instances(top) == [("via", 1, 1)] * 3
+    assert instances(top) == [("via", 1, 1), ("via", 1, 2)]
 
 
 def test_rows_that_line_up_become_one_lattice():
@@ -119,10 +126,10 @@ def test_existing_arrays_that_line_up_join():
 def test_other_orientations_do_not_join():
     layout, top = new_layout()
     via = child(layout)
-    place(top, via, [(0, 0), (1000, 0)])
-    place(top, via, [(500, 0)], rotation=1)
+    place(top, via, [(0, 0), (500, 0)])
+    place(top, via, [(1000, 0)], rotation=1)
     compacted(layout, top, lambda: arrays.place_instances(layout))
-    assert instances(top) == [("via", 1, 1)] * 3
+    assert instances(top) == [("via", 1, 1), ("via", 1, 2)]
 
 
 # Boxes

@@ -24,13 +24,7 @@ def padded(path, size):
     return path
 
 
-# The whole block's GDS is above the limit after the array pass of drylay/arrays.py: the kit's
-# device cells take about 11 KB of it, and vias and wires off any even pitch most of the rest.
-# Listed as a miss.
-BLOCK_MISS = pytest.mark.xfail(strict=True, reason="listed miss: the comparator's GDS is about 53 KB, above 50 KB")
-
-
-@pytest.mark.parametrize("name", [pytest.param(name, marks=BLOCK_MISS) if name == "comparator" else name for name in BUILT])
+@pytest.mark.parametrize("name", BUILT)
 def test_built_gds_keeps_limits(name):
     path = ROOT / "build" / "gds" / f"{name}.gds"
     found = gds.problems(str(path))
@@ -45,9 +39,6 @@ def test_every_gds_in_build_keeps_limits():
     for path in paths:
         found = gds.problems(str(path))
         print(f"gds: {path.relative_to(ROOT)} {found or 'keeps the limits'}")
-        # the block's size is the listed miss above; its one top cell is still checked here
-        if path.stem == "comparator":
-            found = [problem for problem in found if "bytes" not in problem]
         assert found == []
 
 

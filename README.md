@@ -233,7 +233,7 @@ To run one bench by hand at one corner, use `signoff sim signoff/comparator.toml
 | common centre | `make centroid` (`python3 -m drylay.checks.centroid GDS CELL --netlist NETLIST ... --group A,B`) | the area-weighted gate centres of each matched group (M1 and M2; MTD and MT; M3 and M4, M5 and M6, M3 with M5 against M4 with M6; M7 and M8; M9 and M10; MB4 against MB3 with MB5) agree within 5 nm on each axis, in each primitive and in the whole block |
 | guard rings | `make rings` (`python3 -m drylay.checks.rings GDS CELL`) | every NMOS lies in a closed p+ ring tied to VSS and every PMOS in a closed n+ ring tied to VDD; the resistor cells have no MOS and are left out |
 | ring straps | `make straps` (`python3 -m drylay.checks.straps GDS CELL`) | the metal on every closed p+ ring outside NWell reaches the cell's VSS label, and that on every closed n+ ring in NWell its VDD label, through metal and vias alone, and each ring is printed with its box and the labels that it reaches |
-| file limits | `python3 -m drylay.checks.gds` | each GDS has one top cell and stays under 50 KB; the whole block's GDS is about 53 KB, a listed miss of `tests/test_gds.py` |
+| file limits | `python3 -m drylay.checks.gds` | each GDS has one top cell and stays under 50 KB |
 | substrate ties | `make checks` (`python3 -m drylay.checks.latchup GDS CELL`) | every part of N+ Activ outside NWell lies within 20 um of a substrate tie (LU.b) |
 | wide-metal spacing | `make checks` (`python3 -m drylay.checks.wide_space GDS CELL`) | every space beside a wide line keeps the wide-metal value of its layer |
 | no-feedback trips | `make no-feedback` (`python3 -m drylay.checks.no_feedback`) | on `comparator_no_feedback` at tt, 27 C, 3.3 V, both trips of v(N3) - v(N4) lie within 1 mV of INN; OUT's trips are printed against a hand estimate of the output stage's offset |
