@@ -141,7 +141,7 @@ The pair and mirror cells of the output stage and the bias were first signed off
 | placement | each cell next to the ones it names, at the least space that their facing edges need: 0.31 um between two p+ rings, 0.21 um between a p+ ring and an NWell; two NWells overlap by 0.27 um, so that their n+ rings keep 0.21 um and the wells merge |
 | supplies | short Metal1 bridges between facing rings of one kind, and a via stack to the routed VDD or VSS for every other group of rings |
 | nets | a via stack from each port up to a Metal3 pad, and the nets routed by the library's router on Metal3 (along x) and Metal4 (along y) over the cells; the bias nets A, C, E, IREF and START pass round `cc_pair`, `load_array` and `out_pair`, which hold N3 and N4 |
-| labels | every net on Metal3 in the top cell; INP, INN, OUT, VDD and VSS with a pin shape as well |
+| labels | every net on Metal3 in the top cell; INP, INN, OUT, VDD and VSS with a pin shape as well; the primitives' own labels and pin shapes, which name nothing in the block, are left out of its GDS |
 
 `make` also writes three netlists besides those of the primitives, committed in `netlists/` like the others.
 
