@@ -491,6 +491,27 @@ Top-level nets run on Metal3 along x and Metal4 along y over the cells, routed b
 
 Every net of the block is labelled on Metal3 in the top cell, and only the ports INP, INN, OUT, VDD and VSS carry a pin shape. ``signoff extract signoff/comparator.toml comparator`` gives the subcircuit the ports INP INN OUT VDD VSS only, so no inner label became a pin.
 
+Size of the block's GDS
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Every cell file must stay under 50 KB, and the first layout's ``comparator.gds`` was 72,688 bytes: 45.0 KB of boundaries, 18.6 KB of single instances, 3.4 KB of arrays and 4.0 KB of texts. Before it writes a GDS, ``drylay/build.py`` now runs the array pass of ``drylay/arrays.py``, which keeps the flat geometry of every layer and every label (``tests/test_arrays.py`` builds every cell and compares each layer and label before and after). It makes static copies of the kit's device cells, moves runs of equal boxes at an even pitch into one shared cell placed as an array where that takes fewer bytes than the merged shapes did (so the devices' contacts become arrays), and places instances of one cell at an even pitch as arrays. The block also leaves out the labels and pin shapes of the primitives that it places, since its checks and its LEF read the top cell's labels alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step, in the order of the commits
+     - ``comparator.gds`` (bytes)
+   * - first layout, commit 64dfa1c
+     - 72,688
+   * - array pass, instances in runs of three or more (commit d6a1ed5)
+     - 53,280
+   * - primitives' labels left out of the block
+     - 49,060
+   * - pairs of instances as arrays too (commit 9aeced9)
+     - 48,224
+
+The file is under the limit, but short of the 35 KB that the second ring's top block needs. Of the 48,224 bytes, the kit's 12 device and resistor cells take 11.1 KB (their boxes, pin shapes and texts), the top cell 9.0 KB (72 via stacks and the routes on Metal3 and Metal4), and the ten primitives 20.7 KB, in wires at no even pitch and in their ring frames. The shared rings of the smaller block remove most of the ring frames, bridges and supply stacks.
+
 Extraction
 ~~~~~~~~~~
 

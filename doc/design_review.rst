@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the faults that reviewers found in the comparator's plan, with the fix that the plan took and the test or run that covers each one. Rows 1 to 8 come from the first review of the plan, in which three reviewers simulated concrete cases on the schematic with the kit's models and an ideal tail source. Row 9 comes from a second review, which read the plan and the specification without simulating, and was then checked with the width Monte Carlo study. Rows 10 to 14 come from the review of the step 2 and 3 issues, in which one reviewer ran short schematic simulations. Rows 15 to 19 come from the review of the step 4 and 5 issues, in which one reviewer read the generators and checks and ran the checks on small test layouts without simulating. A covering test that does not exist yet is named with its row in the sign-off pending list.
+This table keeps the faults that reviewers found in the comparator's plan, with the fix that the plan took and the test or run that covers each one. Rows 1 to 8 come from the first review of the plan, in which three reviewers simulated concrete cases on the schematic with the kit's models and an ideal tail source. Row 9 comes from a second review, which read the plan and the specification without simulating, and was then checked with the width Monte Carlo study. Rows 10 to 14 come from the review of the step 2 and 3 issues, in which one reviewer ran short schematic simulations. Rows 15 to 19 come from the review of the step 4 and 5 issues, in which one reviewer read the generators and checks and ran the checks on small test layouts without simulating. Rows 20 to 26 come from the review of the smaller block and the second ring, in which one reviewer read the plan, both specifications, the planning probes and the project, and ran one distortion transient of the planning chain. A covering test that does not exist yet is named with its row in the sign-off pending list.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,38 @@ This table keeps the faults that reviewers found in the comparator's plan, with 
      - low
      - The sizing table holds the mirror as 2 : 6 : 2 half-width units of 0.5/4 um, with the same W/L and ratio. The mirror generator takes one diode and any number of outputs, places outputs with an odd pair count as couples on mirror places, and folds the 56 um row of the bias mirror in two.
      - ``tests/test_mirror.py::test_odd_outputs_go_in_mirrored_couples`` (MB4 MB3 MB4 MB5 MB4) and ``::test_unequal_couple_is_refused``; the centroid check of MB3 + MB5 about MB4 in ``bias_mirror`` and in the block (0.0 nm); LVS of ``bias_mirror`` and of the block in sign-off. The bias rows were re-run on the new units on commit 76664f8 (design notes, Schematic figures after the half-width units).
+   * - 20
+     - The first landing of the second ring lists the driver's and the top block's rows as pending, but the locked open list had no row under the name ``agc``, and the lock check refuses a project row that is not on the locked list, so no landing before the last could pass CI.
+     - high
+     - The locked open list holds ``agc:*`` while the ring is built, and each landing lists the ring's failing items by name.
+     - Not built yet: the ring's first landing, whose CI must pass with named ``agc:spec:*`` rows (pending row ``drylay:agc:attenuator``).
+   * - 21
+     - CI budget. The offset row holds 40 samples at each of 9 grid points, the loop rows as first written needed about 150 windows a corner, the ring's spec faults re-ran whole rows, and cutting the comparator's three spec faults to one point saves about 11 minutes, not 18, because each fault still builds and extracts a patched copy. The ring would add about 17 minutes on 2 cores to a CI of 48 to 58 minutes.
+     - high
+     - The comparator's three spec faults each fail a project row that repeats its row at one point, where the clean block lies nearest the limit that the fault pushes towards, and the comparator's CI is brought to about 42 minutes before the ring joins it. The ring's benches are costed before they join CI.
+     - The rows ``hysteresis_width_narrowest``, ``hysteresis_width_widest`` and ``delay_slowest`` in ``signoff/comparator.toml``, at the points of the sign-off run of commit d297e05, and the budget table of the design notes (Simulation budget). The ring's part is not built yet (pending rows ``drylay:agc:attenuator``, ``drylay:agc:vga_driver`` and ``drylay:agc:loop_bench``).
+   * - 22
+     - ``step_error_mismatch`` names ``steps.step_error_db``, and a bench that prints it once for each of codes 1 to 3 cannot be judged with a statistic, so sign-off stops and CI fails instead of listing a miss.
+     - medium
+     - The step bench prints one value a run, the signed error of the code whose error is largest.
+     - Not built yet: ``benches/steps.sp`` with ``signoff sim signoff/agc.toml steps --samples 2`` and the two step rows (pending row ``drylay:agc:attenuator``).
+   * - 23
+     - The ring's top block holds the whole comparator, the ladder, about 36 decoder and gate transistors, the followers and their mirror. A comparator brought just under 50 KB leaves the top block near 70 KB.
+     - medium
+     - The comparator's file goes to about 35 KB, every new generator writes unit rows and contact columns as arrays, and the size test covers every new GDS from its first build.
+     - ``tests/test_gds.py`` on every built GDS, with the array pass of ``drylay/arrays.py`` and its geometry check ``tests/test_arrays.py``. The comparator's GDS fell from 72,688 to 48,224 bytes on commit 9aeced9, short of the 35 KB aimed at (design notes, Size of the block's GDS). The top block is not built yet (pending row ``drylay:agc:loop_bench``).
+   * - 24
+     - The block's area row stays at 1758.6967 um2. A smaller block of about 1460 um2 with a padded ``cc_pair`` row stays under it, so ``padded_dummy_row_block`` no longer turns a pass into a fail.
+     - medium
+     - Each smaller layout lowers the area goal and its project row to its own first passing figure, and the re-targeted padded fault is checked to grow the box.
+     - The ``[[fault]]`` ``padded_dummy_row_block`` against the row ``comparator_area``. The load array by gate net keeps the block at 1758.6967 um2, so the row stands, and the shared rings and packed floorplan are not built yet.
+   * - 25
+     - The 2R shunt at IN sits directly across the input source, so drawing it as one strip leaves every step unchanged and ``spec:step_error`` passes under the fault.
+     - low
+     - The fault draws the shunt at T1 as one strip, which moves every code by about -1.9 dB.
+     - Not built yet: the ladder fault's two entries, ``spec:step_error`` and ``lvs`` (pending row ``drylay:agc:attenuator``).
+   * - 26
+     - Joining the main follower's NWell to VDD while its ring stays strapped to OUTP shorts OUTP to VDD through the well ties, so the gain row would fail on a short, not on the body effect.
+     - low
+     - The patch moves the follower ring's strap from OUTP to VDD, so that the well and the body sit on VDD and the gain falls to about 0.74.
+     - Not built yet: the follower fault's entries, ``spec:follower_gain`` and ``lvs`` (pending row ``drylay:agc:vga_driver``).
