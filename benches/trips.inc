@@ -11,13 +11,15 @@
 * supply that is missing, doubled, on the wrong half of a sweep or outside its zone when the
 * sweeps run out prints an Error line, which voids the run.
 *
-* Each sweep runs up from vcm - trip_span and back down in one dc analysis, so that only its first
-* point is an operating point found from scratch, at a point below the window where the state is
-* unique. After the coarse sweep, each fine sweep steps through a zone around each trip, as wide
-* as the step that found it and at least trip_zone, in a twentieth of its half width and at least
-* trip_resolution, until that step is trip_resolution. INP is a piecewise-linear
-* map of the swept index with eight segments, each with its own step and last index, held on
-* sources so that the search alters them without a reset.
+* Each sweep runs up from vcm - trip_span and back down. All sweeps run in one dc analysis, whose
+* first point is an operating point found from scratch, below the window where the state is unique.
+* The analysis pauses at the end of each sweep while the search lays out the next, which starts from
+* the solution at the end of the one before. After the coarse sweep, each fine sweep steps through a
+* zone around each trip, as wide as the step that found it and at least trip_zone, in a twentieth of
+* its half width and at least trip_resolution, until that step is trip_resolution. INP is a
+* piecewise-linear map of the swept index with eight segments, each with its own step and last
+* index, held on sources so that the search alters them without a reset. A later sweep's map starts
+* at its first index, with its start shifted back by that many steps of its first segment.
 .csparam trip_centre = {vcm}
 Vtrip_index trip_index 0 0
 Vtrip_start trip_start 0 0
@@ -63,26 +65,52 @@ let trip_found = 0
 let trip_sweeps = 1
 if trip_resolution lt trip_step
   let trip_sweeps = 6
+
+  * Last index of the analysis, with room for the coarse sweep and five fine sweeps of at most
+  * 40 zone points a side. The analysis pauses at the end of each sweep, before this index
+  let trip_bound = trip_last + 5 * (2 * ceil(2 * trip_span / trip_far) + 4 * trip_guard + 81)
 end
 let trip_width = trip_step
 let trip_fine = trip_step
+let trip_first = 0
+let trip_rises_before = 0
+let trip_falls_before = 0
 repeat $&trip_sweeps
   if trip_found eq 0
-    * Load the map, run it and count the crossings on each half
-    alter vtrip_start = trip_centre - trip_span
+    * Load the map from the sweep's first index, run it and count the crossings on each half
+    alter vtrip_start = trip_centre - trip_span - trip_steps[0] * trip_first
     let trip_end = 0
     foreach trip_segment 1 2 3 4 5 6 7 8
       let trip_end = trip_end + trip_counts[$trip_segment - 1]
       alter vtrip_step$trip_segment = trip_steps[$trip_segment - 1]
-      alter vtrip_end$trip_segment = trip_end
+      alter vtrip_end$trip_segment = trip_first + trip_end
       if $trip_segment eq 4
         let trip_top = trip_end
       end
     end
-    dc vtrip_index 0 $&trip_end 1
+    let trip_stop = trip_first + trip_end
+    if trip_sweeps eq 1
+      dc vtrip_index 0 $&trip_end 1
+    else
+      * Pause after the sweep's last point. ngspice sometimes reports such a pause as 'Too many
+      * iterations without convergence'; the analysis resumes from it all the same
+      let trip_break = trip_stop - 0.5
+      stop when v(trip_index) > $&trip_break
+      if trip_pass eq 0
+        dc vtrip_index 0 $&trip_bound 1
+      else
+        resume
+        setplot $trip_plot
+      end
+      delete all
+    end
+    let trip_length = length(v(out))
+    if trip_length ne trip_stop + 1
+      echo "Error: sweep $&trip_pass ended with $&trip_length points, not at index $&trip_stop"
+    end
 
     let trip_level = mean(v(vdd)) / 2
-    let trip_above = v(out) gt trip_level
+    let trip_above = v(out)[trip_first,trip_stop] gt trip_level
     let trip_changes = abs(trip_above[1,trip_end] - trip_above[0,trip_end - 1])
     let trip_rises = floor(mean(trip_changes[0,trip_top - 1]) * trip_top + 0.5)
     let trip_falls = floor(mean(trip_changes[trip_top,trip_end - 1]) * (trip_end - trip_top) + 0.5)
@@ -95,8 +123,12 @@ repeat $&trip_sweeps
     if trip_falls ne 1
       echo "Error: OUT crosses half supply $&trip_falls times on the way down in sweep $&trip_pass"
     end
-    meas dc trip_up find v(inp) when v(out)=$&trip_level rise=1
-    meas dc trip_down find v(inp) when v(out)=$&trip_level fall=1
+    let trip_rise = trip_rises_before + 1
+    let trip_fall = trip_falls_before + 1
+    meas dc trip_up find v(inp) when v(out)=$&trip_level rise=$&trip_rise
+    meas dc trip_down find v(inp) when v(out)=$&trip_level fall=$&trip_fall
+    let trip_rises_before = trip_rises_before + trip_rises
+    let trip_falls_before = trip_falls_before + trip_falls
 
     * Keep the trips in the const plot, which outlives the sweep's own plot
     set trip_plot = $curplot
@@ -130,6 +162,7 @@ repeat $&trip_sweeps
     let trip_target_upper = trip_upper
     let trip_target_lower = trip_lower
     let trip_pass = trip_pass + 1
+    let trip_first = trip_stop + 1
 
     * Lay out the next fine sweep: far steps, approach, zone and guard steps, up and then down
     if trip_found eq 0 and trip_sweeps gt 1

@@ -833,3 +833,5 @@ The fresh-clone ``.ci/run`` of commit 7ac595b, with both changes and two jobs fo
      - 2272
 
 The faults take a third of CI between them. Each builds its patched copy of the block in about 30 s, 22 s of it in ``bias_nmos``, whose generator tries its channels with one free track before it takes two, and extracts it before its rows run. The starved tail's 63 transients alone take 1027 core-s. CI keeps about 12 minutes to the limit on an idle machine with 2 cores.
+
+The trip search now runs all its sweeps in one dc analysis, paused at the end of each sweep while the next is laid out, so the fine sweep starts from the solution where the coarse sweep ended instead of from a new operating point. At eight points of the grid, on the extracted netlist of commit 0f9e6f7, that operating point, found from scratch below the window, took 518 to 7459 of a run's 2908 to 16945 Newton iterations; a sweep point away from the trips takes about two. The 84 run folders of ``signoff sim signoff/comparator.toml dc --samples 0`` on commit 311e0ba, run again two at a time with the search before and after the change on a shared 8-core machine, took 752 s against 530 s (median 6.54 against 4.56 s) and 737121 against 499372 iterations, with the same trips, widths and centres in every folder. Two more sources in the trip search, which left its sweeps as they were, moved a run's iteration count by up to a factor of four at those points, so a change of this kind is judged on many runs. A coarse sweep of 4 or 5 mV needs a third sweep and took 25 and 15 % more iterations at the eight points; two guard steps instead of five, or far steps of 20 mV, leave out about 12 and 14 sweep points of a run.

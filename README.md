@@ -214,7 +214,7 @@ Sign-off runs the decks in `benches/` on the comparator at every corner and poin
 | `supply.sp` | `idd_ua` (OUT high, OUT low) | operating points with INP 200 mV above and below INN |
 | `startup.sp` | `settle_us`, `deviation_pct` (from `startup.py`, run after the deck) | VDD ramps from 0 in 1 us and in 1 ms, then INP steps from INN - 150 mV to INN + 150 mV and back, with every step after the ramp held within 100 ns; the current in RB, read as the voltage across it, must settle within 1 % of its dc value within 5 us of each event and stay there |
 
-`benches/trips.inc` holds the trip search that `dc.sp` and `tran.sp` share. Every sweep of it starts below the window, where the latch has one state, and runs up and back down in one analysis, so no sweep point inside the window is solved from scratch. A missing crossing, a second crossing on one half of a sweep, or OUT above half supply at the start prints an `Error` line, and sign-off voids the run.
+`benches/trips.inc` holds the trip search that `dc.sp` and `tran.sp` share. Every sweep of it starts below the window, where the latch has one state, and runs up and back down. All the sweeps of a search run in one dc analysis, paused at the end of each sweep while the next is laid out, so each later sweep starts from the solution where the one before ended instead of from a new operating point. A missing crossing, a second crossing on one half of a sweep, or OUT above half supply at the start prints an `Error` line, and sign-off voids the run.
 
 To run one bench by hand at one corner, use `signoff sim signoff/comparator.toml dc --corner tt --schematic` (add `--samples 0` to leave out the mismatch samples).
 
