@@ -8,7 +8,7 @@ import klayout.db as kdb
 from drylay import devices, netlist, rings, tech
 from drylay.geometry import PAD1, Canvas
 from drylay.router import PITCH, Router, RoutingError
-from drylay.rows import GATE_PAD, LayoutError, Row, dummy_tie, oxide_and_ring
+from drylay.rows import GATE_PAD, LayoutError, Row, dummy_tie, keep_box, oxide_and_ring
 
 # ring of each kind, and the order of the rings from the bottom
 RINGS = {"sg13_hv_nmos": rings.p_ring, "sg13_hv_pmos": rings.n_ring}
@@ -188,15 +188,18 @@ def _sides(count, alone, lower):
     return [TOP if lower else BOTTOM] * count
 
 
-def plan(groups, ring_nets, tracks, pitch):
+def plan(groups, ring_nets, tracks, pitch, most_rows=None):
     """Rows of each ring, in the order given, whose stack of rings has the least bounding box, fewer rows first
-    among equals; groups and ring_nets are by kind, tracks gives the free tracks of each kind's channels."""
+    among equals; groups and ring_nets are by kind, tracks gives the free tracks of each kind's channels, and
+    most_rows, where given, bounds the rows of a ring."""
     kinds = list(ring_nets)
     choices = []
     for number, kind in enumerate(kinds):
         own = groups[kind]
         found = []
         for trial, partition in enumerate(_partitions(list(range(len(own))))):
+            if most_rows and len(partition) > most_rows:
+                continue
             rows = sorted(partition)
             sides = _sides(len(rows), len(kinds) == 1, number == 0)
             block = draw_block(own[0].cell.layout(), f"trial_{kind}_{trial}", [[own[index] for index in row] for row in rows],
@@ -410,9 +413,12 @@ def draw_block(layout, name, rows, sides, tracks, pitch, ring, ring_net, ranks=N
     if sides[-1] == TOP:
         top = _clear(pads[-1], tracks)
     block.inner = oxide_and_ring(canvas, kdb.Box(left, bottom, right, top), ring, ring_net)
-    block.outer = block.inner.enlarged(rings.WIDTH, rings.WIDTH)
-    well = tech.dbu(tech.NW_E) if ring is rings.n_ring else tech.dbu(tech.PSD_C1)
-    block.reach = block.outer.enlarged(well, well)
+    if ring is None:
+        block.outer = block.reach = block.inner
+    else:
+        block.outer = block.inner.enlarged(rings.WIDTH, rings.WIDTH)
+        well = tech.dbu(tech.NW_E) if ring is rings.n_ring else tech.dbu(tech.PSD_C1)
+        block.reach = block.outer.enlarged(well, well)
     for spec in (tech.METAL1_TEXT, tech.METAL1_PIN):
         canvas.cell.shapes(canvas.layer(spec)).clear()
 
@@ -466,10 +472,12 @@ def _variants(groups, plans, pitch_list):
     return found[:MOST_VARIANTS]
 
 
-def _build(layout, name, ports, members, tracks, variant):
+def _build(layout, name, ports, members, tracks, variant, ring=True, most_rows=None):
     """One attempt at a cluster with the given free tracks in the channels of each kind, and the variant'th pitch
     and arrangement of the rows; None when there are fewer variants."""
     kinds = [kind for kind in KINDS if any(device.kind == kind for device, _ in members)]
+    if not ring and len(kinds) > 1:
+        raise LayoutError(f"{name}: a cluster drawn for a shared ring holds one kind of device, not {len(kinds)}")
     ring_nets = {kind: next(wiring.nets[3] for device, wiring in members if device.kind == kind) for kind in kinds}
 
     # rows planned on a scratch layout at the best pitch
@@ -478,7 +486,7 @@ def _build(layout, name, ports, members, tracks, variant):
     trials = {kind: _groups(scratch, [member for member in members if member[0].kind == kind], ring_nets[kind])
               for kind in kinds}
     pitch_list = pitches([group for kind in kinds for group in trials[kind]])[:PITCHES]
-    plans = plan(trials, ring_nets, tracks, pitch_list[0])
+    plans = plan(trials, ring_nets, tracks, pitch_list[0], most_rows)
     variants = _variants(trials, plans, pitch_list)
     if variant >= len(variants):
         return None
@@ -493,7 +501,7 @@ def _build(layout, name, ports, members, tracks, variant):
         rows = [[groups[index] for index in row] for row in plans[kind]]
         sides = _sides(len(rows), len(kinds) == 1, number == 0)
         blocks.append(draw_block(layout, f"{name}_{kind.split('_')[-1]}", rows, sides, tracks[kind],
-                                 pitch, RINGS[kind], ring_nets[kind], ranks[:len(rows)]))
+                                 pitch, RINGS[kind] if ring else None, ring_nets[kind], ranks[:len(rows)]))
         ranks = ranks[len(rows):]
 
     # place the rings on the router's grid, the upper one clear of the lower's ring
@@ -512,6 +520,11 @@ def _build(layout, name, ports, members, tracks, variant):
     area = kdb.Box()
     for block, (x, y) in zip(blocks, places):
         area += block.outer.moved(x, y)
+    if not ring:
+        # keep the routes a Metal1 space inside the box, where a block may draw a rail
+        margin = tech.dbu(tech.M1_B) + TRACK // 2
+        area = area.enlarged(-margin, -margin)
+        keep_box(top.cell, blocks[0].inner.moved(*places[0]))
     signals = sorted((net for net in terminals if net not in ring_nets.values() and len(terminals[net]) > 1),
                      key=lambda net: -len(terminals[net]))
     supplies = [block.ring_net for block in blocks if block.untied]
@@ -520,8 +533,9 @@ def _build(layout, name, ports, members, tracks, variant):
     # ports: ring nets on the ring's left side, the others on their first terminal
     for port in ports:
         if port in ring_nets.values():
-            index = list(ring_nets.values()).index(port)
-            _label_ring(top, blocks[index], port, *places[index])
+            if ring:
+                index = list(ring_nets.values()).index(port)
+                _label_ring(top, blocks[index], port, *places[index])
         elif port in terminals:
             index, block = next((index, block) for index, block in enumerate(blocks) if port in block.features)
             _label_feature(top, port, block.features[port].moved(*places[index]))
@@ -546,12 +560,15 @@ def _route(layout, cell, terminals, signals, supplies, pitch, area):
     raise last or RoutingError("-", "nothing to route")
 
 
-def cluster(layout, name, ports, members):
-    """Devices of one or both kinds in rows inside their rings, nets joined by the router; members are (device, wiring)."""
+def cluster(layout, name, ports, members, ring=True, most_rows=None):
+    """Devices of one or both kinds in rows inside their rings, nets joined by the router; members are (device, wiring).
+
+    Without its ring the cluster holds one kind and is drawn for a ring that a block shares.
+    """
     members = list(members)
     check_members(ports, members)
     if members[0][0].series > 1:
-        return folded_chain(layout, name, ports, members[0])
+        return folded_chain(layout, name, ports, members[0], ring)
     # fewest free tracks first; alone, a ring needs one between its rows; stacked, the tracks may lie in either ring
     kinds = [kind for kind in KINDS if any(device.kind == kind for device, _ in members)]
     first = 1 if len(kinds) == 1 else 0
@@ -560,7 +577,7 @@ def cluster(layout, name, ports, members):
     for counts in sorted(counts, key=lambda counts: (sum(counts), max(counts))):
         for variant in itertools.count():
             try:
-                top = _build(layout, name, ports, members, dict(zip(kinds, counts)), variant)
+                top = _build(layout, name, ports, members, dict(zip(kinds, counts)), variant, ring, most_rows)
             except RoutingError as error:
                 last = error
                 for cell in [cell for cell in layout.each_cell() if cell.name == name or cell.name.startswith(f"{name}_")]:
@@ -573,7 +590,7 @@ def cluster(layout, name, ports, members):
     raise LayoutError(f"{name}: no route with up to {MOST_TRACKS} free tracks in a channel ({last})")
 
 
-def folded_chain(layout, name, ports, member):
+def folded_chain(layout, name, ports, member, ring=True):
     """Units in series folded into rows stacked one above the other, joined end to end, in one ring."""
     device, wiring = member
     drain, gate, source, bulk = wiring.nets
@@ -614,7 +631,7 @@ def folded_chain(layout, name, ports, member):
         implant = kdb.Region(canvas.cell.begin_shapes_rec(canvas.layer(tech.PSD))).bbox()
         canvas.box(tech.PSD, implant.left, implant.bottom, implant.right, implant.top)
     wiring_box = kdb.Box(rows[0].x, rows[0].bottom, rows[0].x + rows[0].width, pad.top)
-    inner = oxide_and_ring(canvas, wiring_box, RINGS[device.kind], bulk)
+    inner = oxide_and_ring(canvas, wiring_box, RINGS[device.kind] if ring else None, bulk)
 
     # chain ends on the ring net go straight to the ring; the others are ports
     for net, (row, column) in ends.items():
@@ -631,8 +648,8 @@ def folded_chain(layout, name, ports, member):
 
 def from_table(cell):
     """Generator of one cell of the netlist writer's table, its devices read from the sizing table."""
-    def generate(layout, sizes, name=cell):
+    def generate(layout, sizes, name=cell, ring=True):
         ports, wired = netlist.CELLS[cell]
-        return cluster(layout, name, ports, [(sizes[device], wiring) for device, wiring in wired])
+        return cluster(layout, name, ports, [(sizes[device], wiring) for device, wiring in wired], ring)
     generate.__doc__ = f"The devices of {cell} in their rings, as the netlist writer wires them."
     return generate

@@ -4,14 +4,20 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
-from drylay import generators, netlist, tech
+from drylay import cluster, generators, netlist, rings, tech
 from drylay.geometry import PAD1, PAD2, VIA, Canvas
 from drylay.router import METAL3_METAL4, Router
-from drylay.rows import LayoutError
+from drylay.rows import LayoutError, cell_box
 
-# the primitives that the block places
-PRIMITIVES = ("cc_pair", "tail_mirror", "load_array", "res_array", "out_pair", "out_mirror", "bias_mirror",
-              "bias_nmos", "startup_pmos", "inverters")
+# supply rail between two cells of a shared ring, as wide as the ring's metal
+RAIL = rings.WIDTH
+
+# space between two cells of a shared ring side by side, the widest space of their metal (M2.e)
+SPACE = tech.dbu(tech.MN_E)
+
+# ring and how far it reaches past the ring's inner box, by group kind: p for NMOS cells in a
+# p+ ring with its pSD, n for PMOS cells in one NWell inside an n+ ring
+GROUP_RINGS = {"p": rings.p_ring, "n": rings.n_ring}
 
 # space between the boxes of two cells, by the kind of their facing edges: p for a p+
 # ring with its pSD, n for an n+ ring in its NWell. Two NWells overlap, so that their
@@ -28,9 +34,19 @@ NET_SPREAD = 3.0
 # routing grid of the top-level nets on Metal3 (along x) and Metal4 (along y)
 PITCH = METAL3_METAL4.pitch
 
-# bias nets, routed around the cells that hold N3 and N4, so that their wiring stays on the latch alone
+# bias nets, routed around the cells that hold N3 and N4, so that their wiring stays on the latch alone;
+# OUT and N9, which swing rail to rail, round those and the bias cells as well
 BIAS_NETS = ("A", "C", "E", "IREF", "START")
 LATCH_CELLS = ("cc_pair", "load_array", "out_pair")
+BIAS_CELLS = ("res_array", "bias_nmos", "tail_mirror", "startup_pmos", "bias_mirror")
+KEEP_OUT = {**{net: LATCH_CELLS for net in BIAS_NETS}, "N7": ("cc_pair", "load_array"), "N8": ("cc_pair", "load_array"),
+            "OUT": LATCH_CELLS + BIAS_CELLS, "N9": LATCH_CELLS + BIAS_CELLS}
+
+# nets of the output stage, which pass between the rings beside load_array's right end
+OUTPUT_NETS = ("N7", "N8", "N9", "OUT")
+
+# room beside load_array for the nets that pass between the two rings, um: four Metal4 tracks
+ROUTE_GAP = 1.4
 
 # top-level nets the benches probe, and the ports; every net is labelled, only the ports with a pin
 PROBED = ("N3", "N4", "N7", "N8", "B", "E")
@@ -58,6 +74,7 @@ class Placed:
     edges: dict
     nets: dict
     ports: dict = field(default_factory=dict)
+    instance: kdb.Instance = None
 
     def port(self, label):
         if label not in self.ports:
@@ -135,12 +152,38 @@ def _port_shapes(cell):
     return ports
 
 
-def _instance_nets(name):
+def _instance_nets(name, labels=()):
     """Block net of each port of a primitive: from its instance in the block's netlist, or its own port names."""
     for member, wiring in netlist.CELLS["comparator"][1]:
         if isinstance(wiring, netlist.Instance) and wiring.cell == name:
             return dict(zip(netlist.CELLS[name][0], wiring.nets))
-    return {port: port for port in netlist.CELLS[name][0]}
+    ports = netlist.CELLS[name][0] if name in netlist.CELLS else labels
+    return {port: port for port in ports}
+
+
+@dataclass
+class Group:
+    """Cells of one well type drawn without their rings and placed inside one ring that they share."""
+    name: str
+    kind: str
+    net: str
+    members: list = field(default_factory=list)
+    inner: kdb.Box = None
+
+
+def _side_edges(box):
+    """The four sides of a box as (side, axis, coordinate, outward sign)."""
+    return (("left", 0, box.left, -1), ("right", 0, box.right, 1), ("bottom", 1, box.bottom, -1), ("top", 1, box.top, 1))
+
+
+def _span(box, axis):
+    """The extent of a box along an axis, 0 for x and 1 for y."""
+    return (box.left, box.right) if axis == 0 else (box.bottom, box.top)
+
+
+def _band_box(axis, low, high, start, stop):
+    """A box that spans low to high across an axis and start to stop along the other."""
+    return kdb.Box(low, start, high, stop) if axis == 0 else kdb.Box(start, low, stop, high)
 
 
 class Block:
@@ -148,11 +191,31 @@ class Block:
 
     def __init__(self, layout, sizes, name):
         self.layout = layout
+        self.sizes = sizes
         self.canvas = Canvas(layout, name)
         self.cell = self.canvas.cell
-        self.cells = {cell: generators.GENERATORS[cell](layout, sizes, cell) for cell in PRIMITIVES}
+        self.cells = {}
         self.placed = {}
+        self.groups = {}
         self.grid = (0, 0)
+
+    def draw(self, name, generator=None):
+        """Draw a primitive without its ring, for a ring that it shares; generator defaults to the primitive's own."""
+        if name not in self.cells:
+            generate = generator or generators.GENERATORS[name]
+            self.cells[name] = generate(self.layout, self.sizes, name, ring=False)
+        return cell_box(self.cells[name])
+
+    def split(self, source, kind, name):
+        """Draw the devices of one kind of a cluster cell in one row as a cell of their own, without a ring; in
+        one row every gate pad faces out, where the block's via stacks reach it."""
+        ports, wired = netlist.CELLS[source]
+        members = [(self.sizes[device], wiring) for device, wiring in wired if self.sizes[device].kind == kind]
+        nets = {net for _, wiring in members for net in wiring.nets}
+        bulk = members[0][1].nets[3]
+        self.cells[name] = cluster.cluster(self.layout, name, [port for port in ports if port in nets and port != bulk],
+                                           members, ring=False, most_rows=1)
+        return cell_box(self.cells[name])
 
     def layer(self, spec):
         return self.layout.layer(*spec)
@@ -198,13 +261,167 @@ class Block:
 
     def _place(self, name, cell, turned, dx, dy):
         trans = kdb.Trans(kdb.Vector(dx, dy)) * turned
-        self.cell.insert(kdb.CellInstArray(cell.cell_index(), trans))
-        box = cell.bbox().transformed(trans)
-        placed = Placed(name, cell, trans, box, self._turn_edges(_edge_kinds(cell), turned), _instance_nets(name))
-        for label, found in _port_shapes(cell).items():
+        instance = self.cell.insert(kdb.CellInstArray(cell.cell_index(), trans))
+        box = cell_box(cell).transformed(trans)
+        ports = _port_shapes(cell)
+        placed = Placed(name, cell, trans, box, self._turn_edges(_edge_kinds(cell), turned), _instance_nets(name, ports),
+                        instance=instance)
+        for label, found in ports.items():
             placed.ports[label] = {spec: region.transformed(trans) for spec, region in found.items()}
         self.placed[name] = placed
         return placed
+
+    # shared rings
+
+    def group(self, name, kind, net):
+        self.groups[name] = Group(name, kind, net)
+        return self.groups[name]
+
+    def put(self, group, name, x, y, orientation="R0"):
+        """Place a cell drawn without its ring into a group, the lower left corner of its box at x, y (nm)."""
+        cell = self.cells[name]
+        turned = getattr(kdb.Trans, orientation)
+        box = cell_box(cell).transformed(turned)
+        placed = self._place(name, cell, turned, x - box.left, y - box.bottom)
+        self.groups[group].members.append(name)
+        return placed
+
+    def move(self, group, dx, dy):
+        """Move every cell of a group, before its ring is drawn."""
+        shift = kdb.Trans(kdb.Vector(dx, dy))
+        for name in self.groups[group].members:
+            placed = self.placed[name]
+            placed.instance.transform(shift)
+            placed.trans = shift * placed.trans
+            placed.box = placed.box.moved(dx, dy)
+            placed.ports = {label: {spec: region.moved(dx, dy) for spec, region in found.items()}
+                            for label, found in placed.ports.items()}
+
+    def _child_box(self, placed, spec):
+        index = self.layout.find_layer(*spec)
+        if index is None:
+            return kdb.Box()
+        return kdb.Region(placed.cell.begin_shapes_rec(index)).bbox().transformed(placed.trans)
+
+    def inner(self, group):
+        """Inner box of a group's ring: its cells' boxes, with the ThickGateOx space (TGO.b) round their oxide."""
+        members = [self.placed[name] for name in self.groups[group].members]
+        inner = kdb.Box()
+        for placed in members:
+            inner += placed.box
+            oxide = self._child_box(placed, tech.THICKGATEOX)
+            if not oxide.empty():
+                inner += oxide.enlarged(tech.dbu(tech.TGO_B), tech.dbu(tech.TGO_B))
+        return inner
+
+    def outer(self, group):
+        """Outer box of a group once its ring is drawn: its pSD or its NWell."""
+        reach = rings.WIDTH + REACH[self.groups[group].kind]
+        return self.inner(group).enlarged(reach, reach)
+
+    def close(self, group):
+        """Covers, supply rails and the shared ring of a group, and its ring as the supply port of the block."""
+        found = self.groups[group]
+        members = [self.placed[name] for name in found.members]
+        inner = self.inner(group)
+
+        # one ThickGateOx over the devices, and one pSD over the PMOS units, so that no notch is left between cells
+        oxide = kdb.Box()
+        implant = kdb.Box()
+        for placed in members:
+            oxide += self._child_box(placed, tech.THICKGATEOX)
+            implant += self._child_box(placed, tech.PSD)
+        if not oxide.empty():
+            self.canvas.box(tech.THICKGATEOX, oxide.left, oxide.bottom, oxide.right, oxide.top)
+        if found.kind == "n" and not implant.empty():
+            self.canvas.box(tech.PSD, implant.left, implant.bottom, implant.right, implant.top)
+
+        # in a p+ ring, a cell's pSD (the resistor's) reaches the ring's pSD where the gap would be under pSD.b
+        if found.kind == "p":
+            for placed in members:
+                own = self._child_box(placed, tech.PSD)
+                if own.empty():
+                    continue
+                for side, axis, edge, sign in _side_edges(own):
+                    wall = _span(inner, axis)[1 if sign > 0 else 0]
+                    if 0 < sign * (wall - edge) < tech.dbu(tech.PSD_B):
+                        low, high = _span(own, 1 - axis)
+                        fill = _band_box(axis, min(edge, wall), max(edge, wall), low, high)
+                        self.canvas.box(tech.PSD, fill.left, fill.bottom, fill.right, fill.top)
+
+        # every side where a cell's supply wires end: out to the ring, or a rail to the cell beyond
+        rails = kdb.Region()
+        for placed in members:
+            for side, axis, edge, sign in _side_edges(placed.box):
+                if side not in self._supply_sides(placed):
+                    continue
+                low, high = _span(placed.box, 1 - axis)
+                beyond = [other.box for other in members if other is not placed
+                          and _span(other.box, 1 - axis)[0] < high and _span(other.box, 1 - axis)[1] > low
+                          and sign * (_span(other.box, axis)[0 if sign > 0 else 1] - edge) >= 0]
+                if beyond:
+                    facing = min((_span(box, axis)[0 if sign > 0 else 1] for box in beyond), key=lambda value: sign * value)
+                else:
+                    facing = _span(inner, axis)[1 if sign > 0 else 0]
+                if facing == edge:
+                    continue
+                band = sorted((edge, facing))
+                if beyond:
+                    rails.insert(self._rail(members, axis, band, low, high, inner))
+                else:
+                    rails.insert(_band_box(axis, band[0], band[1], low, high))
+        self.cell.shapes(self.layer(tech.METAL1)).insert(rails.merged())
+        GROUP_RINGS[found.kind](self.canvas, inner)
+        found.inner = inner
+
+        # every rail reaches the ring through rails
+        ring = kdb.Region(inner.enlarged(rings.WIDTH, rings.WIDTH)) - kdb.Region(inner)
+        reached = ring
+        loose = rails.merged()
+        while True:
+            joined = loose.interacting(reached)
+            if joined.is_empty():
+                break
+            reached += joined
+            loose -= joined
+        if not loose.is_empty():
+            raise LayoutError(f"{group}: a supply rail at {loose.bbox()} reaches no ring")
+
+        # the ring is the group's supply port
+        metal = kdb.Region(inner.enlarged(rings.WIDTH, rings.WIDTH)) - kdb.Region(inner)
+        box = inner.enlarged(rings.WIDTH, rings.WIDTH)
+        port = {tech.METAL1: metal, tech.METAL2: kdb.Region(), tech.METAL3: kdb.Region()}
+        self.placed[group] = Placed(group, None, kdb.Trans(), box, {}, {found.net: found.net}, {found.net: port})
+
+    def _supply_sides(self, placed):
+        """Sides of a placed cell's box where its Metal1 ends, in block coordinates; only supply wires may end there."""
+        index = self.layout.find_layer(*tech.METAL1)
+        metal = kdb.Region(placed.cell.begin_shapes_rec(index)).transformed(placed.trans).merged()
+        found = set()
+        for side, axis, edge, _ in _side_edges(placed.box):
+            low, high = _span(placed.box, 1 - axis)
+            strip = kdb.Region(_band_box(axis, edge - 1 if side in ("right", "top") else edge,
+                                         edge if side in ("right", "top") else edge + 1, low, high))
+            if (metal & strip).is_empty():
+                continue
+            for label, port in placed.ports.items():
+                if not (port[tech.METAL1] & strip).is_empty():
+                    raise LayoutError(f"{placed.name}: the Metal1 of {label} reaches the {side} of its box, "
+                                      "where the shared ring or a supply rail runs")
+            found.add(side)
+        return found
+
+    @staticmethod
+    def _rail(members, axis, band, low, high, inner):
+        """A rail filling a band between cells, run along it both ways until a cell across the band or the ring."""
+        start, stop = low, high
+        across = [placed.box for placed in members
+                  if _span(placed.box, axis)[0] < band[1] and _span(placed.box, axis)[1] > band[0]]
+        below = [_span(box, 1 - axis)[1] for box in across if _span(box, 1 - axis)[1] <= low]
+        above = [_span(box, 1 - axis)[0] for box in across if _span(box, 1 - axis)[0] >= high]
+        start = max(below) if below else _span(inner, 1 - axis)[0]
+        stop = min(above) if above else _span(inner, 1 - axis)[1]
+        return _band_box(axis, band[0], band[1], start, stop)
 
     # supplies
 
@@ -267,7 +484,8 @@ class Block:
 
         Candidate points lie on the port's Metal2, then on its Metal1, on a lattice of 100 nm
         steps, nearest the target first. A point is taken where every new pad keeps its
-        space from the other nets' metal of its layer.
+        space from the other nets' metal of its layer, and from the port's own metal that it
+        does not touch, which would leave a notch.
         """
         step = 100
         for metal in (tech.METAL3, tech.METAL2, tech.METAL1):
@@ -283,7 +501,7 @@ class Block:
             clear = self._without(others, port)
             for x, y in points:
                 shapes = self._stack(metal, region, x, y)
-                if shapes is not None and self._clear(shapes, clear):
+                if shapes is not None and self._clear(shapes, clear, port):
                     self._draw_stack(metal, shapes, x, y)
                     return shapes[tech.METAL3][0]
         box = port[tech.METAL1].bbox() + port[tech.METAL2].bbox() + port[tech.METAL3].bbox()
@@ -340,15 +558,18 @@ class Block:
         return shapes
 
     @staticmethod
-    def _clear(shapes, others):
-        """Whether new pads keep the space of their layer from the other nets' shapes."""
+    def _clear(shapes, others, own=None):
+        """Whether new pads keep the space of their layer from other shapes, and from own metal they do not touch."""
         spaces = {tech.METAL1: M1_SPACE, tech.METAL2: M2_SPACE, tech.METAL3: M3_SPACE,
                   tech.VIA1: tech.dbu(tech.V1_B), tech.VIA2: tech.dbu(tech.VN_B)}
         for spec, boxes in shapes.items():
             region = kdb.Region()
             for box in boxes:
                 region.insert(box)
-            if not (region.sized(spaces[spec] - 1) & others.get(spec, kdb.Region())).is_empty():
+            forbidden = others.get(spec, kdb.Region())
+            if own is not None and spec in own:
+                forbidden = forbidden + own[spec].not_interacting(region)
+            if not (region.sized(spaces[spec] - 1) & forbidden).is_empty():
                 return False
         return True
 
@@ -380,7 +601,7 @@ class Block:
 
         A port's via stack goes where its hint puts it, (cell, label): (x, y) in um, or else as
         near the net's other ports as the metal allows. keep_out names, for a net, the placed
-        cells that its route must not cross.
+        cells and the boxes that its route must not cross.
         """
         hints = hints or {}
         keep_out = keep_out or {}
@@ -402,8 +623,8 @@ class Block:
         for net in routed:
             for pad in pads[net]:
                 router.terminal(net, tech.METAL3, pad)
-            for name in keep_out.get(net, ()):
-                router.keep_out(net, self.placed[name].box)
+            for item in keep_out.get(net, ()):
+                router.keep_out(net, item if isinstance(item, kdb.Box) else self.placed[item].box)
         spans = {net: sum((kdb.Box(pad) for pad in pads[net]), kdb.Box()) for net in routed}
         router.route(order or sorted(routed, key=lambda net: spans[net].width() + spans[net].height()))
 
@@ -442,27 +663,48 @@ class Block:
 
 
 def floorplan(block):
-    """Where every primitive sits: NMOS at the bottom, PMOS above, the resistor standing at the right.
-
-    cc_pair sits centred under load_array, so that N3 and N4 run as mirror images. The output
-    stage keeps to the right: out_pair above load_array, out_mirror and the inverters under it,
-    with OUT at the inverters.
+    """Where every cell sits: the NMOS cells in one p+ ring at the bottom with RB standing at its left, the
+    PMOS cells in one NWell and n+ ring above, load_array at its bottom over cc_pair, so that N3 and N4 run
+    as mirror images. The output stage keeps to the right, the bias to the left, and a few tracks beside
+    load_array at each end let the bias nets and the output nets pass between the two rings off the latch.
     """
-    um = lambda name, side: getattr(block.placed[name].box, side) / 1000
-    width = block.cells["load_array"].bbox().width() / 1000
-    block.place("bias_nmos")
-    block.place("tail_mirror", above=["bias_nmos"])
-    block.place("cc_pair", centre_x=width / 2, above=["tail_mirror"])
-    block.place("out_mirror", "R90", right=width, top=um("cc_pair", "top"))
-    block.place("inverters", right=um("out_mirror", "left") - GAPS["p", "p"] / 1000)
-    block.place("load_array", above=["cc_pair", "out_mirror", "inverters"])
-    block.place("res_array", right_of=["load_array", "out_mirror"])
-    block.place("startup_pmos", above=["load_array"])
-    block.place("out_pair", "M0", right=width, above=["load_array"])
-    block.place("bias_mirror", above=["startup_pmos", "out_pair"])
+    for name in ("res_array", "bias_nmos", "tail_mirror", "cc_pair", "out_mirror", "load_array", "out_pair",
+                 "startup_pmos", "bias_mirror"):
+        block.draw(name)
+    block.split("inverters", "sg13_hv_nmos", "inverters_n")
+    block.split("inverters", "sg13_hv_pmos", "inverters_p")
+    size = {name: (cell_box(cell).width(), cell_box(cell).height()) for name, cell in block.cells.items()}
+
+    # NMOS: RB at the left, then bias_nmos, tail_mirror and cc_pair stacked on rails, the output mirror
+    # standing at the right, the output inverter beside cc_pair
+    block.group("nmos", "p", "VSS")
+    res = block.put("nmos", "res_array", 0, 0)
+    left = res.box.right + SPACE
+    bias = block.put("nmos", "bias_nmos", left, 0)
+    tail = block.put("nmos", "tail_mirror", left, bias.box.top + RAIL)
+    centre = max(res.box.left + tech.dbu(ROUTE_GAP) + size["load_array"][0] // 2, left + size["cc_pair"][0] // 2)
+    pair = block.put("nmos", "cc_pair", tech.grid_nm(centre - size["cc_pair"][0] // 2), tail.box.top + RAIL)
+    inverter = block.put("nmos", "inverters_n", pair.box.right + SPACE, tail.box.top + RAIL)
+    stand = max(bias.box.right, tail.box.right, inverter.box.right) + RAIL
+    block.put("nmos", "out_mirror", stand, 0, "R90")
+
+    # PMOS, drawn from y = 0 and moved up over the NMOS ring: load_array centred over cc_pair, the
+    # start-up device, out_pair and the output inverter on a rail above it, the bias mirror on top
+    block.group("pmos", "n", "VDD")
+    centre = pair.box.center().x
+    load = block.put("pmos", "load_array", tech.grid_nm(centre - size["load_array"][0] // 2), 0)
+    row = load.box.top + RAIL
+    start = block.put("pmos", "startup_pmos", load.box.left, row)
+    output = block.put("pmos", "out_pair", start.box.right + SPACE, row)
+    block.put("pmos", "inverters_p", output.box.right + SPACE, row)
+    block.put("pmos", "bias_mirror", load.box.left, max(output.box.top, start.box.top) + RAIL)
+    block.move("pmos", 0, block.outer("nmos").top + GAPS["p", "n"] - block.outer("pmos").bottom)
+    for name in ("nmos", "pmos"):
+        block.close(name)
 
     # N3 and N4 drop from load_array to the pair as mirror images about its centre, and rise
     # to out_pair's gate joins at its two ends
+    um = lambda name, side: getattr(block.placed[name].box, side) / 1000
     centre = block.placed["cc_pair"].box.center().x / 1000
     middle = um("cc_pair", "bottom") + um("cc_pair", "top")
     hints = {}
@@ -472,14 +714,25 @@ def floorplan(block):
         hints["load_array", net] = (x, um("load_array", "bottom"))
         gate = block.placed["out_pair"].box
         hints["out_pair", net] = ((gate.left if side < 0 else gate.right) / 1000, um("out_pair", "bottom"))
-    return hints
+
+    # the lanes beside load_array's two ends, between the rings: the bias nets pass at the left, the
+    # output stage's nets at the right
+    load = block.placed["load_array"].box
+    nmos, pmos = block.outer("nmos"), block.outer("pmos")
+    lanes = {"bias": kdb.Box(min(nmos.left, pmos.left), nmos.top - tech.dbu(NET_SPREAD), load.left, pmos.top),
+             "output": kdb.Box(load.right, nmos.top - tech.dbu(NET_SPREAD), max(nmos.right, pmos.right), pmos.top)}
+    return hints, lanes
 
 
 def comparator(layout, sizes, name="comparator"):
     """The whole comparator: primitives placed by the floorplan, rings bridged, nets on Metal3 and Metal4, ports labelled."""
     block = Block(layout, sizes, name)
-    hints = floorplan(block)
-    joined = block.bridges()
-    block.connect(block.terminals(joined), hints, keep_out={net: LATCH_CELLS for net in BIAS_NETS})
+    hints, lanes = floorplan(block)
+    keep_out = {net: list(cells) for net, cells in KEEP_OUT.items()}
+    for net in BIAS_NETS:
+        keep_out[net].append(lanes["output"])
+    for net in OUTPUT_NETS:
+        keep_out.setdefault(net, []).append(lanes["bias"])
+    block.connect(block.terminals([]), hints, keep_out=keep_out)
     block.unlabel()
     return block.cell

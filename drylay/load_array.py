@@ -138,7 +138,7 @@ def _track(canvas, y, xs):
     canvas.track2(y, min(xs), max(xs))
 
 
-def _array(layout, sizes, name, upper_owners, lower_owners, drain_first, dummies):
+def _array(layout, sizes, name, upper_owners, lower_owners, drain_first, dummies, ring=True):
     """Two rows facing a drain channel, gates on tracks outside, sources to an n+ ring tied to VDD."""
     loads = _load_devices(sizes)
     cell, unit = devices.mos_unit(layout, loads[0])
@@ -306,7 +306,7 @@ def _array(layout, sizes, name, upper_owners, lower_owners, drain_first, dummies
     # one pSD over every unit and the channel, so that no pSD notch is left between them
     implant = kdb.Region(canvas.cell.begin_shapes_rec(canvas.layer(tech.PSD))).bbox()
     canvas.box(tech.PSD, implant.left, implant.bottom, implant.right, implant.top)
-    inner = oxide_and_ring(canvas, wiring, rings.n_ring, "VDD")
+    inner = oxide_and_ring(canvas, wiring, rings.n_ring if ring else None, "VDD")
     for array_row in (upper, lower):
         edge = inner.top if array_row.side > 0 else inner.bottom
         for column in array_row.sources():
@@ -333,12 +333,12 @@ def _join(canvas, net, x, ys):
     router.route([net])
 
 
-def load_array(layout, sizes, name="load_array"):
+def load_array(layout, sizes, name="load_array", ring=True):
     """M3 to M6 in two rows by gate net, A|B over B|A on one centre, dummies at the ends, n+ ring."""
     loads = _load_devices(sizes)
     counts = {device.name: device.units // 2 for device in loads}
     owners, drain_first = gate_net_row(counts)
-    return _array(layout, sizes, name, owners, owners[::-1], drain_first, True)
+    return _array(layout, sizes, name, owners, owners[::-1], drain_first, True, ring)
 
 
 def load_array_plain(layout, sizes, name="load_array_plain"):

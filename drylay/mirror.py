@@ -107,7 +107,7 @@ def plain_pattern(mirror):
     return [name for device in mirror.devices[1:] + [mirror.diode] for name in [device.name] * (device.units // 2)]
 
 
-def draw_mirror(layout, name, mirror, pattern, dummies):
+def draw_mirror(layout, name, mirror, pattern, dummies, ring=True):
     """One row of abutted units in drain-sharing pairs, gates on a poly bar, sources to the ring.
 
     The diode's drains rise into the gate bar; each output's drains meet a Metal2 track of
@@ -157,7 +157,7 @@ def draw_mirror(layout, name, mirror, pattern, dummies):
     # oxide and ring clear of the gate bar and of the lowest track's vias
     lowest = min(track_y.values()) - PAD1 // 2 - tech.dbu(tech.M1_B)
     wiring = kdb.Box(row.x, min(row.bottom, lowest), row.x + row.width, bar_y + GATE_PAD // 2 + tech.dbu(tech.M1_B))
-    inner = oxide_and_ring(canvas, wiring, RINGS[unit_device.kind], mirror.source)
+    inner = oxide_and_ring(canvas, wiring, RINGS[unit_device.kind] if ring else None, mirror.source)
 
     # sources down to the ring
     for column in range(first, first + count + 1, 2):
@@ -171,7 +171,7 @@ def draw_mirror(layout, name, mirror, pattern, dummies):
     return canvas.cell
 
 
-def draw_folded_mirror(layout, name, mirror, pattern):
+def draw_folded_mirror(layout, name, mirror, pattern, ring=True):
     """The row of the common-centroid pattern cut in its middle, its right half placed under its left half.
 
     Folding keeps point symmetry about the block's centre, so every device and every couple
@@ -256,7 +256,7 @@ def draw_folded_mirror(layout, name, mirror, pattern):
     if mirror.diode.kind == "sg13_hv_pmos":
         implant = kdb.Region(canvas.cell.begin_shapes_rec(canvas.layer(tech.PSD))).bbox()
         canvas.box(tech.PSD, implant.left, implant.bottom, implant.right, implant.top)
-    inner = oxide_and_ring(canvas, wiring, RINGS[mirror.diode.kind], mirror.source)
+    inner = oxide_and_ring(canvas, wiring, RINGS[mirror.diode.kind] if ring else None, mirror.source)
 
     # sources out to the ring, dummies tied to it
     for side, row in rows.items():
@@ -268,10 +268,10 @@ def draw_folded_mirror(layout, name, mirror, pattern):
     return canvas.cell
 
 
-def common_centroid_mirror(layout, name, devices_and_wiring):
+def common_centroid_mirror(layout, name, devices_and_wiring, ring=True):
     """A mirror in one row on a common centre, a dummy at both ends, in a ring of its kind."""
     mirror = mirror_devices(devices_and_wiring)
-    return draw_mirror(layout, name, mirror, mirror_pattern(mirror), True)
+    return draw_mirror(layout, name, mirror, mirror_pattern(mirror), True, ring)
 
 
 def plain_mirror(layout, name, devices_and_wiring):
@@ -280,9 +280,9 @@ def plain_mirror(layout, name, devices_and_wiring):
     return draw_mirror(layout, name, mirror, plain_pattern(mirror), False)
 
 
-def tail_mirror(layout, sizes, name="tail_mirror"):
+def tail_mirror(layout, sizes, name="tail_mirror", ring=True):
     """MTD and MT in one row on a common centre, a dummy at both ends, p+ ring."""
-    return common_centroid_mirror(layout, name, members(sizes, "tail_mirror"))
+    return common_centroid_mirror(layout, name, members(sizes, "tail_mirror"), ring)
 
 
 def tail_mirror_plain(layout, sizes, name="tail_mirror_plain"):
@@ -290,9 +290,9 @@ def tail_mirror_plain(layout, sizes, name="tail_mirror_plain"):
     return plain_mirror(layout, name, members(sizes, "tail_mirror_plain"))
 
 
-def out_mirror(layout, sizes, name="out_mirror"):
+def out_mirror(layout, sizes, name="out_mirror", ring=True):
     """M9 and M10 in one row on a common centre, a dummy at both ends, p+ ring."""
-    return common_centroid_mirror(layout, name, members(sizes, "out_mirror"))
+    return common_centroid_mirror(layout, name, members(sizes, "out_mirror"), ring)
 
 
 def out_mirror_plain(layout, sizes, name="out_mirror_plain"):
@@ -300,13 +300,13 @@ def out_mirror_plain(layout, sizes, name="out_mirror_plain"):
     return plain_mirror(layout, name, members(sizes, "out_mirror_plain"))
 
 
-def bias_mirror(layout, sizes, name="bias_mirror"):
+def bias_mirror(layout, sizes, name="bias_mirror", ring=True):
     """MB3 and MB5 on either side of MB4's middle pair, the row folded in two, dummies at both ends, n+ ring.
 
     One row of the 4 um units would be 56 um long, longer than the block's side.
     """
     mirror = mirror_devices(members(sizes, "bias_mirror"))
-    return draw_folded_mirror(layout, name, mirror, mirror_pattern(mirror))
+    return draw_folded_mirror(layout, name, mirror, mirror_pattern(mirror), ring)
 
 
 def bias_mirror_plain(layout, sizes, name="bias_mirror_plain"):

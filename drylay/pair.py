@@ -76,15 +76,16 @@ def _cover_implant(canvas):
     canvas.box(tech.PSD, implant.left, implant.bottom, implant.right, implant.top)
 
 
-def common_centroid_pair(layout, name, pair, by_gate=False):
+def common_centroid_pair(layout, name, pair, by_gate=False, ring=True):
     """Two rows, ABBA over BAAB, dummies at both ends, in a ring of the devices' kind on their bulk net.
 
     Sources join on a Metal2 track in the channel between the rows, or run out to the ring
     where the source net is the bulk net. With by_gate the rows hold A|B over B|A instead, so
-    that the upper row's two gate nets need no track beyond each other.
+    that the upper row's two gate nets need no track beyond each other. Without its ring the
+    cell is drawn for a shared ring, its sources and dummies ending on its box.
     """
     device, nets = pair_devices(pair)
-    ring, cover = KINDS[device.kind]
+    ring, cover = KINDS[device.kind] if ring else (None, KINDS[device.kind][1])
     cell, unit = devices.mos_unit(layout, device)
     canvas = Canvas(layout, name)
     count = device.units
@@ -278,9 +279,9 @@ def plain_pair(layout, name, pair):
     return canvas.cell
 
 
-def cc_pair(layout, sizes, name="cc_pair"):
+def cc_pair(layout, sizes, name="cc_pair", ring=True):
     """M1 and M2 in two rows, ABBA over BAAB, dummies at both ends, p+ ring."""
-    return common_centroid_pair(layout, name, members(sizes, "cc_pair"))
+    return common_centroid_pair(layout, name, members(sizes, "cc_pair"), ring=ring)
 
 
 def cc_pair_plain(layout, sizes, name="cc_pair_plain"):
@@ -288,9 +289,9 @@ def cc_pair_plain(layout, sizes, name="cc_pair_plain"):
     return plain_pair(layout, name, members(sizes, "cc_pair_plain"))
 
 
-def out_pair(layout, sizes, name="out_pair"):
+def out_pair(layout, sizes, name="out_pair", ring=True):
     """M7 and M8 in two rows by gate net, A|B over B|A, dummies at both ends, sources on the n+ ring."""
-    return common_centroid_pair(layout, name, members(sizes, "out_pair"), by_gate=True)
+    return common_centroid_pair(layout, name, members(sizes, "out_pair"), by_gate=True, ring=ring)
 
 
 def out_pair_plain(layout, sizes, name="out_pair_plain"):

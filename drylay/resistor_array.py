@@ -4,7 +4,7 @@ import klayout.db as kdb
 
 from drylay import devices, rings, tech
 from drylay.geometry import Canvas
-from drylay.rows import LayoutError
+from drylay.rows import LayoutError, keep_box
 
 PORTS = ("R1", "R2", "VSS")
 
@@ -67,7 +67,7 @@ def _extent(canvas, spec):
     return kdb.Region(canvas.cell.begin_shapes_rec(canvas.layer(spec))).bbox()
 
 
-def _array(layout, sizes, name, dummies):
+def _array(layout, sizes, name, dummies, ring=True):
     device = _resistor(sizes)
     cell = devices.rppd(layout, device.unit_w, device.unit_l)
     strip = Strip(layout, cell)
@@ -86,21 +86,24 @@ def _array(layout, sizes, name, dummies):
         right = strip.pad((first + step + 1) * pitch, end)
         canvas.box(tech.METAL1, left.left, left.bottom, right.right, right.top)
 
-    # keep the ring Activ clear of SalBlock (Sal.d), GatPoly (Gat.d) and the pads (M1.b), and off the EXTBlock
+    # keep the ring Activ clear of SalBlock (Sal.d), GatPoly (Gat.d) and the pads (M1.e, since the straps run over 1 um), and off the EXTBlock
     inner = (_extent(canvas, tech.SALBLOCK).enlarged(tech.dbu(tech.SAL_D), tech.dbu(tech.SAL_D))
              + _extent(canvas, tech.GATPOLY).enlarged(tech.dbu(tech.GAT_D), tech.dbu(tech.GAT_D))
-             + _extent(canvas, tech.METAL1).enlarged(tech.dbu(tech.M1_B), tech.dbu(tech.M1_B))
+             + _extent(canvas, tech.METAL1).enlarged(tech.dbu(tech.M1_E), tech.dbu(tech.M1_E))
              + _extent(canvas, tech.EXTBLOCK))
 
     # fill the ring with pSD so that it merges with the strips' pSD; a separate ring pSD
     # would have to keep EXTB.c (0.31 um) from the EXTBlock and pSD.b from the strips' pSD
     canvas.box(tech.PSD, inner.left, inner.bottom, inner.right, inner.top)
-    rings.p_ring(canvas, inner)
-    canvas.label(tech.METAL1, "VSS", inner.left - rings.WIDTH // 2, inner.center().y)
+    if ring:
+        rings.p_ring(canvas, inner)
+        canvas.label(tech.METAL1, "VSS", inner.left - rings.WIDTH // 2, inner.center().y)
+    else:
+        keep_box(canvas.cell, inner)
 
-    # tie both pads of each dummy to the ring
+    # tie both pads of each dummy to the ring, or to the edge of the box where a block draws its shared ring
     if dummies:
-        half = rings.WIDTH // 2
+        half = rings.WIDTH // 2 if ring else 0
         for index in (0, count - 1):
             bottom, top = strip.pad(index * pitch, BOTTOM), strip.pad(index * pitch, TOP)
             canvas.box(tech.METAL1, bottom.left, inner.bottom - half, bottom.right, bottom.top)
@@ -116,9 +119,9 @@ def _array(layout, sizes, name, dummies):
     return canvas.cell
 
 
-def res_array(layout, sizes, name="res_array"):
+def res_array(layout, sizes, name="res_array", ring=True):
     """RB as unit rppd strips in series, a dummy strip on VSS at both sides, p+ ring."""
-    return _array(layout, sizes, name, dummies=True)
+    return _array(layout, sizes, name, dummies=True, ring=ring)
 
 
 def res_array_plain(layout, sizes, name="res_array_plain"):

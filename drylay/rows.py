@@ -89,7 +89,12 @@ def dummy_tie(canvas, dummy, side, ring_edge):
 
 
 def oxide_and_ring(canvas, wiring, ring=rings.p_ring, net="VSS"):
-    """ThickGateOx over every device and gate extension, then a guard ring clear of it and of the wiring box."""
+    """ThickGateOx over every device and gate extension, then a guard ring clear of it and of the wiring box.
+
+    With ring None the cell is drawn for a ring that a block shares among its cells: the box
+    returned is the oxide and the wiring alone, and the wires that would reach the ring end on
+    its edges, where the block draws the ring or a supply rail.
+    """
     def extent(spec):
         return kdb.Region(canvas.cell.begin_shapes_rec(canvas.layer(spec))).bbox()
 
@@ -97,8 +102,39 @@ def oxide_and_ring(canvas, wiring, ring=rings.p_ring, net="VSS"):
     oxide = extent(tech.GATPOLY).enlarged(0, tech.dbu(tech.TGO_C)) + extent(tech.ACTIV).enlarged(tech.dbu(tech.TGO_A), 0)
     oxide += extent(tech.THICKGATEOX)
     canvas.box(tech.THICKGATEOX, oxide.left, oxide.bottom, oxide.right, oxide.top)
+    if ring is None:
+        return keep_box(canvas.cell, oxide + wiring)
     clear = tech.dbu(tech.TGO_B)
     inner = oxide.enlarged(clear, clear) + wiring
     ring(canvas, inner)
     canvas.label(tech.METAL1, net, inner.left - rings.WIDTH // 2, inner.center().y)
     return inner
+
+
+# meta information that holds the box of a cell drawn without its ring; it is not written to the GDS
+BOX = "drylay_box"
+
+
+def keep_box(cell, box):
+    """Record the box of a cell drawn without its ring, whose clearances no shape marks; returns the box."""
+    cell.add_meta_info(kdb.LayoutMetaInfo(BOX, box.to_s()))
+    return box
+
+
+def cell_box(cell):
+    """The box recorded for a cell drawn without its ring, or else the box of its shapes."""
+    text = cell.meta_info_value(BOX)
+    return kdb.Box.from_s(text) if text else cell.bbox()
+
+
+def supply_sides(cell):
+    """Sides of a cell drawn without its ring where Metal1 reaches its box: each needs the ring or a rail there."""
+    layout = cell.layout()
+    box = cell_box(cell)
+    index = layout.find_layer(*tech.METAL1)
+    metal = kdb.Region(cell.begin_shapes_rec(index)).merged() if index is not None else kdb.Region()
+    edges = {"bottom": kdb.Box(box.left, box.bottom, box.right, box.bottom + 1),
+             "top": kdb.Box(box.left, box.top - 1, box.right, box.top),
+             "left": kdb.Box(box.left, box.bottom, box.left + 1, box.top),
+             "right": kdb.Box(box.right - 1, box.bottom, box.right, box.top)}
+    return {side for side, edge in edges.items() if not (metal & kdb.Region(edge)).is_empty()}

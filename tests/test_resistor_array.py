@@ -184,14 +184,14 @@ def test_netlist_is_the_rppd_chain(kit_environment, tmp_path, name):
     for before, after in zip(instances, instances[1:]):
         assert before[2] == after[1] and before[2] not in ports
     for line in instances:
-        assert line[3:] == ["VSS", "rppd", "w=0.5u", "l=32u"]
+        assert line[3:] == ["VSS", "rppd", "w=0.5u", "l=16u"]
     inner = [line[2] for line in instances[:-1]]
     assert len(set(inner)) == len(inner)
 
 
 def test_netlist_follows_an_odd_unit_count(kit_environment, tmp_path):
     changed = tmp_path / "sizes.toml"
-    changed.write_text(SIZES.read_text().replace("unit_l = 32.0\nunits = 7", "unit_l = 32.0\nunits = 5"))
+    changed.write_text(SIZES.read_text().replace("unit_l = 16.0\nunits = 14", "unit_l = 16.0\nunits = 5"))
     netlist.write_all(["res_array"], str(changed), str(tmp_path / "out"))
     _, _, instances = parse(tmp_path / "out" / "res_array.spice")
     print(f"netlist: {[line[1:3] for line in instances]}")
@@ -220,10 +220,10 @@ def test_resistor_as_mos_is_refused(kit_environment):
         netlist.subcircuit("cc_pair", sizes)
 
 
-# Chain resistance at tt: 260 ohm/sq, 7 strips of 32 / 0.5 um.
-# Squares alone: 7 x 260 x 32 / 0.5 = 116,480 ohm. The kit's model widens each strip twice by 6 nm
+# Chain resistance at tt: 260 ohm/sq, 14 strips of 16 / 0.5 um.
+# Squares alone: 14 x 260 x 16 / 0.5 = 116,480 ohm. The kit's model widens each strip twice by 6 nm
 # (weff in the subcircuit, xw in the model card) and adds 35 ohm um / 0.5 um = 70 ohm at each end:
-# 7 x (260 x 32 / 0.512 + 2 x 70) = 7 x (16,250 + 140) = 114,730 ohm.
+# 14 x (260 x 16 / 0.512 + 2 x 70) = 14 x (8,125 + 140) = 115,710 ohm.
 def test_chain_resistance_at_tt(kit_environment, tmp_path):
     netlist.write_all(["res_array"], str(SIZES), str(tmp_path))
     output = ngspice.run(tmp_path, "op.spice", (CASES / "res_array_op.spice").read_text(), timeout=120)
@@ -232,4 +232,4 @@ def test_chain_resistance_at_tt(kit_environment, tmp_path):
     assert len(found) == 1, "ngspice printed no resistance"
     resistance = float(found[0])
     print(f"resistor array: chain resistance at tt {resistance:.0f} ohm")
-    assert resistance == pytest.approx(114_730, rel=0.002)
+    assert resistance == pytest.approx(115_710, rel=0.002)

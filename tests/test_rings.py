@@ -67,6 +67,22 @@ def test_faulty_ring_is_reported(cases, capsys, name, fault):
     assert (code, failures) == (1, [fault])
 
 
+# two cells abutted in one ring: the second device's gate centre is 2.21 um to the right of the first
+SECOND = "at (3.210, 0.500) um"
+SHARED_BOX = "at (-1.300, -1.300) to (5.510, 2.300) um"
+
+
+def test_shared_ring_around_two_abutted_cells_passes(cases, capsys):
+    code, out, _, failures = run(capsys, cases / "shared_ring.gds", "shared_ring")
+    assert (code, failures) == (0, [])
+    assert f"rings: p+ ring on VSS {SHARED_BOX} encloses 2 nmos" in out.splitlines()
+
+
+def test_shared_ring_cut_by_one_grid_step_fails_with_each_place(cases, capsys):
+    code, _, _, failures = run(capsys, cases / "shared_ring_cut.gds", "shared_ring_cut")
+    assert (code, sorted(failures)) == (1, [f"nmos {AT_ORIGIN} has a p+ ring with a gap", f"nmos {SECOND} has a p+ ring with a gap"])
+
+
 @pytest.mark.parametrize("name", ["pair_ringed_first", "pair_bare_first"])
 def test_only_the_device_without_a_ring_is_reported(cases, capsys, name):
     code, out, _, failures = run(capsys, cases / f"{name}.gds", name)

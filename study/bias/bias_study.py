@@ -75,8 +75,8 @@ def _pmos(units, w, l, series=1):
     return ("sg13_hv_pmos", w, l, units, series)
 
 
-def _resistor(units):
-    return ("rppd", 0.5, 32.0, units, 1)
+def _resistor(units, length=32.0):
+    return ("rppd", 0.5, length, units, 1)
 
 
 def _candidate(name, topology, about, **entries):
@@ -101,9 +101,9 @@ CANDIDATES = {item.name: item for item in (
                MB1=_nmos(1, 2, 2), MB2=_nmos(8, 2, 2), MB3=_pmos(2, 1, 4), MB4=_pmos(2, 1, 4),
                MB5=_pmos(1, 1, 4), RB=_resistor(4)),
     # the mirror in half-width units and MS1 as four 15 um links in series, as the sizing table draws them
-    _candidate("triode", "triode", "threshold-referenced, RB of 7 strips in series with the triode NMOS MB6",
+    _candidate("triode", "triode", "threshold-referenced, RB of 14 strips of 16 um in series with the triode NMOS MB6",
                MB1=_nmos(8, 2, 2), MB2=_nmos(2, 1, 8), MB3=_pmos(2, 0.5, 4), MB4=_pmos(6, 0.5, 4),
-               MB5=_pmos(2, 0.5, 4), MB6=_nmos(1, 0.5, 5), RB=_resistor(7), MS1=_pmos(1, 0.3, 15, series=4)),
+               MB5=_pmos(2, 0.5, 4), MB6=_nmos(1, 0.5, 5), RB=_resistor(14, 16.0), MS1=_pmos(1, 0.3, 15, series=4)),
 )}
 
 

@@ -24,11 +24,11 @@ class Case:
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(name)
 
-    def region(self, spec, region):
-        self.cell.shapes(self.layout.layer(*spec)).insert(region)
+    def region(self, spec, region, cell=None):
+        (cell or self.cell).shapes(self.layout.layer(*spec)).insert(region)
 
-    def box(self, spec, left, bottom, right, top):
-        self.region(spec, kdb.Region(kdb.Box(left, bottom, right, top)))
+    def box(self, spec, left, bottom, right, top, cell=None):
+        self.region(spec, kdb.Region(kdb.Box(left, bottom, right, top)), cell)
 
     def shape(self, spec, box):
         self.region(spec, kdb.Region(box))
@@ -36,12 +36,18 @@ class Case:
     def text(self, spec, name, x, y):
         self.cell.shapes(self.layout.layer(*spec)).insert(kdb.Text(name, kdb.Trans(x, y)))
 
-    def mos(self, x, y, kind="nmos"):
+    def mos(self, x, y, kind="nmos", cell=None):
         """Activ 2 x 1 um with a 0.5 um gate across it; the gate region is (x + 750 .. x + 1250, y .. y + 1000)."""
-        self.box(tech.ACTIV, x, y, x + 2000, y + 1000)
-        self.box(tech.GATPOLY, x + 750, y - 200, x + 1250, y + 1200)
+        self.box(tech.ACTIV, x, y, x + 2000, y + 1000, cell)
+        self.box(tech.GATPOLY, x + 750, y - 200, x + 1250, y + 1200, cell)
         if kind == "pmos":
-            self.box(tech.PSD, x - MARGIN, y - MARGIN, x + 2000 + MARGIN, y + 1000 + MARGIN)
+            self.box(tech.PSD, x - MARGIN, y - MARGIN, x + 2000 + MARGIN, y + 1000 + MARGIN, cell)
+
+    def child(self, name, x, y):
+        """A child cell placed at a point, its device drawn at its own origin."""
+        cell = self.layout.create_cell(name)
+        self.mos(0, 0, cell=cell)
+        self.cell.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(x, y)))
 
     def ring(self, inner, net="VSS", tap="p+", contacts=True, cut=None):
         """Closed tap ring whose Activ starts at the inner box, under a Metal1 frame with its label on the left side."""
@@ -81,6 +87,9 @@ class Case:
 # ring inner box around a device at the origin, 1 um clear on every side
 AROUND = kdb.Box(-1000, -1000, 3000, 2000)
 
+# pitch of two cells abutted in a shared ring: the device's 2 um and the Activ space (0.21 um)
+SIDE_BY_SIDE = 2210
+
 
 def nmos_case(name, **ring):
     case = Case(name)
@@ -116,6 +125,15 @@ def nested_case(name, inner_first):
     return case
 
 
+def shared_case(name, cut=None):
+    """Two cells of one device each, abutted side by side, inside one ring that they share."""
+    case = Case(name)
+    for index in range(2):
+        case.child(f"{name}_unit{index}", index * SIDE_BY_SIDE, 0)
+    case.ring(kdb.Box(AROUND.left, AROUND.bottom, AROUND.right + SIDE_BY_SIDE, AROUND.top), cut=cut)
+    return case
+
+
 def empty_case(name):
     """A ring with its label and no device."""
     case = Case(name)
@@ -136,6 +154,8 @@ CASES = {
     "pair_bare_first": lambda name: pair_case(name, False),
     "nested_inner_first": lambda name: nested_case(name, True),
     "nested_outer_first": lambda name: nested_case(name, False),
+    "shared_ring": lambda name: shared_case(name),
+    "shared_ring_cut": lambda name: shared_case(name, cut="activ"),
     "no_labels": lambda name: nmos_case(name, net=None),
     "no_mos": empty_case,
 }
