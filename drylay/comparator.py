@@ -45,8 +45,10 @@ KEEP_OUT = {**{net: LATCH_CELLS for net in BIAS_NETS}, "N7": ("cc_pair", "load_a
 # nets of the output stage, which pass between the rings beside load_array's right end
 OUTPUT_NETS = ("N7", "N8", "N9", "OUT")
 
-# room beside load_array for the nets that pass between the two rings, um: four Metal4 tracks
+# room beside load_array for the nets that pass between the two rings, um: four Metal4 tracks at the
+# left, five at the right, where the output stage's four nets meet more via stacks
 ROUTE_GAP = 1.4
+OUTPUT_LANE = 2.3
 
 # top-level nets the benches probe, and the ports; every net is labelled, only the ports with a pin
 PROBED = ("N3", "N4", "N7", "N8", "B", "E")
@@ -685,7 +687,9 @@ def floorplan(block):
     centre = max(res.box.left + tech.dbu(ROUTE_GAP) + size["load_array"][0] // 2, left + size["cc_pair"][0] // 2)
     pair = block.put("nmos", "cc_pair", tech.grid_nm(centre - size["cc_pair"][0] // 2), tail.box.top + RAIL)
     inverter = block.put("nmos", "inverters_n", pair.box.right + SPACE, tail.box.top + RAIL)
-    stand = max(bias.box.right, tail.box.right, inverter.box.right) + RAIL
+    reach = rings.WIDTH + REACH["p"]
+    lane = pair.box.center().x + size["load_array"][0] // 2 + tech.dbu(OUTPUT_LANE) - reach - size["out_mirror"][1]
+    stand = max(bias.box.right + RAIL, tail.box.right + RAIL, inverter.box.right + RAIL, tech.grid_nm(lane))
     block.put("nmos", "out_mirror", stand, 0, "R90")
 
     # PMOS, drawn from y = 0 and moved up over the NMOS ring: load_array centred over cc_pair, the

@@ -107,10 +107,10 @@ def test_strips_follow_the_table_in_series(name):
 
 # Bounding box, pSD of the ring included, from the rule values:
 # width  = strips x 0.68 - 0.18 + 2 x (0.20 SalBlock over GatPoly + 0.20 Sal.d) + 2 x 0.30 ring + 2 x 0.03 pSD.c1
-#        = 9 x 0.68 - 0.18 + 0.80 + 0.60 + 0.06 = 7.40 um with dummies, 7 x 0.68 - 0.18 + 1.46 = 6.04 um without
-# height = 32 + 2 x 0.43 contact heads + 2 x 0.18 (M1.b from the pads) + 0.60 + 0.06 = 33.88 um
-# area   = 7.40 x 33.88 = 250.71 um2 and 6.04 x 33.88 = 204.64 um2
-@pytest.mark.parametrize("name, area", [("res_array", 250.71), ("res_array_plain", 204.64)])
+#        = 16 x 0.68 - 0.18 + 0.80 + 0.60 + 0.06 = 12.16 um with dummies, 14 x 0.68 - 0.18 + 1.46 = 10.80 um without
+# height = 16 + 2 x 0.43 contact heads + 2 x 0.22 (M1.e from the straps) + 0.60 + 0.06 = 17.96 um
+# area   = 12.16 x 17.96 = 218.39 um2 and 10.80 x 17.96 = 193.97 um2
+@pytest.mark.parametrize("name, area", [("res_array", 218.39), ("res_array_plain", 193.97)])
 def test_area_matches_hand_calculation(name, area):
     _, top = read_top(name)
     box = top.dbbox()
