@@ -11,7 +11,7 @@ FIXTURES = ROOT / "tests" / "fixtures"
 NOMINAL = FIXTURES / "dc_allcorners_d11bb09.txt"
 SIGNOFF_VALUES = FIXTURES / "signoff_values_tt_27_3v3_2_samples.csv"
 # sign-off's two samples on the netlists of the current sizing table
-SIGNOFF_DRAWS = FIXTURES / "signoff_values_tt_27_3v3_2_samples_e7ac679.csv"
+SIGNOFF_DRAWS = FIXTURES / "signoff_values_tt_27_3v3_2_samples_5e15dae.csv"
 SIGNOFF_POINT = "tt temp=27.0 vcm=1.65 vdd=3.3"
 
 
@@ -319,6 +319,6 @@ def test_samples_repeat_signoff_draws(kit_environment, tmp_path):
     print(f"monte carlo: seeds 1 and 2 give {[result[:2] for result in results]}, sigma {row['width_sigma']:.3f} "
           f"against sign-off's {sigma:.3f} mV")
 
-    # sign-off's samples are 56.6 and 60.1 mV: mean 58.35, sigma 3.5 / sqrt(2) = 2.475
+    # sign-off's samples are 56.8 and 60.3 mV: mean 58.55, sigma 3.5 / sqrt(2) = 2.475
     assert row["width_sigma"] == pytest.approx(sigma, abs=0.01)
-    assert row["width_mean"] == pytest.approx(58.35, abs=0.01)
+    assert row["width_mean"] == pytest.approx(58.55, abs=0.01)
