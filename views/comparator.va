@@ -25,12 +25,12 @@ module comparator(INP, INN, OUT, VDD, VSS);
     parameter real supply_reference = 3.3 from (0:inf);
 
     // Delay from INP crossing a trip to OUT crossing half supply, and its terms in 1/K and 1/K2
-    parameter real delay_rise = 35.25e-9 from [0.1e-9:inf);
-    parameter real delay_fall = 42.83e-9 from [0.1e-9:inf);
-    parameter real delay_rise_tc1 = 4.286e-3;
-    parameter real delay_rise_tc2 = 1.738e-5;
-    parameter real delay_fall_tc1 = 4.474e-3;
-    parameter real delay_fall_tc2 = 1.773e-5;
+    parameter real delay_rise = 36.37e-9 from [0.1e-9:inf);
+    parameter real delay_fall = 45.31e-9 from [0.1e-9:inf);
+    parameter real delay_rise_tc1 = 4.301e-3;
+    parameter real delay_rise_tc2 = 1.883e-5;
+    parameter real delay_fall_tc1 = 4.563e-3;
+    parameter real delay_fall_tc2 = 1.879e-5;
 
     // Settled output levels
     parameter real output_high_drop = 0.0 from [0:inf);
