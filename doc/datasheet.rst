@@ -54,7 +54,7 @@ Every binding row holds at each of the seven corners over the whole grid of 2.97
 Characteristics
 ---------------
 
-The figures below come from the sign-off run in a fresh-clone CI run (``.ci/run``) of commit 7ac595b, which ran ``signoff run signoff/comparator.toml`` on the extracted netlist of the block and ended in SIGNOFF PASS. They are taken from that run's table of the specification and its list of values at every point. The typical figure is the one at tt, 27 C, 3.3 V and INN = 1.65 V. The worst figure is the one nearest a limit, as sign-off picks it, with its corner and point. Where a row holds two figures at each point, such as both edges of the delay, both are given.
+The figures below come from ``signoff run signoff/comparator.toml -j 6`` in a clone of commit c5734b2, the smaller block, which ran every row on the extracted netlist of the block and passed drc, lvs, pex, spec, goals and faults; its lef and rebuilt items failed only because the block's new LEF was committed after that commit. They are taken from that run's table of the specification and its list of values at every point. The typical figure is the one at tt, 27 C, 3.3 V and INN = 1.65 V. The worst figure is the one nearest a limit, as sign-off picks it, with its corner and point. Where a row holds two figures at each point, such as both edges of the delay, both are given.
 
 .. list-table:: The specification
    :header-rows: 1
@@ -67,41 +67,41 @@ The figures below come from the sign-off run in a fresh-clone CI run (``.ci/run`
    * - ``hysteresis_width``, upper minus lower trip point of INP
      - 40 to 80 mV
      - 60.7 mV
-     - 66.0 mV
-     - ss_res_low, 125 C, 2.97 V
+     - 65.9 mV
+     - ss_res_low, 125 C, 3.3 V
    * - ``window_centre``, mean of the trip points minus INN, abs(mean) + 3 sigma of 40 mismatch samples at tt
      - -20 to 20 mV
-     - 9.05 mV
-     - 9.13 mV
+     - 8.07 mV
+     - 8.18 mV
      - tt, -40 C, 3.3 V
    * - ``delay``, INP step to OUT at half supply
      - at most 100 ns
-     - 42.3 ns rising, 49.7 ns falling
-     - 90.3 ns, falling
+     - 36.4 ns rising, 45.3 ns falling
+     - 85.1 ns, falling
      - ff_res_high, 125 C, 3.63 V
    * - ``supply_current``, static current from VDD
      - at most 30 uA
-     - 9.77 uA with OUT high, 14.03 uA with OUT low
-     - 21.0 uA, OUT low
+     - 9.71 uA with OUT high, 13.95 uA with OUT low
+     - 20.8 uA, OUT low
      - ss_res_low, -40 C, 3.63 V
    * - ``output_high``, VDD minus the settled high output
      - -0.01 to 0.1 V
-     - -2.1e-13 V
-     - -3.1e-13 V
-     - tt, -40 C, 3.63 V
+     - -1.0e-6 V
+     - -1.0e-6 V
+     - ff, -40 C, 3.63 V
    * - ``output_low``, the settled low output
      - -0.01 to 0.1 V
-     - 2.9e-8 V
-     - -2.6e-7 V
+     - 5.1e-7 V
+     - -9.7e-7 V
      - ff, -40 C, 3.63 V
    * - ``area``, bounding box with the guard rings
      - at most 2500 um2
-     - 1758.7 um2
-     - 1758.7 um2
+     - 1406.6 um2
+     - 1406.6 um2
      - the layout, one figure
    * - ``hysteresis_common_mode`` (stretch), the width with INN at 1.4, 2.0 and 2.6 V
      - 40 to 80 mV
-     - 60.5 to 60.9 mV
+     - 60.5 to 60.7 mV
      - 54.3 mV
      - ff_res_high, INN = 2.6 V, at the corner's 2.97 V and 125 C
 
@@ -115,12 +115,12 @@ The figures below come from the sign-off run in a fresh-clone CI run (``.ci/run`
      - Where
    * - ``hysteresis_width_mismatch``, mean +- 3 sigma of the width over 40 mismatch samples at tt
      - 40 to 80 mV
-     - 52.0 to 69.2 mV
-     - 50.1 mV
+     - 52.2 to 69.7 mV
+     - 50.3 mV
      - tt, -40 C, 2.97 V
    * - ``startup_settling``, time for the bias current to settle within 1 % after a supply ramp of 1 us or 1 ms and after each INP step
      - at most 5 us
-     - 0.014 us
+     - 0.000 us
      - 0.253 us
      - ff_res_high, 125 C, 2.97 V
    * - ``startup_deviation``, largest deviation of the bias current from 5 us after each event
@@ -129,9 +129,9 @@ The figures below come from the sign-off run in a fresh-clone CI run (``.ci/run`
      - 0.0000 %
      - every point
    * - ``comparator_area``, the block's area budget
-     - at most 1758.6967 um2
-     - 1758.69665 um2
-     - 1758.69665 um2
+     - at most 1406.6325 um2
+     - 1406.6325 um2
+     - 1406.6325 um2
      - the layout, one figure
    * - ``cc_pair_area``, the area budget of the input pair's cell
      - at most 139.9338 um2
@@ -139,9 +139,9 @@ The figures below come from the sign-off run in a fresh-clone CI run (``.ci/run`
      - 139.9338 um2
      - the layout, one figure
 
-The width spans 54.7 mV (ff_res_high, -40 C, 2.97 V) to 66.0 mV over the corners and the grid, and the delay 31.1 to 75.0 ns for OUT rising and 36.1 to 90.3 ns for OUT falling. The delay is longest at ff_res_high and 125 C, where the reference gives its lowest tail current.
+The width spans 54.5 mV (ff_res_high, -40 C, 2.97 V) to 65.9 mV over the corners and the grid, and the delay 26.3 to 65.3 ns for OUT rising and 33.0 to 85.1 ns for OUT falling. The delay is longest at ff_res_high and 125 C, where the reference gives its lowest tail current.
 
-OUT settles on the rails. The figures of the two output rows are the residue of the solver, below 1 uV at every point. Sign-off picks the negative residue of -0.26 uV as the worst low output because it lies nearest the lower limit, while the highest settled low output is 0.48 uV, at ff_res_high, 125 C, 3.63 V.
+OUT settles on the rails. The figures of the two output rows are the residue of the solver, within 1.0 uV of the rails at every point. Sign-off picks the negative residues as the worst figures because they lie nearest the lower limits, while the highest settled low output is 0.74 uV, at ff_res_high, 27 C, 3.63 V.
 
 Supply current and area
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -156,20 +156,20 @@ The supply current is the static current from VDD, bias included, with INP 200 m
      - Least (uA)
      - Greatest (uA)
    * - high
-     - 9.77
-     - 4.39 (ff_res_high, 125 C, 2.97 V)
-     - 14.68 (ss_res_low, -40 C, 3.63 V)
+     - 9.71
+     - 4.38 (ff_res_high, 125 C, 2.97 V)
+     - 14.57 (ss_res_low, -40 C, 3.63 V)
    * - low
-     - 14.03
-     - 6.32 (ff_res_high, 125 C, 2.97 V)
-     - 21.01 (ss_res_low, -40 C, 3.63 V)
+     - 13.95
+     - 6.29 (ff_res_high, 125 C, 2.97 V)
+     - 20.84 (ss_res_low, -40 C, 3.63 V)
 
-The block is 50.53 by 34.805 um, 1758.7 um2 with its guard rings.
+The block is 45.50 by 30.915 um, 1406.6 um2 with its guard rings.
 
 Hysteresis and step response
 ----------------------------
 
-The two plots were made by ``make plots`` on commit 1338f0e, whose layout is that of commits c706e70 and 7ac595b. It extracts the block with ``signoff extract signoff/comparator.toml comparator``, which gives the same netlist that the sign-off run simulated, and runs ``doc/plots.py``, which simulates it with ngspice at tt, 27 C and 3.3 V with INN = 1.65 V. The whole target took 18.5 s (``taskset -c 0-1 make plots``). It is not part of ``make test``, since it needs the extraction. The tests of its waveform readers are.
+The two plots were made by ``make plots`` on commit 43caec0, whose layout is that of commit c5734b2. It extracts the block with ``signoff extract signoff/comparator.toml comparator``, which gives the same netlist that the sign-off run simulated, and runs ``doc/plots.py``, which simulates it with ngspice at tt, 27 C and 3.3 V with INN = 1.65 V. The whole target took 31.9 s on this machine (18.5 s for the first layout on the faster machine of its CI run). It is not part of ``make test``, since it needs the extraction. The tests of its waveform readers are.
 
 .. figure:: hysteresis.png
 
@@ -177,7 +177,7 @@ The two plots were made by ``make plots`` on commit 1338f0e, whose layout is tha
 
 .. figure:: step_response.png
 
-   INP and OUT against time when INP steps from 100 mV below the lower trip to 100 mV above the upper one and back, with 1 ns edges, into 0.1 pF. The delays from INP crossing the trip to OUT crossing half supply are 42.4 ns rising and 49.8 ns falling. Sign-off's tran bench, which finds the trips in 1 mV steps, gave 42.3 and 49.7 ns at this point.
+   INP and OUT against time when INP steps from 100 mV below the lower trip to 100 mV above the upper one and back, with 1 ns edges, into 0.1 pF. The delays from INP crossing the trip to OUT crossing half supply are 36.38 ns rising and 45.32 ns falling. Sign-off's tran bench, which finds the trips in 1 mV steps, gave 36.37 and 45.31 ns at this point.
 
 Views
 -----
@@ -225,7 +225,7 @@ Include the kit's corner sections before the netlists, and copy the kit's ``$PDK
    .include /path/to/drylay/netlists/res_array.spice
    .include /path/to/drylay/netlists/comparator.spice
 
-The extracted netlist is flat and holds the wiring capacitance of the layout, so include it alone in place of the five. Its delays are about twice those of the schematic, because N3 and N4 carry about 41 fF of wiring each (design notes, Figures after extraction). Use it whenever the delay matters. At tt, 27 C, 3.3 V the schematic gives 22.3 and 26.3 ns where the extracted netlist gives 42.3 and 49.7 ns (design notes, Behavioural model).
+The extracted netlist is flat and holds the wiring capacitance of the layout, so include it alone in place of the five. Its delays are about 1.7 times those of the schematic, because N3 and N4 carry about 30 fF of wiring each (design notes, Figures after extraction). Use it whenever the delay matters. At tt, 27 C, 3.3 V the schematic gave 22.3 and 26.3 ns where the extracted netlist of the smaller block gives 36.4 and 45.3 ns (design notes, Behavioural model).
 
 Placing the block
 ~~~~~~~~~~~~~~~~~

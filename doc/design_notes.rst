@@ -447,47 +447,75 @@ Extracted alone, ``load_array`` gives 18.0 fF on N3 and 18.1 fF on N4, 6.6 fF be
 The whole layout
 ----------------
 
-The block is laid out by ``drylay/comparator.py`` in one ``klayout.db`` layout. It calls the generators of the ten primitives on that layout and places their cells, so each kit PCell variant exists once under a name of its own. Each primitive keeps its ring. A cell is placed next to another at the least space that their facing edges need: 0.31 um between two p+ rings (pSD space), 0.21 um between a p+ ring and an NWell (NW.f from the p+ Activ), and two NWells overlap by 0.27 um, so that their n+ rings keep 0.21 um of Activ space and the wells merge.
+The block is laid out by ``drylay/comparator.py`` in one ``klayout.db`` layout. It calls the generators of the primitives on that layout and places their cells, so each kit PCell variant exists once under a name of its own. The first layout (commit 72abc8e) placed every primitive with its own ring, 50.53 by 34.81 um, 1758.7 um2. Its cells' boxes added up to 1432 um2, and their rings with the rings' space to the devices took about 346 um2 of it.
 
-.. figure:: comparator.png
+Shared rings
+~~~~~~~~~~~~
 
-   The comparator as built by ``make`` on commit 72abc8e (``doc/picture.py``).
+Each generator can now draw its devices without a ring (``ring=False``). The cell then ends where its oxide and its wiring end, and the wires that went to the ring (sources, dummy ties) end on the edge of its box. The box is kept as meta information of the cell, since no shape marks the clearances, and it is not written to the GDS. The standalone primitives keep their rings, their own sign-off and their budgets.
 
-The floorplan estimate below was made strip by strip from the cells' sizes before the second floorplan was drawn, and the drawn block matches it.
+The block holds two groups: the NMOS cells and RB in one p+ ring tied to VSS, and the PMOS cells in one NWell inside one n+ ring tied to VDD. Inside a group the cells stand side by side 0.24 um apart (M2.e) and one above the other 0.30 um apart, the width of a Metal1 supply rail. On every side where a cell's supply wires end, the block draws a rail to the next cell, run along the gap until it meets a cell or the ring, or a strip out to the ring. Every rail must reach the ring, or the build stops with its place. One ThickGateOx covers the devices of a group and, in the NWell, one pSD covers the PMOS units, so no notch is left between cells; RB's pSD is carried to the ring's where the gap would be under pSD.b. The ring keeps 0.27 um (TGO.b) from the oxide. Each ring is the supply port of its group, with a via stack to its label on Metal3.
+
+The ring check, the strap check, LU.b, the wide-metal check and the centroid check run on the block unchanged in meaning. On commit {layout_commit} the ring check finds all 152 MOS devices in their rings, the strap check both rings on their labels, and the worst N+ point lies 8.8 um from a substrate tie against the 20 um of LU.b. ``tests/cases/draw_rings.py`` draws two cells abutted inside one ring, which passes, and the same ring cut by one grid step, which fails with the place of both devices.
+
+Floorplan
+~~~~~~~~~
+
+The cells were reshaped where that packs the box better. RB holds the same 224 um of strip as 14 strips of 0.5/16 um, so that it stands no taller than the three NMOS rows beside it. Two strips of 16 um have 0.85 % more resistance than one of 32 um at tt (16.53 against 16.39 kOhm, one ngspice operating point), from the heads of the extra contacts, so the reference current falls by about as much. The output inverters are drawn as two cells, the NMOS pair in the NMOS ring and the PMOS pair in the NWell, each in one row, so that every gate pad faces out. ``tail_mirror``, ``bias_nmos`` and ``bias_mirror`` keep their shapes, since their rows fill the strips as they are.
+
+The estimate below was made strip by strip from the sizes of the cells drawn without their rings before the floorplan was coded, and is given with the sizes of the final cells. The first estimate had the PMOS inverters in two rows (3.30 by 5.25 um), which would have made the second PMOS row 1.5 um taller.
 
 .. list-table::
    :header-rows: 1
 
-   * - Strip, bottom to top
+   * - Group, bottom to top
      - Cells (width x height, um)
      - Height (um)
-   * - 1
-     - ``bias_nmos`` (31.20 x 7.09); ``inverters`` (4.92 x 11.69) and ``out_mirror`` turned upright (3.04 x 15.84) at the right
-     - 7.09
-   * - 2
-     - ``tail_mirror`` (30.60 x 4.54)
-     - 4.54 + 0.31
-   * - 3
-     - ``cc_pair`` (17.34 x 8.07), centred under ``load_array``
-     - 8.07 + 0.31
-   * - 4
-     - ``load_array`` (42.82 x 5.14)
-     - 5.14 + 0.21
-   * - 5
-     - ``startup_pmos`` (18.54 x 4.90) at the left, ``out_pair`` (20.74 x 5.14) at the right
-     - 5.14 - 0.27
-   * - 6
-     - ``bias_mirror`` (34.84 x 4.53)
-     - 4.53 - 0.27
-   * - right column
-     - ``res_array`` standing (7.40 x 33.88), 0.31 um from ``out_mirror``
-     - 33.88
+   * - NMOS, left
+     - RB (11.50 x 17.30) standing
+     - 17.30
+   * - NMOS, row 1
+     - ``bias_nmos`` (30.00 x 5.89)
+     - 5.89 + 0.30
+   * - NMOS, row 2
+     - ``tail_mirror`` (29.40 x 3.35)
+     - 3.35 + 0.30
+   * - NMOS, row 3
+     - ``cc_pair`` (16.14 x 7.36) centred under ``load_array``, the NMOS inverters (3.48 x 4.01) beside it
+     - 7.36
+   * - NMOS, right
+     - ``out_mirror`` (1.85 x 14.64) standing
+     - 14.64
+   * - NMOS ring
+     - 0.27 (TGO.b) + 0.30 + 0.03 (pSD) at each side
+     - 18.23 in all
+   * - space
+     - NW.f from the p+ ring
+     - 0.21
+   * - PMOS, row 1
+     - ``load_array`` (41.20 x 3.52)
+     - 3.52 + 0.30
+   * - PMOS, row 2
+     - ``startup_pmos`` (16.92 x 3.28), ``out_pair`` (19.12 x 3.77), the PMOS inverters (5.06 x 4.11)
+     - 3.77 + 0.30
+   * - PMOS, row 3
+     - ``bias_mirror`` (33.22 x 2.94), beside the top of the PMOS inverters
+     - 2.94
+   * - PMOS ring
+     - 0.27 (TGO.b) + 0.30 + 0.24 (NW.e) at each side
+     - 12.43 in all
 
-The strips add up to 34.81 um and the left column is 42.82 um wide, so the block is 50.53 by 34.81 um, 1758.7 um2, against 1436.6 um2 of cells (82 %) and the specification's 2500 um2. The first floorplan stacked the same cells in seven rows 42.82 um wide, with the resistor lying along the bottom, and took 1820.5 um2. Standing the resistor at the right removed one row.
+The NMOS group is 45.50 um wide: RB, 0.24, ``bias_nmos``, and ``out_mirror`` moved right until the lane beside ``load_array``'s right end holds five Metal4 tracks. The estimate gives 45.50 by 30.87 um, about 1405 um2, against 1460 um2 planned. The drawn block is 45.50 by 30.915 um, 1406.6 um2 (``make`` on commit {layout_commit}), since a via pad of the top-level routes reaches 0.045 um below the NMOS ring. That is 20.0 % less than the first layout, and the cells drawn without their rings add up to 1024.6 um2 (73 % of the box).
 
-``load_array`` sits above ``cc_pair``, which is centred under it, and N3 and N4 drop from the array to the pair's drains as mirror images, 3 um either side of the pair's centre. The output stage keeps to the right, where OUT leaves the inverters, and N9 stays inside ``inverters``. The bias cells are at the left and the top.
+.. figure:: comparator.png
 
-Top-level nets run on Metal3 along x and Metal4 along y over the cells, routed by the library's router on that stack of two metals. The plan routed them in channels between the cells on Metal1 and Metal2. The cells use Metal1 and Metal2 throughout, and ``cc_pair`` and ``out_pair`` hold their drain tracks between the gate joins at both ends, so no Metal1 or Metal2 path leaves them, and channels would have cost about a tenth of the block's area. Each port is reached by a via stack at the point of its metal nearest the net's other ports, or at the point that the floorplan asks for N3 and N4. Rings of one kind that face each other across the least space are joined by short Metal1 bridges, and every other ring gets a via stack to the routed VDD or VSS. The strap check (``make straps``) finds all eleven rings of the block on their top-level labels.
+   The comparator as built by ``make`` on commit {layout_commit} (``doc/picture.py``).
+
+``load_array`` sits above ``cc_pair``, which is centred under it, and N3 and N4 drop from the array to the pair's drains as mirror images, 3 um either side of the pair's centre. The output stage keeps to the right and the bias to the left. ``load_array`` spans the NWell, so every net between the two rings passes beside one of its ends: the bias nets A, C, IREF and START in a lane of four Metal4 tracks at the left, over RB and the n+ ring, and N7, N8, N9 and OUT in a lane of five tracks at the right. Keep-out boxes of the router hold each set of nets to its lane, keep the bias nets off ``cc_pair``, ``load_array`` and ``out_pair``, and keep OUT and N9 off those and the bias cells. In the extraction of commit {layout_commit}, no capacitance above 0.3 fF joins OUT or N9 to A, B, C, E, N3 or N4.
+
+What would take the block further: the rails are 0.30 um wide and could be 0.16 um (M1.a), about 0.6 um of height; ``out_mirror`` stands 0.7 um further right than its neighbours need, to widen the output lane, and the space beside ``cc_pair`` and above ``tail_mirror`` at the right holds only the NMOS inverters (about 60 um2); ``bias_mirror`` leaves about 8 by 3 um free at the top right; and ``load_array``, which sets the NWell's width, could fold into four rows of one gate net each, at the cost of the N3 and N4 wiring measured above.
+
+Top-level nets run on Metal3 along x and Metal4 along y over the cells, routed by the library's router on that stack of two metals. Each port is reached by a via stack at the point of its metal nearest the net's other ports, or at the point that the floorplan asks for N3 and N4. A stack keeps its space from the other nets' metal and from its own net's metal that it does not touch, which would leave a notch.
 
 Every net of the block is labelled on Metal3 in the top cell, and only the ports INP, INN, OUT, VDD and VSS carry a pin shape. ``signoff extract signoff/comparator.toml comparator`` gives the subcircuit the ports INP INN OUT VDD VSS only, so no inner label became a pin.
 
@@ -535,58 +563,72 @@ The width agrees to the bench's resolution of 0.1 mV, and the wires are short ag
 Figures after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every binding row is now held on the extracted netlist at every corner and grid point. The table compares the worst figure of each row in the sign-off run of the fresh-clone ``.ci/run`` of commit 7ac595b with that of the schematic on commit 76664f8 (Schematic figures after the half-width units above). The run of commit c706e70, before the start-up bench took longer steps during its ramp (Simulation budget below), gave the same figures but for the start-up rows, 0.258 us and 0.025 %.
+Every binding row is held on the extracted netlist at every corner and grid point. The table gives the worst figure of each row in three sign-off runs: the fresh-clone ``.ci/run`` of commit 7ac595b (the first layout), the fresh-clone ``.ci/run`` of commit 95e4248 (the load array by gate net, each primitive in its own ring), and ``signoff run signoff/comparator.toml -j 6`` in a clone of commit c5734b2 (the shared rings, RB as 14 strips). The last passed drc, lvs, pex, spec, goals and faults, and failed lef and rebuilt only because the new layout's LEF was committed after it. The schematic of commit 76664f8 is in Schematic figures after the half-width units above.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
-     - Schematic, 76664f8
      - Extracted, 7ac595b
-     - Where (extracted)
+     - Extracted, 95e4248
+     - Extracted, c5734b2
+     - Where (c5734b2)
    * - hysteresis_width
      - 54.7 to 66.0 mV
      - 54.7 to 66.0 mV
-     - ff_res_high, -40 C, 2.97 V and ss_res_low, 125 C, 2.97 V
+     - 54.5 to 65.9 mV
+     - ff_res_high, -40 C, 2.97 V and ss_res_low, 125 C, 3.3 V
    * - hysteresis_width_mismatch (tt)
-     - 50.2 to 70.8 mV
      - 50.1 to 69.2 mV
+     - 50.2 to 69.5 mV
+     - 50.3 to 69.7 mV
      - tt, -40 C, 2.97 V and tt, 27 C, 2.97 V
    * - window_centre (tt)
-     - 8.4 mV
      - 9.1 mV
+     - 9.6 mV
+     - 8.2 mV
      - tt, -40 C, 3.3 V
    * - delay
-     - 48.0 ns
      - 90.3 ns
+     - 78.9 ns
+     - 85.1 ns
      - ff_res_high, 125 C, 3.63 V
    * - supply_current
      - 21.0 uA
      - 21.0 uA
+     - 20.8 uA
      - ss_res_low, -40 C, 3.63 V
    * - output_high, output_low
-     - within 1e-12 V and 7e-7 V
      - within 4e-13 V and 5e-7 V
+     - within 3e-13 V and 5e-7 V
+     - within 1.0e-6 V and 1.0e-6 V
      -
    * - startup_settling
      - 0.25 us
      - 0.25 us
+     - 0.25 us
      - ff_res_high, 125 C, 2.97 V
    * - startup_deviation
-     - 0.0025 %
+     - 0.0000 %
+     - 0.0001 %
      - 0.0000 %
      - every point
    * - area
-     -
      - 1758.7 um2
+     - 1758.7 um2
+     - 1406.6 um2
      -
 
-The delay moved most. N3 and N4 still carry about 41 fF of wiring each, 17 fF of it between them, against about 50 fF of gate on each node, so the latch regenerates about twice as slowly as on the schematic. The delay keeps 9.7 % of margin at its worst point. The width, the current and the start-up barely moved, because the bias nodes and the tail carry little wiring against RB's resistance.
+The load array by gate net took N3 and N4 from about 41 fF of wiring each to 29.7 fF, and the worst delay from 90.3 to 78.9 ns (21 % of margin). The shared rings keep N3 and N4 at 29.8 fF each, 9.3 fF between them, but the output stage's nets run longer: N7 carries 14.4 fF and N8 15.3 fF, against 11.4 and 10.4 fF before, since ``out_mirror`` stands at the far right and ``out_pair`` above ``load_array``. The worst delay is 85.1 ns, 15 % from the limit. RB has 0.85 % more resistance, so the tail current is about as much lower, and the narrowest width is 0.2 mV and the largest supply current 0.2 uA lower than before. The output rows' figures are the solver's residue at every point; on the smaller block it settles 1.0 uV from the rails, against 3e-13 V before.
 
 Planted faults
 --------------
 
-Each fault is a patch in ``tests/faults/`` that sign-off applies to a copy of the project before it rebuilds the block (``make build/gds/comparator.gds``). Each patch says in its first lines that it is a deliberate test bug. The figures below are those that the sign-off run of commit 7ac595b reports under each fault, read from its ``report.json`` by ``python3 -m drylay.fault_figures``.
+Each fault is a patch in ``tests/faults/`` that sign-off applies to a copy of the project before it rebuilds the block (``make build/gds/comparator.gds``). Each patch says in its first lines that it is a deliberate test bug.
+
+Each of the three spec faults fails a project row that repeats its row's figure and limits at one point: the corner and grid point where the clean block lies nearest the limit that the fault pushes towards. The dropped cross-coupling pushes the width down, so ``hysteresis_width_narrowest`` holds the width at ff_res_high, -40 C, 2.97 V; the doubled feedback width pushes it up, so ``hysteresis_width_widest`` holds it at ss_res_low, 125 C, 2.97 V; and the starved tail slows the block, so ``delay_slowest`` holds the delay at ff_res_high, 125 C, 3.63 V. The sign-off run of commit d297e05 chose the points, and that of commit c5734b2 on the smaller block gives the same ones (the width there is 54.5 mV at all three supplies, and 65.9 mV at both 2.97 and 3.3 V). The full rows still run at every corner and grid point, and the LVS entry of the doubled width is unchanged.
+
+The figures below are those that sign-off reports under each fault in the fresh-clone ``.ci/run`` of commit 95e4248 and in the run of commit c5734b2, read from ``report.json`` by ``python3 -m drylay.fault_figures``.
 
 .. list-table::
    :header-rows: 1
@@ -594,43 +636,52 @@ Each fault is a patch in ``tests/faults/`` that sign-off applies to a copy of th
    * - Fault
      - What the patch draws
      - Must fail
-     - Figures under the fault
+     - Under the fault, 95e4248
+     - Under the fault, c5734b2
    * - ``drop_cross_coupling``
      - the gates of M5 and M6 on their own drains, so they are diodes beside M3 and M4
-     - ``spec:hysteresis_width``
-     - -0.001 to 0.001 mV at all 63 points
+     - ``spec:hysteresis_width_narrowest``
+     - 0 mV
+     - 0 mV
    * - ``double_feedback_width``
      - M5 and M6 at twice their units (alpha = 3.2), the netlists unchanged
-     - ``spec:hysteresis_width``
-     - 133.8 to 164.4 mV at all 63 points
+     - ``spec:hysteresis_width_widest``
+     - 164.4 mV
+     - 164.1 mV
    * - ``double_feedback_width_lvs``
      - the same
      - ``lvs:comparator``
      - M5 and M6 at W = 16 um against 8 um
+     - the same
    * - ``starved_tail``
      - MT with the two units of MTD and MTD with the eight of MT, so the tail mirrors IREF at 1 : 4 instead of 4 : 1
-     - ``spec:delay``
-     - 308.9 to 888.0 ns at all 126 points
+     - ``spec:delay_slowest``
+     - 637.4 and 770.1 ns
+     - 663.1 and 853.4 ns
    * - ``deleted_block_ring``
-     - ``tail_mirror`` without its p+ ring
+     - on 95e4248, ``tail_mirror`` without its p+ ring; on the smaller block, the NMOS group without its shared p+ ring
      - the ring check on the block
-     - "has no closed p+ ring tied to VSS", for ``tail_mirror``'s 12 gates and for ``cc_pair``'s, whose ring reached VSS only through its bridge to ``tail_mirror``'s ring
+     - "has no closed p+ ring tied to VSS", for ``tail_mirror``'s devices and ``cc_pair``'s
+     - "has no closed p+ ring tied to VSS", for all 51 NMOS devices
    * - ``padded_dummy_row_block``
      - a third row of dummy units under ``cc_pair`` and ``out_pair``
      - the block's area row ``comparator_area``
      - 1967.4 um2 against 1758.7 um2
+     - 1679.3 um2 against 1406.6 um2
    * - ``removed_supply_strap``
-     - ``res_array``'s ring without its bridge and via stack
+     - on 95e4248, ``res_array``'s ring without its bridge and via stack; on the smaller block, only the Metal3 pad of the NMOS ring's via stack to VSS
      - the strap check on the block
      - "1 of 11 rings do not reach their label"
+     - "1 of 2 rings do not reach their label"
    * - ``padded_dummy_row`` and ``deleted_guard_ring``
      - the primitive faults of the first landing, on the pair generator
      - ``cc_pair_area``, and the ring check on the primitives
-     - as before
+     - 204.5 um2 against 139.9 um2, and the ring check
+     - the same
 
 The starved tail follows the square-wave study's depth. Its one MT unit of 2/4 um against MTD's two of 2/2 um is a mirror ratio of 1 : 4, and the mirror generator draws drain-sharing pairs, which cannot hold one unit, so the patch reaches the same ratio by swapping the two unit counts. The delays stay inside the 2 us that the tran bench follows each edge, so every run gives a figure.
 
-The faults that simulate a row take about as long as the row itself: 63 dc runs for each width fault and 63 tran runs for the starved tail, each with its own build and extraction of the patched copy.
+The padded dummy row grows ``cc_pair`` by a third row, which makes the NMOS group taller and wider, so the block's box grows from 1406.6 to 1679.3 um2. On the smaller block the deleted ring takes the shared ring of every NMOS cell, and the removed strap leaves the VSS label on a Metal3 pad of its own, so LVS fails under it as well.
 
 Behavioural model
 -----------------
@@ -662,7 +713,7 @@ Each trip point is a voltage of INP against INN. With T in C and VDD in V, the m
 - trip(T, VDD) = trip + tc1 (T - 27) + tc2 (T - 27)^2 + vc (VDD - 3.3) for each trip point, and
 - delay(T) = delay (1 + tc1 (T - 27) + tc2 (T - 27)^2) for each edge.
 
-The defaults come from the extracted comparator at tt. The trips and delays are those of the model check in ``make test`` on commit 122e1b5 (``python3 -m drylay.checks.model``), whose transistor figures are those of the design of commit 72abc8e. The output levels and supply currents come from ``signoff sim signoff/comparator.toml tran supply --corner tt --samples 0 --at vdd=3.3 --at temp=27`` on commit 72abc8e.
+The defaults come from the extracted comparator at tt. The trips are those of the model check in ``make test`` on commit 122e1b5 (``python3 -m drylay.checks.model``), whose transistor figures are those of the design of commit 72abc8e. The delays are those of the same check on the smaller block, commit 43caec0, whose wiring moved them; the trips of that block lie within 0.2 mV of these. The output levels and supply currents come from ``signoff sim signoff/comparator.toml tran supply --corner tt --samples 0 --at vdd=3.3 --at temp=27`` on commit 72abc8e.
 
 .. list-table::
    :header-rows: 1
@@ -692,15 +743,15 @@ The defaults come from the extracted comparator at tt. The trips and delays are 
      - C, V
      - the point of the defaults
    * - ``delay_rise``, ``delay_fall``
-     - 42.34e-9, 49.72e-9
+     - 36.37e-9, 45.31e-9
      - s
      - tran bench at 27 C, 3.3 V, OUT rising and falling
    * - ``delay_rise_tc1``, ``delay_rise_tc2``
-     - 4.270e-3, 1.690e-5
+     - 4.301e-3, 1.883e-5
      - 1/K, 1/K2
      - the parabola through the rising delay at -40, 27 and 125 C, 3.3 V
    * - ``delay_fall_tc1``, ``delay_fall_tc2``
-     - 4.363e-3, 1.757e-5
+     - 4.563e-3, 1.879e-5
      - 1/K, 1/K2
      - the same for the falling delay
    * - ``output_high_drop``
@@ -721,11 +772,11 @@ Check against the transistors
 
 ``make model-trips`` runs ``python3 -m drylay.checks.model`` as the last step of ``make test``. At tt it runs the dc bench on the extracted comparator and on the model at the nine points of 2.97, 3.3 and 3.63 V and -40, 27 and 125 C, and the tran bench at 3.3 V and the three temperatures. Each trip of the model must lie within 0.5 mV of the transistors' and each delay within 0.5 ns, at every point. A point past either limit is listed as a miss and fails the check, as does a run that prints an error, no figure or a figure that does not parse.
 
-The check compares the model with the extracted netlist rather than the schematic, because the two differ in delay. The trips are the same on both at all nine points. The delays are not. At tt, 27 C, 3.3 V the schematic gives 22.28 and 26.28 ns and the extracted netlist 42.34 and 49.72 ns, so a model taken from the schematic would give about half the delay of the layout. ``make extracted`` writes the extracted netlist with ``signoff extract signoff/comparator.toml comparator`` in about 1.4 s, which is the netlist that sign-off simulates.
+The check compares the model with the extracted netlist rather than the schematic, because the two differ in delay. The trips are the same on both at all nine points. The delays are not. At tt, 27 C, 3.3 V the schematic gave 22.28 and 26.28 ns on commit 9eb79f7, and the extracted netlist of the smaller block gives 36.37 and 45.31 ns, so a model taken from the schematic would give about 60 % of the delay of the layout. ``make extracted`` writes the extracted netlist with ``signoff extract signoff/comparator.toml comparator`` in about 1.4 s, which is the netlist that sign-off simulates.
 
 The dc bench refines each trip to 0.1 mV and reads it between two sweep points, which puts the trips of both sides on steps of about 0.1 mV. The delay limit of 0.5 ns is about 1 % of the delay at 27 C, the accuracy that the tran bench gives its delays with its 1 ns time step.
 
-The check in ``taskset -c 4-5 make test`` on commit 122e1b5 gave the tables below, and it ran in 38.6 s on 2 cores. The largest errors are 0.1 mV, one bench step, and 0.04 ns. The schematic's delays come from the one-off run below.
+The check on the smaller block (``python3 -m drylay.checks.model`` on commit 43caec0) gave the tables below, and it ran in 89.5 s on a machine about half as fast as that of the first check (38.6 s on commit 122e1b5). The largest errors are 0.2 mV, two bench steps, and 0.06 ns. The schematic's delays come from the one-off run below.
 
 .. list-table::
    :header-rows: 1
@@ -738,18 +789,18 @@ The check in ``taskset -c 4-5 make test`` on commit 122e1b5 gave the tables belo
    * - 2.97
      - -40
      - 29.65 / 29.75
+     - -29.55 / -29.75
+     - 0.20
+   * - 3.3
+     - -40
+     - 29.65 / 29.75
      - -29.65 / -29.75
      - 0.10
-   * - 3.3
-     - -40
-     - 29.75 / 29.75
-     - -29.75 / -29.75
-     - 0.00
    * - 3.63
      - -40
-     - 29.75 / 29.75
-     - -29.75 / -29.75
-     - 0.00
+     - 29.65 / 29.75
+     - -29.65 / -29.75
+     - 0.10
    * - 2.97
      - 27
      - 30.35 / 30.35
@@ -762,19 +813,19 @@ The check in ``taskset -c 4-5 make test`` on commit 122e1b5 gave the tables belo
      - 0.00
    * - 3.63
      - 27
-     - 30.35 / 30.35
-     - -30.35 / -30.35
-     - 0.00
+     - 30.25 / 30.35
+     - -30.25 / -30.35
+     - 0.10
    * - 2.97
      - 125
-     - 30.35 / 30.35
+     - 30.25 / 30.35
      - -30.35 / -30.35
-     - 0.00
+     - 0.10
    * - 3.3
      - 125
-     - 30.35 / 30.35
-     - -30.35 / -30.35
-     - 0.00
+     - 30.25 / 30.35
+     - -30.25 / -30.35
+     - 0.10
    * - 3.63
      - 125
      - 30.25 / 30.35
@@ -789,16 +840,16 @@ The check in ``taskset -c 4-5 make test`` on commit 122e1b5 gave the tables belo
      - Falling delay, extracted / model (ns)
      - Schematic, rising / falling (ns)
    * - -40
-     - 33.44 / 33.44
-     - 39.10 / 39.14
+     - 28.97 / 29.03
+     - 35.28 / 35.29
      - 17.32 / 20.48
    * - 27
-     - 42.34 / 42.35
-     - 49.72 / 49.75
+     - 36.37 / 36.37
+     - 45.31 / 45.32
      - 22.28 / 26.28
    * - 125
-     - 66.93 / 66.96
-     - 79.37 / 79.39
+     - 58.28 / 58.30
+     - 73.74 / 73.78
      - 35.15 / 42.54
 
 The one-off schematic run was ``python3 -m drylay.checks.model --netlists`` with the netlists of ``cc_pair``, ``tail_mirror``, ``load_array``, ``res_array`` and ``comparator`` in ``build/netlists/``, on commit 9eb79f7. It gave the same trips as the extracted netlist at all nine points, and it failed on the delays at all three temperatures, by 16.1 to 36.8 ns.
@@ -899,3 +950,35 @@ The fresh-clone ``.ci/run`` of commit 7ac595b, with both changes and two jobs fo
 The faults take a third of CI between them. Each builds its patched copy of the block in about 30 s, 22 s of it in ``bias_nmos``, whose generator tries its channels with one free track before it takes two, and extracts it before its rows run. The starved tail's 63 transients alone take 1027 core-s. CI keeps about 12 minutes to the limit on an idle machine with 2 cores.
 
 The trip search now runs all its sweeps in one dc analysis, paused at the end of each sweep while the next is laid out, so the fine sweep starts from the solution where the coarse sweep ended instead of from a new operating point. At eight points of the grid, on the extracted netlist of commit 0f9e6f7, that operating point, found from scratch below the window, took 518 to 7459 of a run's 2908 to 16945 Newton iterations; a sweep point away from the trips takes about two. The 84 run folders of ``signoff sim signoff/comparator.toml dc --samples 0`` on commit 311e0ba, run again two at a time with the search before and after the change on a shared 8-core machine, took 752 s against 530 s (median 6.54 against 4.56 s) and 737121 against 499372 iterations, with the same trips, widths and centres in every folder. Two more sources in the trip search, which left its sweeps as they were, moved a run's iteration count by up to a factor of four at those points, so a change of this kind is judged on many runs. A coarse sweep of 4 or 5 mV needs a third sweep and took 25 and 15 % more iterations at the eight points; two guard steps instead of five, or far steps of 20 mV, leave out about 12 and 14 sweep points of a run.
+
+The fresh-clone ``.ci/run`` of commit 95e4248, with the three spec faults at one point each and the trip search before that change, passed sign-off on 2 cores (``taskset -c 6,7``, an empty HOME) in 71 min 32 s: 1 min 41 s to build, 9 min 49 s to test, 3150 s for the spec check and 452 s for the faults, against 972 s for the faults of commit 7ac595b. The bench runs took about twice as long as in the runs above, on the same decks and netlists: one dc run at tt, 27 C, 3.3 V of commit 64dfa1c took 6.1 s alone on an idle core of this machine, against 2.9 s in the run of commit 83d2ca0, so the machine, not the block, set most of that. For the first 20 minutes another study ran two ngspice runs on two of the other six cores, and later one-off builds and sign-off runs of the smaller block used up to three.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs, 95e4248
+     - Median run (s), 95e4248
+     - Total (core-s), 95e4248
+   * - dc
+     - 444
+     - 6.44
+     - 3964
+   * - tran
+     - 63
+     - 13.82
+     - 906
+   * - supply
+     - 63
+     - 2.70
+     - 271
+   * - startup
+     - 63
+     - 17.13
+     - 1116
+   * - faults
+     - 1 dc for each width fault, 1 tran for the starved tail, and a build and extraction for each of the 9 entries
+     -
+     - 452 s of wall time on 2 cores
+
+An estimate, not a measurement: on the machine of the run of commit 7ac595b, the new trip search would take about 580 of the dc bench's 1935 core-s, 290 s on 2 cores, off its 1576 s of spec, and the faults would take about the 243 s that the plan's trial of the one-point rows measured, so sign-off would take about 1530 s against 2548 s and CI about 33 minutes. On this machine it takes about twice as long. The run of commit c5734b2 (``-j 6`` on 8 cores) took 1035 s for the spec check and 170 s for the faults.

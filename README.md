@@ -64,7 +64,7 @@ Every primitive is built from one unit device, so that ratios are unit counts. E
 | `tail_mirror_plain` | MTD, MT | one row, MT beside MTD, no dummies, p+ ring |
 | `load_array` | M3, M4 (10 units of 0.5/1 um each), M5, M6 (16 units each) | two rows facing a drain channel, each half row holding the units of one gate net (M3 with M6 on N3, M4 with M5 on N4), A|B over B|A, a separate dummy at both ends of each row, n+ ring in one NWell |
 | `load_array_plain` | M3 to M6 | M3 beside M5 over M6 beside M4, no dummies, n+ ring |
-| `res_array` | RB (7 `rppd` strips of 0.5/32 um in series) | one row of strips at a 0.68 um pitch joined by Metal1 straps at alternate ends, a dummy strip at both sides, p+ ring |
+| `res_array` | RB (14 `rppd` strips of 0.5/16 um in series) | one row of strips at a 0.68 um pitch joined by Metal1 straps at alternate ends, a dummy strip at both sides, p+ ring |
 | `res_array_plain` | RB | the same strips without dummies, p+ ring |
 | `out_pair` | M7, M8 (10 units of 0.5/1 um each) | the pair generator of `cc_pair` by gate net: two rows, M7 beside M8 over M8 beside M7, a dummy at both ends of each row, the sources run out to the n+ ring |
 | `out_pair_plain` | M7, M8 | one row, M7 beside M8, no dummies, n+ ring |
@@ -105,16 +105,16 @@ The load units are half-width units, two for each 1/1 um unit of the plan. Five 
 
 The pair and mirror generators take the devices they arrange, and their nets, from the netlist writer's table, and label each port with its net, so one generator draws every pair or mirror of its shape. The pair generator runs the sources out to the ring where the source net is the bulk net (`out_pair`), and onto a Metal2 track in the channel otherwise (`cc_pair`). The mirror generator takes one diode and any number of outputs on the diode's gate net. Outputs with an odd number of drain-sharing pairs go in couples on mirror places, each output's drains meet a Metal2 track of its own, and `bias_mirror`'s row, 56 um long in one piece, is cut in its middle and its right half placed under its left half. In `cc_pair` each gate net runs on a Metal2 track beside the gate pads of one row and on a Metal3 track beyond them on the other row, which keeps the coupling between the two nets low. `out_pair` holds its rows by gate net, so only its lower row needs a Metal3 track beyond the pads (design notes, Coupling between N3 and N4).
 
-The cells `bias_nmos`, `startup_pmos` and `inverters` come from one generator, `drylay/cluster.py`, which takes the devices and their nets from the netlist writer's table. It abuts the units of each device in a row, tries every split of the devices into rows and keeps the one with the smallest bounding box, and joins the nets with the router on Metal1 and Metal2. Before it adds a free track to the channels, it tries a few track pitches and the next best orders of each row. A device of four units or more gets a dummy unit at both ends of its row, and two devices of one unit size abut where their touching columns share a net. A device with units in series is folded into stacked rows instead, since netgen never merges series MOS. The generator refuses a device of another kind, a unit count that its arrangement cannot hold, or a unit too narrow for a via on its contact columns, and names the device.
+The cells `bias_nmos`, `startup_pmos` and `inverters` come from one generator, `drylay/cluster.py`, which takes the devices and their nets from the netlist writer's table. It abuts the units of each device in a row, tries every split of the devices into rows and keeps the one with the smallest bounding box, and joins the nets with the router on Metal1 and Metal2. Before it adds a free track to the channels, it tries a few track pitches and the next best orders of each row. A device of four units or more gets a dummy unit at both ends of its row, and two devices of one unit size abut where their touching columns share a net. A device with units in series is folded into stacked rows instead, since netgen never merges series MOS. A caller can bound the number of rows, as the block does for its inverters. The generator refuses a device of another kind, a unit count that its arrangement cannot hold, or a unit too narrow for a via on its contact columns, and names the device.
 
-The areas below come from `signoff run signoff/comparator.toml` on commit d11bb09. Each primitive's area is an area budget (`[[goal]]`) in `signoff/comparator.toml`, set at its first passing run and never raised.
+The areas below come from `signoff run signoff/comparator.toml` on commit d11bb09, and that of `res_array` with RB as 14 strips of 0.5/16 um from the sign-off run named in the design notes (Figures after extraction). Each primitive's area is an area budget (`[[goal]]`) in `signoff/comparator.toml`, set at its first passing run and never raised; the budget of `res_array` was lowered with its new strips.
 
 | cell | area (um2) | plain (um2) | ratio |
 |---|---|---|---|
 | `cc_pair` | 139.93 | 104.24 | 1.34 |
 | `tail_mirror` | 139.08 | 117.44 | 1.18 |
 | `load_array` | 220.09 | 187.39 | 1.17 |
-| `res_array` | 250.71 | 204.64 | 1.23 |
+| `res_array` | 218.39 | 193.97 | 1.13 |
 
 The cells of `drylay/cluster.py` have no plain layout. Their areas come from `signoff run signoff/comparator.toml --only drc,lvs,pex` on commit c0300a8, and each is an area budget in the same way.
 
@@ -134,13 +134,13 @@ The pair and mirror cells of the output stage and the bias were first signed off
 
 ## The whole comparator
 
-`drylay/comparator.py` draws the cell `comparator` from the primitives in one layout, and `make` builds it into `build/gds/comparator.gds` like the primitives. The cells stand in two bands, the NMOS cells at the bottom and the PMOS cells above them, with `res_array` standing at the right. `cc_pair` sits centred under `load_array`, so that N3 and N4 run as mirror images, and the output stage keeps to the right, where OUT leaves the inverters. The block is 50.53 by 34.81 um (1758.7 um2), and the picture in `doc/comparator.png` is written from the built GDS by `doc/picture.py` (`make picture`).
+`drylay/comparator.py` draws the cell `comparator` from the primitives in one layout, and `make` builds it into `build/gds/comparator.gds` like the primitives. Every generator can draw its devices without a ring (`ring=False`), and the block draws its cells that way in two shared rings: the NMOS cells and `res_array` in one p+ ring at the bottom, with `res_array` standing at the left, and the PMOS cells in one NWell and n+ ring above them. `cc_pair` sits centred under `load_array`, so that N3 and N4 run as mirror images, the output stage keeps to the right and the bias to the left. The output inverters are drawn as two cells, one in each ring. The block is 45.50 by 30.92 um (1406.6 um2), and the picture in `doc/comparator.png` is written from the built GDS by `doc/picture.py` (`make picture`).
 
 | step | how |
 |---|---|
-| placement | each cell next to the ones it names, at the least space that their facing edges need: 0.31 um between two p+ rings, 0.21 um between a p+ ring and an NWell; two NWells overlap by 0.27 um, so that their n+ rings keep 0.21 um and the wells merge |
-| supplies | short Metal1 bridges between facing rings of one kind, and a via stack to the routed VDD or VSS for every other group of rings |
-| nets | a via stack from each port up to a Metal3 pad, and the nets routed by the library's router on Metal3 (along x) and Metal4 (along y) over the cells; the bias nets A, C, E, IREF and START pass round `cc_pair`, `load_array` and `out_pair`, which hold N3 and N4 |
+| placement | each cell at a place that the floorplan computes: side by side 0.24 um apart, one above the other 0.30 um apart, a supply rail's width; the PMOS ring 0.21 um above the NMOS ring's pSD |
+| supplies | one ThickGateOx over each group and one pSD over the PMOS units; a Metal1 rail on every side where a cell's supply wires end, run until it meets a cell or the ring, or a strip out to the ring; the ring of each group, and a via stack from it to its VSS or VDD label |
+| nets | a via stack from each port up to a Metal3 pad, and the nets routed by the library's router on Metal3 (along x) and Metal4 (along y) over the cells; the bias nets A, C, E, IREF and START pass round `cc_pair`, `load_array` and `out_pair`, which hold N3 and N4, and between the rings in a lane beside `load_array`'s left end; N7, N8, N9 and OUT pass in a lane beside its right end, OUT and N9 round the bias cells as well |
 | labels | every net on Metal3 in the top cell; INP, INN, OUT, VDD and VSS with a pin shape as well; the primitives' own labels and pin shapes, which name nothing in the block, are left out of its GDS |
 
 `make` also writes three netlists besides those of the primitives, committed in `netlists/` like the others.

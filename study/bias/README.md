@@ -7,7 +7,7 @@ This study compares candidate bias references for the comparator's tail, on the 
 | `threshold_8` | threshold-referenced, MB1 8/2 um, RB 24 strips |
 | `threshold_32` | threshold-referenced, MB1 32/2 um, RB 24 strips |
 | `beta` | beta multiplier, MB2 eight times MB1, RB 4 strips |
-| `triode` | threshold-referenced with the triode NMOS MB6 in series with RB of 7 strips, the mirror MB3 to MB5 in half-width units of 0.5/4 um and MS1 as four 0.3/15 um units in series, as in the sizing table |
+| `triode` | threshold-referenced with the triode NMOS MB6 in series with RB, the mirror MB3 to MB5 in half-width units of 0.5/4 um and MS1 as four 0.3/15 um units in series, as in the sizing table; RB is 14 strips of 0.5/16 um since the smaller block, and was 7 strips of 0.5/32 um in the runs reported below |
 
 The other three candidates keep the mirror in units of 1/4 um and MS1 as one 0.3/60 um device. A device with a series count is written as a chain from drain to source for each unit, with the inner nets named as the netlist writer names them, and its current is read in the first unit of each chain.
 
