@@ -456,7 +456,7 @@ Each generator can now draw its devices without a ring (``ring=False``). The cel
 
 The block holds two groups: the NMOS cells and RB in one p+ ring tied to VSS, and the PMOS cells in one NWell inside one n+ ring tied to VDD. Inside a group the cells stand side by side 0.24 um apart (M2.e) and one above the other 0.30 um apart, the width of a Metal1 supply rail. On every side where a cell's supply wires end, the block draws a rail to the next cell, run along the gap until it meets a cell or the ring, or a strip out to the ring. Every rail must reach the ring, or the build stops with its place. One ThickGateOx covers the devices of a group and, in the NWell, one pSD covers the PMOS units, so no notch is left between cells; RB's pSD is carried to the ring's where the gap would be under pSD.b. The ring keeps 0.27 um (TGO.b) from the oxide. Each ring is the supply port of its group, with a via stack to its label on Metal3.
 
-The ring check, the strap check, LU.b, the wide-metal check and the centroid check run on the block unchanged in meaning. On commit {layout_commit} the ring check finds all 152 MOS devices in their rings, the strap check both rings on their labels, and the worst N+ point lies 8.8 um from a substrate tie against the 20 um of LU.b. ``tests/cases/draw_rings.py`` draws two cells abutted inside one ring, which passes, and the same ring cut by one grid step, which fails with the place of both devices.
+The ring check, the strap check, LU.b, the wide-metal check and the centroid check run on the block unchanged in meaning. On commit c5734b2 the ring check finds all 152 MOS devices in their rings, the strap check both rings on their labels, and the worst N+ point lies 8.8 um from a substrate tie against the 20 um of LU.b. ``tests/cases/draw_rings.py`` draws two cells abutted inside one ring, which passes, and the same ring cut by one grid step, which fails with the place of both devices.
 
 Floorplan
 ~~~~~~~~~
@@ -505,13 +505,13 @@ The estimate below was made strip by strip from the sizes of the cells drawn wit
      - 0.27 (TGO.b) + 0.30 + 0.24 (NW.e) at each side
      - 12.43 in all
 
-The NMOS group is 45.50 um wide: RB, 0.24, ``bias_nmos``, and ``out_mirror`` moved right until the lane beside ``load_array``'s right end holds five Metal4 tracks. The estimate gives 45.50 by 30.87 um, about 1405 um2, against 1460 um2 planned. The drawn block is 45.50 by 30.915 um, 1406.6 um2 (``make`` on commit {layout_commit}), since a via pad of the top-level routes reaches 0.045 um below the NMOS ring. That is 20.0 % less than the first layout, and the cells drawn without their rings add up to 1024.6 um2 (73 % of the box).
+The NMOS group is 45.50 um wide: RB, 0.24, ``bias_nmos``, and ``out_mirror`` moved right until the lane beside ``load_array``'s right end holds five Metal4 tracks. The estimate gives 45.50 by 30.87 um, about 1405 um2, against 1460 um2 planned. The drawn block is 45.50 by 30.915 um, 1406.6 um2 (``make`` on commit c5734b2), since a via pad of the top-level routes reaches 0.045 um below the NMOS ring. That is 20.0 % less than the first layout, and the cells drawn without their rings add up to 1024.6 um2 (73 % of the box).
 
 .. figure:: comparator.png
 
-   The comparator as built by ``make`` on commit {layout_commit} (``doc/picture.py``).
+   The comparator as built by ``make`` on commit 43caec0, whose layout is that of commit c5734b2 (``doc/picture.py``).
 
-``load_array`` sits above ``cc_pair``, which is centred under it, and N3 and N4 drop from the array to the pair's drains as mirror images, 3 um either side of the pair's centre. The output stage keeps to the right and the bias to the left. ``load_array`` spans the NWell, so every net between the two rings passes beside one of its ends: the bias nets A, C, IREF and START in a lane of four Metal4 tracks at the left, over RB and the n+ ring, and N7, N8, N9 and OUT in a lane of five tracks at the right. Keep-out boxes of the router hold each set of nets to its lane, keep the bias nets off ``cc_pair``, ``load_array`` and ``out_pair``, and keep OUT and N9 off those and the bias cells. In the extraction of commit {layout_commit}, no capacitance above 0.3 fF joins OUT or N9 to A, B, C, E, N3 or N4.
+``load_array`` sits above ``cc_pair``, which is centred under it, and N3 and N4 drop from the array to the pair's drains as mirror images, 3 um either side of the pair's centre. The output stage keeps to the right and the bias to the left. ``load_array`` spans the NWell, so every net between the two rings passes beside one of its ends: the bias nets A, C, IREF and START in a lane of four Metal4 tracks at the left, over RB and the n+ ring, and N7, N8, N9 and OUT in a lane of five tracks at the right. Keep-out boxes of the router hold each set of nets to its lane, keep the bias nets off ``cc_pair``, ``load_array`` and ``out_pair``, and keep OUT and N9 off those and the bias cells. In the extraction of commit c5734b2, no capacitance above 0.3 fF joins OUT or N9 to A, B, C, E, N3 or N4.
 
 What would take the block further: the rails are 0.30 um wide and could be 0.16 um (M1.a), about 0.6 um of height; ``out_mirror`` stands 0.7 um further right than its neighbours need, to widen the output lane, and the space beside ``cc_pair`` and above ``tail_mirror`` at the right holds only the NMOS inverters (about 60 um2); ``bias_mirror`` leaves about 8 by 3 um free at the top right; and ``load_array``, which sets the NWell's width, could fold into four rows of one gate net each, at the cost of the N3 and N4 wiring measured above.
 
