@@ -21,7 +21,7 @@ This table keeps the faults that reviewers found in the comparator's plan, with 
      - With 4 um loads the delay into 0.1 pF was 104 to 117 ns at ss and ff_res_high, 2.97 V, 125 C. N3 and N4 carry 40 um2 of gate each and are slewed by 3 to 4 uA. The slowest corner is ff_res_high, not ss, because the threshold-referenced bias gives its lowest tail there.
      - high
      - Loads and M7/M8 at L = 1 um (half-width units of 0.5/1 um in the sizing table), and the delay budget stated at ff_res_high, 125 C.
-     - The tran bench (``benches/tran.sp``) in the sign-off row ``delay`` on the schematic at every corner and point. On commit 76664f8 (``signoff run signoff/comparator.toml --only spec``) the worst delay was 48.0 ns at ff_res_high, 125 C, 3.63 V (design notes, Output stage). On the extracted netlist of the whole layout the worst delay is 90.3 ns at the same point (sign-off run of commit 7ac595b). The first layout gave 114.4 ns there, from 34 fF between N3 and N4, until the far gate tracks moved to Metal3 (design notes, Coupling between N3 and N4).
+     - The tran bench (``benches/tran.sp``) in the sign-off row ``delay`` on the schematic at every corner and point. On commit 76664f8 (``signoff run signoff/comparator.toml --only spec``) the worst delay was 48.0 ns at ff_res_high, 125 C, 3.63 V (design notes, Output stage). On the extracted netlist of the whole layout the worst delay was 90.3 ns at the same point (sign-off run of commit 7ac595b), 78.9 ns with the load array by gate net (fresh-clone CI run of commit 95e4248), and it is 85.1 ns on the smaller block with shared rings (sign-off run of commit c5734b2, design notes, Figures after extraction). The first layout gave 114.4 ns there, from 34 fF between N3 and N4, until the far gate tracks moved to Metal3 (design notes, Coupling between N3 and N4).
    * - 3
      - The planted starved tail (MT from two units to one) raised the delay only 1.5 to 2 times, because delay goes about as the tail current to the power -0.6, so a 20 ns design still passed.
      - high
@@ -91,12 +91,12 @@ This table keeps the faults that reviewers found in the comparator's plan, with 
      - MS1 (0.3/60 um) draws as a unit cell 61.92 by 1.54 um, so the block's long side would be at least about 64 um, and a strip-by-strip count gave about 1800 to 2420 um2 before any channel.
      - medium
      - MS1 is four units of 0.3/15 um in series: a ``series`` count in the sizing table, a chain from drain to source in the netlist writer, and four stacked rows under one gate in ``startup_pmos``. The start-up rows and the bias study's ramps run on the new netlist, and the block gets a strip-by-strip estimate before it is drawn.
-     - ``startup_pmos`` is 18.54 by 4.90 um (90.85 um2). The start-up rows pass on the extracted netlist at every point (longest settling 0.25 us, sign-off run of commit 7ac595b), and the bias study's 126 ramps on commit 76664f8 settled within 0.27 us (design notes, Start-up). The block is 50.53 by 34.81 um, 1758.7 um2, as its strip estimate gave (design notes, The whole layout). ``tests/test_netlist.py::test_series_device_is_a_chain`` and ``tests/test_sizing.py::test_bad_series_count_is_refused``.
+     - ``startup_pmos`` is 18.54 by 4.90 um (90.85 um2). The start-up rows pass on the extracted netlist at every point (longest settling 0.25 us, sign-off run of commit 7ac595b), and the bias study's 126 ramps on commit 76664f8 settled within 0.27 us (design notes, Start-up). The first block was 50.53 by 34.81 um, 1758.7 um2, as its strip estimate gave, and the smaller block with shared rings is 45.50 by 30.92 um, 1406.6 um2 (design notes, The whole layout). ``tests/test_netlist.py::test_series_device_is_a_chain`` and ``tests/test_sizing.py::test_bad_series_count_is_refused``.
    * - 17
      - Each primitive labels its own ring, so two primitives placed with no strap between them and no top-level label still pass the ring check, and LVS passes as well, because extraction shorts two grounds that tap the substrate. A ring that the floorplan leaves unstrapped returns its current through the substrate and passes every check.
      - medium
      - The block-level checks read net names only from labels in the top cell, and a strap check requires every ring to reach the top-level VSS or VDD label through metal.
-     - ``make straps`` (``drylay/checks/straps.py``), which finds all eleven rings of the block on their labels. ``tests/test_straps.py::test_placed_tail_without_strap_fails`` and ``::test_unstrapped_ring_fails_with_its_place`` (a case with one unstrapped ring fails with the ring's place) and ``::test_two_placed_tails_pass``. The ``[[fault]]`` ``removed_supply_strap`` leaves ``res_array``'s ring without its bridge and via stack, and the strap check on the block catches it.
+     - ``make straps`` (``drylay/checks/straps.py``), which found all eleven rings of the first block on their labels and finds both shared rings of the smaller block on theirs. ``tests/test_straps.py::test_placed_tail_without_strap_fails`` and ``::test_unstrapped_ring_fails_with_its_place`` (a case with one unstrapped ring fails with the ring's place) and ``::test_two_placed_tails_pass``. The ``[[fault]]`` ``removed_supply_strap`` leaves the NMOS ring of the smaller block with only the Metal3 pad of its via stack to VSS, and the strap check on the block catches it.
    * - 18
      - The centroid check cannot run on the whole block. With ``cc_pair`` placed and top-level labels N3 and TAIL on its tracks, the gate nets read as ``D1,N3`` and ``S,TAIL``, and the netlist reader skips the primitives' subcircuit instances, so M1 to M6, MT and MTD are not found.
      - medium
@@ -131,7 +131,7 @@ This table keeps the faults that reviewers found in the comparator's plan, with 
      - The block's area row stays at 1758.6967 um2. A smaller block of about 1460 um2 with a padded ``cc_pair`` row stays under it, so ``padded_dummy_row_block`` no longer turns a pass into a fail.
      - medium
      - Each smaller layout lowers the area goal and its project row to its own first passing figure, and the re-targeted padded fault is checked to grow the box.
-     - The ``[[fault]]`` ``padded_dummy_row_block`` against the row ``comparator_area``. The load array by gate net keeps the block at 1758.6967 um2, so the row stands, and the shared rings and packed floorplan are not built yet.
+     - The ``[[fault]]`` ``padded_dummy_row_block`` against the row ``comparator_area``. The load array by gate net kept the block at 1758.6967 um2. The smaller block lowered the goal and the row to its first passing figure, 1406.6325 um2, and the padded copy grows the block's box to 1679.3 um2 and fails the row (sign-off run of commit c5734b2).
    * - 25
      - The 2R shunt at IN sits directly across the input source, so drawing it as one strip leaves every step unchanged and ``spec:step_error`` passes under the fault.
      - low
