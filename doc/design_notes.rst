@@ -538,7 +538,7 @@ Every cell file must stay under 50 KB, and the first layout's ``comparator.gds``
    * - pairs of instances as arrays too (commit 9aeced9)
      - 48,224
 
-The file is under the limit, but short of the 35 KB that the second ring's top block needs. Of the 48,224 bytes, the kit's 12 device and resistor cells take 11.1 KB (their boxes, pin shapes and texts), the top cell 9.0 KB (72 via stacks and the routes on Metal3 and Metal4), and the ten primitives 20.7 KB, in wires at no even pitch and in their ring frames. The shared rings of the smaller block remove most of the ring frames, bridges and supply stacks.
+The file is under the limit, but short of the 35 KB that the second ring's top block needs. Of the 48,224 bytes, the kit's 12 device and resistor cells take 11.1 KB (their boxes, pin shapes and texts), the top cell 9.0 KB (72 via stacks and the routes on Metal3 and Metal4), and the ten primitives 20.7 KB, in wires at no even pitch and in their ring frames. The shared rings of the smaller block removed most of the ring frames, bridges and supply stacks, but its cells drawn without rings and its rails added shapes of their own: ``comparator.gds`` of commit c5734b2 is 45,040 bytes.
 
 Extraction
 ~~~~~~~~~~

@@ -116,7 +116,7 @@ This table keeps the faults that reviewers found in the comparator's plan, with 
      - CI budget. The offset row holds 40 samples at each of 9 grid points, the loop rows as first written needed about 150 windows a corner, the ring's spec faults re-ran whole rows, and cutting the comparator's three spec faults to one point saves about 11 minutes, not 18, because each fault still builds and extracts a patched copy. The ring would add about 17 minutes on 2 cores to a CI of 48 to 58 minutes.
      - high
      - The comparator's three spec faults each fail a project row that repeats its row at one point, where the clean block lies nearest the limit that the fault pushes towards, and the comparator's CI is brought to about 42 minutes before the ring joins it. The ring's benches are costed before they join CI.
-     - The rows ``hysteresis_width_narrowest``, ``hysteresis_width_widest`` and ``delay_slowest`` in ``signoff/comparator.toml``, at the points of the sign-off run of commit d297e05, and the budget table of the design notes (Simulation budget). The ring's part is not built yet (pending rows ``drylay:agc:attenuator``, ``drylay:agc:vga_driver`` and ``drylay:agc:loop_bench``).
+     - The rows ``hysteresis_width_narrowest``, ``hysteresis_width_widest`` and ``delay_slowest`` in ``signoff/comparator.toml``, at the points of the sign-off runs of commits d297e05 and c5734b2, which chose the same ones, and the budget table of the design notes (Simulation budget). The ring's part is not built yet (pending rows ``drylay:agc:attenuator``, ``drylay:agc:vga_driver`` and ``drylay:agc:loop_bench``).
    * - 22
      - ``step_error_mismatch`` names ``steps.step_error_db``, and a bench that prints it once for each of codes 1 to 3 cannot be judged with a statistic, so sign-off stops and CI fails instead of listing a miss.
      - medium
@@ -126,7 +126,7 @@ This table keeps the faults that reviewers found in the comparator's plan, with 
      - The ring's top block holds the whole comparator, the ladder, about 36 decoder and gate transistors, the followers and their mirror. A comparator brought just under 50 KB leaves the top block near 70 KB.
      - medium
      - The comparator's file goes to about 35 KB, every new generator writes unit rows and contact columns as arrays, and the size test covers every new GDS from its first build.
-     - ``tests/test_gds.py`` on every built GDS, with the array pass of ``drylay/arrays.py`` and its geometry check ``tests/test_arrays.py``. The comparator's GDS fell from 72,688 to 48,224 bytes on commit 9aeced9, short of the 35 KB aimed at (design notes, Size of the block's GDS). The top block is not built yet (pending row ``drylay:agc:loop_bench``).
+     - ``tests/test_gds.py`` on every built GDS, with the array pass of ``drylay/arrays.py`` and its geometry check ``tests/test_arrays.py``. The comparator's GDS fell from 72,688 to 48,224 bytes on commit 9aeced9, and to 45,040 bytes with the shared rings on commit c5734b2, short of the 35 KB aimed at (design notes, Size of the block's GDS). The top block is not built yet (pending row ``drylay:agc:loop_bench``).
    * - 24
      - The block's area row stays at 1758.6967 um2. A smaller block of about 1460 um2 with a padded ``cc_pair`` row stays under it, so ``padded_dummy_row_block`` no longer turns a pass into a fail.
      - medium
