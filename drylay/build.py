@@ -58,9 +58,10 @@ def build(name, sizes, out_dir):
     layout, top = draw(name, sizes)
     compact(layout, top)
     path = os.path.join(out_dir, f"{name}.gds")
-    # write unit cells as plain cells, without KLayout's PCell context
+    # write unit cells as plain cells, without KLayout's PCell context, and without dates, so that a build repeats byte for byte
     options = kdb.SaveLayoutOptions()
     options.write_context_info = False
+    options.gds2_write_timestamps = False
     layout.write(path, options)
     print(f"build: wrote {path} ({os.path.getsize(path)} bytes)")
 

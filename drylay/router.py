@@ -499,7 +499,7 @@ class Router:
                 else:
                     canvas.box(spec, grid.x(fixed) - half, grid.y(start) - half, grid.x(fixed) + half, grid.y(stop) + half)
         via = via_cell(canvas.layout, self.stack.via, self.stack.lower, self.stack.upper, True)
-        for kind, column, row in elements:
+        for kind, column, row in sorted(elements):
             if kind == "v":
                 canvas.place(via, grid.x(column), grid.y(row))
         return canvas
