@@ -249,7 +249,7 @@ On a block, give the centroid check the block's netlist and those of the primiti
 
 | path | holds |
 |---|---|
-| `drylay/` | `tech.py` (layers and rule values), `sizing.py` (the table reader), `devices.py` (PCells, and `drawn.py`, the same cells drawn with klayout.db where the PCell library is not loaded), `geometry.py` and `rows.py` (drawing helpers), `rings.py`, `router.py` (the maze router on Metal1 and Metal2, or on Metal3 and Metal4), `pair.py` (the pair generator), `mirror.py` (the mirror generator), `load_array.py`, `resistor_array.py`, `cluster.py` (the generator of `bias_nmos`, `startup_pmos` and `inverters`), `generators.py` (the generator of each primitive), `comparator.py` (the whole block), `netlist.py`, `analysis.py` (the hand analysis and its core decks), `delay.py` (the hand estimate of the delay), `ngspice.py` (run folders, the composition of bench decks, reading a run's figures and running a pool of runs), `corners.py` (the specification's corners as kit sections, the grid, INN and the cells of a comparator deck), `lef.py` (the LEF abstract of a block), `fault_figures.py` (the figures under each planted fault, from sign-off's report), `build.py` (run by `make` under KLayout), `arrays.py` (the array pass that `build.py` runs before it writes a GDS) |
+| `drylay/` | `tech.py` (layers and rule values), `sizing.py` (the table reader), `devices.py` (PCells, and `drawn.py`, the same cells drawn with klayout.db where the PCell library is not loaded), `geometry.py` and `rows.py` (drawing helpers), `rings.py`, `router.py` (the maze router on Metal1 and Metal2, or on Metal3 and Metal4), `pair.py` (the pair generator), `mirror.py` (the mirror generator), `load_array.py`, `resistor_array.py`, `cluster.py` (the generator of `bias_nmos`, `startup_pmos` and `inverters`), `generators.py` (the generator of each primitive), `block.py` (a block of primitives in shared rings: placing, rails, rings, via stacks and the routes on Metal3 and Metal4), `comparator.py` (the comparator's floorplan), `netlist.py`, `analysis.py` (the hand analysis and its core decks), `delay.py` (the hand estimate of the delay), `ngspice.py` (run folders, the composition of bench decks, reading a run's figures and running a pool of runs), `corners.py` (the specification's corners as kit sections, the grid, INN and the cells of a comparator deck), `lef.py` (the LEF abstract of a block), `fault_figures.py` (the figures under each planted fault, from sign-off's report), `build.py` (run by `make` under KLayout), `arrays.py` (the array pass that `build.py` runs before it writes a GDS) |
 | `drylay/checks/` | the project's own checks on built files (`centroid.py`, `rings.py`, `straps.py`, `latchup.py`, `wide_space.py`, `no_feedback.py`, `model.py`: the Verilog-A model against the extracted comparator, and `gds.py`: one top cell, under 50 KB), `layout.py` (reading a GDS) and `nets.py` (nets named by the labels of the checked cell itself) |
 | `design/comparator.toml` | the sizing table |
 | `benches/` | the ngspice decks that sign-off runs, and the trip search that they share |
