@@ -447,7 +447,7 @@ Extracted alone, ``load_array`` gives 18.0 fF on N3 and 18.1 fF on N4, 6.6 fF be
 The whole layout
 ----------------
 
-The block is laid out by ``drylay/comparator.py`` in one ``klayout.db`` layout. It calls the generators of the primitives on that layout and places their cells, so each kit PCell variant exists once under a name of its own. The first layout (commit 72abc8e) placed every primitive with its own ring, 50.53 by 34.81 um, 1758.7 um2. Its cells' boxes added up to 1432 um2, and their rings with the rings' space to the devices took about 346 um2 of it.
+The block is laid out by ``drylay/comparator.py``, its floorplan, with the ``Block`` of ``drylay/block.py``, in one ``klayout.db`` layout. It calls the generators of the primitives on that layout and places their cells, so each kit PCell variant exists once under a name of its own. The first layout (commit 72abc8e) placed every primitive with its own ring, 50.53 by 34.81 um, 1758.7 um2. Its cells' boxes added up to 1432 um2, and their rings with the rings' space to the devices took about 346 um2 of it.
 
 Shared rings
 ~~~~~~~~~~~~
