@@ -54,7 +54,7 @@ Every binding row holds at each of the seven corners over the whole grid of 2.97
 Characteristics
 ---------------
 
-The figures below come from ``signoff run signoff/comparator.toml -j 6`` in a clone of commit c5734b2, the smaller block, which ran every row on the extracted netlist of the block and passed drc, lvs, pex, spec, goals and faults; its lef and rebuilt items failed only because the block's new LEF was committed after that commit. They are taken from that run's table of the specification and its list of values at every point. The typical figure is the one at tt, 27 C, 3.3 V and INN = 1.65 V. The worst figure is the one nearest a limit, as sign-off picks it, with its corner and point. Where a row holds two figures at each point, such as both edges of the delay, both are given.
+The figures below come from ``signoff run signoff/comparator.toml -j 6`` in a clone of commit c5734b2, the smaller block, which ran every row on the extracted netlist of the block and passed drc, lvs, pex, spec, goals and faults; its lef and rebuilt items failed, because its committed LEF was still that of the earlier layout and the block's box did not start at the origin, which the block now does. They are taken from that run's table of the specification and its list of values at every point. The typical figure is the one at tt, 27 C, 3.3 V and INN = 1.65 V. The worst figure is the one nearest a limit, as sign-off picks it, with its corner and point. Where a row holds two figures at each point, such as both edges of the delay, both are given.
 
 .. list-table:: The specification
    :header-rows: 1

@@ -563,7 +563,7 @@ The width agrees to the bench's resolution of 0.1 mV, and the wires are short ag
 Figures after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every binding row is held on the extracted netlist at every corner and grid point. The table gives the worst figure of each row in three sign-off runs: the fresh-clone ``.ci/run`` of commit 7ac595b (the first layout), the fresh-clone ``.ci/run`` of commit 95e4248 (the load array by gate net, each primitive in its own ring), and ``signoff run signoff/comparator.toml -j 6`` in a clone of commit c5734b2 (the shared rings, RB as 14 strips). The last passed drc, lvs, pex, spec, goals and faults, and failed lef and rebuilt only because the new layout's LEF was committed after it. The schematic of commit 76664f8 is in Schematic figures after the half-width units above.
+Every binding row is held on the extracted netlist at every corner and grid point. The table gives the worst figure of each row in three sign-off runs: the fresh-clone ``.ci/run`` of commit 7ac595b (the first layout), the fresh-clone ``.ci/run`` of commit 95e4248 (the load array by gate net, each primitive in its own ring), and ``signoff run signoff/comparator.toml -j 6`` in a clone of commit c5734b2 (the shared rings, RB as 14 strips). The last passed drc, lvs, pex, spec, goals and faults, and failed lef and rebuilt: its committed LEF was still that of the earlier layout, and the block's box started 0.33 um left of and 0.645 um below the origin, which sign-off's lef check does not accept (the block now starts at the origin). The schematic of commit 76664f8 is in Schematic figures after the half-width units above.
 
 .. list-table::
    :header-rows: 1

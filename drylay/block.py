@@ -494,6 +494,11 @@ class Block:
                 self.canvas.centred(tech.METAL3_PIN, centre.x, centre.y, 100, 100)
         return pads
 
+    def settle(self):
+        """Move the whole block so that its box starts at the origin, as its LEF abstract places it."""
+        box = self.cell.bbox()
+        self.cell.transform(kdb.Trans(-box.left, -box.bottom))
+
     def unlabel(self):
         """Drop the labels and pin shapes of the placed primitives, which name nothing in the block."""
         for cell in self.cells.values():

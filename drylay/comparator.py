@@ -105,4 +105,5 @@ def comparator(layout, sizes, name="comparator"):
         keep_out.setdefault(net, []).append(lanes["bias"])
     block.connect(block.terminals(), hints, keep_out=keep_out)
     block.unlabel()
+    block.settle()
     return block.cell
