@@ -6,7 +6,7 @@ import pytest
 from conftest import ROOT
 from drylay import cluster, netlist, sizing
 from drylay.netlist import Mos
-from drylay.rows import LayoutError
+from drylay.rows import LayoutError, cell_box
 
 BUILT = ("bias_nmos", "startup_pmos", "inverters")
 TEXT_LAYERS = ((8, 25), (10, 25))
@@ -129,3 +129,28 @@ def test_built_cell_carries_exactly_its_ports(name):
     found = labels(layout, tops[0])
     print(f"cluster: {name} labels {found}")
     assert sorted(text for text, _ in found) == sorted(netlist.CELLS[name][0])
+
+
+def activ_rows(layout, cell):
+    """Distinct top edges of the Activ of a cell's devices; the units of a row line up on their pad side."""
+    index = layout.find_layer(1, 0)
+    return sorted({polygon.bbox().top for polygon in kdb.Region(cell.begin_shapes_rec(index)).merged().each()})
+
+
+def test_bounded_rows_and_no_ring_for_a_shared_ring():
+    # the NMOS pair of the output inverters: two rows at will, one row when bounded, and no ring either way
+    sizes = sizing.read(ROOT / "design" / "comparator.toml")
+    members = [(sizes[name], wiring) for name, wiring in netlist.CELLS["inverters"][1] if sizes[name].kind == "sg13_hv_nmos"]
+    found = {}
+    for bound in (None, 1):
+        layout = new_layout()
+        top = cluster.cluster(layout, f"rows_{bound}", ("N7", "N9", "OUT"), members, ring=False, most_rows=bound)
+        found[bound] = activ_rows(layout, top)
+        print(f"cluster: at most {bound} rows gives Activ tops {found[bound]}, box {cell_box(top)}")
+    assert len(found[None]) == 2 and len(found[1]) == 1
+
+
+def test_two_kinds_without_a_ring_are_refused():
+    members = [(device("PA", "sg13_hv_pmos"), Mos(("Y", "X", "PWR", "PWR"))), (device("NA"), Mos(("Y", "X", "GND", "GND")))]
+    with pytest.raises(LayoutError, match="holds one kind of device, not 2"):
+        cluster.cluster(new_layout(), "two_kinds", ("X", "Y"), members, ring=False)
