@@ -5,6 +5,7 @@ import pytest
 
 from conftest import ROOT, SIZES, labels
 from drylay import devices, drawn, netlist, pair, sizing
+from drylay.rows import cell_box, supply_sides
 
 
 def test_rows_are_abba_over_baab():
@@ -120,3 +121,15 @@ def test_ports_are_labelled_on_metal(name):
     found = labels(layout.top_cell())
     print(f"pair: {name} labels {found}")
     assert set(found) == set(netlist.CELLS[name][0])
+
+
+def test_pair_without_its_ring_ends_its_supply_wires_on_its_box(kit_environment):
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    cell = pair.cc_pair(layout, sizing.read(SIZES), "bare_pair", ring=False)
+    activ = kdb.Region(cell.begin_shapes_rec(layout.find_layer(1, 0))).merged()
+    print(f"pair: without its ring, box {cell_box(cell)}, supply sides {sorted(supply_sides(cell))}")
+    # no ring: no Activ with a hole, and the dummies' ties end on the top and bottom of the box
+    assert not any(polygon.holes() for polygon in activ.each())
+    assert supply_sides(cell) == {"top", "bottom"}
+    assert cell_box(cell).contains(cell.bbox().p1) and cell_box(cell).contains(cell.bbox().p2)
