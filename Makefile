@@ -14,8 +14,13 @@ SIZES := design/comparator.toml
 CELLS := cc_pair cc_pair_plain tail_mirror tail_mirror_plain load_array load_array_plain res_array res_array_plain out_pair out_pair_plain out_mirror out_mirror_plain bias_mirror bias_mirror_plain bias_nmos startup_pmos inverters comparator
 # cells with a netlist and no layout yet
 SCHEMATICS := load_array_no_feedback comparator_no_feedback
-GDS := $(CELLS:%=build/gds/%.gds)
-NETLISTS := $(CELLS:%=build/netlists/%.spice) $(SCHEMATICS:%=build/netlists/%.spice)
+# the second ring's cells, from its own sizing table
+AGC_SIZES := design/agc.toml
+AGC_CELLS := r2r_ladder r2r_ladder_plain gain_decoder attenuator
+AGC_GDS := $(AGC_CELLS:%=build/gds/%.gds)
+AGC_NETLISTS := $(AGC_CELLS:%=build/netlists/%.spice)
+GDS := $(CELLS:%=build/gds/%.gds) $(AGC_GDS)
+NETLISTS := $(CELLS:%=build/netlists/%.spice) $(SCHEMATICS:%=build/netlists/%.spice) $(AGC_NETLISTS)
 # blocks handed over with a LEF abstract
 VIEWS := build/views/comparator.lef
 PACKAGES := build/.python-packages
@@ -43,6 +48,13 @@ build/gds/%.gds: $(SIZES) drylay/*.py
 
 build/netlists/%.spice: $(SIZES) drylay/netlist.py drylay/sizing.py
 	$(PYTHON) -m drylay.netlist --sizes $(SIZES) --out build/netlists $*
+
+$(AGC_GDS): build/gds/%.gds: $(AGC_SIZES) drylay/*.py
+	@mkdir -p build/gds
+	$(KLAYOUT) -zz -r drylay/build.py -rd cells=$* -rd sizes=$(AGC_SIZES) -rd out=build/gds
+
+$(AGC_NETLISTS): build/netlists/%.spice: $(AGC_SIZES) drylay/netlist.py drylay/sizing.py
+	$(PYTHON) -m drylay.netlist --sizes $(AGC_SIZES) --out build/netlists $*
 
 # the Verilog-A model, compiled for ngspice's pre_osdi
 model: $(MODEL)
@@ -76,13 +88,13 @@ test: all
 	$(MAKE) --no-print-directory checks rings straps centroid hand-analysis-tt no-feedback model-trips
 
 # guard-ring check on every cell with MOS devices, all of them before the verdict
-RING_CELLS := $(filter-out res_array%,$(CELLS))
+RING_CELLS := $(filter-out res_array% r2r_ladder%,$(CELLS) $(AGC_CELLS))
 rings: gds
 	@status=0; for cell in $(RING_CELLS); do $(PYTHON) -m drylay.checks.rings build/gds/$$cell.gds $$cell || status=1; done; exit $$status
 
 # every ring's metal to its cell's own VSS or VDD label, on every built cell, all of them before the verdict
 straps: gds
-	@status=0; for cell in $(CELLS); do $(PYTHON) -m drylay.checks.straps build/gds/$$cell.gds $$cell || status=1; done; exit $$status
+	@status=0; for cell in $(CELLS) $(AGC_CELLS); do $(PYTHON) -m drylay.checks.straps build/gds/$$cell.gds $$cell || status=1; done; exit $$status
 
 # common centre of each matched group
 centroid: gds
@@ -100,7 +112,7 @@ centroid: gds
 
 # the own geometry checks on every built cell
 checks: gds
-	@status=0; for cell in $(CELLS); do \
+	@status=0; for cell in $(CELLS) $(AGC_CELLS); do \
 		$(PYTHON) -m drylay.checks.latchup build/gds/$$cell.gds $$cell || status=1; \
 		$(PYTHON) -m drylay.checks.wide_space build/gds/$$cell.gds $$cell || status=1; \
 	done; exit $$status
@@ -127,6 +139,7 @@ plots: all extracted
 
 signoff: all
 	signoff run signoff/comparator.toml
+	signoff run signoff/agc.toml
 
 clean:
 	rm -rf build

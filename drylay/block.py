@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
-from drylay import cluster, generators, netlist, rings, tech
+from drylay import cluster, netlist, rings, tech
 from drylay.geometry import PAD1, PAD2, VIA, Canvas
 from drylay.router import METAL3_METAL4, Router
 from drylay.rows import LayoutError, cell_box
@@ -27,6 +27,9 @@ REACH = {"n": tech.dbu(tech.NW_E), "p": tech.dbu(tech.PSD_C1)}
 
 # routing grid of the top-level nets on Metal3 (along x) and Metal4 (along y)
 PITCH = METAL3_METAL4.pitch
+
+# the meta information that records where a settled block's routing grid lies
+GRID_INFO = "drylay_grid"
 
 # long side of a lone via pad, enough for the Metal2 and Metal3 area rules (0.144 um2)
 LONG_PAD = 500
@@ -106,6 +109,14 @@ def _instance_nets(block, name, labels=()):
     return {port: port for port in ports}
 
 
+class _Unplaced(LayoutError):
+    """A port of a net, (net, index), that found no place for its via stack."""
+
+    def __init__(self, key, message):
+        super().__init__(message)
+        self.key = key
+
+
 @dataclass
 class Group:
     """Cells of one well type drawn without their rings and placed inside one ring that they share."""
@@ -148,12 +159,26 @@ class Block:
         self.placed = {}
         self.groups = {}
         self.grid = (0, 0)
+        self.grid_set = None
 
-    def draw(self, name, generator=None):
-        """Draw a primitive without its ring, for a ring that it shares; generator defaults to the primitive's own."""
+    def draw(self, name, generator=None, ring=False):
+        """Draw a primitive, by default without its ring, for a ring that it shares; generator defaults to the
+        primitive's own."""
+        # the generators include blocks of their own, so they are looked up here
+        from drylay import generators
+
         if name not in self.cells:
             generate = generator or generators.GENERATORS[name]
-            self.cells[name] = generate(self.layout, self.sizes, name, ring=False)
+            self.cells[name] = generate(self.layout, self.sizes, name, ring=ring)
+        return cell_box(self.cells[name])
+
+    def gather(self, name, members, bulk, rows=1):
+        """Draw devices, (device, wiring), in one row as a cell of their own, without a ring; its ports are every
+        net of the devices but the bulk."""
+        nets = []
+        for _, wiring in members:
+            nets += [net for net in wiring.nets if net != bulk and net not in nets]
+        self.cells[name] = cluster.cluster(self.layout, name, nets, members, ring=False, most_rows=rows)
         return cell_box(self.cells[name])
 
     def split(self, source, kind, name):
@@ -191,13 +216,30 @@ class Block:
         return self.groups[name]
 
     def put(self, group, name, x, y, orientation="R0"):
-        """Place a cell drawn without its ring into a group, the lower left corner of its box at x, y (nm)."""
+        """Place a cell into a group, or with its own rings where group is None, the lower left corner of its
+        box at x, y (nm)."""
         cell = self.cells[name]
         turned = getattr(kdb.Trans, orientation)
         box = cell_box(cell).transformed(turned)
         placed = self._place(name, cell, turned, x - box.left, y - box.bottom)
-        self.groups[group].members.append(name)
+        if group is not None:
+            self.groups[group].members.append(name)
+        self._follow_grid(placed)
         return placed
+
+    def _follow_grid(self, placed):
+        """A placed block's vias to Metal4 lie on its own routing grid, so this block routes on the same one: the
+        first placed block sets it, and a block placed off it fails."""
+        text = placed.cell.meta_info_value(GRID_INFO)
+        if not text:
+            return
+        point = placed.trans * kdb.Point.from_s(text)
+        pitch = PITCH
+        grid = (point.x % pitch[0], point.y % pitch[1])
+        if self.grid_set is None:
+            self.grid, self.grid_set = grid, placed.name
+        elif grid != (self.grid[0] % pitch[0], self.grid[1] % pitch[1]):
+            raise LayoutError(f"{placed.name}: its routing grid lies off the grid of {self.grid_set}, which it would route over")
 
     def move(self, group, dx, dy):
         """Move every cell of a group, before its ring is drawn."""
@@ -343,36 +385,47 @@ class Block:
         (x0, y0), (px, py) = self.grid, PITCH
         return x0 + round((x - x0) / px) * px, y0 + round((y - y0) / py) * py
 
-    def access(self, net, port, target, others):
+    def access(self, net, port, target, others, drawn=None):
         """Stack vias from a port up to a Metal3 pad that holds a routing grid node; return the pad.
 
         Candidate points lie on the port's Metal2, then on its Metal1, on a lattice of 100 nm
         steps, nearest the target first. A point is taken where every new pad keeps its
         space from the other nets' metal of its layer, and from the port's own metal that it
-        does not touch, which would leave a notch.
+        does not touch, which would leave a notch. The Metal3 pad lies along x, or along y
+        where no point takes it along x, as between gate pads side by side; last come the centre
+        lines of each piece of the port, where a track as narrow as its via holds it.
         """
         step = 100
-        for metal in (tech.METAL3, tech.METAL2, tech.METAL1):
-            region = port[metal]
-            if region.is_empty():
-                continue
-            box = region.bbox()
-            centre = box.center()
-            xs = sorted(set(range(tech.grid_nm(box.left), box.right + 1, step)) | {tech.grid_nm(centre.x)})
-            ys = sorted(set(range(tech.grid_nm(box.bottom), box.top + 1, step)) | {tech.grid_nm(centre.y)})
-            points = [(x, y) for x in xs for y in ys]
-            points.sort(key=lambda point: abs(point[0] - target[0]) + abs(point[1] - target[1]))
-            clear = self._without(others, port)
-            for x, y in points:
-                shapes = self._stack(metal, region, x, y)
-                if shapes is not None and self._clear(shapes, clear, port):
-                    self._draw_stack(metal, shapes, x, y)
-                    return shapes[tech.METAL3][0]
+        clear = self._without(others, port)
+        for upright, lines in ((False, False), (True, False), (False, True), (True, True)):
+            for metal in (tech.METAL3, tech.METAL2, tech.METAL1):
+                region = port[metal]
+                if region.is_empty():
+                    continue
+                box = region.bbox()
+                centre = box.center()
+                xs = set(range(tech.grid_nm(box.left), box.right + 1, step)) | {tech.grid_nm(centre.x)}
+                ys = set(range(tech.grid_nm(box.bottom), box.top + 1, step)) | {tech.grid_nm(centre.y)}
+                if lines:
+                    # the centre lines of each piece, sliced into boxes, where a narrow track holds its via
+                    for piece in region.decompose_trapezoids_to_region().each():
+                        middle = piece.bbox().center()
+                        xs.add(tech.grid_nm(middle.x))
+                        ys.add(tech.grid_nm(middle.y))
+                points = [(x, y) for x in sorted(xs) for y in sorted(ys)]
+                points.sort(key=lambda point: abs(point[0] - target[0]) + abs(point[1] - target[1]))
+                for x, y in points:
+                    shapes = self._stack(metal, region, x, y, upright)
+                    if shapes is not None and self._clear(shapes, clear, port):
+                        (drawn if drawn is not None else []).extend(self._draw_stack(metal, shapes, x, y))
+                        return shapes[tech.METAL3][0]
         box = port[tech.METAL1].bbox() + port[tech.METAL2].bbox() + port[tech.METAL3].bbox()
         raise LayoutError(f"net {net}: no place on its port at {box} for a via stack clear of other metal")
 
     def _draw_stack(self, metal, shapes, x, y):
-        """The vias of a stack as one placed cell, which keeps the GDS small, and the Metal3 pad as a box."""
+        """The vias of a stack as one placed cell, which keeps the GDS small, and the Metal3 pad as a box; returns
+        the instance and the shape drawn."""
+        items = []
         if metal != tech.METAL3:
             name = "stack_via1_via2" if metal == tech.METAL1 else "stack_via2"
             parts = [(spec, box.moved(-x, -y)) for spec, boxes in shapes.items() if spec != tech.METAL3 for box in boxes]
@@ -381,9 +434,10 @@ class Block:
                 cell = self.layout.create_cell(name)
                 for spec, box in parts:
                     cell.shapes(self.layer(spec)).insert(box)
-            self.canvas.place(cell, x, y)
+            items.append(self.cell.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(x, y))))
         pad = shapes[tech.METAL3][0]
-        self.canvas.box(tech.METAL3, pad.left, pad.bottom, pad.right, pad.top)
+        items.append(self.cell.shapes(self.layer(tech.METAL3)).insert(pad))
+        return items
 
     @staticmethod
     def _without(others, port):
@@ -393,7 +447,7 @@ class Block:
             clear[spec] = others[spec].not_interacting(port[spec]) if not port[spec].is_empty() else others[spec]
         return clear
 
-    def _stack(self, metal, region, x, y):
+    def _stack(self, metal, region, x, y, upright=False):
         """Shapes of a via stack at a point of a port, or None where the port cannot hold its via."""
         via = kdb.Box(x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
         shapes = {tech.VIA2: [via]}
@@ -416,8 +470,9 @@ class Block:
         else:
             return None
         node = self.grid_node(x, y)
-        pad = via.enlarged(LONG_PAD // 2 - VIA // 2, PAD2 // 2 - VIA // 2) + kdb.Box(
-            node[0] - LONG_PAD // 2, node[1] - PAD2 // 2, node[0] + LONG_PAD // 2, node[1] + PAD2 // 2)
+        across, along = (PAD2, LONG_PAD) if upright else (LONG_PAD, PAD2)
+        pad = via.enlarged(across // 2 - VIA // 2, along // 2 - VIA // 2) + kdb.Box(
+            node[0] - across // 2, node[1] - along // 2, node[0] + across // 2, node[1] + along // 2)
         shapes[tech.METAL3] = [pad]
         return shapes
 
@@ -446,9 +501,19 @@ class Block:
             for label in sorted(placed.ports):
                 net = placed.nets.get(label)
                 if net is None:
+                    # a placed block labels its inner nets on Metal3 as well, and they name nothing here
+                    if label in self._block_labels(placed):
+                        continue
                     raise LayoutError(f"{placed.name}: label {label} is no port of its netlist")
                 found.setdefault(net, []).append((placed, label))
         return found
+
+    def _block_labels(self, placed):
+        """Labels on Metal3 in a placed cell's own top, which only a placed block has."""
+        index = self.layout.find_layer(*tech.METAL3_TEXT)
+        if placed.cell is None or index is None:
+            return set()
+        return {shape.text_string for shape in placed.cell.shapes(index).each() if shape.is_text()}
 
     def connect(self, terminals, hints=None, order=None, keep_out=None):
         """Via stacks from every port to Metal3, the nets routed on Metal3 and Metal4, and the labels.
@@ -459,17 +524,21 @@ class Block:
         """
         hints = hints or {}
         keep_out = keep_out or {}
-        pads = {}
-        for net in sorted(terminals):
-            ports = terminals[net]
-            centres = [self._centre(placed.port(label)) for placed, label in ports]
-            for placed, label in ports:
-                port = placed.port(label)
-                others = [centre for centre in centres if centre != self._centre(port)] or [self._centre(port)]
-                target = (sum(point.x for point in others) // len(others), sum(point.y for point in others) // len(others))
-                if (placed.name, label) in hints:
-                    target = tuple(tech.dbu(value) for value in hints[placed.name, label])
-                pads.setdefault(net, []).append(self.access(net, port, target, self._others(net, pads)))
+
+        # the ports in order of their nets; a port that finds no place goes first on the next pass, before
+        # the stacks of other nets crowd it, and a port that finds none even first fails the block
+        first = []
+        while True:
+            drawn = []
+            try:
+                pads = self._stacks(terminals, hints, first, drawn)
+                break
+            except _Unplaced as error:
+                for item in drawn:
+                    item.delete()
+                if error.key in first:
+                    raise LayoutError(str(error)) from None
+                first.append(error.key)
 
         # route every net of two or more ports, the shortest first
         router = Router(self.layout, self.cell, origin=self.grid, pitch=PITCH, area=self.cell.bbox(), stack=METAL3_METAL4)
@@ -494,10 +563,36 @@ class Block:
                 self.canvas.centred(tech.METAL3_PIN, centre.x, centre.y, 100, 100)
         return pads
 
+    def _stacks(self, terminals, hints, first, drawn):
+        """A via stack on every port, the ports named in first before the others; each stack drawn is added to drawn."""
+        queue = [(net, index) for net in sorted(terminals) for index in range(len(terminals[net]))]
+        queue = [key for key in first if key in queue] + [key for key in queue if key not in first]
+        found = {}
+        for net, index in queue:
+            ports = terminals[net]
+            centres = [self._centre(placed.port(label)) for placed, label in ports]
+            placed, label = ports[index]
+            port = placed.port(label)
+            others = [centre for centre in centres if centre != self._centre(port)] or [self._centre(port)]
+            target = (sum(point.x for point in others) // len(others), sum(point.y for point in others) // len(others))
+            if (placed.name, label) in hints:
+                target = tuple(tech.dbu(value) for value in hints[placed.name, label])
+            pads = {}
+            for (other, _), pad in found.items():
+                pads.setdefault(other, []).append(pad)
+            try:
+                found[net, index] = self.access(net, port, target, self._others(net, pads), drawn)
+            except LayoutError as error:
+                raise _Unplaced((net, index), str(error)) from None
+        return {net: [found[net, index] for index in range(len(terminals[net]))] for net in sorted(terminals)}
+
     def settle(self):
-        """Move the whole block so that its box starts at the origin, as its LEF abstract places it."""
+        """Move the whole block so that its box starts at the origin, as its LEF abstract places it, and record
+        where its routing grid then lies, for a block that places this one."""
         box = self.cell.bbox()
         self.cell.transform(kdb.Trans(-box.left, -box.bottom))
+        self.grid = (self.grid[0] - box.left, self.grid[1] - box.bottom)
+        self.cell.add_meta_info(kdb.LayoutMetaInfo(GRID_INFO, kdb.Point(*self.grid).to_s()))
 
     def unlabel(self):
         """Drop the labels and pin shapes of the placed primitives, which name nothing in the block."""

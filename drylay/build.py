@@ -5,10 +5,20 @@ import sys
 
 import klayout.db as kdb
 
-from drylay import arrays, comparator, generators, rows, sizing
+from drylay import arrays, attenuator, comparator, generators, rows, sizing
 
-# every primitive, and the block drawn from them
-GENERATORS = dict(generators.GENERATORS, comparator=comparator.comparator)
+# every primitive, and the blocks drawn from them
+GENERATORS = dict(generators.GENERATORS, comparator=comparator.comparator, attenuator=attenuator.attenuator)
+
+# the second ring's cells, drawn from its own sizing table, as the Makefile's AGC_CELLS; every other
+# cell is the comparator's
+RING_CELLS = ("r2r_ladder", "r2r_ladder_plain", "gain_decoder", "attenuator")
+TABLES = {"comparator": "design/comparator.toml", "agc": "design/agc.toml"}
+
+
+def table(name):
+    """The sizing table of a cell, relative to the project's root."""
+    return TABLES["agc" if name in RING_CELLS else "comparator"]
 
 
 class BuildError(Exception):

@@ -17,16 +17,21 @@ RESISTOR_KINDS = ("rppd",)
 
 @dataclass(frozen=True)
 class Mos:
-    """MOS units in parallel on their drain, gate, source and bulk nets."""
+    """MOS units in parallel on their drain, gate, source and bulk nets; unit names the sizing table's
+    device where it differs from the member's own name."""
     nets: tuple
+    unit: str = None
 
 
 @dataclass(frozen=True)
 class Chain:
-    """Resistor units in series from start to end, each with its bulk terminal on bulk."""
+    """Resistor units in series from start to end, each with its bulk terminal on bulk; unit names the
+    sizing table's device where it differs from the member's own name, and count overrides its units."""
     start: str
     end: str
     bulk: str
+    unit: str = None
+    count: int = None
 
 
 @dataclass(frozen=True)
@@ -105,6 +110,37 @@ COMPARATOR_NO_FEEDBACK = (
     CORE + (("load_array_no_feedback", Instance("load_array_no_feedback", ("N3", "N4", "VDD"))),)
     + BIAS + OUTPUT)
 
+# Second ring. The R-2R ladder: a 2R shunt of two strips from each tap to REF, one strip from tap
+# to tap, and a second 2R at T3 that ends the ladder, so that each tap carries half of the one before.
+LADDER = (("T0", "T1", "T2", "T3", "REF", "VSS"),
+          (("RA0", Chain("T0", "REF", "VSS", "RL", 2)), ("RS1", Chain("T0", "T1", "VSS", "RL", 1)),
+           ("RA1", Chain("T1", "REF", "VSS", "RL", 2)), ("RS2", Chain("T1", "T2", "VSS", "RL", 1)),
+           ("RA2", Chain("T2", "REF", "VSS", "RL", 2)), ("RS3", Chain("T2", "T3", "VSS", "RL", 1)),
+           ("RA3", Chain("T3", "REF", "VSS", "RL", 2)), ("RE3", Chain("T3", "REF", "VSS", "RL", 2))))
+
+
+def _inverter(name, output, source):
+    return ((f"{name}N", Mos((output, source, "VSS", "VSS"), "MIN")), (f"{name}P", Mos((output, source, "VDD", "VDD"), "MIP")))
+
+
+def _select(index, first, second):
+    """The select of tap index, NOR of the two code lines, its complement, and the tap's transmission gate."""
+    select, complement, tap, middle = f"S{index}", f"S{index}B", f"T{index}", f"S{index}M"
+    nor = ((f"MN{index}A", Mos((select, first, "VSS", "VSS"), "MNN")), (f"MN{index}B", Mos((select, second, "VSS", "VSS"), "MNN")),
+           (f"MP{index}A", Mos((middle, first, "VDD", "VDD"), "MNP")), (f"MP{index}B", Mos((select, second, middle, "VDD"), "MNP")))
+    gate = ((f"MG{index}N", Mos((tap, select, "TAP", "VSS"), "MGN")), (f"MG{index}P", Mos((tap, complement, "TAP", "VDD"), "MGP")))
+    return nor + _inverter(f"MC{index}", complement, select) + gate
+
+
+# The gain decoder: G0B and G1B from two inverters, code k's select as the NOR of the two lines that
+# are low at code k, so that exactly one gate conducts at every code
+DECODER = (("G1", "G0", "T0", "T1", "T2", "T3", "TAP", "VDD", "VSS"),
+           _inverter("MI0", "G0B", "G0") + _inverter("MI1", "G1B", "G1")
+           + _select(0, "G1", "G0") + _select(1, "G1", "G0B") + _select(2, "G1B", "G0") + _select(3, "G1B", "G0B"))
+ATTENUATOR = (("IN", "REF", "G0", "G1", "TAP", "VDD", "VSS"),
+              (("r2r_ladder", Instance("r2r_ladder", ("IN", "T1", "T2", "T3", "REF", "VSS"))),
+               ("gain_decoder", Instance("gain_decoder", ("G1", "G0", "IN", "T1", "T2", "T3", "TAP", "VDD", "VSS")))))
+
 # cell: ports, and how each of its devices is wired
 CELLS = {
     "cc_pair": PAIR,
@@ -127,6 +163,10 @@ CELLS = {
     "inverters": INVERTERS,
     "comparator": COMPARATOR,
     "comparator_no_feedback": COMPARATOR_NO_FEEDBACK,
+    "r2r_ladder": LADDER,
+    "r2r_ladder_plain": LADDER,
+    "gain_decoder": DECODER,
+    "attenuator": ATTENUATOR,
 }
 
 
@@ -134,34 +174,35 @@ def _number(value):
     return f"{value:g}u"
 
 
-def _mos_lines(cell, device, wiring):
+def _mos_lines(cell, name, device, wiring):
     """One kit instance per unit; a device with a series count is a chain from drain to source for each unit."""
     if device.kind not in MOS_KINDS:
         raise sizing.SizingError(f"cell {cell}: device {device.name} is a {device.kind}, not a MOS")
     drain, gate, source, bulk = wiring.nets
     size = f"{device.kind} w={_number(device.unit_w)} l={_number(device.unit_l)} ng=1"
     if device.series == 1:
-        return [f"X{device.name}_{unit} {drain} {gate} {source} {bulk} {size}" for unit in range(1, device.units + 1)]
+        return [f"X{name}_{unit} {drain} {gate} {source} {bulk} {size}" for unit in range(1, device.units + 1)]
 
     # netgen merges parallel MOS but never series MOS, so each link stays an instance of its own
     lines = []
     for unit in range(1, device.units + 1):
-        prefix = f"{device.name}_S" if device.units == 1 else f"{device.name}_S{unit}_"
+        prefix = f"{name}_S" if device.units == 1 else f"{name}_S{unit}_"
         nets = [drain] + [f"{prefix}{step}" for step in range(1, device.series)] + [source]
         for step in range(1, device.series + 1):
             index = (unit - 1) * device.series + step
-            lines.append(f"X{device.name}_{index} {nets[step - 1]} {gate} {nets[step]} {bulk} {size}")
+            lines.append(f"X{name}_{index} {nets[step - 1]} {gate} {nets[step]} {bulk} {size}")
     return lines
 
 
-def _chain_lines(cell, device, wiring):
+def _chain_lines(cell, name, device, wiring):
     """One kit rppd instance per unit (terminals 1, 2 and bulk), joined through internal nets."""
     if device.kind not in RESISTOR_KINDS:
         raise sizing.SizingError(f"cell {cell}: device {device.name} is a {device.kind}, not a resistor")
-    nets = [wiring.start] + [f"{device.name}_N{unit}" for unit in range(1, device.units)] + [wiring.end]
-    return [f"X{device.name}_{unit} {nets[unit - 1]} {nets[unit]} {wiring.bulk} {device.kind} "
+    count = wiring.count or device.units
+    nets = [wiring.start] + [f"{name}_N{unit}" for unit in range(1, count)] + [wiring.end]
+    return [f"X{name}_{unit} {nets[unit - 1]} {nets[unit]} {wiring.bulk} {device.kind} "
             f"w={_number(device.unit_w)} l={_number(device.unit_l)}"
-            for unit in range(1, device.units + 1)]
+            for unit in range(1, count + 1)]
 
 
 def _instance_line(cell, name, wiring):
@@ -185,15 +226,16 @@ def subcircuit(name, sizes):
         if isinstance(wiring, Instance):
             lines.append(_instance_line(name, device_name, wiring))
             continue
-        if device_name not in sizes:
-            raise sizing.SizingError(f"cell {name}: the sizing table has no device {device_name}")
-        device = sizes[device_name]
+        unit = getattr(wiring, "unit", None) or device_name
+        if unit not in sizes:
+            raise sizing.SizingError(f"cell {name}: the sizing table has no device {unit}")
+        device = sizes[unit]
         if isinstance(device.units, bool) or not isinstance(device.units, int) or device.units < 1:
-            raise sizing.SizingError(f"cell {name}: device {device_name} has {device.units} units; it needs at least 1")
+            raise sizing.SizingError(f"cell {name}: device {unit} has {device.units} units; it needs at least 1")
         if isinstance(wiring, Chain):
-            lines += _chain_lines(name, device, wiring)
+            lines += _chain_lines(name, device_name, device, wiring)
         elif isinstance(wiring, Mos):
-            lines += _mos_lines(name, device, wiring)
+            lines += _mos_lines(name, device_name, device, wiring)
         else:
             raise sizing.SizingError(f"cell {name}: device {device_name} has no known wiring")
     lines.append(".ends")

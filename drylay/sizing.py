@@ -8,8 +8,12 @@ from dataclasses import dataclass
 from drylay import tech
 
 KINDS = ("sg13_hv_nmos", "sg13_hv_pmos", "rppd")
-REQUIRED = ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10", "M11", "M12", "M13", "M14",
-            "MT", "MTD", "RB", "MB1", "MB2", "MB3", "MB4", "MB5", "MB6", "MS1", "MS2", "MS3")
+# every device of each block's table; a table names its block, the comparator's where it names none
+REQUIRED = {
+    "comparator": ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10", "M11", "M12", "M13", "M14",
+                   "MT", "MTD", "RB", "MB1", "MB2", "MB3", "MB4", "MB5", "MB6", "MS1", "MS2", "MS3"),
+    "agc": ("RL", "MGN", "MGP", "MIN", "MIP", "MNN", "MNP"),
+}
 FIELDS = ("kind", "unit_w", "unit_l", "units")
 # optional fields and their values when left out
 OPTIONAL = {"series": 1}
@@ -104,7 +108,10 @@ def read(path):
         devices[name] = _device(name, entry, lambda field: f"{path}:{_line_of(lines, name, field)}")
 
     # every device the block needs
-    missing = [name for name in REQUIRED if name not in devices]
+    block = table.get("block", "comparator")
+    if block not in REQUIRED:
+        raise SizingError(f"{path}: unknown block '{block}'; known: {', '.join(sorted(REQUIRED))}")
+    missing = [name for name in REQUIRED[block] if name not in devices]
     if missing:
         raise SizingError(f"{path}: missing device {', '.join(missing)}")
     return devices

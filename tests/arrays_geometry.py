@@ -6,12 +6,13 @@ import klayout.db as kdb
 
 from drylay import arrays, build, sizing
 
-sizes = sizing.read(globals()["sizes"])
+# the comparator's table and the second ring's, by the path that build.table names
+tables = {build.TABLES["comparator"]: sizing.read(globals()["sizes"]), build.TABLES["agc"]: sizing.read(globals()["ring_sizes"])}
 folder = globals()["out"]
 os.makedirs(folder, exist_ok=True)
 
 for name in globals()["cells"].split():
-    layout, top = build.draw(name, sizes)
+    layout, top = build.draw(name, tables[build.table(name)])
     before = arrays.flat(top)
 
     # Compact, write and read back, as make does

@@ -29,9 +29,15 @@ def labels(cell):
 
 
 def has_nmos(cell):
-    """Whether a built cell holds an NMOS device, read from the netlist writer's table."""
-    return any(isinstance(wiring, netlist.Mos) and sizing.read(SIZES)[name].kind == "sg13_hv_nmos"
-               for name, wiring in netlist.CELLS[cell][1])
+    """Whether a built cell holds an NMOS device, itself or in a cell that it places, read from the netlist
+    writer's table and the cell's sizing table."""
+    sizes = sizing.read(ROOT / build.table(cell))
+    for name, wiring in netlist.CELLS[cell][1]:
+        if isinstance(wiring, netlist.Instance) and has_nmos(wiring.cell):
+            return True
+        if isinstance(wiring, netlist.Mos) and sizes[wiring.unit or name].kind == "sg13_hv_nmos":
+            return True
+    return False
 
 
 @pytest.fixture

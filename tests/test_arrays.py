@@ -4,8 +4,8 @@ import pytest
 
 import klayout.db as kdb
 
-from conftest import BUILT, SIZES, klayout_script
-from drylay import arrays, tech
+from conftest import BUILT, ROOT, SIZES, klayout_script
+from drylay import arrays, build, tech
 
 METAL1 = tech.METAL1
 CONT = tech.CONT
@@ -234,7 +234,8 @@ def test_check_finds_a_lost_layer_and_a_moved_text():
 def built_geometry(tmp_path_factory):
     """One KLayout run that builds every cell with and without the pass."""
     folder = tmp_path_factory.mktemp("arrays")
-    result = klayout_script("tests/arrays_geometry.py", sizes=SIZES, out=folder, cells=" ".join(BUILT))
+    result = klayout_script("tests/arrays_geometry.py", sizes=SIZES, ring_sizes=ROOT / build.TABLES["agc"], out=folder,
+                            cells=" ".join(BUILT))
     print(result.stdout + result.stderr)
     lines = {}
     for line in result.stdout.splitlines():
@@ -258,7 +259,8 @@ def test_pass_keeps_flat_geometry(built_geometry, name):
 
 
 def test_unknown_cell_fails(run_klayout, tmp_path):
-    result = run_klayout("tests/arrays_geometry.py", sizes=SIZES, out=tmp_path, cells="no_such_cell")
+    result = run_klayout("tests/arrays_geometry.py", sizes=SIZES, ring_sizes=ROOT / build.TABLES["agc"], out=tmp_path,
+                         cells="no_such_cell")
     print(result.stdout + result.stderr)
     assert result.returncode != 0
     assert "unknown cell 'no_such_cell'" in result.stdout + result.stderr

@@ -4,7 +4,7 @@ import klayout.db as kdb
 import pytest
 
 from drylay import rings, tech
-from drylay.block import RAIL, Block
+from drylay.block import GRID_INFO, PITCH, RAIL, Block
 from drylay.rows import LayoutError, cell_box, keep_box, supply_sides
 
 M1 = tech.METAL1
@@ -99,3 +99,45 @@ def test_signal_metal_at_a_supply_side_is_refused():
     block.put("nmos", "unit", 0, 0)
     with pytest.raises(LayoutError, match="unit: the Metal1 of A reaches the top of its box"):
         block.close("nmos")
+
+
+# a placed block's vias to Metal4 lie on its own routing grid, which the block that places it follows
+
+def settled(layout, name, grid):
+    """A cell that stands for a settled block, with its recorded box and the point of its routing grid."""
+    cell = unit(layout, name, BOX)
+    cell.add_meta_info(kdb.LayoutMetaInfo(GRID_INFO, kdb.Point(*grid).to_s()))
+    return cell
+
+
+def test_block_follows_the_grid_of_the_first_placed_block():
+    layout, block = new_block()
+    block.cells["inner"] = settled(layout, "inner", (130, 250))
+    block.put(None, "inner", 1000, 2000)
+    print(f"block: grid {block.grid} after the inner block at (1000, 2000)")
+    assert block.grid == ((1130) % PITCH[0], (2250) % PITCH[1])
+    assert block.grid_node(1130, 2250) == (1130, 2250)
+
+
+@pytest.mark.parametrize("shift, refused", [((0, 0), False), (PITCH, False), ((5, 0), True), ((0, -5), True)])
+def test_second_block_off_the_grid_is_refused(shift, refused):
+    layout, block = new_block()
+    block.cells["first"] = settled(layout, "first", (130, 250))
+    block.cells["second"] = settled(layout, "second", (130, 250))
+    block.put(None, "first", 0, 0)
+    x, y = 10 * PITCH[0] + shift[0], 10 * PITCH[1] + shift[1]
+    if refused:
+        with pytest.raises(LayoutError, match="off the grid of first"):
+            block.put(None, "second", x, y)
+    else:
+        block.put(None, "second", x, y)
+
+
+def test_settle_records_the_moved_grid():
+    layout, block = new_block()
+    block.canvas.box(M1, -700, 300, 2000, 2000)
+    block.settle()
+    print(f"block: settled box {block.cell.bbox()}, grid {block.grid}")
+    assert block.cell.bbox().left == 0 and block.cell.bbox().bottom == 0
+    assert block.grid == (700, -300)
+    assert kdb.Point.from_s(block.cell.meta_info_value(GRID_INFO)) == kdb.Point(700, -300)

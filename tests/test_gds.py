@@ -1,9 +1,12 @@
 # GDS file limits
 
+import re
+
 import klayout.db as kdb
 import pytest
 
 from conftest import BUILT, ROOT
+from drylay import build
 from drylay.checks import gds
 
 
@@ -78,3 +81,13 @@ def test_garbled_gds_fails(tmp_path):
 def test_command_fails_on_no_match(tmp_path, capsys):
     assert gds.main([str(tmp_path / "*.gds")]) == 1
     assert "no file matches" in capsys.readouterr().err
+
+
+def test_makefile_draws_the_ring_cells_from_the_ring_table():
+    """The Makefile's AGC_CELLS are the cells that the build reads from the second ring's sizing table."""
+    text = (ROOT / "Makefile").read_text()
+    found = re.search(r"(?m)^AGC_CELLS := (.*)$", text)
+    assert found, "the Makefile names no AGC_CELLS"
+    print(f"gds: AGC_CELLS {found[1].split()}, build.RING_CELLS {list(build.RING_CELLS)}")
+    assert found[1].split() == list(build.RING_CELLS)
+    assert re.search(r"(?m)^AGC_SIZES := " + re.escape(build.TABLES["agc"]) + "$", text)

@@ -5,7 +5,7 @@ import re
 import pytest
 
 from conftest import ROOT, SIZES
-from drylay import netlist, sizing
+from drylay import build, netlist, sizing
 
 
 def parse(path):
@@ -166,7 +166,9 @@ def test_no_feedback_comparator_matches_table(kit_environment, tmp_path):
 
 
 def test_no_netlist_has_a_multiplier(kit_environment, tmp_path):
-    netlist.write_all(sorted(netlist.CELLS), str(SIZES), str(tmp_path))
+    cells = sorted(netlist.CELLS)
+    netlist.write_all([cell for cell in cells if cell not in build.RING_CELLS], str(SIZES), str(tmp_path))
+    netlist.write_all([cell for cell in cells if cell in build.RING_CELLS], str(ROOT / build.TABLES["agc"]), str(tmp_path))
     for path in sorted(tmp_path.glob("*.spice")) + sorted((ROOT / "netlists").glob("*.spice")):
         print(f"netlist: no m= in {path.name}")
         assert not re.search(r"(?i)(^|\s)m\s*=", path.read_text()), path

@@ -11,7 +11,7 @@ from drylay import netlist, sizing
 def test_table_has_every_device(kit_environment):
     devices = sizing.read(SIZES)
     print(f"sizing: {len(devices)} devices in {SIZES.name}")
-    assert set(sizing.REQUIRED) <= set(devices)
+    assert set(sizing.REQUIRED["comparator"]) <= set(devices)
     assert devices["M1"].units == 4 and devices["M1"].unit_w == 2.0 and devices["M1"].unit_l == 2.0
     assert devices["M5"].units / devices["M3"].units == pytest.approx(1.6)
 
