@@ -862,6 +862,40 @@ What the model leaves out
 - The delay's dependence on supply, overdrive and load. The delays are those of a 100 mV overdrive into 0.1 pF, and OUT drives its load through a fixed 100 Ohm.
 - The supply current's dependence on temperature and supply, and the start-up of the bias. The model follows INP as soon as VDD is applied.
 
+The attenuator
+--------------
+
+The attenuator is the first of the second ring's three blocks (the plan, The second ring). An R-2R ladder between IN and REF halves the signal at each tap, T0 to T3, and the gain decoder closes one transmission gate from the tap of the code on G1 G0 to TAP, so that code k gives -6.02 k dB. The sizing table is ``design/agc.toml``, read by the comparator's reader, and the netlists and the layout are written from it alone.
+
+Ladder
+~~~~~~
+
+The unit strip is 0.5/16 um of ``rppd``, the size of the comparator's RB strips. R is one strip and 2R two strips in series, so that the contact heads scale with the ratio and the ratio is 2 whatever the kit's model makes of one strip. Each tap has a 2R shunt to REF, T3 a second one that ends the ladder, and the taps are joined by one strip each: 13 strips. Looking into T3, its two shunts in parallel make R; into T2, its shunt beside R + R makes R again, and so on, so each tap carries half of the one before it and code k is 20 log10(2^-k) = -6.0206 k dB. Against the specification's -6.02 k dB its error is k (6.02 - 6.0206) = -0.0006 k dB, -0.0018 dB at code 3. A gate carries no current that counts into the 50 fF on TAP at 100 kHz: 32 Mohm against the ladder's tens of kohm. ``tests/test_steps_bench.py`` holds the steps bench on the schematic at tt, 27 C, 3.3 V against this to 1e-4 dB, and against the same calculation with the 2R shunt at T1 as one strip, 0.4 of T0 at T1 instead of 0.5, or -1.94 dB at code 3. The shunt at IN sits across the source, so drawing it as one strip would change nothing (review row 25).
+
+The strips stand in one row with a dummy strip on VSS at both sides, in this order from the left: the shunt at T0, the strip from T0 to T1, the shunt at T1, the strip from T1 to T2, the shunt at T2, the strip from T2 to T3, the shunt at T3 and the shunt that ends the ladder. Neighbours with one net at one end share a Metal1 strap. Each tap runs on a Metal2 track two pitches beyond the pads, which also joins a tap whose strips stand apart, and REF runs on Metal3 over the pads at both ends, joined over the first strip. The box is 11.48 by 19.48 um (223.63 um2), 1.52 um taller than the resistor array's strips alone, for the tap tracks; without dummies 10.12 by 19.48 um (197.14 um2, a ratio of 1.13), both as the hand calculation of ``tests/test_ladder.py`` gives them.
+
+Decoder and gates
+~~~~~~~~~~~~~~~~~
+
+Two inverters give the code's complements G0B and G1B. Each tap's select is the NOR of the two code lines that are low at its code (G1 and G0 for code 0, G1 and G0B for code 1, G1B and G0 for code 2, G1B and G0B for code 3), so exactly one select is high at every code and no code leaves every gate open or two gates closed. Each select drives its gate's NMOS, and an inverter of its own gives the complement for the gate's PMOS. The gates are 1/0.45 um NMOS and PMOS; the NOR2s have 0.5/0.45 um NMOS in parallel and 2/0.45 um PMOS in series, the inverters 0.5/0.45 um NMOS and 1/0.45 um PMOS. ``tests/cases/decoder_codes.sp`` puts each tap at its own level and reads TAP at each code on the schematic: the tap of the code, to 1 mV, and that select alone high.
+
+The 36 devices are drawn as slices of two devices of one kind, each in one row with its gate pads facing out, where the via stacks reach them: the code's inverters, and for each tap its NOR2 and the select's inverter beside the gate. A first version put the nine NMOS slices in one p+ ring and the nine PMOS slices above them in one NWell, 35.66 by 9.18 um, which made the attenuator 47.45 by 19.63 um (931 um2). The decoder now holds its slices in two rows, five and four: each row's NMOS in a p+ ring of its own at the bottom and the top, and the PMOS of both rows in one NWell and n+ ring between them, the upper row mirrored, 20.24 by 17.42 um (352.58 um2), about the ladder's height.
+
+Floorplan
+~~~~~~~~~
+
+The block puts the ladder at the left and the decoder beside it, 0.31 um apart (pSD.b between the two rings' pSD), each in its own rings, and routes the taps and the ports on Metal3 and Metal4 with the comparator's ``Block``: 32.03 by 19.53 um, 625.39 um2 against the 700 um2 of the row. Two changes of the ``Block`` came with it, neither of which moves the comparator's GDS (its build compared byte for byte equal to that of commit 356d3a5):
+
+- A block placed inside another keeps its own vias to Metal4, so the two grids must agree: two vias of one net 110 and 100 nm apart failed V3.a and M4.c1 on the first build. ``Block.settle`` records where the block's grid lies after it moves, and ``Block.put`` takes that grid for the block that places it, or refuses a second block placed off it.
+- Where a port finds no place for its via stack among the stacks of other nets, as a select's drain did between the gate pads of the decoder's upper rows, the block draws every stack again with that port first; a port that finds no place even first stops the build.
+
+What would take the block further: the ladder's tap tracks two pitches beyond its pads cost 2.26 um of its height and set the block's, and the decoder's slices leave room between their devices that a generator of logic cells in rows would close.
+
+Figures after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+From the sign-off run of commit 48891eb (``signoff run signoff/agc.toml -j 4``, SIGNOFF OPEN with only the ring's unbuilt rows open): DRC, LVS and extraction pass on ``r2r_ladder``, ``r2r_ladder_plain``, ``gain_decoder`` and ``attenuator``; the step error is -0.0018001 to -0.0018016 dB over the 63 points of every corner, the largest at ff_res_high, 125 C, 3.63 V, as the hand calculation gives; with 40 mismatch samples at tt, 27 C, 3.3 V its mean +- 3 sigma is -0.198 to +0.174 dB against +-0.25 dB, a mean of -0.012 dB and a sigma of 0.062 dB. ``signoff sim signoff/agc.toml steps --corner tt --at temp=27 --at vdd=3.3`` on the same commit gives a sigma of 0.040, 0.046 and 0.050 dB for codes 1 to 3, against 0.034 to 0.051 dB in the planning probe. The largest error of a sample takes either sign, so its sigma is larger than that of any one code. Wider or longer strips would lower it at the cost of area. The planted fault (``tests/faults/short_ladder_shunt.patch``, the first strip of the shunt at T1 shorted by Metal1) gives -1.940 dB at all 63 points and fails ``spec:step_error``, and LVS of ``attenuator`` fails on the shunt's strips (netgen reads the schematic's two strips in series as one of 32 um against the layout's one of 16 um). The whole run took 41 s on 4 cores: 16 s for the spec check and 24 s for the faults.
+
 Running a bench by hand
 -----------------------
 

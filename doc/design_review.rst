@@ -111,22 +111,22 @@ This table keeps the faults that reviewers found in the comparator's plan, with 
      - The first landing of the second ring lists the driver's and the top block's rows as pending, but the locked open list had no row under the name ``agc``, and the lock check refuses a project row that is not on the locked list, so no landing before the last could pass CI.
      - high
      - The locked open list holds ``agc:*`` while the ring is built, and each landing lists the ring's failing items by name.
-     - Not built yet: the ring's first landing, whose CI must pass with named ``agc:spec:*`` rows (pending row ``drylay:agc:attenuator``).
+     - ``signoff/pending`` names each row of the ring's specification that is not built yet as ``agc:spec:ROW`` with its reason (the driver's six rows, the whole ring's six and the loop's four), and ``signoff lock`` passes with them. The sign-off run of commit 48891eb, the attenuator's landing, ended in SIGNOFF OPEN with those rows and no other item open; the fresh-clone CI run of the merged main is given in the closing note of that landing.
    * - 21
      - CI budget. The offset row holds 40 samples at each of 9 grid points, the loop rows as first written needed about 150 windows a corner, the ring's spec faults re-ran whole rows, and cutting the comparator's three spec faults to one point saves about 11 minutes, not 18, because each fault still builds and extracts a patched copy. The ring would add about 17 minutes on 2 cores to a CI of 48 to 58 minutes.
      - high
      - The comparator's three spec faults each fail a project row that repeats its row at one point, where the clean block lies nearest the limit that the fault pushes towards, and the comparator's CI is brought to about 42 minutes before the ring joins it. The ring's benches are costed before they join CI.
-     - The rows ``hysteresis_width_narrowest``, ``hysteresis_width_widest`` and ``delay_slowest`` in ``signoff/comparator.toml``, at the points of the sign-off runs of commits d297e05 and c5734b2, which chose the same ones, and the budget table of the design notes (Simulation budget). The ring's part is not built yet (pending rows ``drylay:agc:attenuator``, ``drylay:agc:vga_driver`` and ``drylay:agc:loop_bench``).
+     - The rows ``hysteresis_width_narrowest``, ``hysteresis_width_widest`` and ``delay_slowest`` in ``signoff/comparator.toml``, at the points of the sign-off runs of commits d297e05 and c5734b2, which chose the same ones, and the budget table of the design notes (Simulation budget). The ring's attenuator costs 16 s of spec and 24 s of faults on 4 cores (sign-off run of commit 48891eb, design notes, The attenuator); the driver's and the loop's benches are not built yet (pending rows ``drylay:agc:vga_driver`` and ``drylay:agc:loop_bench``).
    * - 22
      - ``step_error_mismatch`` names ``steps.step_error_db``, and a bench that prints it once for each of codes 1 to 3 cannot be judged with a statistic, so sign-off stops and CI fails instead of listing a miss.
      - medium
      - The step bench prints one value a run, the signed error of the code whose error is largest.
-     - Not built yet: ``benches/steps.sp`` with ``signoff sim signoff/agc.toml steps --samples 2`` and the two step rows (pending row ``drylay:agc:attenuator``).
+     - ``benches/steps.sp`` prints ``step_error_db`` once a run, picked by ``benches/worst_step.inc``, whose cases in ``tests/test_steps_bench.py`` put the largest error first, second and third with either sign, and fail with an error missing. ``signoff sim signoff/agc.toml steps --samples 2`` ran on the worktree before commit 48891eb, and the rows ``step_error`` and ``step_error_mismatch`` passed in the sign-off run of commit 48891eb (40 samples, mean +- 3 sigma -0.198 to +0.174 dB).
    * - 23
      - The ring's top block holds the whole comparator, the ladder, about 36 decoder and gate transistors, the followers and their mirror. A comparator brought just under 50 KB leaves the top block near 70 KB.
      - medium
      - The comparator's file goes to about 35 KB, every new generator writes unit rows and contact columns as arrays, and the size test covers every new GDS from its first build.
-     - ``tests/test_gds.py`` on every built GDS, with the array pass of ``drylay/arrays.py`` and its geometry check ``tests/test_arrays.py``. The comparator's GDS fell from 72,688 to 48,224 bytes on commit 9aeced9, and to 45,040 bytes with the shared rings on commit c5734b2, short of the 35 KB aimed at (design notes, Size of the block's GDS). The top block is not built yet (pending row ``drylay:agc:loop_bench``).
+     - ``tests/test_gds.py`` on every built GDS, with the array pass of ``drylay/arrays.py`` and its geometry check ``tests/test_arrays.py``. The comparator's GDS fell from 72,688 to 48,224 bytes on commit 9aeced9, and to 45,040 bytes with the shared rings on commit c5734b2, short of the 35 KB aimed at (design notes, Size of the block's GDS). The ring's new cells write their devices' contacts and rows through the same pass and are in the size test from their first build: ``gain_decoder`` 39,850 bytes, ``attenuator`` 45,824 bytes and ``r2r_ladder`` 5,106 bytes on commit 48891eb, so the attenuator alone is near the limit too. The top block is not built yet (pending row ``drylay:agc:loop_bench``).
    * - 24
      - The block's area row stays at 1758.6967 um2. A smaller block of about 1460 um2 with a padded ``cc_pair`` row stays under it, so ``padded_dummy_row_block`` no longer turns a pass into a fail.
      - medium
@@ -136,7 +136,7 @@ This table keeps the faults that reviewers found in the comparator's plan, with 
      - The 2R shunt at IN sits directly across the input source, so drawing it as one strip leaves every step unchanged and ``spec:step_error`` passes under the fault.
      - low
      - The fault draws the shunt at T1 as one strip, which moves every code by about -1.9 dB.
-     - Not built yet: the ladder fault's two entries, ``spec:step_error`` and ``lvs`` (pending row ``drylay:agc:attenuator``).
+     - The ``[[fault]]`` entries ``short_ladder_shunt_steps`` and ``short_ladder_shunt_lvs`` (``tests/faults/short_ladder_shunt.patch``) in the sign-off run of commit 48891eb: -1.940 dB at all 63 points of ``step_error``, and LVS of ``attenuator`` failed on the shunt's strips. ``tests/test_steps_bench.py`` holds the same figure against a hand calculation on the schematic.
    * - 26
      - Joining the main follower's NWell to VDD while its ring stays strapped to OUTP shorts OUTP to VDD through the well ties, so the gain row would fail on a short, not on the body effect.
      - low

@@ -1,8 +1,8 @@
 # drylay
 
-drylay is a Python library of layout generators for the IHP SG13G2 3.3 V devices (`sg13_hv_nmos`, `sg13_hv_pmos`, `rppd`, `cap_cmim`). Its first block is a hysteretic Allstot comparator that drives 0.1 pF. A layout counts only when it passes the kit's DRC and LVS and still meets the specification after extraction, and the smallest such layout wins.
+drylay is a Python library of layout generators for the IHP SG13G2 3.3 V devices (`sg13_hv_nmos`, `sg13_hv_pmos`, `rppd`, `cap_cmim`). Its first block is a hysteretic Allstot comparator that drives 0.1 pF. The second ring, a gain-step loop of a receive chain, is being built: its attenuator (an R-2R ladder of `rppd` strips, a gain decoder and four transmission gates) is drawn and signed off, and its VGA driver, the whole ring and the loop are not built yet. A layout counts only when it passes the kit's DRC and LVS and still meets the specification after extraction, and the smallest such layout wins.
 
-The generators draw with `klayout.db` and place the kit's SG13_dev PCells. Every device size comes from one sizing table, `design/comparator.toml`. The netlist writer and the layout generators both read that table, and neither reads the other's output, so LVS proves that the layout built what the table says.
+The generators draw with `klayout.db` and place the kit's SG13_dev PCells. Every device size comes from a sizing table, `design/comparator.toml` for the comparator and `design/agc.toml` for the second ring. The netlist writer and the layout generators both read that table, and neither reads the other's output, so LVS proves that the layout built what the table says.
 
 ## What you need
 
@@ -20,11 +20,13 @@ The IHP SG13G2 kit must be installed under `PDK_ROOT` (default `/opt/pdk`). The 
 
 `signoff` is a tool that the project needs and does not contain. It runs the kit's DRC, LVS with Magic and netgen, extraction, the specification's benches, the area goals and the planted faults. Its last line is the verdict, and only a last line of `SIGNOFF PASS` means that the design is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
+There are two sign-off configurations: `signoff/comparator.toml` for the comparator and `signoff/agc.toml` for the second ring. The rows of `signoff/pending` under `drylay:` are parts of the specification that are not built yet. Sign-off does not judge them, so a `SIGNOFF PASS` covers only what is built: the CI run of commit 64dfa1c ended in `SIGNOFF PASS` with five such rows open. The rows under `agc:` name each row of the ring's specification whose cell or bench is not built yet; sign-off still runs them and prints each as open, so the ring's verdict is `SIGNOFF OPEN` until every one of them is built and met.
+
 ## Building and testing
 
 Two commands do everything:
 
-    make          # every netlist into build/netlists/, every GDS into build/gds/, the comparator's LEF into build/views/ and the Verilog-A model into build/comparator.osdi
+    make          # every netlist into build/netlists/, every GDS into build/gds/ (the second ring's cells from design/agc.toml), the comparator's LEF into build/views/ and the Verilog-A model into build/comparator.osdi
     make test     # the unit tests, the checks on the built GDS, the no-feedback sweep, the tt column of the hand analysis and the model check
 
 On first use `make` installs drylay and its test packages with `python3 -m pip install -e '.[test]'`, and it does so again only after `pyproject.toml` changes (the stamp is `build/.python-packages`).
@@ -33,15 +35,15 @@ Before it writes a GDS, `drylay/build.py` makes the file smaller without changin
 
 The netlists that LVS reads are committed in `netlists/`. After you change the sizing table, run `make update-netlists` and commit the result, because sign-off fails when a committed netlist differs from a fresh build. The LEF abstract `views/comparator.lef` is committed and checked in the same way, so run `make update-views` and commit it after any change to the comparator's layout.
 
-`make signoff` runs `signoff run signoff/comparator.toml`. A whole run takes about 35 minutes on 2 cores, most of it the comparator's benches on the extracted netlist and the planted faults (design notes, Simulation budget, which names the runs). Add `-v` to the command to see the items that passed, and `--only drc,lvs` while you work on a layout.
+`make signoff` runs `signoff run signoff/comparator.toml` and then `signoff run signoff/agc.toml`. The comparator's run takes about 35 to 70 minutes on 2 cores, most of it the comparator's benches on the extracted netlist and the planted faults, and the ring's about a minute (design notes, Simulation budget, which names the runs). Add `-v` to a command to see the items that passed, and `--only drc,lvs` while you work on a layout.
 
 `make plots` writes the datasheet's two plots, `doc/hysteresis.png` and `doc/step_response.png`, from the extracted comparator at tt, 27 C, 3.3 V. It runs `signoff extract signoff/comparator.toml comparator` and then `doc/plots.py`, which takes about 20 s and fails when a run fails or a plot is not written. It is not part of `make test`, so run it and commit the plots after any change of the layout.
 
-`.ci/run` is what CI runs on a fresh clone. It runs `make`, `make test` and sign-off, prints `signoff/pending`, and fails when sign-off fails. It works with an empty `HOME`.
+`.ci/run` is what CI runs on a fresh clone. It runs `make`, `make test`, the comparator's sign-off and then the ring's, prints `signoff/pending`, and ends with both verdict lines. It fails when either sign-off fails. It works with an empty `HOME`.
 
 ## The sizing table
 
-Each device of the comparator is one `[device.NAME]` table in `design/comparator.toml`, sized in unit devices so that ratios are unit counts.
+Each device of the comparator is one `[device.NAME]` table in `design/comparator.toml`, sized in unit devices so that ratios are unit counts. `design/agc.toml` holds the second ring's devices in the same way, and its key `block = "agc"` tells the reader which devices it must hold (a table without the key is the comparator's).
 
 | key | meaning |
 |---|---|
@@ -155,6 +157,29 @@ The bias is a threshold-referenced source with a triode NMOS in series with RB a
 
 Sign-off runs every row of the specification on the block's extracted netlist (capacitance only, design notes, Extraction). The planted faults of the block are patches in `tests/faults/`, and `python3 -m drylay.fault_figures` prints the figures that sign-off reports under each of them after a run.
 
+## The attenuator
+
+The attenuator is the first block of the second ring. An R-2R ladder of `rppd` strips halves the signal at each tap, T0 (IN) to T3, about REF, and the gain decoder closes one HV transmission gate from the tap of the code on G1 G0 to TAP, so that code k is -6.02 k dB. `drylay/attenuator.py` draws it from two primitives side by side, each in its own rings, with the taps routed on Metal3 and Metal4.
+
+| cell | devices | arrangement |
+|---|---|---|
+| `r2r_ladder` | 13 strips of 0.5/16 um (RL): R is one strip, 2R two in series, so that the contacts scale with the ratio; a 2R shunt to REF at each tap and a second at T3 | one row with a dummy strip on VSS at both sides, p+ ring; neighbours with one net at one end share a Metal1 strap, each tap runs on a Metal2 track two pitches beyond the pads, REF on Metal3 over the pads at both ends; drawn by `drylay/resistor_array.py` |
+| `r2r_ladder_plain` | the same strips | no dummies, kept for the area comparison |
+| `gain_decoder` | two inverters for the code's complements, four NOR2 selects (one a tap, of the two code lines that are low at its code), an inverter for each select's complement and four transmission gates of 1/0.45 um | slices of two devices of one kind in two rows: each row's NMOS in a p+ ring of its own, the PMOS of both rows in one NWell and n+ ring between them; drawn by `drylay/decoder.py` with the same `Block` as the comparator |
+| `attenuator` | `r2r_ladder` and `gain_decoder` | side by side, 0.31 um apart; ports IN, REF, G0, G1, TAP, VDD and VSS labelled on Metal3 in its top cell |
+
+A block placed in another block keeps its own vias to Metal4, so the block that places it routes on the same grid: `Block.settle` records where its grid lies, and `Block.put` takes that grid, or refuses a second block placed off it. Where a port finds no place for its via stack among the stacks of other nets, the block draws the stacks again with that port first.
+
+The areas come from the sign-off run of commit 48891eb (`signoff run signoff/agc.toml`), and each is an area budget (`[[goal]]`) in `signoff/agc.toml`.
+
+| cell | area (um2) | plain (um2) | ratio |
+|---|---|---|---|
+| `r2r_ladder` | 223.63 | 197.14 | 1.13 |
+| `gain_decoder` | 352.58 | | |
+| `attenuator` | 625.39 | | |
+
+`benches/steps.sp` runs on the attenuator with 50 fF on TAP: IN carries 1 V ac about REF = 1.0 V, every code is set in turn in one run, and the gain from IN to TAP at 100 kHz of codes 1, 2 and 3 is held against code 0. It prints `step_error_db` once a run, the signed error of the code whose error is largest, which `benches/worst_step.inc` picks, so that the mismatch row takes one value a sample. Run it by hand with `signoff sim signoff/agc.toml steps --corner tt` (add `--schematic` for the netlists alone). `tests/test_steps_bench.py` holds it against a hand calculation of the ladder, and the decoder's choice of tap at each code against the taps' levels.
+
 ## Placing the comparator
 
 The comparator is handed over as an xschem symbol and a LEF abstract, both in `views/`. The symbol is drawn by hand. The LEF is written by `drylay/lef.py` from `build/gds/comparator.gds`.
@@ -249,10 +274,10 @@ On a block, give the centroid check the block's netlist and those of the primiti
 
 | path | holds |
 |---|---|
-| `drylay/` | `tech.py` (layers and rule values), `sizing.py` (the table reader), `devices.py` (PCells, and `drawn.py`, the same cells drawn with klayout.db where the PCell library is not loaded), `geometry.py` and `rows.py` (drawing helpers), `rings.py`, `router.py` (the maze router on Metal1 and Metal2, or on Metal3 and Metal4), `pair.py` (the pair generator), `mirror.py` (the mirror generator), `load_array.py`, `resistor_array.py`, `cluster.py` (the generator of `bias_nmos`, `startup_pmos` and `inverters`), `generators.py` (the generator of each primitive), `block.py` (a block of primitives in shared rings: placing, rails, rings, via stacks and the routes on Metal3 and Metal4), `comparator.py` (the comparator's floorplan), `netlist.py`, `analysis.py` (the hand analysis and its core decks), `delay.py` (the hand estimate of the delay), `ngspice.py` (run folders, the composition of bench decks, reading a run's figures and running a pool of runs), `corners.py` (the specification's corners as kit sections, the grid, INN and the cells of a comparator deck), `lef.py` (the LEF abstract of a block), `fault_figures.py` (the figures under each planted fault, from sign-off's report), `build.py` (run by `make` under KLayout), `arrays.py` (the array pass that `build.py` runs before it writes a GDS) |
+| `drylay/` | `tech.py` (layers and rule values), `sizing.py` (the table reader), `devices.py` (PCells, and `drawn.py`, the same cells drawn with klayout.db where the PCell library is not loaded), `geometry.py` and `rows.py` (drawing helpers), `rings.py`, `router.py` (the maze router on Metal1 and Metal2, or on Metal3 and Metal4), `pair.py` (the pair generator), `mirror.py` (the mirror generator), `load_array.py`, `resistor_array.py` (the resistor array and the R-2R ladder), `cluster.py` (the generator of `bias_nmos`, `startup_pmos` and `inverters`), `generators.py` (the generator of each primitive), `block.py` (a block of primitives in shared rings: placing, rails, rings, via stacks and the routes on Metal3 and Metal4), `comparator.py` (the comparator's floorplan), `decoder.py` (the gain decoder with its transmission gates), `attenuator.py` (the attenuator's floorplan), `netlist.py`, `analysis.py` (the hand analysis and its core decks), `delay.py` (the hand estimate of the delay), `ngspice.py` (run folders, the composition of bench decks, reading a run's figures and running a pool of runs), `corners.py` (the specification's corners as kit sections, the grid, INN and the cells of a comparator deck), `lef.py` (the LEF abstract of a block), `fault_figures.py` (the figures under each planted fault, from sign-off's report), `build.py` (run by `make` under KLayout), `arrays.py` (the array pass that `build.py` runs before it writes a GDS) |
 | `drylay/checks/` | the project's own checks on built files (`centroid.py`, `rings.py`, `straps.py`, `latchup.py`, `wide_space.py`, `no_feedback.py`, `model.py`: the Verilog-A model against the extracted comparator, and `gds.py`: one top cell, under 50 KB), `layout.py` (reading a GDS) and `nets.py` (nets named by the labels of the checked cell itself) |
-| `design/comparator.toml` | the sizing table |
-| `benches/` | the ngspice decks that sign-off runs, and the trip search that they share |
+| `design/comparator.toml`, `design/agc.toml` | the sizing tables of the comparator and of the second ring |
+| `benches/` | the ngspice decks that sign-off runs, the trip search that `dc.sp` and `tran.sp` share, and the step error's search of `steps.sp` (`worst_step.inc`) |
 | `netlists/` | the generated netlists that LVS reads, committed; sign-off checks that they equal a fresh build |
 | `views/` | the comparator's xschem symbol, and its LEF abstract, committed; sign-off checks that the LEF equals a fresh build |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
