@@ -8,6 +8,10 @@ export KLAYOUT_PYTHONPATH := $(CURDIR)
 
 PYTHON ?= python3
 KLAYOUT ?= klayout
+# the kit's PCell library writes each PCell's code to a fixed name in the temporary folder while it
+# loads, so two KLayout runs at once (make -j) can remove each other's file and leave one without the
+# library; each run gets a temporary folder of its own
+KLAYOUT_RUN = tmp=$$(mktemp -d); trap 'rm -rf "$$tmp"' EXIT; TMPDIR="$$tmp" $(KLAYOUT)
 OPENVAF ?= openvaf
 SIGNOFF ?= signoff
 SIZES := design/comparator.toml
@@ -44,14 +48,14 @@ netlists: $(NETLISTS)
 
 build/gds/%.gds: $(SIZES) drylay/*.py
 	@mkdir -p build/gds
-	$(KLAYOUT) -zz -r drylay/build.py -rd cells=$* -rd sizes=$(SIZES) -rd out=build/gds
+	$(KLAYOUT_RUN) -zz -r drylay/build.py -rd cells=$* -rd sizes=$(SIZES) -rd out=build/gds
 
 build/netlists/%.spice: $(SIZES) drylay/netlist.py drylay/sizing.py
 	$(PYTHON) -m drylay.netlist --sizes $(SIZES) --out build/netlists $*
 
 $(AGC_GDS): build/gds/%.gds: $(AGC_SIZES) drylay/*.py
 	@mkdir -p build/gds
-	$(KLAYOUT) -zz -r drylay/build.py -rd cells=$* -rd sizes=$(AGC_SIZES) -rd out=build/gds
+	$(KLAYOUT_RUN) -zz -r drylay/build.py -rd cells=$* -rd sizes=$(AGC_SIZES) -rd out=build/gds
 
 $(AGC_NETLISTS): build/netlists/%.spice: $(AGC_SIZES) drylay/netlist.py drylay/sizing.py
 	$(PYTHON) -m drylay.netlist --sizes $(AGC_SIZES) --out build/netlists $*
@@ -127,7 +131,7 @@ no-feedback: netlists
 
 # picture of the block for the design notes
 picture: build/gds/comparator.gds
-	$(KLAYOUT) -zz -r doc/picture.py -rd gds=build/gds/comparator.gds -rd out=doc/comparator.png -rd width=900
+	$(KLAYOUT_RUN) -zz -r doc/picture.py -rd gds=build/gds/comparator.gds -rd out=doc/comparator.png -rd width=900
 
 # trips and delays of the Verilog-A model against the extracted comparator at tt
 model-trips: model extracted

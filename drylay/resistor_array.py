@@ -86,11 +86,28 @@ def _array(layout, sizes, name, dummies, ring=True):
         right = strip.pad((first + step + 1) * pitch, end)
         canvas.box(tech.METAL1, left.left, left.bottom, right.right, right.top)
 
-    # keep the ring Activ clear of SalBlock (Sal.d), GatPoly (Gat.d) and the pads (M1.e, since the straps run over 1 um), and off the EXTBlock
+    _enclose(canvas, strip, pitch, count, dummies, ring)
+
+    # label the free pads at the chain ends
+    last = first + device.units - 1
+    ends = (("R1", first, BOTTOM), ("R2", last, TOP if (device.units - 1) % 2 == 0 else BOTTOM))
+    for port, index, end in ends:
+        pad = strip.pad(index * pitch, end)
+        canvas.box(tech.METAL1, pad.left, pad.bottom, pad.right, pad.top)
+        canvas.label(tech.METAL1, port, pad.center().x, pad.center().y)
+    return canvas.cell
+
+
+def _enclose(canvas, strip, pitch, count, dummies, ring, tracks=False):
+    """pSD over the strips, the p+ ring round them or their recorded box, and the dummies tied to VSS."""
+    # keep the ring Activ clear of SalBlock (Sal.d), GatPoly (Gat.d) and the pads (M1.e, since the straps run
+    # over 1 um), of the Metal2 tracks where there are any (M2.b), and off the EXTBlock
     inner = (_extent(canvas, tech.SALBLOCK).enlarged(tech.dbu(tech.SAL_D), tech.dbu(tech.SAL_D))
              + _extent(canvas, tech.GATPOLY).enlarged(tech.dbu(tech.GAT_D), tech.dbu(tech.GAT_D))
              + _extent(canvas, tech.METAL1).enlarged(tech.dbu(tech.M1_E), tech.dbu(tech.M1_E))
              + _extent(canvas, tech.EXTBLOCK))
+    if tracks:
+        inner += _extent(canvas, tech.METAL2).enlarged(tech.dbu(tech.MN_B), tech.dbu(tech.MN_B))
 
     # fill the ring with pSD so that it merges with the strips' pSD; a separate ring pSD
     # would have to keep EXTB.c (0.31 um) from the EXTBlock and pSD.b from the strips' pSD
@@ -108,15 +125,7 @@ def _array(layout, sizes, name, dummies, ring=True):
             bottom, top = strip.pad(index * pitch, BOTTOM), strip.pad(index * pitch, TOP)
             canvas.box(tech.METAL1, bottom.left, inner.bottom - half, bottom.right, bottom.top)
             canvas.box(tech.METAL1, top.left, top.bottom, top.right, inner.top + half)
-
-    # label the free pads at the chain ends
-    last = first + device.units - 1
-    ends = (("R1", first, BOTTOM), ("R2", last, TOP if (device.units - 1) % 2 == 0 else BOTTOM))
-    for port, index, end in ends:
-        pad = strip.pad(index * pitch, end)
-        canvas.box(tech.METAL1, pad.left, pad.bottom, pad.right, pad.top)
-        canvas.label(tech.METAL1, port, pad.center().x, pad.center().y)
-    return canvas.cell
+    return inner
 
 
 def res_array(layout, sizes, name="res_array", ring=True):
@@ -204,24 +213,8 @@ def _ladder(layout, sizes, name, dummies, ring=True, ports=None):
         canvas.track3(y, min(xs + [join]), max(xs + [join]))
     canvas.box(tech.METAL3, join - TRACK2 // 2, rails[BOTTOM][0], join + TRACK2 // 2, rails[TOP][0])
 
-    # clear of SalBlock, GatPoly, the pads and the tracks
-    inner = (_extent(canvas, tech.SALBLOCK).enlarged(tech.dbu(tech.SAL_D), tech.dbu(tech.SAL_D))
-             + _extent(canvas, tech.GATPOLY).enlarged(tech.dbu(tech.GAT_D), tech.dbu(tech.GAT_D))
-             + _extent(canvas, tech.METAL1).enlarged(tech.dbu(tech.M1_E), tech.dbu(tech.M1_E))
-             + _extent(canvas, tech.METAL2).enlarged(tech.dbu(tech.MN_B), tech.dbu(tech.MN_B))
-             + _extent(canvas, tech.EXTBLOCK))
-    canvas.box(tech.PSD, inner.left, inner.bottom, inner.right, inner.top)
-    if ring:
-        rings.p_ring(canvas, inner)
-        canvas.label(tech.METAL1, "VSS", inner.left - rings.WIDTH // 2, inner.center().y)
-    else:
-        keep_box(canvas.cell, inner)
-    if dummies:
-        half = rings.WIDTH // 2 if ring else 0
-        for index in (0, count - 1):
-            bottom, top = strip.pad(index * pitch, BOTTOM), strip.pad(index * pitch, TOP)
-            canvas.box(tech.METAL1, bottom.left, inner.bottom - half, bottom.right, bottom.top)
-            canvas.box(tech.METAL1, top.left, top.bottom, top.right, inner.top + half)
+    # clear of the tap tracks as well
+    _enclose(canvas, strip, pitch, count, dummies, ring, tracks=True)
 
     # labels: the taps on their tracks, REF on its track over the bottom pads
     for net in LADDER_PORTS:

@@ -29,6 +29,8 @@ Two commands do everything:
     make          # every netlist into build/netlists/, every GDS into build/gds/ (the second ring's cells from design/agc.toml), the comparator's LEF into build/views/ and the Verilog-A model into build/comparator.osdi
     make test     # the unit tests, the checks on the built GDS, the no-feedback sweep, the tt column of the hand analysis and the model check
 
+Each KLayout run of the Makefile gets a temporary folder of its own (`TMPDIR`), because the kit's PCell library writes each PCell's code to a fixed file name there while it loads: two runs at once under `make -j` removed each other's file, and the run that lost it drew its devices without the library, with the fallback cells of `drylay/drawn.py` and a GDS that differed from a build with one job.
+
 On first use `make` installs drylay and its test packages with `python3 -m pip install -e '.[test]'`, and it does so again only after `pyproject.toml` changes (the stamp is `build/.python-packages`).
 
 Before it writes a GDS, `drylay/build.py` makes the file smaller without changing its flat geometry. It replaces each kit PCell variant by a static copy of the same name. It moves runs of equal boxes of one layer at an even pitch into one shared cell for each layer and size, placed as an array, wherever that takes fewer bytes than the merged shapes did, so the contacts of the devices become arrays of the cell `ring_contact`. It then merges the shapes left on each layer, and places single instances of one cell at an even pitch as arrays. A box under a label stays in its cell, and so does every box of a labelled wire in the top cell, because the LEF writer reads a pin from the top cell's own metal. `tests/test_arrays.py` builds every cell under KLayout and checks that each layer, flattened, and every label are the same before the pass and in the written file.
