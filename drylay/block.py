@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
-from drylay import cluster, netlist, rings, tech
+from drylay import cluster, generators, netlist, rings, tech
 from drylay.geometry import PAD1, PAD2, VIA, Canvas
 from drylay.router import METAL3_METAL4, Router
 from drylay.rows import LayoutError, cell_box
@@ -163,10 +163,7 @@ class Block:
 
     def draw(self, name, generator=None, ring=False):
         """Draw a primitive, by default without its ring, for a ring that it shares; generator defaults to the
-        primitive's own."""
-        # the generators include blocks of their own, so they are looked up here
-        from drylay import generators
-
+        primitive's own, and a block placed in this one names its own."""
         if name not in self.cells:
             generate = generator or generators.GENERATORS[name]
             self.cells[name] = generate(self.layout, self.sizes, name, ring=ring)

@@ -5,10 +5,11 @@ import sys
 
 import klayout.db as kdb
 
-from drylay import arrays, attenuator, comparator, generators, rows, sizing
+from drylay import arrays, attenuator, comparator, decoder, generators, rows, sizing
 
 # every primitive, and the blocks drawn from them
-GENERATORS = dict(generators.GENERATORS, comparator=comparator.comparator, attenuator=attenuator.attenuator)
+GENERATORS = dict(generators.GENERATORS, comparator=comparator.comparator, gain_decoder=decoder.gain_decoder,
+                  attenuator=attenuator.attenuator)
 
 # the second ring's cells, drawn from its own sizing table, as the Makefile's AGC_CELLS; every other
 # cell is the comparator's

@@ -1,6 +1,6 @@
 # Cell generators
 
-from drylay import cluster, decoder, load_array, mirror, pair, resistor_array
+from drylay import cluster, load_array, mirror, pair, resistor_array
 
 GENERATORS = {
     "cc_pair": pair.cc_pair,
@@ -22,5 +22,4 @@ GENERATORS = {
     "inverters": cluster.from_table("inverters"),
     "r2r_ladder": resistor_array.r2r_ladder,
     "r2r_ladder_plain": resistor_array.r2r_ladder_plain,
-    "gain_decoder": decoder.gain_decoder,
 }
