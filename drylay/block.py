@@ -522,8 +522,9 @@ class Block:
         hints = hints or {}
         keep_out = keep_out or {}
 
-        # the ports in order of their nets; a port that finds no place goes first on the next pass, before
-        # the stacks of other nets crowd it, and a port that finds none even first fails the block
+        # the ports in order of their nets; a port that finds no place goes on the next pass with those taken
+        # first, after the ports that failed before it and before the stacks of every other net crowd it, and a
+        # port that finds no place even there fails the block
         first = []
         while True:
             drawn = []
