@@ -20,7 +20,7 @@ CELLS := cc_pair cc_pair_plain tail_mirror tail_mirror_plain load_array load_arr
 SCHEMATICS := load_array_no_feedback comparator_no_feedback
 # the second ring's cells, from its own sizing table
 AGC_SIZES := design/agc.toml
-AGC_CELLS := r2r_ladder r2r_ladder_plain gain_decoder attenuator
+AGC_CELLS := r2r_ladder r2r_ladder_plain gain_decoder attenuator follower_pair follower_pair_plain driver_mirror driver_mirror_plain vga_driver
 AGC_GDS := $(AGC_CELLS:%=build/gds/%.gds)
 AGC_NETLISTS := $(AGC_CELLS:%=build/netlists/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds) $(AGC_GDS)
@@ -91,14 +91,17 @@ test: all
 	$(PYTHON) -m pytest -v tests
 	$(MAKE) --no-print-directory checks rings straps centroid hand-analysis-tt no-feedback model-trips
 
+# the followers' bodies, for the ring and strap checks of the cells that hold them
+bodies = $$(case $(1) in follower_pair*|vga_driver) echo --body OUTP --body OUTN;; esac)
+
 # guard-ring check on every cell with MOS devices, all of them before the verdict
 RING_CELLS := $(filter-out res_array% r2r_ladder%,$(CELLS) $(AGC_CELLS))
 rings: gds
-	@status=0; for cell in $(RING_CELLS); do $(PYTHON) -m drylay.checks.rings build/gds/$$cell.gds $$cell || status=1; done; exit $$status
+	@status=0; for cell in $(RING_CELLS); do $(PYTHON) -m drylay.checks.rings build/gds/$$cell.gds $$cell $(call bodies,$$cell) || status=1; done; exit $$status
 
 # every ring's metal to its cell's own VSS or VDD label, on every built cell, all of them before the verdict
 straps: gds
-	@status=0; for cell in $(CELLS) $(AGC_CELLS); do $(PYTHON) -m drylay.checks.straps build/gds/$$cell.gds $$cell || status=1; done; exit $$status
+	@status=0; for cell in $(CELLS) $(AGC_CELLS); do $(PYTHON) -m drylay.checks.straps build/gds/$$cell.gds $$cell $(call bodies,$$cell) || status=1; done; exit $$status
 
 # common centre of each matched group
 centroid: gds

@@ -5,15 +5,17 @@ import sys
 
 import klayout.db as kdb
 
-from drylay import arrays, attenuator, comparator, decoder, generators, rows, sizing
+from drylay import arrays, attenuator, comparator, decoder, driver, generators, rows, sizing
 
 # every primitive, and the blocks drawn from them
 GENERATORS = dict(generators.GENERATORS, comparator=comparator.comparator, gain_decoder=decoder.gain_decoder,
-                  attenuator=attenuator.attenuator)
+                  attenuator=attenuator.attenuator, follower_pair=driver.follower_pair,
+                  follower_pair_plain=driver.follower_pair_plain, vga_driver=driver.vga_driver)
 
 # the second ring's cells, drawn from its own sizing table, as the Makefile's AGC_CELLS; every other
 # cell is the comparator's
-RING_CELLS = ("r2r_ladder", "r2r_ladder_plain", "gain_decoder", "attenuator")
+RING_CELLS = ("r2r_ladder", "r2r_ladder_plain", "gain_decoder", "attenuator", "follower_pair", "follower_pair_plain",
+              "driver_mirror", "driver_mirror_plain", "vga_driver")
 TABLES = {"comparator": "design/comparator.toml", "agc": "design/agc.toml"}
 
 

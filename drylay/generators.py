@@ -20,6 +20,8 @@ GENERATORS = {
     "bias_nmos": cluster.from_table("bias_nmos"),
     "startup_pmos": cluster.from_table("startup_pmos"),
     "inverters": cluster.from_table("inverters"),
+    "driver_mirror": mirror.driver_mirror,
+    "driver_mirror_plain": mirror.driver_mirror_plain,
     "r2r_ladder": resistor_array.r2r_ladder,
     "r2r_ladder_plain": resistor_array.r2r_ladder_plain,
 }

@@ -309,6 +309,18 @@ def bias_mirror(layout, sizes, name="bias_mirror", ring=True):
     return draw_folded_mirror(layout, name, mirror, mirror_pattern(mirror), ring)
 
 
+def driver_mirror(layout, sizes, name="driver_mirror", ring=True):
+    """MBF and MBR as a couple on either side of MBD's pairs, the row folded in two to the follower pair's height,
+    dummies at both ends, n+ ring."""
+    mirror = mirror_devices(members(sizes, "driver_mirror"))
+    return draw_folded_mirror(layout, name, mirror, mirror_pattern(mirror), ring)
+
+
+def driver_mirror_plain(layout, sizes, name="driver_mirror_plain"):
+    """MBF beside MBR beside MBD in one row, no dummies, n+ ring."""
+    return plain_mirror(layout, name, members(sizes, "driver_mirror_plain"))
+
+
 def bias_mirror_plain(layout, sizes, name="bias_mirror_plain"):
     """MB3 beside MB5 beside MB4 in one row, no dummies, n+ ring."""
     return plain_mirror(layout, name, members(sizes, "bias_mirror_plain"))

@@ -137,6 +137,16 @@ def _select(index, first, second):
 DECODER = (("G1", "G0", "T0", "T1", "T2", "T3", "TAP", "VDD", "VSS"),
            _inverter("MI0", "G0B", "G0") + _inverter("MI1", "G1B", "G1")
            + _select(0, "G1", "G0") + _select(1, "G1", "G0B") + _select(2, "G1B", "G0") + _select(3, "G1B", "G0B"))
+# The VGA driver: PMOS source followers with their bodies on their sources, the main one on TAP and
+# its replica on VTH, each fed from VDD by an output of one PMOS mirror whose diode carries IBIAS
+FOLLOWERS = (("TAP", "VTH", "OUTP", "OUTN", "VSS"),
+             (("MF", Mos(("VSS", "TAP", "OUTP", "OUTP"))), ("MR", Mos(("VSS", "VTH", "OUTN", "OUTN")))))
+DRIVER_MIRROR = (("IBIAS", "OUTP", "OUTN", "VDD"),
+                 (("MBD", Mos(("IBIAS", "IBIAS", "VDD", "VDD"))), ("MBF", Mos(("OUTP", "IBIAS", "VDD", "VDD"))),
+                  ("MBR", Mos(("OUTN", "IBIAS", "VDD", "VDD")))))
+VGA_DRIVER = (("TAP", "VTH", "OUTP", "OUTN", "IBIAS", "VDD", "VSS"),
+              (("follower_pair", Instance("follower_pair", ("TAP", "VTH", "OUTP", "OUTN", "VSS"))),
+               ("driver_mirror", Instance("driver_mirror", ("IBIAS", "OUTP", "OUTN", "VDD")))))
 ATTENUATOR = (("IN", "REF", "G0", "G1", "TAP", "VDD", "VSS"),
               (("r2r_ladder", Instance("r2r_ladder", ("IN", "T1", "T2", "T3", "REF", "VSS"))),
                ("gain_decoder", Instance("gain_decoder", ("G1", "G0", "IN", "T1", "T2", "T3", "TAP", "VDD", "VSS")))))
@@ -167,6 +177,11 @@ CELLS = {
     "r2r_ladder_plain": LADDER,
     "gain_decoder": DECODER,
     "attenuator": ATTENUATOR,
+    "follower_pair": FOLLOWERS,
+    "follower_pair_plain": FOLLOWERS,
+    "driver_mirror": DRIVER_MIRROR,
+    "driver_mirror_plain": DRIVER_MIRROR,
+    "vga_driver": VGA_DRIVER,
 }
 
 

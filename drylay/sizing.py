@@ -12,7 +12,7 @@ KINDS = ("sg13_hv_nmos", "sg13_hv_pmos", "rppd")
 REQUIRED = {
     "comparator": ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10", "M11", "M12", "M13", "M14",
                    "MT", "MTD", "RB", "MB1", "MB2", "MB3", "MB4", "MB5", "MB6", "MS1", "MS2", "MS3"),
-    "agc": ("RL", "MGN", "MGP", "MIN", "MIP", "MNN", "MNP"),
+    "agc": ("RL", "MGN", "MGP", "MIN", "MIP", "MNN", "MNP", "MF", "MR", "MBD", "MBF", "MBR"),
 }
 FIELDS = ("kind", "unit_w", "unit_l", "units")
 # optional fields and their values when left out

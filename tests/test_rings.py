@@ -1,5 +1,6 @@
 # Guard-ring check
 
+import importlib.util
 import os
 import re
 import shutil
@@ -15,6 +16,11 @@ from drylay.checks import rings
 # built cells with MOS devices
 WITH_MOS = [name for name in BUILT if any(isinstance(wiring, netlist.Mos) for _, wiring in netlist.CELLS[name][1])]
 PATCH = ROOT / "tests" / "faults" / "deleted_guard_ring.patch"
+
+# the follower cases, whose script also reads the body nets of a built cell
+_spec = importlib.util.spec_from_file_location("follower_cases", CASES / "follower_cases.py")
+follower_cases = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(follower_cases)
 
 # device drawn at the origin: gate 0.75 to 1.25 um across Activ 0 to 1 um, so its centre is (1.000, 0.500)
 AT_ORIGIN = "at (1.000, 0.500) um"
@@ -32,8 +38,8 @@ def cases(tmp_path_factory):
     return folder
 
 
-def run(capsys, path, cell):
-    code = rings.main([str(path), cell])
+def run(capsys, path, cell, bodies=()):
+    code = rings.main([str(path), cell] + [argument for net in bodies for argument in ("--body", net)])
     output = capsys.readouterr()
     print(f"rings: exit {code}\n{output.out}{output.err}")
     failures = [line.removeprefix("rings: FAIL ") for line in output.out.splitlines()
@@ -122,9 +128,10 @@ def test_cell_without_mos_fails(cases, capsys):
 def test_built_primitive_has_its_rings(name):
     path = ROOT / "build" / "gds" / f"{name}.gds"
     assert path.exists(), f"{path} is missing; run make first"
-    result = subprocess.run([sys.executable, "-m", "drylay.checks.rings", str(path), name],
+    bodies = [argument for net in follower_cases.bodies(name) for argument in ("--body", net)]
+    result = subprocess.run([sys.executable, "-m", "drylay.checks.rings", str(path), name] + bodies,
                             cwd=ROOT, capture_output=True, text=True)
-    print(result.stdout, result.stderr)
+    print(" ".join(["rings", name] + bodies), result.stdout, result.stderr)
     assert result.returncode == 0
 
 
@@ -204,3 +211,91 @@ def test_ring_on_two_labelled_nets_fails(strap_cases, capsys):
 def test_label_conflict_is_named(strap_cases, capsys, name, message):
     code, _, err, _ = run(capsys, strap_cases / f"{name}.gds", name)
     assert code == 2 and message in err
+
+
+# ---------------------------------------------------------------- source followers
+
+# the follower at the origin has the device and ring of the cases above; a second device sits 10 um to its right
+FOLLOWER = f"pmos {AT_ORIGIN} is a follower of OUTP and"
+SECOND_RING = "at (8.700, -1.300) to (13.300, 2.300) um"
+
+
+@pytest.fixture(scope="module")
+def followers(tmp_path_factory):
+    """Every follower case, written once by its script."""
+    folder = tmp_path_factory.mktemp("followers")
+    result = subprocess.run([sys.executable, str(CASES / "follower_cases.py"), str(folder)], capture_output=True, text=True)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    return folder
+
+
+@pytest.mark.parametrize("name, bodies, lines", [
+    ("follower_ring", ["OUTP"], ["rings: 1 pmos follows OUTP", f"rings: n+ ring on OUTP {RING_BOX} encloses 1 pmos"]),
+    # the mirror has OUTP on its drain and VDD on its source, so it keeps the VDD rule
+    ("follower_and_mirror", ["OUTP"], ["rings: 1 pmos follows OUTP", f"rings: n+ ring on OUTP {RING_BOX} encloses 1 pmos",
+                                       f"rings: n+ ring on VDD {SECOND_RING} encloses 1 pmos"]),
+    ("follower_main_and_replica", ["OUTP", "OUTN"], ["rings: 1 pmos follows OUTP", "rings: 1 pmos follows OUTN",
+                                         f"rings: n+ ring on OUTN {SECOND_RING} encloses 1 pmos"]),
+])
+def test_follower_in_a_ring_on_its_body_passes(followers, capsys, name, bodies, lines):
+    code, out, _, failures = run(capsys, followers / f"{name}.gds", name, bodies)
+    assert (code, failures) == (0, [])
+    assert all(line in out.splitlines() for line in lines)
+
+
+@pytest.mark.parametrize("name, bodies, fault", [
+    ("follower_ring_vdd", ["OUTP"], f"{FOLLOWER} has its n+ ring tied to VDD, not OUTP"),
+    ("follower_ring_other", ["OUTP"], f"{FOLLOWER} has its n+ ring tied to OUTN, not OUTP"),
+    ("follower_ring_also_vdd", ["OUTP"], f"{FOLLOWER} has its n+ ring tied to VDD as well as OUTP"),
+    # the strap stops one grid step short of the ring, and the ring is cut by one grid step
+    ("follower_ring_unstrapped", ["OUTP"], f"{FOLLOWER} has an n+ ring that is not tied to any labelled net"),
+    ("follower_ring_cut", ["OUTP"], f"{FOLLOWER} has an n+ ring with a gap"),
+    ("follower_no_ring", ["OUTP"], f"{FOLLOWER} has no closed n+ ring tied to OUTP"),
+    ("follower_between_bodies", ["OUTP", "OUTN"],
+     f"pmos {AT_ORIGIN} lies between the follower bodies OUTN and OUTP, which no one ring can reach alone"),
+    # with one body named, the replica on OUTN keeps the VDD rule
+    ("follower_main_and_replica", ["OUTP"], "pmos at (11.000, 0.500) um has its n+ ring tied to OUTN, not VDD"),
+])
+def test_faulty_follower_ring_is_reported(followers, capsys, name, bodies, fault):
+    code, _, _, failures = run(capsys, followers / f"{name}.gds", name, bodies)
+    assert (code, failures) == (1, [fault])
+
+
+@pytest.mark.parametrize("name", ["follower_ring", "follower_and_mirror"])
+def test_follower_checked_without_body_wants_vdd(followers, capsys, name):
+    code, _, _, failures = run(capsys, followers / f"{name}.gds", name)
+    assert (code, failures) == (1, [f"pmos {AT_ORIGIN} has its n+ ring tied to OUTP, not VDD"])
+
+
+@pytest.mark.parametrize("name, bodies, message", [
+    ("follower_ring", ["OUTQ"], "has no OUTQ label on metal in the cell itself"),
+    ("follower_ring", ["OUTP", "OUTQ"], "has no OUTQ label on metal in the cell itself"),
+    # TAP labels the gate, which no diffusion touches
+    ("follower_ring", ["TAP"], "has no pmos with its source or drain on TAP, so --body TAP names no follower"),
+    ("follower_mirror_only", ["OUTP"], "has 1 pmos on OUTP, each with VDD on its other side, so --body OUTP names no follower"),
+    ("follower_ring", ["VDD"], "--body VDD names a supply"),
+    ("nmos_ring", ["OUTP"], "has no OUTP label on metal in the cell itself"),
+])
+def test_body_that_names_no_follower_fails(cases, followers, capsys, name, bodies, message):
+    folder = followers if name.startswith("follower") else cases
+    code, out, err, _ = run(capsys, folder / f"{name}.gds", name, bodies)
+    assert (code, out) == (2, "")
+    assert err.startswith("rings: ERROR ") and message in err
+
+
+def test_body_on_missing_or_garbled_gds_fails(capsys, tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"not a stream file" * 8)
+    code, _, err, _ = run(capsys, tmp_path / "absent.gds", "absent", ["OUTP"])
+    assert code == 2 and "absent.gds: no such file" in err
+    code, _, err, _ = run(capsys, garbled, "garbled", ["OUTP"])
+    assert code == 2 and "unreadable GDS" in err
+
+
+def test_body_without_a_net_is_refused(followers, capsys):
+    with pytest.raises(SystemExit) as stop:
+        rings.main([str(followers / "follower_ring.gds"), "follower_ring", "--body"])
+    output = capsys.readouterr()
+    print(f"rings: exit {stop.value.code}\n{output.err}")
+    assert stop.value.code == 2 and "--body: expected one argument" in output.err

@@ -34,6 +34,7 @@ def _module(name):
 
 
 placed = _module("placed")
+follower_cases = _module("follower_cases")
 
 
 @pytest.fixture(scope="module")
@@ -57,8 +58,8 @@ def blocks(tmp_path_factory):
     return folder
 
 
-def run(capsys, path, cell):
-    code = straps.main([str(path), cell])
+def run(capsys, path, cell, bodies=()):
+    code = straps.main([str(path), cell] + [argument for net in bodies for argument in ("--body", net)])
     output = capsys.readouterr()
     print(f"straps: exit {code}\n{output.out}{output.err}")
     lines = output.out.splitlines()
@@ -186,7 +187,104 @@ def test_block_check_finishes_in_seconds(blocks, capsys, check):
 def test_built_primitive_reaches_its_labels(name):
     path = ROOT / "build" / "gds" / f"{name}.gds"
     assert path.exists(), f"{path} is missing; run make first"
-    result = subprocess.run([sys.executable, "-m", "drylay.checks.straps", str(path), name],
+    bodies = [argument for net in follower_cases.bodies(name) for argument in ("--body", net)]
+    result = subprocess.run([sys.executable, "-m", "drylay.checks.straps", str(path), name] + bodies,
                             cwd=ROOT, capture_output=True, text=True)
+    print(" ".join(["straps", name] + bodies), result.stdout, result.stderr)
+    assert result.returncode == 0
+
+
+# ---------------------------------------------------------------- source followers
+
+# the follower's ring has the box of the hand-drawn child above; a second device sits 10 um to its right
+FOLLOWER_RING = "n+ ring at (-1.300, -1.300) to (3.300, 2.300) um"
+SECOND_RING = "n+ ring at (8.700, -1.300) to (13.300, 2.300) um"
+
+
+@pytest.fixture(scope="module")
+def followers(tmp_path_factory):
+    """Every follower case, written once by its script."""
+    folder = tmp_path_factory.mktemp("followers")
+    result = subprocess.run([sys.executable, str(CASES / "follower_cases.py"), str(folder)], capture_output=True, text=True)
     print(result.stdout, result.stderr)
     assert result.returncode == 0
+    return folder
+
+
+@pytest.mark.parametrize("name, bodies, summary, lines", [
+    ("follower_ring", ["OUTP"], "0 p+ rings for VSS, 0 n+ rings for VDD, 1 n+ ring for OUTP",
+     [f"straps: {FOLLOWER_RING} holds a follower of OUTP and reaches OUTP"]),
+    # the mirror has OUTP on its drain and VDD on its source, so its ring keeps the VDD rule
+    ("follower_and_mirror", ["OUTP"], "0 p+ rings for VSS, 1 n+ ring for VDD, 1 n+ ring for OUTP",
+     [f"straps: {FOLLOWER_RING} holds a follower of OUTP and reaches OUTP", f"straps: {SECOND_RING} reaches VDD"]),
+    ("follower_main_and_replica", ["OUTP", "OUTN"], "0 p+ rings for VSS, 0 n+ rings for VDD, 1 n+ ring for OUTP, 1 n+ ring for OUTN",
+     [f"straps: {FOLLOWER_RING} holds a follower of OUTP and reaches OUTP",
+      f"straps: {SECOND_RING} holds a follower of OUTN and reaches OUTN"]),
+])
+def test_follower_ring_reaching_its_body_passes(followers, capsys, name, bodies, summary, lines):
+    code, found, _ = run(capsys, followers / f"{name}.gds", name, bodies)
+    assert code == 0
+    assert found[0] == f"straps: {name}: {summary}"
+    assert all(line in found for line in lines)
+    assert found[-1] == f"straps: pass {name}, {len(lines)} of {len(lines)} rings reach their label"
+
+
+@pytest.mark.parametrize("name, bodies, fault", [
+    ("follower_ring_vdd", ["OUTP"], f"{FOLLOWER_RING} holds a follower of OUTP and reaches VDD, not OUTP"),
+    ("follower_ring_other", ["OUTP"], f"{FOLLOWER_RING} holds a follower of OUTP and reaches OUTN, not OUTP"),
+    # the ring's Activ runs 0.7 um further right to a contact under VDD
+    ("follower_ring_also_vdd", ["OUTP"],
+     "n+ ring at (-1.300, -1.300) to (4.000, 2.300) um holds a follower of OUTP and reaches OUTP and also VDD"),
+    # the strap stops one grid step short of the ring
+    ("follower_ring_unstrapped", ["OUTP"],
+     f"{FOLLOWER_RING} holds a follower of OUTP and reaches no labelled net (1 unlabelled metal net), not OUTP"),
+    ("follower_between_bodies", ["OUTP", "OUTN"], f"{FOLLOWER_RING} holds followers of OUTN and OUTP, which no one ring can reach alone"),
+    # run without --body, the follower's ring wants VDD as every other n+ ring does
+    ("follower_and_mirror", [], f"{FOLLOWER_RING} reaches OUTP, not VDD"),
+])
+def test_follower_ring_on_another_net_fails_with_its_place(followers, capsys, name, bodies, fault):
+    code, lines, _ = run(capsys, followers / f"{name}.gds", name, bodies)
+    assert code == 1
+    assert [line for line in lines if line.startswith("straps: FAIL ") and " at (" in line] == [f"straps: FAIL {fault}"]
+
+
+@pytest.mark.parametrize("name, bodies, message", [
+    ("follower_ring", ["OUTQ"], "has no OUTQ label on metal in the cell itself"),
+    ("follower_ring", ["OUTP", "OUTQ"], "has no OUTQ label on metal in the cell itself"),
+    # TAP labels the gate, which no diffusion touches
+    ("follower_ring", ["TAP"], "has no pmos with its source or drain on TAP, so --body TAP names no follower"),
+    ("follower_mirror_only", ["OUTP"], "has 1 pmos on OUTP, each with VDD on its other side, so --body OUTP names no follower"),
+    ("follower_ring", ["VDD"], "--body VDD names a supply"),
+    # without --body, or with OUTN left out, a cell of followers alone has no VDD for the rings that keep the VDD rule
+    ("follower_ring", [], "has an n+ ring but no VDD label on metal in the cell itself"),
+    ("follower_main_and_replica", ["OUTP"], "has an n+ ring but no VDD label on metal in the cell itself"),
+    # a ring cut by one grid step is no ring
+    ("follower_ring_cut", ["OUTP"], "has no closed p+ ring outside NWell and no closed n+ ring in NWell"),
+])
+def test_follower_case_that_cannot_be_checked_fails(followers, capsys, name, bodies, message):
+    code, lines, err = run(capsys, followers / f"{name}.gds", name, bodies)
+    assert (code, lines) == (2, [])
+    assert err.startswith("straps: error: ") and message in err
+
+
+def test_body_in_a_cell_without_it_fails(drawn, capsys):
+    code, lines, err = run(capsys, drawn / "straps_both.gds", "straps_both", ["OUTP"])
+    assert (code, lines) == (2, [])
+    assert "has no OUTP label on metal in the cell itself" in err
+
+
+def test_body_on_missing_or_garbled_gds_fails(capsys, tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"not a stream file" * 8)
+    code, _, err = run(capsys, tmp_path / "absent.gds", "absent", ["OUTP"])
+    assert code == 2 and "absent.gds: no such file" in err
+    code, _, err = run(capsys, garbled, "garbled", ["OUTP"])
+    assert code == 2 and "unreadable GDS" in err
+
+
+def test_body_without_a_net_is_refused(followers, capsys):
+    with pytest.raises(SystemExit) as stop:
+        straps.main([str(followers / "follower_ring.gds"), "follower_ring", "--body"])
+    output = capsys.readouterr()
+    print(f"straps: exit {stop.value.code}\n{output.err}")
+    assert stop.value.code == 2 and "--body: expected one argument" in output.err

@@ -1,10 +1,11 @@
 # Ring strap check
 
+import argparse
 import sys
 from dataclasses import dataclass, field
 
+from drylay import tech
 from drylay.checks import rings
-from drylay.checks.layout import command
 from drylay.checks.nets import LABEL_LAYERS, corners
 
 # ring kind: the label that its metal must reach
@@ -32,6 +33,17 @@ def place(ring, dbu):
     return f"{ring.kind} ring at {corners(ring.polygon.bbox(), dbu)} um"
 
 
+def wanted(ring):
+    """The label that a ring's metal must reach, the body net for a ring that holds a follower."""
+    return " and ".join(ring.bodies) if ring.bodies else WANTED[ring.kind]
+
+
+def _where(ring, dbu):
+    if len(ring.bodies) == 1:
+        return f"{place(ring, dbu)} holds a follower of {ring.bodies[0]} and"
+    return place(ring, dbu)
+
+
 def reach(ring):
     """What the metal on a ring's contacts reaches, in words."""
     if ring.nets:
@@ -43,18 +55,23 @@ def reach(ring):
 
 
 def _fault(ring, dbu):
-    wanted = WANTED[ring.kind]
-    if ring.nets == [wanted]:
+    if len(ring.bodies) > 1:
+        return f"{place(ring, dbu)} holds followers of {wanted(ring)}, which no one ring can reach alone"
+    net, where = wanted(ring), _where(ring, dbu)
+    if ring.nets == [net]:
         return None
-    if wanted in ring.nets:
-        others = " and ".join(name for name in ring.nets if name != wanted)
-        return f"{place(ring, dbu)} reaches {wanted} and also {others}"
-    return f"{place(ring, dbu)} {reach(ring)}, not {wanted}"
+    if net in ring.nets:
+        others = " and ".join(name for name in ring.nets if name != net)
+        return f"{where} reaches {net} and also {others}"
+    return f"{where} {reach(ring)}, not {net}"
 
 
-def measure(path, cell_name):
-    """Every closed ring of a cell, and those whose metal does not reach the cell's own label of their supply."""
-    wiring = rings.load(path, cell_name, StrapError)
+def measure(path, cell_name, bodies=()):
+    """Every closed ring of a cell, and those whose metal does not reach the cell's own label of their supply,
+    or of the body net of the follower that they hold."""
+    bodies = rings.body_nets(bodies, StrapError)
+    wiring = rings.load(path, cell_name, StrapError, (tech.GATPOLY,) if bodies else ())
+    diffusion = rings.join_diffusion(wiring) if bodies else None
     wiring.extract()
     found = rings.find_rings(wiring)
     loops = sorted((ring for ring in found if ring.closed),
@@ -62,9 +79,17 @@ def measure(path, cell_name):
     if not loops:
         raise StrapError(f"{path}: cell '{cell_name}' has no closed p+ ring outside NWell and no closed n+ ring in NWell")
 
+    # followers and the rings that hold them
+    if bodies:
+        devices = rings.find_devices(wiring)
+        rings.follow(wiring, devices, diffusion, bodies, StrapError)
+        for device in devices:
+            for ring in rings.around(device, loops)[1]:
+                ring.bodies = sorted(set(ring.bodies) | set(device.bodies))
+
     # a ring kind needs its label on metal in the cell itself
     named = set(wiring.names.values())
-    for kind in sorted({ring.kind for ring in loops}):
+    for kind in sorted({ring.kind for ring in loops if not ring.bodies}):
         if WANTED[kind] not in named:
             notes = "; ".join(wiring.notes())
             article = "an" if kind == "n+" else "a"
@@ -76,8 +101,10 @@ def measure(path, cell_name):
 
 def report(result):
     """Lines that describe one result."""
-    counts = {kind: sum(ring.kind == kind for ring in result.rings) for kind in WANTED}
-    kinds = ", ".join(f"{counts[kind]} {kind} ring{'' if counts[kind] == 1 else 's'} for {WANTED[kind]}" for kind in WANTED)
+    counts = {(kind, net): 0 for kind, net in WANTED.items()}
+    for ring in result.rings:
+        counts[ring.kind, wanted(ring)] = counts.get((ring.kind, wanted(ring)), 0) + 1
+    kinds = ", ".join(f"{count} {kind} ring{'' if count == 1 else 's'} for {net}" for (kind, net), count in counts.items())
     lines = [f"straps: {result.cell}: {kinds}"]
     lines += [f"straps: {note}" for note in result.notes]
     failed = set(result.failures)
@@ -86,7 +113,7 @@ def report(result):
         if fault in failed:
             lines.append(f"straps: FAIL {fault}")
         else:
-            lines.append(f"straps: {place(ring, result.dbu)} {reach(ring)}")
+            lines.append(f"straps: {_where(ring, result.dbu)} {reach(ring)}")
     total = len(result.rings)
     if result.failures:
         lines.append(f"straps: FAIL {result.cell}, {len(result.failures)} of {total} rings do not reach their label")
@@ -96,8 +123,23 @@ def report(result):
 
 
 def main(argv=None):
-    return command("straps", "Check that the metal of every p+ ring reaches the cell's VSS label and that of every n+ ring its VDD label.",
-                   measure, report, StrapError, argv)
+    parser = argparse.ArgumentParser(prog="python3 -m drylay.checks.straps",
+                                     description="Check that the metal of every p+ ring reaches the cell's VSS label and that of "
+                                                 "every n+ ring its VDD label, or the body net of the follower that it holds.")
+    parser.add_argument("gds")
+    parser.add_argument("cell")
+    parser.add_argument("--body", action="append", default=[], metavar="NET",
+                        help="a net that is the body of source followers; an n+ ring that holds a PMOS with NET on one side "
+                             "and not VDD on the other must reach NET alone (repeatable)")
+    args = parser.parse_args(argv)
+    try:
+        result = measure(args.gds, args.cell, args.body)
+    except StrapError as problem:
+        print(f"straps: error: {problem}", file=sys.stderr)
+        return 2
+    for line in report(result):
+        print(line)
+    return 0 if result.passed else 1
 
 
 if __name__ == "__main__":
