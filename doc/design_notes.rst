@@ -896,6 +896,64 @@ Figures after extraction
 
 From the sign-off run of commit 48891eb (``signoff run signoff/agc.toml -j 4``, SIGNOFF OPEN with only the ring's unbuilt rows open): DRC, LVS and extraction pass on ``r2r_ladder``, ``r2r_ladder_plain``, ``gain_decoder`` and ``attenuator``; the step error is -0.0018001 to -0.0018016 dB over the 63 points of every corner, the largest at ff_res_high, 125 C, 3.63 V, as the hand calculation gives; with 40 mismatch samples at tt, 27 C, 3.3 V its mean +- 3 sigma is -0.198 to +0.174 dB against +-0.25 dB, a mean of -0.012 dB and a sigma of 0.062 dB. ``signoff sim signoff/agc.toml steps --corner tt --at temp=27 --at vdd=3.3`` on the same commit gives a sigma of 0.040, 0.046 and 0.050 dB for codes 1 to 3, against 0.034 to 0.051 dB in the planning probe. The largest error of a sample takes either sign, so its sigma is larger than that of any one code. Wider or longer strips would lower it at the cost of area. The planted fault (``tests/faults/short_ladder_shunt.patch``, the first strip of the shunt at T1 shorted by Metal1) gives -1.940 dB at all 63 points and fails ``spec:step_error``, and LVS of ``attenuator`` fails on the shunt's strips (netgen reads the schematic's two strips in series as one of 32 um against the layout's one of 16 um). The whole run took 41 s on 4 cores: 16 s for the spec check and 24 s for the faults.
 
+The VGA driver
+--------------
+
+The driver is the second of the ring's blocks. A PMOS source follower MF buffers TAP onto OUTP, and a replica MR of the same size, current and kind of well puts VTH onto OUTN, so that the comparator's threshold follows OUTP's level over process and temperature and only the followers' mismatch and the comparator's own offset move it. Each follower's body is its own source, which keeps the gain near 1: with the body on VDD the gain falls to about 0.74.
+
+Sizes
+~~~~~
+
+The mirror's diode MBD carries the 2 uA drawn out of IBIAS, and each output carries 6 / 4 of it, 3 uA, the current of the planning probe. The driver then draws 2 x (1 + 2 x 1.5) = 8 uA from VDD against the 10 uA of its row. A ratio of 2 would draw exactly 10 uA and leave nothing for the outputs' channel-length modulation, and a ratio of 1 would halve the followers' gm, which the ring's bandwidth and distortion rows need.
+
+The offset row sets the sizes. On the schematic at tt, 27 C, 3.3 V, 60 mismatch samples of the first sizes, followers of two units of 2/1 um and mirror units of 1/1 um, gave a sigma of 4.55 mV, and sign-off's 40 samples on the extracted block gave a 3 sigma of 16.1 mV against 15 mV (sign-off runs of the uncommitted sizes, before commit 08cc10e). Most of it came from the mirror: its units ran at 0.5 uA each with a high gm / Id, so their threshold mismatch moved the followers' currents. Units of 0.5/2 um brought the sigma to 3.55 mV, and sign-off's 3 sigma to 13.9 mV, still too close. Three units of 2/1 um for each follower, 6/1 um rather than the plan's 4/1 um, bring it to 10.5 mV. Four units would give about 7.8 mV at about 300 um2. The hand calculation of ``tests/test_driver_bench.py`` gives the parts: the kit's threshold mismatch of the HV PMOS is 4.5 mV um / sqrt(W L), 1.84 mV for a follower of 6 um2 and for a mirror output of 6 um2. A mirror output's V_T moves its current by (gm / Id) of the mirror, which the follower turns into (Id / gm) of V_GS, a factor of 0.56 at tt, so sigma = sqrt(2 x 1.84^2 + 2 x (0.56 x 1.84)^2) = 2.98 mV. Its 40 samples gave 2.60 mV.
+
+Layout
+~~~~~~
+
+Each follower is a cluster cell of its three units with its n+ ring on its source, and ``follower_pair`` places the two as mirror images 1.8 um apart, the PWell width between NWells on different nets (NW.b1). The mirror is the common-centroid row of the mirror generator, MBF and MBR as a couple on either side of MBD's pairs, folded in two like ``bias_mirror``'s, which brings it to the followers' height. ``vga_driver`` places the mirror and the pair side by side, 1.8 um apart, in 46.18 by 5.46 um (251.91 um2). With the mirror in one row above the followers the block was 28.00 by 10.85 um (303.8 um2) for the first sizes. The ring and strap checks take OUTP and OUTN as the followers' body nets (README, Checks on the built layouts).
+
+Figures
+~~~~~~~
+
+The hand calculations of ``tests/test_driver_bench.py`` hold the driver bench on the schematic at tt, 27 C, 3.3 V: the gain against gm / (gm + gds + gds of the mirror output) from the operating point (0.998517 against 0.998518), OUTP and OUTN against REF plus the V_GS of the same follower fed 3 uA from an ideal source (1.7987 against 1.7984 V), the current against the mirror ratio (8.015 against 8.000 uA), and the offset's sigma against the kit's threshold mismatch.
+
+From the sign-off run of commit 08cc10e (``signoff run signoff/agc.toml -j 4``, SIGNOFF OPEN with only the whole ring's rows open), on the extracted block at every corner and point of the grid:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Range
+     - Worst, where
+   * - ``follower_gain`` (dB)
+     - -0.1 to 0
+     - -0.0155 to -0.0115
+     - -0.0115, ff, -40 C, 3.63 V
+   * - ``output_level`` (V)
+     - 1.55 to 2.25
+     - 1.646 to 1.908
+     - 1.646, ff, 125 C, 2.97 V
+   * - ``swing_gain`` (V/V)
+     - at least 0.98
+     - 0.9982 to 0.9986
+     - 0.9982, ss, 125 C, 2.97 V
+   * - ``replica_offset`` (mV, mean +- 3 sigma of 40 samples)
+     - -15 to 15
+     - -9.17 to 10.49
+     - 10.49, tt, 125 C, 3.63 V (mean 0.66 mV, sigma 3.28 mV)
+   * - ``driver_current`` (uA)
+     - at most 10
+     - 8.00 to 8.03
+     - 8.03, ff, 125 C, 3.63 V
+   * - ``driver_area`` (um2)
+     - at most 400
+     - 251.91
+     -
+
+The planted fault ``tests/faults/follower_body_on_vdd.patch`` straps the main follower's ring to VDD instead of OUTP and joins it to the block's VDD, so that its NWell and body sit on VDD. It gives -2.40 to -2.92 dB at all 63 points and fails ``spec:follower_gain``, and LVS of ``vga_driver`` fails on the follower's body. The whole run took 94 s on 4 cores: 52 s for the spec check, most of it the 360 mismatch runs of the offset row, and 41 s for the four faults.
+
 Running a bench by hand
 -----------------------
 

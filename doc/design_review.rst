@@ -141,4 +141,4 @@ This table keeps the faults that reviewers found in the comparator's plan, with 
      - Joining the main follower's NWell to VDD while its ring stays strapped to OUTP shorts OUTP to VDD through the well ties, so the gain row would fail on a short, not on the body effect.
      - low
      - The patch moves the follower ring's strap from OUTP to VDD, so that the well and the body sit on VDD and the gain falls to about 0.74.
-     - Not built yet: the follower fault's entries, ``spec:follower_gain`` and ``lvs`` (pending row ``drylay:agc:vga_driver``).
+     - The ``[[fault]]`` entries ``follower_body_on_vdd_gain`` and ``follower_body_on_vdd_lvs`` (``tests/faults/follower_body_on_vdd.patch``) in the sign-off run of commit 08cc10e: -2.40 to -2.92 dB at all 63 points of ``follower_gain``, and LVS of ``vga_driver`` failed on the follower's body (design notes, The VGA driver).

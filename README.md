@@ -1,6 +1,6 @@
 # drylay
 
-drylay is a Python library of layout generators for the IHP SG13G2 3.3 V devices (`sg13_hv_nmos`, `sg13_hv_pmos`, `rppd`, `cap_cmim`). Its first block is a hysteretic Allstot comparator that drives 0.1 pF. The second ring, a gain-step loop of a receive chain, is being built: its attenuator (an R-2R ladder of `rppd` strips, a gain decoder and four transmission gates) is drawn and signed off, and its VGA driver, the whole ring and the loop are not built yet. A layout counts only when it passes the kit's DRC and LVS and still meets the specification after extraction, and the smallest such layout wins.
+drylay is a Python library of layout generators for the IHP SG13G2 3.3 V devices (`sg13_hv_nmos`, `sg13_hv_pmos`, `rppd`, `cap_cmim`). Its first block is a hysteretic Allstot comparator that drives 0.1 pF. The second ring, a gain-step loop of a receive chain, is being built: its attenuator (an R-2R ladder of `rppd` strips, a gain decoder and four transmission gates) and its VGA driver (two PMOS source followers and their mirror) are drawn and signed off, and the whole ring and the loop are not built yet. A layout counts only when it passes the kit's DRC and LVS and still meets the specification after extraction, and the smallest such layout wins.
 
 The generators draw with `klayout.db` and place the kit's SG13_dev PCells. Every device size comes from a sizing table, `design/comparator.toml` for the comparator and `design/agc.toml` for the second ring. The netlist writer and the layout generators both read that table, and neither reads the other's output, so LVS proves that the layout built what the table says.
 
@@ -182,6 +182,30 @@ The areas come from the sign-off run of commit 48891eb (`signoff run signoff/agc
 
 `benches/steps.sp` runs on the attenuator with 50 fF on TAP: IN carries 1 V ac about REF = 1.0 V, every code is set in turn in one run, and the gain from IN to TAP at 100 kHz of codes 1, 2 and 3 is held against code 0. It prints `step_error_db` once a run, the signed error of the code whose error is largest, which `benches/worst_step.inc` picks, so that the mismatch row takes one value a sample. Run it by hand with `signoff sim signoff/agc.toml steps --corner tt` (add `--schematic` for the netlists alone). `tests/test_steps_bench.py` holds it against a hand calculation of the ladder, and the decoder's choice of tap at each code against the taps' levels.
 
+## The VGA driver
+
+The driver buffers the attenuator's tap and lifts it into the comparator's common-mode range. The main follower MF has its gate on TAP and its source on OUTP, and its replica MR has its gate on VTH and its source on OUTN, so that OUTN gives the comparator a threshold that tracks OUTP over process and temperature. Each follower's body is its own source: it lies in an NWell of its own inside an n+ ring strapped to its source. A PMOS mirror takes the 2 uA drawn out of IBIAS in its diode MBD and feeds each follower 3 uA from VDD.
+
+| cell | devices | arrangement |
+|---|---|---|
+| `follower_pair` | MF and MR, three units of 2/1 um each | side by side as mirror images, each in its own NWell and n+ ring on its source, 1.8 um apart (NW.b1, wells on different nets); drawn by `drylay/driver.py` from two cluster cells |
+| `follower_pair_plain` | the same | side by side in the same orientation, kept for the area comparison |
+| `driver_mirror` | MBD of four units and MBF and MBR of six units each, of 0.5/2 um | the common-centroid row of the mirror generator folded in two, dummies at both ends, n+ ring on VDD |
+| `driver_mirror_plain` | the same | one row, no dummies |
+| `vga_driver` | `follower_pair` and `driver_mirror` | side by side, 1.8 um apart; ports TAP, VTH, OUTP, OUTN, IBIAS, VDD and VSS labelled on Metal3 in its top cell |
+
+Because a follower's ring is tied to its source, the ring and strap checks take the followers' body nets as options, for example `python3 -m drylay.checks.rings build/gds/vga_driver.gds vga_driver --body OUTP --body OUTN`. A PMOS with a body net on one side and not VDD on the other is a follower of that net, and it must lie in a closed n+ ring whose metal reaches that net alone. The Makefile passes the options for `follower_pair`, `follower_pair_plain` and `vga_driver`.
+
+The areas come from the sign-off run of commit 08cc10e (`signoff run signoff/agc.toml`), and each is an area budget in `signoff/agc.toml`.
+
+| cell | area (um2) | plain (um2) | ratio |
+|---|---|---|---|
+| `follower_pair` | 89.46 | 89.46 | 1.00 |
+| `driver_mirror` | 126.75 | 147.02 | 0.86 |
+| `vga_driver` | 251.91 | | |
+
+`benches/driver.sp` runs on `vga_driver` with 50 fF on each output, TAP and VTH at REF = 1.0 V and 2 uA drawn out of IBIAS. It prints `level_v` (OUTP, then OUTN), `offset_mv` (OUTP minus OUTN), `idd_ua`, `gain_db` (OUTP over TAP at 100 kHz) and `swing_gain` (the change of OUTP over the change of TAP from REF - 0.4 V to REF + 0.4 V) from one operating point, one ac point and one dc sweep of two points. `tests/test_driver_bench.py` holds each figure against a hand calculation at tt, 27 C, 3.3 V.
+
 ## Placing the comparator
 
 The comparator is handed over as an xschem symbol and a LEF abstract, both in `views/`. The symbol is drawn by hand. The LEF is written by `drylay/lef.py` from `build/gds/comparator.gds`.
@@ -258,8 +282,8 @@ To run one bench by hand at one corner, use `signoff sim signoff/comparator.toml
 | check | command | passes when |
 |---|---|---|
 | common centre | `make centroid` (`python3 -m drylay.checks.centroid GDS CELL --netlist NETLIST ... --group A,B`) | the area-weighted gate centres of each matched group (M1 and M2; MTD and MT; M3 and M4, M5 and M6, M3 with M5 against M4 with M6; M7 and M8; M9 and M10; MB4 against MB3 with MB5) agree within 5 nm on each axis, in each primitive and in the whole block |
-| guard rings | `make rings` (`python3 -m drylay.checks.rings GDS CELL`) | every NMOS lies in a closed p+ ring tied to VSS and every PMOS in a closed n+ ring tied to VDD; the resistor cells have no MOS and are left out |
-| ring straps | `make straps` (`python3 -m drylay.checks.straps GDS CELL`) | the metal on every closed p+ ring outside NWell reaches the cell's VSS label, and that on every closed n+ ring in NWell its VDD label, through metal and vias alone, and each ring is printed with its box and the labels that it reaches |
+| guard rings | `make rings` (`python3 -m drylay.checks.rings GDS CELL [--body NET ...]`) | every NMOS lies in a closed p+ ring tied to VSS and every PMOS in a closed n+ ring tied to VDD, or a follower of a body net in a closed n+ ring tied to that net alone; the resistor cells have no MOS and are left out |
+| ring straps | `make straps` (`python3 -m drylay.checks.straps GDS CELL [--body NET ...]`) | the metal on every closed p+ ring outside NWell reaches the cell's VSS label, and that on every closed n+ ring in NWell its VDD label, or the body net of the follower that it holds, through metal and vias alone, and each ring is printed with its box and the labels that it reaches |
 | file limits | `python3 -m drylay.checks.gds` | each GDS has one top cell and stays under 50 KB |
 | substrate ties | `make checks` (`python3 -m drylay.checks.latchup GDS CELL`) | every part of N+ Activ outside NWell lies within 20 um of a substrate tie (LU.b) |
 | wide-metal spacing | `make checks` (`python3 -m drylay.checks.wide_space GDS CELL`) | every space beside a wide line keeps the wide-metal value of its layer |
@@ -276,10 +300,10 @@ On a block, give the centroid check the block's netlist and those of the primiti
 
 | path | holds |
 |---|---|
-| `drylay/` | `tech.py` (layers and rule values), `sizing.py` (the table reader), `devices.py` (PCells, and `drawn.py`, the same cells drawn with klayout.db where the PCell library is not loaded), `geometry.py` and `rows.py` (drawing helpers), `rings.py`, `router.py` (the maze router on Metal1 and Metal2, or on Metal3 and Metal4), `pair.py` (the pair generator), `mirror.py` (the mirror generator), `load_array.py`, `resistor_array.py` (the resistor array and the R-2R ladder), `cluster.py` (the generator of `bias_nmos`, `startup_pmos` and `inverters`), `generators.py` (the generator of each primitive), `block.py` (a block of primitives in shared rings: placing, rails, rings, via stacks and the routes on Metal3 and Metal4), `comparator.py` (the comparator's floorplan), `decoder.py` (the gain decoder with its transmission gates), `attenuator.py` (the attenuator's floorplan), `netlist.py`, `analysis.py` (the hand analysis and its core decks), `delay.py` (the hand estimate of the delay), `ngspice.py` (run folders, the composition of bench decks, reading a run's figures and running a pool of runs), `corners.py` (the specification's corners as kit sections, the grid, INN and the cells of a comparator deck), `lef.py` (the LEF abstract of a block), `fault_figures.py` (the figures under each planted fault, from sign-off's report), `build.py` (run by `make` under KLayout), `arrays.py` (the array pass that `build.py` runs before it writes a GDS) |
+| `drylay/` | `tech.py` (layers and rule values), `sizing.py` (the table reader), `devices.py` (PCells, and `drawn.py`, the same cells drawn with klayout.db where the PCell library is not loaded), `geometry.py` and `rows.py` (drawing helpers), `rings.py`, `router.py` (the maze router on Metal1 and Metal2, or on Metal3 and Metal4), `pair.py` (the pair generator), `mirror.py` (the mirror generator), `load_array.py`, `resistor_array.py` (the resistor array and the R-2R ladder), `cluster.py` (the generator of `bias_nmos`, `startup_pmos` and `inverters`), `generators.py` (the generator of each primitive), `block.py` (a block of primitives in shared rings: placing, rails, rings, via stacks and the routes on Metal3 and Metal4), `comparator.py` (the comparator's floorplan), `decoder.py` (the gain decoder with its transmission gates), `attenuator.py` (the attenuator's floorplan), `driver.py` (the follower pair and the VGA driver's floorplan), `netlist.py`, `analysis.py` (the hand analysis and its core decks), `delay.py` (the hand estimate of the delay), `ngspice.py` (run folders, the composition of bench decks, reading a run's figures and running a pool of runs), `corners.py` (the specification's corners as kit sections, the grid, INN and the cells of a comparator deck), `lef.py` (the LEF abstract of a block), `fault_figures.py` (the figures under each planted fault, from sign-off's report), `build.py` (run by `make` under KLayout), `arrays.py` (the array pass that `build.py` runs before it writes a GDS) |
 | `drylay/checks/` | the project's own checks on built files (`centroid.py`, `rings.py`, `straps.py`, `latchup.py`, `wide_space.py`, `no_feedback.py`, `model.py`: the Verilog-A model against the extracted comparator, and `gds.py`: one top cell, under 50 KB), `layout.py` (reading a GDS) and `nets.py` (nets named by the labels of the checked cell itself) |
 | `design/comparator.toml`, `design/agc.toml` | the sizing tables of the comparator and of the second ring |
-| `benches/` | the ngspice decks that sign-off runs, the trip search that `dc.sp` and `tran.sp` share, and the step error's search of `steps.sp` (`worst_step.inc`) |
+| `benches/` | the ngspice decks that sign-off runs (`dc.sp`, `tran.sp`, `supply.sp` and `startup.sp` on the comparator, `steps.sp` on the attenuator, `driver.sp` on the VGA driver), the trip search that `dc.sp` and `tran.sp` share, and the step error's search of `steps.sp` (`worst_step.inc`) |
 | `netlists/` | the generated netlists that LVS reads, committed; sign-off checks that they equal a fresh build |
 | `views/` | the comparator's xschem symbol, and its LEF abstract, committed; sign-off checks that the LEF equals a fresh build |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
