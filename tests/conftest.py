@@ -4,6 +4,7 @@ import os
 import pathlib
 import shutil
 import subprocess
+import sys
 
 import pytest
 
@@ -62,3 +63,13 @@ def klayout_script(script, **variables):
 @pytest.fixture
 def run_klayout(kit_environment):
     return klayout_script
+
+
+@pytest.fixture(scope="module")
+def followers(tmp_path_factory):
+    """Every follower case, written once by its script."""
+    folder = tmp_path_factory.mktemp("followers")
+    result = subprocess.run([sys.executable, str(CASES / "follower_cases.py"), str(folder)], capture_output=True, text=True)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    return folder

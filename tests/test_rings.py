@@ -213,21 +213,11 @@ def test_label_conflict_is_named(strap_cases, capsys, name, message):
     assert code == 2 and message in err
 
 
-# ---------------------------------------------------------------- source followers
+# source followers
 
 # the follower at the origin has the device and ring of the cases above; a second device sits 10 um to its right
 FOLLOWER = f"pmos {AT_ORIGIN} is a follower of OUTP and"
 SECOND_RING = "at (8.700, -1.300) to (13.300, 2.300) um"
-
-
-@pytest.fixture(scope="module")
-def followers(tmp_path_factory):
-    """Every follower case, written once by its script."""
-    folder = tmp_path_factory.mktemp("followers")
-    result = subprocess.run([sys.executable, str(CASES / "follower_cases.py"), str(folder)], capture_output=True, text=True)
-    print(result.stdout, result.stderr)
-    assert result.returncode == 0
-    return folder
 
 
 @pytest.mark.parametrize("name, bodies, lines", [

@@ -194,21 +194,11 @@ def test_built_primitive_reaches_its_labels(name):
     assert result.returncode == 0
 
 
-# ---------------------------------------------------------------- source followers
+# source followers
 
 # the follower's ring has the box of the hand-drawn child above; a second device sits 10 um to its right
 FOLLOWER_RING = "n+ ring at (-1.300, -1.300) to (3.300, 2.300) um"
 SECOND_RING = "n+ ring at (8.700, -1.300) to (13.300, 2.300) um"
-
-
-@pytest.fixture(scope="module")
-def followers(tmp_path_factory):
-    """Every follower case, written once by its script."""
-    folder = tmp_path_factory.mktemp("followers")
-    result = subprocess.run([sys.executable, str(CASES / "follower_cases.py"), str(folder)], capture_output=True, text=True)
-    print(result.stdout, result.stderr)
-    assert result.returncode == 0
-    return folder
 
 
 @pytest.mark.parametrize("name, bodies, summary, lines", [
