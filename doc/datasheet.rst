@@ -245,4 +245,4 @@ Verilog-A model
    pre_osdi /path/to/drylay/build/comparator.osdi
    .endc
 
-Its check, ``make model-trips`` in ``make test``, compares the model's trip points with those of the extracted transistor netlist at tt over the nine supply and temperature points, within 0.5 mV, and its delays at 3.3 V within 0.5 ns. The model leaves out the process corners, mismatch, the common mode and the start-up of the bias (design notes, Behavioural model).
+Its check, ``make model-trips`` in ``make test``, compares the model's trip points with those of the extracted transistor netlist at tt over the nine supply and temperature points, within 0.5 mV, and its delays at 3.3 V within 0.5 ns. The model leaves out the process corners, mismatch, the common mode, the start-up of the bias and the change of the supply current with temperature and supply (design notes, Behavioural model).
