@@ -273,7 +273,7 @@ To run one bench by hand at one corner, use `signoff sim signoff/comparator.toml
 
 ## Verilog-A model
 
-`views/comparator.va` is a behavioural model of the comparator with the same ports, for simulations of the blocks around it. `make` compiles it with OpenVAF into `build/comparator.osdi`. A deck loads it with `pre_osdi build/comparator.osdi` in its control block and includes `views/comparator_va.spice`, which defines the subcircuit `comparator` on the model, so that the benches run on it unchanged. Its parameters are the trip points against INN, the delays, the output levels and the supply current. The trip points and the delays have temperature terms, and the trip points a supply term that is zero by default. The output levels and the supply current keep their values of tt, 27 C and 3.3 V at every temperature and supply. Their defaults and the check against the extracted comparator are in the design notes (Behavioural model).
+`views/comparator.va` is a behavioural model of the comparator with the same ports, for simulations of the blocks around it. `make` compiles it with OpenVAF into `build/comparator.osdi`. A deck loads it with `pre_osdi build/comparator.osdi` in its control block and includes `views/comparator_va.spice`, which defines the subcircuit `comparator` on the model, so that the benches run on it unchanged. Its parameters are the trip points against INN, the delays, the output levels and the supply current. The trip points and the delays have temperature terms, and the trip points a supply term that is zero by default. The output levels and the supply current keep their values of tt, 27 C and 3.3 V at every temperature and supply. The parameters' defaults and the check against the extracted comparator are in the design notes (Behavioural model).
 
 ## Checks on the built layouts
 
